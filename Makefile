@@ -1,0 +1,50 @@
+# licpoly build and sign-off
+
+CORNER ?= tt
+CONFIG = signoff/licpoly.toml
+PYTHON = .venv/bin/python
+ROW_BENCHES = response noise im3 supply startup function stability
+
+.PHONY: setup test signoff check typical ota capbank bias clean
+
+# Create the Python environment
+setup: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+
+# Run the measurement and trim tests
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole sign-off
+signoff: $(PYTHON)
+	signoff run $(CONFIG)
+
+# Run the tests, then the sign-off, as CI does
+check: test signoff
+
+# Run every row bench at one corner and print the table of its rows
+typical: $(PYTHON)
+	@mkdir -p build
+	@for bench in $(ROW_BENCHES); do \
+		echo "running $$bench at $(CORNER)"; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 > build/typical_$$bench.log 2>&1 \
+			|| { cat build/typical_$$bench.log; exit 1; }; \
+	done
+	@head -2 build/signoff/licpoly.sim.response/spec/table.md
+	@for bench in $(ROW_BENCHES); do tail -n +3 build/signoff/licpoly.sim.$$bench/spec/table.md; done
+
+# Run the block benches at one corner
+ota: $(PYTHON)
+	signoff sim $(CONFIG) ota_block --corner $(CORNER)
+
+capbank: $(PYTHON)
+	signoff sim $(CONFIG) capbank_block --corner $(CORNER)
+
+bias: $(PYTHON)
+	signoff sim $(CONFIG) bias_block --corner $(CORNER)
+
+clean:
+	rm -rf build

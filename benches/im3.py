@@ -1,0 +1,77 @@
+"""IM3 bench: trim search, then two quadrature tones in the 1 MHz mode"""
+
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from licpoly import measure, ngspice, rawfile, sweep, trim  # noqa: E402
+
+TONES_HZ = (0.9e6, 1.1e6)
+OUTPUT_AMPLITUDE_V = 0.1
+
+
+def tone_gains(folder):
+    """Return the I output's gain for a quadrature input at each tone."""
+    from_i = sweep.single_plot(folder / "noise_gain_i.raw")
+    from_q = sweep.single_plot(folder / "noise_gain_q.raw")
+    freq = np.real(from_i.scale)
+    h_ii = from_i["v(outip)"] - from_i["v(outin)"]
+    h_iq = from_q["v(outip)"] - from_q["v(outin)"]
+    gain = measure.plus_if_gain(h_ii, h_iq)
+    gains = []
+    for tone in TONES_HZ:
+        index = int(np.argmin(np.abs(freq - tone)))
+        if abs(freq[index] - tone) > 1.0:
+            raise sweep.BenchError(f"the gain sweep has no point at {tone:g} Hz")
+        gains.append(float(gain[index]))
+    return gains
+
+
+def main():
+    corner = sweep.corner_from_environment()
+    print(f"im3 bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
+
+    # Choose the code at 27 C and 1.2 V
+    choice = sweep.search(corner)
+
+    # Measure the tone gains at the corner
+    folder = sweep.prepare(corner.folder / "gain", corner.header, corner.netlist, code=choice.code)
+    shutil.copy(sweep.BENCHES / "noise.sp", folder / "noise.sp")
+    log_text = ngspice.run("noise.sp", folder, outputs=("op_m0.raw", "noise_gain_i.raw", "noise_gain_q.raw"))
+    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
+    offset = sweep.check_offsets(folder, modes=(0,))
+    print(f"  worst common-mode offset {1e3 * offset:.1f} mV")
+    gains = tone_gains(folder)
+
+    # Set each tone to 200 mVpp differential at the output
+    amplitudes = {f"amplitude{k + 1}": OUTPUT_AMPLITUDE_V / gain for k, gain in enumerate(gains)}
+    print("  input amplitudes " + ", ".join(f"{1e3 * value:.2f} mV" for value in amplitudes.values()))
+    folder = sweep.prepare(corner.folder / "im3", corner.header, corner.netlist, code=choice.code,
+                           parameters=amplitudes)
+    shutil.copy(sweep.BENCHES / "im3.sp", folder / "im3.sp")
+    log_text = ngspice.run("im3.sp", folder, outputs=("im3.raw",))
+    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
+
+    # Take the complex output spectrum
+    plot = sweep.single_plot(folder / "im3.raw")
+    time = np.real(plot.scale)
+    v_i = np.real(plot["v(outip)"] - plot["v(outin)"])
+    v_q = np.real(plot["v(outqp)"] - plot["v(outqn)"])
+    result = measure.im3(time, v_i, v_q, *TONES_HZ)
+    print(f"  tone {1e3 * result.tone_amplitude:.1f} mV, product {1e6 * result.product_amplitude:.1f} uV "
+          f"at {result.product_frequency / 1e6:+.2f} MHz")
+    print(f"trim_code = {choice.code}")
+    print(f"im3_1m_dbc = {result.dbc:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sweep.BenchError, ngspice.SimulationError, rawfile.RawFileError,
+            measure.MeasurementError, trim.TrimError) as error:
+        print(f"im3 bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

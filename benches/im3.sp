@@ -1,0 +1,36 @@
+licpoly two-tone intermodulation
+
+.include bench_header.spice
+.include bench_cells.spice
+.include bench_filter.spice
+.include bench_setup.spice
+
+* Drive two quadrature tones at +IF
+* Each side carries half the differential amplitude. I is a cosine and Q a
+* sine, so Q lags I and both tones fall on the positive side of the spectrum.
+vsupply vdd 0 {vdd}
+vsip1 sip sip2 dc {vdd/2} sin(0 {amplitude1/2} 0.9e6 0 0 90)
+vsip2 sip2 0 sin(0 {amplitude2/2} 1.1e6 0 0 90)
+vsin1 sin sin2 dc {vdd/2} sin(0 {-amplitude1/2} 0.9e6 0 0 90)
+vsin2 sin2 0 sin(0 {-amplitude2/2} 1.1e6 0 0 90)
+vsqp1 sqp sqp2 dc {vdd/2} sin(0 {amplitude1/2} 0.9e6 0 0 0)
+vsqp2 sqp2 0 sin(0 {amplitude2/2} 1.1e6 0 0 0)
+vsqn1 sqn sqn2 dc {vdd/2} sin(0 {-amplitude1/2} 0.9e6 0 0 0)
+vsqn2 sqn2 0 sin(0 {-amplitude2/2} 1.1e6 0 0 0)
+
+.control
+set num_threads=1
+optran 0 0 0 100n 10u 0
+save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
+alterparam mode = 0
+reset
+
+* Settle for 10 us, then keep two common periods of 10 us
+tran 5n 30u 10u
+write im3.raw v(outip) v(outin) v(outqp) v(outqn)
+let temperature_now = v(temperature)[0]
+let supply_now = v(vdd)[0]
+echo "bench_temp = $&temperature_now"
+echo "bench_vdd = $&supply_now"
+.endc
+.end

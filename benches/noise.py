@@ -1,0 +1,52 @@
+"""Noise bench: trim search, then input-referred noise in the 1 MHz mode"""
+
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from licpoly import measure, ngspice, rawfile, sweep, trim  # noqa: E402
+
+BAND_HZ = (0.5e6, 1.5e6)
+
+
+def main():
+    corner = sweep.corner_from_environment()
+    print(f"noise bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
+
+    # Choose the code at 27 C and 1.2 V
+    choice = sweep.search(corner)
+
+    # Run noise and gains at the corner
+    folder = sweep.prepare(corner.folder / "noise", corner.header, corner.netlist, code=choice.code)
+    shutil.copy(sweep.BENCHES / "noise.sp", folder / "noise.sp")
+    outputs = ("op_m0.raw", "noise_i.raw", "noise_gain_i.raw", "noise_gain_q.raw")
+    log_text = ngspice.run("noise.sp", folder, outputs=outputs)
+    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
+    offset = sweep.check_offsets(folder, modes=(0,))
+    print(f"  worst common-mode offset {1e3 * offset:.1f} mV")
+
+    # Refer the I output's noise to one input branch
+    density = sweep.single_plot(folder / "noise_i.raw")
+    from_i = sweep.single_plot(folder / "noise_gain_i.raw")
+    from_q = sweep.single_plot(folder / "noise_gain_q.raw")
+    freq = np.real(from_i.scale)
+    if not (np.allclose(freq, np.real(density.scale)) and np.allclose(freq, np.real(from_q.scale))):
+        raise sweep.BenchError("noise and gain sweeps differ")
+    h_ii = from_i["v(outip)"] - from_i["v(outin)"]
+    h_iq = from_q["v(outip)"] - from_q["v(outin)"]
+    noise = measure.referred_noise(freq, np.real(density["onoise_spectrum"]), h_ii, h_iq, *BAND_HZ)
+    print(f"trim_code = {choice.code}")
+    print(f"noise_1m_uvrms = {1e6 * noise:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sweep.BenchError, ngspice.SimulationError, rawfile.RawFileError,
+            measure.MeasurementError, trim.TrimError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,45 @@
+licpoly noise
+
+.include bench_header.spice
+.include bench_cells.spice
+.include bench_filter.spice
+.include bench_setup.spice
+
+* Drive I or Q alone
+vsupply vdd 0 {vdd}
+vsip sip 0 dc {vdd/2} ac 0.5
+vsin sin 0 dc {vdd/2} ac 0.5 180
+vsqp sqp 0 dc {vdd/2} ac 0
+vsqn sqn 0 dc {vdd/2} ac 0 180
+
+.control
+set num_threads=1
+optran 0 0 0 100n 10u 0
+save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
+save v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in)
+save v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn)
+
+* Check the operating point
+op
+write op_m0.raw v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
+let temperature_now = v(temperature)
+let supply_now = v(vdd)
+echo "bench_temp = $&temperature_now"
+echo "bench_vdd = $&supply_now"
+
+* Take the I output's noise density
+noise v(outip,outin) vsip lin 201 0.5e6 1.5e6
+setplot noise1
+write noise_i.raw onoise_spectrum
+
+* Take the branch gains, I alone then Q alone
+ac lin 201 0.5e6 1.5e6
+write noise_gain_i.raw v(outip) v(outin) v(outqp) v(outqn)
+alter vsip acmag = 0
+alter vsin acmag = 0
+alter vsqp acmag = 0.5
+alter vsqn acmag = 0.5
+ac lin 201 0.5e6 1.5e6
+write noise_gain_q.raw v(outip) v(outin) v(outqp) v(outqn)
+.endc
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan of licpoly was reviewed before design by reading and by hand or
+numpy calculation; no circuit was simulated in that review. A second reading
+of the plan and the specification added cases R1 to R4. Each row names the
+failing case, its severity, the fix in the design and the test or sign-off
+row in this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Bank switches sit at the virtual ground, 0.54 V at ss_cold. A
+       minimum-length NMOS stays off there and a transmission gate has a dead
+       zone, so Ron reaches tens of kilohms: image rejection near 25 dB and
+       the centre 15 % low.
+     - Long-channel NMOS switches sized from a Ron sweep at ss_cold to
+       Ron·C·ω of at most 0.02, with their capacitance counted in the
+       virtual-ground budget.
+     - ``make capbank CORNER=ss_cold``; response rows at ss_cold
+   * - DR2
+     - high
+     - The OTAs' excess phase narrows the bandwidth by 27 to 36 % with
+       2.4 to 3.3 dB of peaking when no lead resistor is used.
+     - A phase-lead rppd in series with each bank, about
+       (C + Cp)/(C²·ωu), the same in both modes, and the banks reduced by
+       the integrators' ΣG/ωu at typical.
+     - bandwidth and centre-frequency rows at every corner
+   * - DR3
+     - high
+     - A trim grid of 0.79 + 0.07·k leaves the ss need between two codes,
+       up to 5 % off at ss_hot.
+     - Grid placed from the codes found by the search at ss, tt and ff,
+       with the typical need on code 3.
+     - centre-frequency rows at ss_cold and ss_hot; the response bench
+       prints the untrimmed error and the code
+   * - DR4
+     - high
+     - With every output at 0 V, sections 2 and 3 see their inputs at 0 V,
+       their NMOS pairs are off and the filter rests in a dead state.
+     - A start-up path in each OTA, and a startup bench that starts from
+       rest and from outputs forced to 0 V and to vdd.
+     - startup rows output_cm_1m and output_cm_2m at every corner; the
+       operating-point check of every command bench
+   * - DR5
+     - high
+     - OTA2 drives 16.7 kΩ per side at ±100 mV in the IM3 test while its
+       class-A output stage has only about 7 µA per side.
+     - At least 15 µA per side in every OTA's output stage in the 1 MHz
+       mode.
+     - im3 row at every corner; supply rows
+   * - DR6
+     - medium
+     - OTA3 drives the 2 pF sampling load inside its loop, which needs more
+       gm2 than weak inversion gives.
+     - A 1 kΩ rppd isolation resistor at each output, outside every loop.
+     - stability rows; response rows
+   * - DR7
+     - medium
+     - Doubling the current at fixed sizes raises gm only 1.6 to 1.8 times,
+       so the bandwidth ratio falls to 1.83 to 1.90.
+     - Constant current density: the OTA's bias diode, pair and output
+       stage are two matched halves, one of which the 1 MHz mode turns off.
+     - mode_scale_fc, mode_scale_bw and bandwidth_2m at every corner
+   * - DR8
+     - medium
+     - Noise referred by the quadrature gain reads 3 dB low against the
+       per-branch definition.
+     - Per-branch referral, I-output noise over |HII|² + |HIQ|², with the
+       input resistor at R/8.
+     - noise row; ``tests/test_measure.py`` catches a √2 error
+   * - DR9
+     - medium
+     - A measurement that reuses the trim search's rewritten header runs
+       every corner at 27 °C and 1.2 V unseen.
+     - The search writes its own header copy, the measurement decks include
+       the corner's header unchanged and print their temperature and supply,
+       and the scripts fail on any difference.
+     - ``tests/test_ngspice.py`` runs at the wrong temperature and supply
+   * - DR10
+     - medium
+     - A model 8 dB below the transistors prints −8 dB and passes a lone
+       maximum.
+     - The model bench prints the absolute difference.
+     - model_agreement, not built yet (listed in signoff/pending)
+   * - DR11
+     - low
+     - The coupling "from Q into I, inverted" wired literally as a crossed
+       pair into an inverting integrator puts the passband at −IF.
+     - Polarity written as state equations and as wiring against the
+       integrator's sign: Q into I straight, I into Q crossed.
+     - passband_swap and function rows
+   * - R1
+     - medium
+     - A die whose RC lies between two codes is up to half a step off at
+       27 °C, and resistor and OTA drift add to that at the temperature
+       ends. The five sign-off corners hold no such die.
+     - Not fixed yet. Equal-ratio code spacing, a drift budget within 5 %
+       and a run with a mid-code RC at both temperature ends are needed.
+     - open, listed in signoff/pending
+   * - R2
+     - high
+     - A start-up check that reads only the filter outputs passes while
+       section 2 is latched at 0 V, because section 3 still centres the
+       outputs.
+     - The startup bench scores the worst common mode of all six
+       integrators and the outputs, and fails any start that leaves an
+       integrator with more than 30 mV of differential output. Every
+       command bench checks all six integrators after its operating point.
+     - startup rows; operating-point check in ``licpoly/sweep.py``
+   * - R3
+     - high
+     - Trimming each mode with its own code passes both modes although the
+       chip has one static trim word.
+     - The search picks the one code that minimises the larger error of
+       the two modes, and every row of both modes uses it.
+     - ``tests/test_trim.py``; response rows
+   * - R4
+     - medium
+     - Image rejection read at the I output alone misses a Q output below
+       30 dB, for example with the Q input resistors 5 % high.
+     - Image rejection and its swap are computed at both outputs and the
+       lower is reported, in the transient function bench too.
+     - ``tests/test_measure.py``; irr, swap and function rows

@@ -1,0 +1,1 @@
+"""licpoly measurement and trim code"""

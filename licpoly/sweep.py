@@ -1,0 +1,175 @@
+"""Filter response sweep and trim search"""
+
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from licpoly import measure, ngspice, rawfile, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+UPPER_LEVELS = ("spice/pole1.sp", "spice/pole2.sp", "spice/pole3.sp", "spice/licpoly.sp")
+MODES = (0, 1)
+CODES = range(8)
+NOMINAL_CODE = 3
+IF_HZ = {0: 1.0e6, 1: 2.0e6}
+CM_LIMIT_V = 0.030
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
+
+COMMON_MODE_PAIRS = {
+    "output I": ("v(outip)", "v(outin)"),
+    "output Q": ("v(outqp)", "v(outqn)"),
+    **{f"integrator {section}{path.upper()}": (f"v(xdut.x{section}{path}p)", f"v(xdut.x{section}{path}n)")
+       for section in (1, 2, 3) for path in "iq"},
+}
+
+
+class BenchError(Exception):
+    """A bench that cannot give its figures."""
+
+
+@dataclass
+class Response:
+    freq: np.ndarray
+    h_ii: np.ndarray
+    h_iq: np.ndarray
+    h_qi: np.ndarray
+    h_qq: np.ndarray
+
+    def passband(self):
+        return measure.passband(self.freq, measure.plus_if_gain(self.h_ii, self.h_iq))
+
+
+@dataclass
+class Corner:
+    temp: float
+    vdd: float
+    header: str
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    """Read the corner that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    return Corner(temp=float(os.environ["SIGNOFF_TEMP"]), vdd=float(os.environ["SIGNOFF_VDD"]),
+                  header=header.read_text(), netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]))
+
+
+def prepare(folder, header_text, netlist, code=None, parameters=None):
+    """Lay out a run folder: header, cells, fixture and the levels above the cells."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_text = Path(netlist).read_text()
+    (folder / "bench_header.spice").write_text(header_text)
+    (folder / "bench_cells.spice").write_text(cells_text)
+
+    # Add each upper level that the cells do not already define
+    parts = [(BENCHES / "fixture.spice").read_text()]
+    for name in UPPER_LEVELS:
+        text = (ROOT / name).read_text()
+        subckt = re.search(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if subckt is None:
+            raise BenchError(f"{name} holds no subcircuit")
+        defined = re.search(rf"^\.subckt\s+{re.escape(subckt.group(1))}\s", cells_text,
+                            re.MULTILINE | re.IGNORECASE)
+        if defined is None:
+            parts.append(text)
+    (folder / "bench_filter.spice").write_text("\n".join(parts))
+
+    # Hold the chosen trim code
+    if code is not None:
+        lines = ["* bench setup from the trim search", f".param code={int(code)}"]
+        lines += [f".param {name}={value:.6g}" for name, value in (parameters or {}).items()]
+        (folder / "bench_setup.spice").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def check_offsets(folder, modes=MODES, limit=CM_LIMIT_V):
+    """Fail unless every output and integrator common mode is within limit of vdd/2.
+
+    The deck writes op_m<mode>.raw after its operating point, and a latched
+    inner section shows there even while the filter outputs sit at vdd/2.
+    """
+    worst = 0.0
+    for mode in modes:
+        point = single_plot(Path(folder) / f"op_m{mode}.raw")
+        half = float(np.real(point["v(vdd)"][0])) / 2
+        for name, (positive, negative) in COMMON_MODE_PAIRS.items():
+            offset = (float(np.real(point[positive][0])) + float(np.real(point[negative][0]))) / 2 - half
+            if abs(offset) > limit:
+                raise BenchError(f"mode {mode}: the common mode of {name} sits {1e3 * offset:+.1f} mV "
+                                 f"from vdd/2 (limit {1e3 * limit:.0f} mV)")
+            worst = max(worst, abs(offset))
+    return worst
+
+
+def single_plot(path):
+    """Read a raw file that must hold exactly one plot."""
+    plots = rawfile.read(path)
+    if len(plots) != 1:
+        raise BenchError(f"{path} holds {len(plots)} plots, expected 1")
+    return plots[0]
+
+
+def _read_response(folder, mode, code):
+    # Pair the I-alone and Q-alone runs into the four transfer functions
+    runs = {drive: single_plot(folder / f"sweep_m{mode}_c{code}_{drive}.raw") for drive in ("i", "q")}
+    freq = np.real(runs["i"].scale)
+    if not np.allclose(freq, np.real(runs["q"].scale)):
+        raise BenchError(f"mode {mode} code {code}: I and Q sweeps differ")
+    def differential(plot, side):
+        return plot[f"v(out{side}p)"] - plot[f"v(out{side}n)"]
+    return Response(freq=freq, h_ii=differential(runs["i"], "i"), h_iq=differential(runs["q"], "i"),
+                    h_qi=differential(runs["i"], "q"), h_qq=differential(runs["q"], "q"))
+
+
+def run_sweep(folder, temp, vdd):
+    """Run every mode and code in folder and return the responses with the worst offset."""
+    folder = Path(folder)
+    shutil.copy(BENCHES / "sweep.sp", folder / "sweep.sp")
+    outputs = [f"sweep_m{m}_c{c}_{d}.raw" for m in MODES for c in CODES for d in ("i", "q")]
+    outputs += [f"op_m{m}.raw" for m in MODES]
+    log_text = ngspice.run("sweep.sp", folder, outputs=outputs)
+    ngspice.check_conditions(log_text, temp, vdd)
+    worst_offset = check_offsets(folder)
+    responses = {(m, c): _read_response(folder, m, c) for m in MODES for c in CODES}
+    return responses, worst_offset
+
+
+def search(corner, say=print):
+    """Choose the trim code at 27 C and 1.2 V for the corner's process, with the same seed."""
+    say(f"trim search at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
+    header = ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD)
+    folder = prepare(corner.folder / "search", header, corner.netlist)
+    responses, _ = run_sweep(folder, TRIM_TEMP, TRIM_VDD)
+    centres = {"1m": [responses[(0, c)].passband().centre for c in CODES],
+               "2m": [responses[(1, c)].passband().centre for c in CODES]}
+    for code in CODES:
+        say(f"  code {code}: centre {centres['1m'][code] / 1e6:.4f} MHz and "
+            f"{centres['2m'][code] / 1e6:.4f} MHz")
+    choice = trim.choose_code(centres)
+    say(f"  chosen code {choice.code}: errors {choice.error_1m_pct:+.2f} % and {choice.error_2m_pct:+.2f} %")
+    return choice
+
+
+def measure_corner(corner, say=print):
+    """Run the sweep at the corner itself and return its responses."""
+    say(f"response sweep at {corner.temp:g} C and {corner.vdd:g} V")
+    folder = prepare(corner.folder / "corner", corner.header, corner.netlist)
+    responses, offset = run_sweep(folder, corner.temp, corner.vdd)
+    say(f"  worst common-mode offset {1e3 * offset:.1f} mV")
+    return responses

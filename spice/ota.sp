@@ -1,0 +1,136 @@
+* Two-stage Miller OTA
+.subckt ota inp inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd vss
+
+* bias diode, two matched halves
+* Every mirror half is switched at its gate, so no switch drop sits in its
+* current path and the density stays exact. The drivers take series switches
+* at the drain instead, because their gates carry the signal.
+xmbias_a ibias ibias vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 $ 5 uA at the drivers' density, L=0.3u for a low VSG
+xmbias_b ibias biasgate_b vdd vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 $ copy of half A for the 2 MHz mode
+xsbias_n ibias mode biasgate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsbias_p ibias modeb biasgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsbias_off biasgate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
+
+* NMOS reference for both tails
+* It has its own branch, because a reference taken from a CMFB amplifier
+* collapses when the outputs start high and leaves stage 1 unbiased.
+xmnbias_source nbias ibias vdd vdd sg13_lv_pmos w=0.4u l=0.3u $ about 0.45 uA, a twelfth of a bias half
+xmnbias_diode nbias nbias vss vss sg13_lv_nmos w=1u l=2u $ one tail unit, W=1u L=2u
+
+* stage-2 CMFB amplifier
+* A PMOS pair senses the outputs at vdd/2 and runs from the bias diode.
+xmcm2_tail cm2tail ibias vdd vdd sg13_lv_pmos w=0.6u l=0.3u $ about 0.6 uA, a small share of the budget
+xmcm2_sense cm2dummy cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ wide and long for weak inversion near vdd/2
+xmcm2_ref cmo2 vcm cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ matched to the sense device
+xmcm2_diode cmo2 cmo2 vss vss sg13_lv_nmos w=1u l=2u $ one sink unit, 40 to 1 into each sink half
+xmcm2_dummy cm2dummy cm2dummy vss vss sg13_lv_nmos w=1u l=2u $ copies the diode drain voltage for balance
+
+* sense output common mode
+xrsense2_p outp cmsense2 vss rhigh w=0.5u l=184u $ about 500 kohm, an 8% load on the 30 kohm outputs
+xrsense2_n outn cmsense2 vss rhigh w=0.5u l=184u $ matched to the p side
+
+* stage-1 CMFB amplifier
+* It holds stage 1 at the bias diode voltage, so the drivers copy the bias density.
+xmcm1_tail_top cm1tail nbias cm1tail_stack vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
+xmcm1_tail_bot cm1tail_stack nbias vss vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
+xmcm1_sense cm1dummy cmsense1 cm1tail vss sg13_lv_nmos w=1u l=4u $ long channel keeps the loop gain and ugf moderate
+xmcm1_ref cmo1 ibias cm1tail vss sg13_lv_nmos w=1u l=4u $ matched to the sense device
+xmcm1_diode_1 cmo1 cmo1 cm1stack_1 vdd sg13_lv_pmos w=0.5u l=1u $ stack of four load units, a quarter unit current
+xmcm1_diode_2 cm1stack_1 cmo1 cm1stack_2 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_3 cm1stack_2 cmo1 cm1stack_3 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_4 cm1stack_3 cmo1 vdd vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+
+* match the sense-side drain to the diode side
+* A drain at vdd would shift the pair's balance by its DIBL.
+xmcm1_dummy_1 cm1dummy cm1dummy cm1dummy_1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_2 cm1dummy_1 cm1dummy cm1dummy_2 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_3 cm1dummy_2 cm1dummy cm1dummy_3 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_4 cm1dummy_3 cm1dummy vdd vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+
+* sense stage-1 common mode
+xrsense1_p firstp cmsense1 vss rhigh w=0.5u l=1000u $ about 2.7 Mohm, well above the stage-1 output resistance
+xrsense1_n firstn cmsense1 vss rhigh w=0.5u l=1000u $ matched to the p side
+xcsense1_p firstp cmsense1 cap_cmim w=7u l=7u $ smallest cmim, bypasses the sense pole of the CM loop
+xcsense1_n firstn cmsense1 cap_cmim w=7u l=7u $ matched to the p side
+
+* tail, two matched halves
+xmtail_a tail_a nbias vss vss sg13_lv_nmos w=17u l=2u ng=17 $ 17 units, 8 uA, L=2u for output resistance
+xmtail_b tail_b tailgate_b vss vss sg13_lv_nmos w=17u l=2u ng=17 $ copy of half A for the 2 MHz mode
+xstail_n nbias mode tailgate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xstail_p nbias modeb tailgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xstail_off tailgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
+
+* input pair, two matched halves
+xmin_ap casp inp tail_a vss sg13_lv_nmos w=8u l=1u ng=2 $ 4 uA weak inversion, 8 um2 keeps the input near 35 fF
+xmin_an casn inn tail_a vss sg13_lv_nmos w=8u l=1u ng=2 $ matched to xmin_ap
+xmin_bp casp inp tail_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, off with its tail in the 1 MHz mode
+xmin_bn casn inn tail_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, off with its tail in the 1 MHz mode
+
+* cascode gate one VSG above the tail node
+* A gate on the bias diode left the pair in triode at ss_cold, so the gate
+* follows the input common mode through the tail node instead.
+xmcasbias_source casgate ibias vdd vdd sg13_lv_pmos w=0.2u l=0.3u $ about 0.2 uA from the bias diode
+xmcasbias_follower vss tail_a casgate vdd sg13_lv_pmos w=0.5u l=2u $ body at vdd for a VSG near 0.45 V
+
+* cascodes
+xmcas_p firstp casgate casp vss sg13_lv_nmos w=8u l=1u ng=2 $ small source node keeps its pole above 200 MHz
+xmcas_n firstn casgate casn vss sg13_lv_nmos w=8u l=1u ng=2 $ matched to xmcas_p
+
+* start-up helpers
+* They take the tail current only when the inputs fall below nbias, so a dead
+* state with every input at 0 V still biases stage 1 and lets stage 2 pull up.
+xmstart_ap firstp nbias tail_a vss sg13_lv_nmos w=4u l=1u $ W/L near the tail's, so it can carry the whole tail
+xmstart_an firstn nbias tail_a vss sg13_lv_nmos w=4u l=1u $ matched to xmstart_ap
+xmstart_bp firstp tailgate_b tail_b vss sg13_lv_nmos w=4u l=1u $ copy for half B
+xmstart_bn firstn tailgate_b tail_b vss sg13_lv_nmos w=4u l=1u $ copy for half B
+
+* stage-1 loads, two matched halves
+xmload_ap firstp cmg1 vdd vdd sg13_lv_pmos w=2.5u l=1u ng=5 $ 5 units, 4 uA, moderate inversion for low noise
+xmload_an firstn cmg1 vdd vdd sg13_lv_pmos w=2.5u l=1u ng=5 $ matched to xmload_ap
+xmload_bp firstp loadgate_b vdd vdd sg13_lv_pmos w=2.5u l=1u ng=5 $ copy of half A for the 2 MHz mode
+xmload_bn firstn loadgate_b vdd vdd sg13_lv_pmos w=2.5u l=1u ng=5 $ copy of half A for the 2 MHz mode
+xsload_n cmg1 mode loadgate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsload_p cmg1 modeb loadgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsload_off loadgate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
+
+* output drivers, two matched halves
+xmdrive_ap outp firstp vdd vdd sg13_lv_pmos w=13.9u l=0.3u ng=6 $ about 15 uA, three bias halves, L=0.3u for a small gate
+xmdrive_an outn firstn vdd vdd sg13_lv_pmos w=13.9u l=0.3u ng=6 $ matched to xmdrive_ap
+xmdrive_bp drain_bp firstp vdd vdd sg13_lv_pmos w=13.9u l=0.3u ng=6 $ copy of half A for the 2 MHz mode
+xmdrive_bn drain_bn firstn vdd vdd sg13_lv_pmos w=13.9u l=0.3u ng=6 $ copy of half A for the 2 MHz mode
+xsdrive_p outp modeb drain_bp vdd sg13_lv_pmos w=4u l=0.13u $ series switch, wide for a millivolt drop at 15 uA
+xsdrive_n outn modeb drain_bn vdd sg13_lv_pmos w=4u l=0.13u $ matched to xsdrive_p
+
+* output sinks, two matched halves
+xmsink_ap outp cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ 40 units, L=2u for output resistance
+xmsink_an outn cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ matched to xmsink_ap
+xmsink_bp outp sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
+xmsink_bn outn sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
+xssink_n cmg2 mode sinkgate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xssink_p cmg2 modeb sinkgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xssink_off sinkgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
+
+* Miller compensation with nulling resistor
+xrnull_p outp millerp vss rppd w=1u l=38u $ about 10 kohm, above 1/gm2 for a left-half-plane zero
+xrnull_n outn millern vss rppd w=1u l=38u $ matched to the p side
+xcmiller_p firstp millerp cap_cmim w=14u l=14u $ 0.29 pF sets fu near 25 MHz with the replica load
+xcmiller_n firstn millern cap_cmim w=14u l=14u $ matched to the p side
+
+* Miller step for the 2 MHz mode
+* The resistive replica load costs relatively less fu when gm2 doubles, so a
+* little more Miller capacitance keeps fu at twice its 1 MHz value.
+* In the 1 MHz mode the step is shorted rather than left floating.
+xscomp_np firstp mode compstep_p vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
+xscomp_pp firstp modeb compstep_p vdd sg13_lv_pmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
+xscomp_nn firstn mode compstep_n vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
+xscomp_pn firstn modeb compstep_n vdd sg13_lv_pmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
+xsshort_np compstep_p modeb stepmid_p vss sg13_lv_nmos w=0.3u l=0.13u $ shorts the idle step
+xsshort_pp compstep_p mode stepmid_p vdd sg13_lv_pmos w=0.3u l=0.13u $ shorts the idle step
+xsshort_nn compstep_n modeb stepmid_n vss sg13_lv_nmos w=0.3u l=0.13u $ shorts the idle step
+xsshort_pn compstep_n mode stepmid_n vdd sg13_lv_pmos w=0.3u l=0.13u $ shorts the idle step
+xcstep_p compstep_p stepmid_p cap_cmim w=10u l=10u $ 0.15 pF, centres the fu ratio over the corners
+xcstep_n compstep_n stepmid_n cap_cmim w=10u l=10u $ matched to the p side
+xrstep_p outp stepmid_p vss rppd w=1u l=1u $ about 0.3 kohm in series with the switch resistance
+xrstep_n outn stepmid_n vss rppd w=1u l=1u $ matched to the p side
+
+.ends ota

@@ -1,0 +1,29 @@
+* licpoly complex pole section 2
+
+* Place the trim grid
+* The banks already carry the OTAs' sigma G/wu, because the grid was fitted to
+* the codes that the search found with the OTAs in place: code 3 centres the
+* typical corner and each step is 6% of the bank at code 3, so the ss and ff
+* RC extremes land near codes 0 and 7.
+.subckt pole2 vgip vgin vgqp vgqn xip xin xqp xqn bi bq vcm mode modeb trim0 trim1 trim2 vdd vss
++ cbase=5.035p cstep=0.372p rlead=1.1k
+
+* Integrate I
+xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota
+xbankip vgin xip modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
+xbankin vgip xin modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
+
+* Integrate Q
+xotaq vgqp vgqn xqp xqn cmq1 cmq1 cmq2 cmq2 bq vcm mode modeb vdd vss ota
+xbankqp vgqn xqp modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
+xbankqn vgqp xqn modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
+
+* Couple Q into I, straight
+* RIF2 = 1/(wIF*C2) = 25 kohm, the same in both modes because C halves as wIF doubles.
+xrifqp xqp vgin vss rppd w=1e-6 l=97.03e-6
+xrifqn xqn vgip vss rppd w=1e-6 l=97.03e-6
+
+* Couple I into Q, crossed
+xrifip xip vgqp vss rppd w=1e-6 l=97.03e-6
+xrifin xin vgqn vss rppd w=1e-6 l=97.03e-6
+.ends pole2

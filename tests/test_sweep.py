@@ -1,0 +1,62 @@
+"""Response sweep plumbing tests"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from licpoly import sweep
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_operating_point(folder, latched):
+    """Run the stand-in deck and leave op_m0.raw in folder."""
+    deck = (CASES / "operating_point.cir").read_text().replace(".param latched=0", f".param latched={latched}")
+    (folder / "operating_point.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "operating_point.cir"], cwd=folder, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+# Operating-point check
+
+def test_centred_sections_pass(tmp_path):
+    run_operating_point(tmp_path, latched=0)
+    offset = sweep.check_offsets(tmp_path, modes=(0,))
+    print(f"worst offset {offset * 1e3:.3f} mV")
+    assert offset < 1e-3
+
+
+def test_latched_inner_section_fails_while_outputs_are_centred(tmp_path):
+    run_operating_point(tmp_path, latched=1)
+    with pytest.raises(sweep.BenchError, match="integrator 2I"):
+        sweep.check_offsets(tmp_path, modes=(0,))
+
+
+def test_missing_mode_fails(tmp_path):
+    run_operating_point(tmp_path, latched=0)
+    with pytest.raises(Exception, match="op_m1.raw"):
+        sweep.check_offsets(tmp_path, modes=(0, 1))
+
+
+# Run folder
+
+def test_prepare_skips_levels_that_the_cells_define(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n.subckt pole1 a b\nr1 a b 1k\n.ends pole1\n")
+    folder = sweep.prepare(tmp_path / "run", ".temp 27\n", cells, code=5, parameters={"amplitude1": 0.01})
+    filter_text = (folder / "bench_filter.spice").read_text()
+    print("levels added: " + ", ".join(name for name in ("pole1", "pole2", "pole3", "licpoly")
+                                       if f".subckt {name} " in filter_text))
+    assert ".subckt pole1 " not in filter_text
+    assert ".subckt pole2 " in filter_text and ".subckt licpoly " in filter_text
+    setup = (folder / "bench_setup.spice").read_text()
+    assert ".param code=5" in setup and ".param amplitude1=0.01" in setup
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(sweep.BenchError, match="missing environment"):
+        sweep.corner_from_environment()

@@ -1,0 +1,63 @@
+# licpoly
+
+licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex bandpass filter in IHP SG13G2 at 1.2 V. Its lowpass prototype is a third-order Butterworth ladder in leapfrog form, and resistors between each I integrator and its Q partner shift every pole to the IF. The mode pin selects a 1 MHz IF with a 1 MHz bandwidth for 1 Mb/s, or a 2 MHz IF with a 2 MHz bandwidth for 2 Mb/s. Its main figure is image rejection, the gain at +IF over the gain at -IF.
+
+```
+ I path  inI ─Rsrc─Rin─►[ I1 ]──R12──►[ I2 ]──R23──►[ I3 ]──Riso──► outI  2 pF + wire
+                          ▲  └─Rt1─┘   │  ▲          │  └─Rt3─┘
+                          └────R21─────┘  └───R32────┘
+                        RIF1 ↕         RIF2 ↕        RIF3 ↕     (Q into I straight, I into Q crossed)
+ Q path  inQ ─Rsrc─Rin─►[ Q1 ]──R12──►[ Q2 ]──R23──►[ Q3 ]──Riso──► outQ  2 pF + wire
+
+ integrator = two-stage Miller OTA (ota.sp) + capacitor bank with phase-lead resistor (capbank.sp) per side
+ ibias 10 uA ─► bias ─► modebias ─► six OTA bias currents, doubled in the 2 MHz mode
+                  └──► vcm = vdd/2, modeb                 mode, trim[2:0] ─► every capbank and OTA
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Constant-shape mode scaling
+
+The 2 MHz mode halves every integrating capacitor and doubles every OTA's current, while the resistors stay the same. Each OTA's bias diode, tail, input pair, loads and output stage are built as two matched halves, and the 1 MHz mode turns one half off, so the current density and therefore every device's operating point is the same in both modes. The unity-gain frequency then doubles with the capacitance halved, the integrators' excess-phase error ΣG/(C·ωu) stays the same, and so does the phase-lead correction. The normalised response is therefore the same in both modes, the centre frequency and bandwidth scale by two, and one trim word centres both modes.
+
+## Running it
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make setup` | Creates `.venv` with numpy, scipy, matplotlib and pytest |
+| `make typical` | Runs every row bench at the typical corner and prints its table (`CORNER=ss_hot` picks another corner) |
+| `make check` | Runs the tests, then `signoff run signoff/licpoly.toml`, as CI does |
+| `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
+
+`make typical` takes about TYPICAL_MINUTES minutes on one core. The whole sign-off runs every bench at five corners of process, supply and temperature, and the response bench also over 20 fixed-seed mismatch samples.
+
+## Benches
+
+Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behind 1 kΩ on each side, and loads each output with a 2 pF cap_cmim and 50 fF of wire. The bias current comes from a 10 µA source from vdd, and the mode and trim pins are driven through 1 kΩ from static levels.
+
+| Bench | Kind | What it measures |
+|---|---|---|
+| response | command, `benches/response.py` | trim search at 27 °C and 1.2 V, then both modes at the corner: image rejection, swapped image rejection, centre and bandwidth errors, mode ratios |
+| noise | command, `benches/noise.py` | input-referred noise per branch, 0.5 to 1.5 MHz, 1 MHz mode |
+| im3 | command, `benches/im3.py` | IM3 of two quadrature tones set to 200 mVpp at the output, 1 MHz mode |
+| supply | deck, `benches/supply.sp` | supply current in each mode from a transient, typical corner |
+| startup | deck, `benches/startup.sp` | worst common-mode error of all six integrators and the outputs after start from rest, from 0 V and from vdd |
+| function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
+| stability | deck, `benches/stability.sp` | lowest phase margin of the differential and common-mode loops in integrator replicas |
+
+The trim search chooses the one code that minimises the larger centre-frequency error of the two modes, because the chip holds a single static trim word, and every row of both modes uses that code. The response bench prints the untrimmed error, at the nominal code 3, beside the figures. Image rejection is computed at the I and at the Q output, and the lower value is reported. The swapped figure comes from the same four transfer functions with the inputs exchanged, so in this linear analysis it equals the image rejection by construction. Every command bench fails its run when its deck ran at another temperature or supply than its corner, or when any of the six integrators or the outputs sits more than 30 mV from vdd/2 after the operating point.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file: `ota.sp`, `capbank.sp`, `bias.sp`, `modebias.sp`, the sections `pole1.sp` to `pole3.sp` and the top `licpoly.sp` |
+| `benches/` | ngspice decks and the scripts of the command benches |
+| `licpoly/` | raw-file reader, measurements, trim search and response sweep |
+| `signoff/` | `licpoly.toml`, the locked `licpoly.limits.toml` and `pending` |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the review table and the notes on design failures |
