@@ -1,6 +1,5 @@
-"""IM3 bench: trim search, then two quadrature tones in the 1 MHz mode"""
+"""IM3 bench"""
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -39,22 +38,14 @@ def main():
     choice = sweep.search(corner)
 
     # Measure the tone gains at the corner
-    folder = sweep.prepare(corner.folder / "gain", corner.header, corner.netlist, code=choice.code)
-    shutil.copy(sweep.BENCHES / "noise.sp", folder / "noise.sp")
-    log_text = ngspice.run("noise.sp", folder, outputs=("op_m0.raw", "noise_gain_i.raw", "noise_gain_q.raw"))
-    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
-    offset = sweep.check_offsets(folder, modes=(0,))
-    print(f"  worst common-mode offset {1e3 * offset:.1f} mV")
+    outputs = ("noise_gain_i.raw", "noise_gain_q.raw")
+    folder = sweep.run_at_corner(corner, "noise.sp", "gain", choice.code, outputs, modes=(0,))
     gains = tone_gains(folder)
 
     # Set each tone to 200 mVpp differential at the output
     amplitudes = {f"amplitude{k + 1}": OUTPUT_AMPLITUDE_V / gain for k, gain in enumerate(gains)}
     print("  input amplitudes " + ", ".join(f"{1e3 * value:.2f} mV" for value in amplitudes.values()))
-    folder = sweep.prepare(corner.folder / "im3", corner.header, corner.netlist, code=choice.code,
-                           parameters=amplitudes)
-    shutil.copy(sweep.BENCHES / "im3.sp", folder / "im3.sp")
-    log_text = ngspice.run("im3.sp", folder, outputs=("im3.raw",))
-    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
+    folder = sweep.run_at_corner(corner, "im3.sp", "im3", choice.code, ("im3.raw",), parameters=amplitudes)
 
     # Take the complex output spectrum
     plot = sweep.single_plot(folder / "im3.raw")

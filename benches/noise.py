@@ -1,6 +1,5 @@
-"""Noise bench: trim search, then input-referred noise in the 1 MHz mode"""
+"""Noise bench"""
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -21,13 +20,8 @@ def main():
     choice = sweep.search(corner)
 
     # Run noise and gains at the corner
-    folder = sweep.prepare(corner.folder / "noise", corner.header, corner.netlist, code=choice.code)
-    shutil.copy(sweep.BENCHES / "noise.sp", folder / "noise.sp")
-    outputs = ("op_m0.raw", "noise_i.raw", "noise_gain_i.raw", "noise_gain_q.raw")
-    log_text = ngspice.run("noise.sp", folder, outputs=outputs)
-    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
-    offset = sweep.check_offsets(folder, modes=(0,))
-    print(f"  worst common-mode offset {1e3 * offset:.1f} mV")
+    outputs = ("noise_i.raw", "noise_gain_i.raw", "noise_gain_q.raw")
+    folder = sweep.run_at_corner(corner, "noise.sp", "noise", choice.code, outputs, modes=(0,))
 
     # Refer the I output's noise to one input branch
     density = sweep.single_plot(folder / "noise_i.raw")

@@ -15,9 +15,7 @@ vsqn sqn 0 dc {vdd/2} ac 0 180
 .control
 set num_threads=1
 optran 0 0 0 100n 10u 0
-save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
-save v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in)
-save v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn)
+* Save every vector, because a save list leaves the noise analysis with no data
 
 * Check the operating point
 op

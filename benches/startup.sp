@@ -34,8 +34,10 @@ set num_threads=1
 save v(common) v(differential) v(vdd) v(temperature)
 
 * Start each mode from rest (1), from 0 V (2) and from vdd (3)
-* A start that leaves any integrator with more than 30 mV of differential
-* output is scored as 1000 mV, so a latched or oscillating section fails.
+* The figure is the largest common-mode error over the last 5 us, so a
+* common-mode oscillation counts at its peak. A start that leaves any
+* integrator with more than 30 mV of differential output is scored as
+* 1000 mV, so a latched or oscillating section fails.
 foreach m 0 1
   set worst = 0
   foreach case 1 2 3
@@ -54,7 +56,7 @@ foreach m 0 1
     end
     reset
     tran 20n 40u uic
-    meas tran common_end avg v(common) from=35u to=40u
+    meas tran common_end max v(common) from=35u to=40u
     meas tran differential_end max v(differential) from=35u to=40u
     let score = 1e3*common_end
     if differential_end > 0.03

@@ -125,12 +125,12 @@ def single_plot(path):
     return plots[0]
 
 
-def _read_response(folder, mode, code):
-    # Pair the I-alone and Q-alone runs into the four transfer functions
-    runs = {drive: single_plot(folder / f"sweep_m{mode}_c{code}_{drive}.raw") for drive in ("i", "q")}
+def read_response(folder, stem):
+    """Pair the I-alone and Q-alone runs STEM_i.raw and STEM_q.raw into four transfer functions."""
+    runs = {drive: single_plot(Path(folder) / f"{stem}_{drive}.raw") for drive in ("i", "q")}
     freq = np.real(runs["i"].scale)
     if not np.allclose(freq, np.real(runs["q"].scale)):
-        raise BenchError(f"mode {mode} code {code}: I and Q sweeps differ")
+        raise BenchError(f"{stem}: I and Q sweeps differ")
     def differential(plot, side):
         return plot[f"v(out{side}p)"] - plot[f"v(out{side}n)"]
     return Response(freq=freq, h_ii=differential(runs["i"], "i"), h_iq=differential(runs["q"], "i"),
@@ -146,7 +146,7 @@ def run_sweep(folder, temp, vdd):
     log_text = ngspice.run("sweep.sp", folder, outputs=outputs)
     ngspice.check_conditions(log_text, temp, vdd)
     worst_offset = check_offsets(folder)
-    responses = {(m, c): _read_response(folder, m, c) for m in MODES for c in CODES}
+    responses = {(m, c): read_response(folder, f"sweep_m{m}_c{c}") for m in MODES for c in CODES}
     return responses, worst_offset
 
 
@@ -166,10 +166,30 @@ def search(corner, say=print):
     return choice
 
 
-def measure_corner(corner, say=print):
-    """Run the sweep at the corner itself and return its responses."""
-    say(f"response sweep at {corner.temp:g} C and {corner.vdd:g} V")
-    folder = prepare(corner.folder / "corner", corner.header, corner.netlist)
-    responses, offset = run_sweep(folder, corner.temp, corner.vdd)
-    say(f"  worst common-mode offset {1e3 * offset:.1f} mV")
-    return responses
+def run_at_corner(corner, deck, name, code, outputs, modes=(), parameters=None):
+    """Run one bench deck at the corner's own temperature and supply.
+
+    The deck must write op_m<mode>.raw for every mode in modes, whose common
+    modes are then checked. Returns the run folder.
+    """
+    folder = prepare(corner.folder / name, corner.header, corner.netlist, code=code, parameters=parameters)
+    shutil.copy(BENCHES / deck, folder / deck)
+    outputs = list(outputs) + [f"op_m{mode}.raw" for mode in modes]
+    log_text = ngspice.run(deck, folder, outputs=outputs)
+    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
+    if modes:
+        offset = check_offsets(folder, modes=modes)
+        print(f"  {deck}: worst common-mode offset {1e3 * offset:.1f} mV", flush=True)
+    return folder
+
+
+def measure_corner(corner, code, say=print):
+    """Run both modes at the corner, at the searched code and at the nominal code.
+
+    Returns the responses keyed by (mode, "trimmed") and (mode, "nominal").
+    """
+    say(f"response at {corner.temp:g} C and {corner.vdd:g} V, code {code} and nominal code {NOMINAL_CODE}")
+    outputs = [f"response_m{m}_n{n}_{d}.raw" for m in MODES for n in (0, 1) for d in ("i", "q")]
+    folder = run_at_corner(corner, "response.sp", "corner", code, outputs, modes=MODES)
+    return {(m, name): read_response(folder, f"response_m{m}_n{n}")
+            for m in MODES for n, name in ((0, "trimmed"), (1, "nominal"))}

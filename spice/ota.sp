@@ -28,24 +28,46 @@ xmcm2_dummy cm2dummy cm2dummy vss vss sg13_lv_nmos w=1u l=2u $ copies the diode 
 * sense output common mode
 xrsense2_p outp cmsense2 vss rhigh w=0.5u l=184u $ about 500 kohm, an 8% load on the 30 kohm outputs
 xrsense2_n outn cmsense2 vss rhigh w=0.5u l=184u $ matched to the p side
+xcsense2_p outp cmsense2 cap_cmim w=7u l=7u $ smallest cmim, a lead that lifts every CM margin by about 8 deg
+xcsense2_n outn cmsense2 cap_cmim w=7u l=7u $ matched to the p side
 
-* stage-1 CMFB amplifier
+* stage-1 CMFB amplifier, two matched halves
 * It holds stage 1 at the bias diode voltage, so the drivers copy the bias density.
-xmcm1_tail_top cm1tail nbias cm1tail_stack vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
-xmcm1_tail_bot cm1tail_stack nbias vss vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
-xmcm1_sense cm1dummy cmsense1 cm1tail vss sg13_lv_nmos w=1u l=4u $ long channel keeps the loop gain and ugf moderate
-xmcm1_ref cmo1 ibias cm1tail vss sg13_lv_nmos w=1u l=4u $ matched to the sense device
-xmcm1_diode_1 cmo1 cmo1 cm1stack_1 vdd sg13_lv_pmos w=0.5u l=1u $ stack of four load units, a quarter unit current
-xmcm1_diode_2 cm1stack_1 cmo1 cm1stack_2 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
-xmcm1_diode_3 cm1stack_2 cmo1 cm1stack_3 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
-xmcm1_diode_4 cm1stack_3 cmo1 vdd vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+* Half B doubles tail, pair and diode in the 2 MHz mode, so the diode keeps its
+* gm per load gate and the CM loop keeps its pole and margin.
+xmcm1_tail_top_a cm1tail_a nbias cm1tail_stack_a vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
+xmcm1_tail_bot_a cm1tail_stack_a nbias vss vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
+xmcm1_tail_top_b cm1tail_b tailgate_b cm1tail_stack_b vss sg13_lv_nmos w=1.7u l=2u ng=2 $ copy of half A, off with the tail half B
+xmcm1_tail_bot_b cm1tail_stack_b tailgate_b vss vss sg13_lv_nmos w=1.7u l=2u ng=2 $ copy of half A, off with the tail half B
+xmcm1_sense_a cm1dummy cmsense1 cm1tail_a vss sg13_lv_nmos w=1u l=4u $ long channel keeps the loop gain and ugf moderate
+xmcm1_ref_a cmo1 ibias cm1tail_a vss sg13_lv_nmos w=1u l=4u $ matched to the sense device
+xmcm1_sense_b cm1dummy cmsense1 cm1tail_b vss sg13_lv_nmos w=1u l=4u $ copy of half A for the 2 MHz mode
+xmcm1_ref_b cmo1 ibias cm1tail_b vss sg13_lv_nmos w=1u l=4u $ copy of half A for the 2 MHz mode
+xmcm1_diode_a1 cmo1 cmo1 cm1stack_a1 vdd sg13_lv_pmos w=0.5u l=1u $ stack of four load units, a quarter unit current
+xmcm1_diode_a2 cm1stack_a1 cmo1 cm1stack_a2 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_a3 cm1stack_a2 cmo1 cm1stack_a3 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_a4 cm1stack_a3 cmo1 vdd vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_b1 cmo1 cm1gate_b cm1stack_b1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the stack for the 2 MHz mode
+xmcm1_diode_b2 cm1stack_b1 cm1gate_b cm1stack_b2 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_b3 cm1stack_b2 cm1gate_b cm1stack_b3 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_b4 cm1stack_b3 cm1gate_b vdd vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xsstack_n cmo1 mode cm1gate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsstack_p cmo1 modeb cm1gate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsstack_off cm1gate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * match the sense-side drain to the diode side
 * A drain at vdd would shift the pair's balance by its DIBL.
-xmcm1_dummy_1 cm1dummy cm1dummy cm1dummy_1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
-xmcm1_dummy_2 cm1dummy_1 cm1dummy cm1dummy_2 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
-xmcm1_dummy_3 cm1dummy_2 cm1dummy cm1dummy_3 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
-xmcm1_dummy_4 cm1dummy_3 cm1dummy vdd vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_a1 cm1dummy cm1dummy cm1dummy_a1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_a2 cm1dummy_a1 cm1dummy cm1dummy_a2 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_a3 cm1dummy_a2 cm1dummy cm1dummy_a3 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_a4 cm1dummy_a3 cm1dummy vdd vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
+xmcm1_dummy_b1 cm1dummy cm1dummygate_b cm1dummy_b1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
+xmcm1_dummy_b2 cm1dummy_b1 cm1dummygate_b cm1dummy_b2 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
+xmcm1_dummy_b3 cm1dummy_b2 cm1dummygate_b cm1dummy_b3 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
+xmcm1_dummy_b4 cm1dummy_b3 cm1dummygate_b vdd vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
+xsdummy_n cm1dummy mode cm1dummygate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsdummy_p cm1dummy modeb cm1dummygate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
+xsdummy_off cm1dummygate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * sense stage-1 common mode
 xrsense1_p firstp cmsense1 vss rhigh w=0.5u l=1000u $ about 2.7 Mohm, well above the stage-1 output resistance
