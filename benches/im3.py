@@ -7,10 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from licpoly import measure, ngspice, rawfile, sweep, trim  # noqa: E402
+from licpoly import measure, sweep  # noqa: E402
 
 TONES_HZ = (0.9e6, 1.1e6)
 OUTPUT_AMPLITUDE_V = 0.1
+TONE_TOLERANCE = 0.1
 
 
 def tone_gains(folder):
@@ -53,6 +54,11 @@ def main():
     v_i = np.real(plot["v(outip)"] - plot["v(outin)"])
     v_q = np.real(plot["v(outqp)"] - plot["v(outqn)"])
     result = measure.im3(time, v_i, v_q, *TONES_HZ)
+
+    # Check that the tones reached the output level
+    if abs(result.tone_amplitude / OUTPUT_AMPLITUDE_V - 1) > TONE_TOLERANCE:
+        raise sweep.BenchError(f"the smaller output tone is {1e3 * result.tone_amplitude:.1f} mV, "
+                               f"not {1e3 * OUTPUT_AMPLITUDE_V:.0f} mV within {100 * TONE_TOLERANCE:.0f}%")
     print(f"  tone {1e3 * result.tone_amplitude:.1f} mV, product {1e6 * result.product_amplitude:.1f} uV "
           f"at {result.product_frequency / 1e6:+.2f} MHz")
     print(f"trim_code = {choice.code}")
@@ -60,9 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sweep.BenchError, ngspice.SimulationError, rawfile.RawFileError,
-            measure.MeasurementError, trim.TrimError) as error:
-        print(f"im3 bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sweep.run_bench("im3", main)

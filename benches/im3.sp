@@ -8,14 +8,16 @@ licpoly two-tone intermodulation
 * Drive two quadrature tones at +IF
 * Each side carries half the differential amplitude. I is a cosine and Q a
 * sine, so Q lags I and both tones fall on the positive side of the spectrum.
+* The first source of each pair holds vdd/2 as its sine's offset, because a
+* SIN source's dc value applies to the operating point alone.
 vsupply vdd 0 {vdd}
-vsip1 sip sip2 dc {vdd/2} sin(0 {amplitude1/2} 0.9e6 0 0 90)
+vsip1 sip sip2 dc {vdd/2} sin({vdd/2} {amplitude1/2} 0.9e6 0 0 90)
 vsip2 sip2 0 sin(0 {amplitude2/2} 1.1e6 0 0 90)
-vsin1 sin sin2 dc {vdd/2} sin(0 {-amplitude1/2} 0.9e6 0 0 90)
+vsin1 sin sin2 dc {vdd/2} sin({vdd/2} {-amplitude1/2} 0.9e6 0 0 90)
 vsin2 sin2 0 sin(0 {-amplitude2/2} 1.1e6 0 0 90)
-vsqp1 sqp sqp2 dc {vdd/2} sin(0 {amplitude1/2} 0.9e6 0 0 0)
+vsqp1 sqp sqp2 dc {vdd/2} sin({vdd/2} {amplitude1/2} 0.9e6 0 0 0)
 vsqp2 sqp2 0 sin(0 {amplitude2/2} 1.1e6 0 0 0)
-vsqn1 sqn sqn2 dc {vdd/2} sin(0 {-amplitude1/2} 0.9e6 0 0 0)
+vsqn1 sqn sqn2 dc {vdd/2} sin({vdd/2} {-amplitude1/2} 0.9e6 0 0 0)
 vsqn2 sqn2 0 sin(0 {-amplitude2/2} 1.1e6 0 0 0)
 
 .control

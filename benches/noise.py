@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from licpoly import measure, ngspice, rawfile, sweep, trim  # noqa: E402
+from licpoly import measure, sweep  # noqa: E402
 
 BAND_HZ = (0.5e6, 1.5e6)
 
@@ -38,9 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sweep.BenchError, ngspice.SimulationError, rawfile.RawFileError,
-            measure.MeasurementError, trim.TrimError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sweep.run_bench("noise", main)

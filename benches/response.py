@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from licpoly import measure, ngspice, rawfile, sweep, trim  # noqa: E402
+from licpoly import measure, sweep, trim  # noqa: E402
 
 BANDWIDTH_HZ = {0: 1.0e6, 1: 2.0e6}
 SUFFIX = {0: "1m", 1: "2m"}
@@ -55,9 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sweep.BenchError, ngspice.SimulationError, rawfile.RawFileError,
-            measure.MeasurementError, trim.TrimError) as error:
-        print(f"response bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sweep.run_bench("response", main)

@@ -66,9 +66,9 @@ foreach m 0 1
         alter vsqp acmag = 0
         alter vsqn acmag = 0
         if $m = 0
-          ac lin 341 0.3e6 2e6
+          ac lin 461 0.2e6 2.5e6
         else
-          ac lin 341 0.6e6 4e6
+          ac lin 461 0.4e6 5e6
         end
         write $name_i v(outip) v(outin) v(outqp) v(outqn)
 
@@ -77,9 +77,9 @@ foreach m 0 1
         alter vsqp acmag = 0.5
         alter vsqn acmag = 0.5
         if $m = 0
-          ac lin 341 0.3e6 2e6
+          ac lin 461 0.2e6 2.5e6
         else
-          ac lin 341 0.6e6 4e6
+          ac lin 461 0.4e6 5e6
         end
         write $name_q v(outip) v(outin) v(outqp) v(outqn)
       end

@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,6 +32,16 @@ COMMON_MODE_PAIRS = {
 
 class BenchError(Exception):
     """A bench that cannot give its figures."""
+
+
+def run_bench(name, main):
+    """Run a command bench's main and turn any failure into a message and exit 1."""
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, rawfile.RawFileError,
+            measure.MeasurementError, trim.TrimError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 @dataclass

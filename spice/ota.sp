@@ -150,8 +150,8 @@ xsshort_np compstep_p modeb stepmid_p vss sg13_lv_nmos w=0.3u l=0.13u $ shorts t
 xsshort_pp compstep_p mode stepmid_p vdd sg13_lv_pmos w=0.3u l=0.13u $ shorts the idle step
 xsshort_nn compstep_n modeb stepmid_n vss sg13_lv_nmos w=0.3u l=0.13u $ shorts the idle step
 xsshort_pn compstep_n mode stepmid_n vdd sg13_lv_pmos w=0.3u l=0.13u $ shorts the idle step
-xcstep_p compstep_p stepmid_p cap_cmim w=10u l=10u $ 0.15 pF, centres the fu ratio over the corners
-xcstep_n compstep_n stepmid_n cap_cmim w=10u l=10u $ matched to the p side
+xcstep_p compstep_p stepmid_p cap_cmim w=7u l=7u $ 0.08 pF, the smallest cmim, centres the bandwidth ratio over the corners
+xcstep_n compstep_n stepmid_n cap_cmim w=7u l=7u $ matched to the p side
 xrstep_p outp stepmid_p vss rppd w=1u l=1u $ about 0.3 kohm in series with the switch resistance
 xrstep_n outn stepmid_n vss rppd w=1u l=1u $ matched to the p side
 

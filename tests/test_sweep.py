@@ -1,6 +1,5 @@
 """Response sweep plumbing tests"""
 
-import shutil
 import subprocess
 from pathlib import Path
 

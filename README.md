@@ -16,11 +16,15 @@ licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex ban
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the schematic netlists with estimated wire loads, in `signoff sim` runs of each bench at each corner on this revision. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
+
+RESULTS_ROWS
+
+All binding rows that have a bench are met on the schematic. Open items are listed in `signoff/pending`, which CI prints.
 
 ## Constant-shape mode scaling
 
-The 2 MHz mode halves every integrating capacitor and doubles every OTA's current, while the resistors stay the same. Each OTA's bias diode, tail, input pair, loads and output stage are built as two matched halves, and the 1 MHz mode turns one half off, so the current density and therefore every device's operating point is the same in both modes. The unity-gain frequency then doubles with the capacitance halved, the integrators' excess-phase error ΣG/(C·ωu) stays the same, and so does the phase-lead correction. The normalised response is therefore the same in both modes, the centre frequency and bandwidth scale by two, and one trim word centres both modes.
+The 2 MHz mode halves every integrating capacitor and doubles every OTA's current, while the resistors stay the same. Each OTA's bias diode, tail, input pair, loads and output stage are built as two matched halves, and the 1 MHz mode turns one half off, so the current density and therefore every device's operating point is the same in both modes. The unity-gain frequency then doubles with the capacitance halved, the integrators' excess-phase error ΣG/(C·ωu) stays the same, and so does the phase-lead correction. The normalised response is therefore the same in both modes, the centre frequency and bandwidth scale by two, and one trim word centres both modes. Part of each OTA's load does not scale with the mode (the sampling capacitor behind the isolation resistor, the wiring and the sense capacitors), so a small Miller capacitance step is switched in for the 2 MHz mode to hold the bandwidth ratio near two.
 
 ## Running it
 
@@ -30,10 +34,11 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 |---|---|
 | `make setup` | Creates `.venv` with numpy, scipy, matplotlib and pytest |
 | `make typical` | Runs every row bench at the typical corner and prints its table (`CORNER=ss_hot` picks another corner) |
+| `make test` | Runs the pytest tests of the measurement code, the trim search and the run folders |
 | `make check` | Runs the tests, then `signoff run signoff/licpoly.toml`, as CI does |
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
 
-`make typical` takes about TYPICAL_MINUTES minutes on one core. The whole sign-off runs every bench at five corners of process, supply and temperature, and the response bench also over 20 fixed-seed mismatch samples.
+`make typical` takes about 25 minutes on one core. The whole sign-off runs every bench at five corners of process, supply and temperature, and the response bench also over 20 fixed-seed mismatch samples.
 
 ## Benches
 
@@ -48,6 +53,8 @@ Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behin
 | startup | deck, `benches/startup.sp` | worst common-mode error of all six integrators and the outputs after start from rest, from 0 V and from vdd |
 | function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
 | stability | deck, `benches/stability.sp` | lowest phase margin of the differential and common-mode loops in integrator replicas |
+
+The stability bench places each OTA in a replica of its integrator built from cap_cmim and rppd, feeds its bias current and vcm from ideal sources, and opens each loop with an L-C break. The noise figure includes the rppd resistors' thermal noise, which `tests/test_kit_noise.py` checks against 4kTR for one resistor.
 
 The trim search chooses the one code that minimises the larger centre-frequency error of the two modes, because the chip holds a single static trim word, and every row of both modes uses that code. The response bench prints the untrimmed error, at the nominal code 3, beside the figures. Image rejection is computed at the I and at the Q output, and the lower value is reported. The swapped figure comes from the same four transfer functions with the inputs exchanged, so in this linear analysis it equals the image rejection by construction. Every command bench fails its run when its deck ran at another temperature or supply than its corner, or when any of the six integrators or the outputs sits more than 30 mV from vdd/2 after the operating point.
 
