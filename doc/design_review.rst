@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of licpoly was reviewed before design by reading and by hand or
-numpy calculation; no circuit was simulated in that review. A second reading
-of the plan and the specification added cases R1 to R4. Each row names the
-failing case, its severity, the fix in the design and the test or sign-off
-row in this project that covers it.
+The table holds the faults found in the plan of licpoly before design, by
+hand and numpy calculation with no circuit simulated (DR1 to DR11), and the
+cases found in a second reading of the plan and the specification (R1 to
+R4). Each row names the failing case, its severity, the fix in the design and
+the test or sign-off row in this project that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,47 @@ licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex ban
 
 The table gives the worst figure of each row of `signoff/licpoly.limits.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the schematic netlists with estimated wire loads, in `signoff sim` runs of each bench at each corner on this revision. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
 
-RESULTS_ROWS
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| image_rejection_1m | at least 30 dB | 34.8 dB | ff_cold |
+| image_rejection_2m | at least 30 dB | 34.97 dB | ff_cold |
+| image_rejection_mismatch_1m | at least 28 dB | 33.57 dB | tt sample 16 |
+| image_rejection_mismatch_2m | at least 28 dB | 33.53 dB | tt sample 1 |
+| centre_frequency_1m | -5 to 5 % | 1.595 % | ss_cold |
+| centre_frequency_2m | -5 to 5 % | -1.953 % | ff_hot |
+| noise_1m | at most 150 uVrms | 81.09 uVrms | ss_hot |
+| im3_1m | at most -40 dBc | -75.26 dBc | ff_hot |
+| supply_1m | at most 350 uA | 292.9 uA | tt |
+| supply_2m | at most 600 uA | 560.7 uA | tt |
+| image_rejection_stretch_1m (stretch) | at least 33 dB | 34.8 dB | ff_cold |
+| image_rejection_stretch_2m (stretch) | at least 33 dB | 34.97 dB | ff_cold |
+| function_1m | at least 30 dB | 35.84 dB | tt |
+| function_2m | at least 30 dB | 36.16 dB | tt |
+| passband_swap_1m | at least 30 dB | 34.8 dB | ff_cold |
+| passband_swap_2m | at least 30 dB | 34.97 dB | ff_cold |
+| output_cm_1m | at most 30 mV | 18.2 mV | ss_cold |
+| output_cm_2m | at most 30 mV | 16.49 mV | ff_hot |
+| mode_scale_fc | 1.9 to 2.1 | 1.986 | ss_hot |
+| mode_scale_bw | 1.9 to 2.1 | 1.95 | ss_hot |
+| bandwidth_1m | -10 to 10 % | -3.327 % | ss_hot |
+| bandwidth_2m | -10 to 10 % | -5.734 % | ss_hot |
+| stability_diff_1m | at least 45 deg | 45.74 deg | ff_cold |
+| stability_diff_2m | at least 45 deg | 51.49 deg | ff_hot |
+| stability_cm_1m | at least 45 deg | 69.22 deg | ff_hot |
+| stability_cm_2m | at least 45 deg | 58.82 deg | ss_cold |
+| model_agreement | at most 3 dB | not built yet | |
+
+The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself are:
+
+| Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
+|---|---|---|---|
+| tt | 3 | +0.21 / -0.38 % | +0.21 / -0.38 % |
+| ss_cold | 0 | -17.2 / -17.4 % | +1.60 / +1.12 % |
+| ss_hot | 0 | -18.5 / -18.9 % | -0.06 / -0.74 % |
+| ff_cold | 7 | +24.7 / +24.2 % | -0.20 / -0.50 % |
+| ff_hot | 7 | +22.9 / +22.1 % | -1.58 / -1.95 % |
+
+The untrimmed error is that of the nominal code 3.
 
 All binding rows that have a bench are met on the schematic. Open items are listed in `signoff/pending`, which CI prints.
 
