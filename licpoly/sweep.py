@@ -148,17 +148,29 @@ def read_response(folder, stem):
                     h_qi=differential(runs["i"], "q"), h_qq=differential(runs["q"], "q"))
 
 
-def run_sweep(folder, temp, vdd):
-    """Run every mode and code in folder and return the responses with the worst offset."""
+def run_deck(folder, deck, outputs, temp, vdd, modes=()):
+    """Run a bench deck in a prepared folder and check what it ran at.
+
+    The deck must write op_m<mode>.raw for every mode in modes, whose common
+    modes are then checked. Returns the worst common-mode offset, or None.
+    """
     folder = Path(folder)
-    shutil.copy(BENCHES / "sweep.sp", folder / "sweep.sp")
-    outputs = [f"sweep_m{m}_c{c}_{d}.raw" for m in MODES for c in CODES for d in ("i", "q")]
-    outputs += [f"op_m{m}.raw" for m in MODES]
-    log_text = ngspice.run("sweep.sp", folder, outputs=outputs)
+    shutil.copy(BENCHES / deck, folder / deck)
+    outputs = list(outputs) + [f"op_m{mode}.raw" for mode in modes]
+    log_text = ngspice.run(deck, folder, outputs=outputs)
     ngspice.check_conditions(log_text, temp, vdd)
-    worst_offset = check_offsets(folder)
-    responses = {(m, c): read_response(folder, f"sweep_m{m}_c{c}") for m in MODES for c in CODES}
-    return responses, worst_offset
+    if not modes:
+        return None
+    offset = check_offsets(folder, modes=modes)
+    print(f"  {deck}: worst common-mode offset {1e3 * offset:.1f} mV", flush=True)
+    return offset
+
+
+def run_sweep(folder, temp, vdd):
+    """Run every mode and code in folder and return their responses."""
+    outputs = [f"sweep_m{m}_c{c}_{d}.raw" for m in MODES for c in CODES for d in ("i", "q")]
+    run_deck(folder, "sweep.sp", outputs, temp, vdd, modes=MODES)
+    return {(m, c): read_response(folder, f"sweep_m{m}_c{c}") for m in MODES for c in CODES}
 
 
 def search(corner, say=print):
@@ -166,7 +178,7 @@ def search(corner, say=print):
     say(f"trim search at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
     header = ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD)
     folder = prepare(corner.folder / "search", header, corner.netlist)
-    responses, _ = run_sweep(folder, TRIM_TEMP, TRIM_VDD)
+    responses = run_sweep(folder, TRIM_TEMP, TRIM_VDD)
     centres = {"1m": [responses[(0, c)].passband().centre for c in CODES],
                "2m": [responses[(1, c)].passband().centre for c in CODES]}
     for code in CODES:
@@ -178,19 +190,9 @@ def search(corner, say=print):
 
 
 def run_at_corner(corner, deck, name, code, outputs, modes=(), parameters=None):
-    """Run one bench deck at the corner's own temperature and supply.
-
-    The deck must write op_m<mode>.raw for every mode in modes, whose common
-    modes are then checked. Returns the run folder.
-    """
+    """Run one bench deck at the corner's own temperature and supply and return its folder."""
     folder = prepare(corner.folder / name, corner.header, corner.netlist, code=code, parameters=parameters)
-    shutil.copy(BENCHES / deck, folder / deck)
-    outputs = list(outputs) + [f"op_m{mode}.raw" for mode in modes]
-    log_text = ngspice.run(deck, folder, outputs=outputs)
-    ngspice.check_conditions(log_text, corner.temp, corner.vdd)
-    if modes:
-        offset = check_offsets(folder, modes=modes)
-        print(f"  {deck}: worst common-mode offset {1e3 * offset:.1f} mV", flush=True)
+    run_deck(folder, deck, outputs, corner.temp, corner.vdd, modes=modes)
     return folder
 
 
