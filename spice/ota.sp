@@ -83,10 +83,10 @@ xstail_p nbias modeb tailgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, c
 xstail_off tailgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * input pair, two matched halves
-xmin_ap casp inp tail_a vss sg13_lv_nmos w=8u l=1u ng=2 $ 4 uA weak inversion, 8 um2 keeps the input near 35 fF
-xmin_an casn inn tail_a vss sg13_lv_nmos w=8u l=1u ng=2 $ matched to xmin_ap
-xmin_bp casp inp tail_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, off with its tail in the 1 MHz mode
-xmin_bn casn inn tail_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, off with its tail in the 1 MHz mode
+xmin_ap casp_a inp tail_a vss sg13_lv_nmos w=8u l=1u ng=2 $ 4 uA weak inversion, 8 um2 keeps the input near 35 fF
+xmin_an casn_a inn tail_a vss sg13_lv_nmos w=8u l=1u ng=2 $ matched to xmin_ap
+xmin_bp casp_b inp tail_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, off with its tail in the 1 MHz mode
+xmin_bn casn_b inn tail_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, off with its tail in the 1 MHz mode
 
 * cascode gate one VSG above the tail node
 * A gate on the bias diode left the pair in triode at ss_cold, so the gate
@@ -94,9 +94,13 @@ xmin_bn casn inn tail_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, off wi
 xmcasbias_source casgate ibias vdd vdd sg13_lv_pmos w=0.2u l=0.3u $ about 0.2 uA from the bias diode
 xmcasbias_follower vss tail_a casgate vdd sg13_lv_pmos w=0.5u l=2u $ body at vdd for a VSG near 0.45 V
 
-* cascodes
-xmcas_p firstp casgate casp vss sg13_lv_nmos w=8u l=1u ng=2 $ small source node keeps its pole above 200 MHz
-xmcas_n firstn casgate casn vss sg13_lv_nmos w=8u l=1u ng=2 $ matched to xmcas_p
+* cascodes, two matched halves
+* Each pair half has its own cascode, so every cascode carries one half's
+* current in both modes and the pair keeps its drain margin in the 2 MHz mode.
+xmcas_ap firstp casgate casp_a vss sg13_lv_nmos w=8u l=1u ng=2 $ small source node keeps its pole above 200 MHz
+xmcas_an firstn casgate casn_a vss sg13_lv_nmos w=8u l=1u ng=2 $ matched to xmcas_ap
+xmcas_bp firstp casgate casp_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, idle with its pair in the 1 MHz mode
+xmcas_bn firstn casgate casn_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A, idle with its pair in the 1 MHz mode
 
 * start-up helpers
 * They take the tail current only when the inputs fall below nbias, so a dead
