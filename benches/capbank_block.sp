@@ -5,12 +5,6 @@ Capacitor bank block bench
 .param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
 .param bit2 = {floor(code / 4)}
 
-* Drive the virtual-ground side
-vvg vg 0 dc {vdd / 2} ac 1
-
-* Hold the output side
-vout out 0 dc {vdd / 2}
-
 * Set mode and trim through 1 kohm
 vmodeb modeb_level 0 dc {vdd * (1 - mode)}
 rmodeb modeb_level modeb 1k
@@ -21,100 +15,103 @@ rtrim1 trim1_level trim1 1k
 vtrim2 trim2_level 0 dc {vdd * bit2}
 rtrim2 trim2_level trim2 1k
 
-* Place the section-1 bank
-xbank vg out modeb trim0 trim1 trim2 0 capbank cbase=2.2p cstep=0.2p rlead=2.8k
+* Place each section's bank
+* Each bank's virtual-ground side is driven and its output side held at vdd/2.
+vvg1 vg1 0 dc {vdd / 2} ac 1
+vout1 out1 0 dc {vdd / 2}
+xbank1 vg1 out1 modeb trim0 trim1 trim2 0 capbank cbase=2.032p cstep=0.150p rlead=2.8k
+vvg2 vg2 0 dc {vdd / 2} ac 1
+vout2 out2 0 dc {vdd / 2}
+xbank2 vg2 out2 modeb trim0 trim1 trim2 0 capbank cbase=5.035p cstep=0.372p rlead=1.1k
+vvg3 vg3 0 dc {vdd / 2} ac 1
+vout3 out3 0 dc {vdd / 2}
+xbank3 vg3 out3 modeb trim0 trim1 trim2 0 capbank cbase=2.457p cstep=0.181p rlead=2.3k
 
 .control
 set num_threads=1
-let worst_1m = 0
-let worst_2m = 0
-let worst_cp_1m = 0
-let worst_cp_2m = 0
+set loss_1m = 0
+set loss_2m = 0
+set cp_1m = 0
+set cp_2m = 0
+set ratio_low = 9
+set ratio_high = 0
 
 * Sweep both modes and every code
-foreach modeval 0 1
-  foreach k 0 1 2 3 4 5 6 7
+foreach k 0 1 2 3 4 5 6 7
+  foreach modeval 0 1
     echo "capbank_block: mode $modeval code $k"
     alterparam mode = $modeval
     alterparam code = $k
     reset
     ac lin 5 1e6 3e6
-
-    * Split bank impedance at the lead node
-    * Report as Ron everything in series but the lead resistor. That includes the lead node's
-    * own parasitic, which adds up to 60 ohm in the 2 MHz mode, where half B hangs on it.
-    let zbank = 1 / i(vout)
-    let zcaps = (v(vg) - v(xbank.lead)) / i(vout)
-    let zlead = v(xbank.lead) / i(vout)
-    let omega = 2 * pi * frequency
+    let omega = 2 * pi * real(frequency)
 
     * Pick the mode frequencies
+    * Capacitance is read at the bottom of the band and the loss at its top.
     if $modeval = 0
       let at_cap = 0
-      let at_ron = 1
+      let at_loss = 1
     else
       let at_cap = 2
-      let at_ron = 4
+      let at_loss = 4
     end
 
-    * Extract capacitance and losses
-    let cap_pf = -1e12 / (omega[at_cap] * imag(zbank[at_cap]))
-    let ron_ohm = real(zcaps[at_ron])
-    let lead_ohm = real(zlead[at_cap])
-    let loss = -real(zcaps[at_ron]) / imag(zcaps[at_ron])
-    let cp_ff = 1e15 * imag(-i(vvg)[at_cap] - i(vout)[at_cap]) / omega[at_cap]
+    foreach section 1 2 3
+      * Split bank impedance at the lead node
+      * Everything in series but the lead resistor counts as switch loss,
+      * including the lead node's own parasitic.
+      let zbank = 1 / i(vout{$section})
+      let zcaps = (v(vg{$section}) - v(xbank{$section}.lead)) / i(vout{$section})
+      let cap_pf = -1e12 / (omega[at_cap] * imag(zbank[at_cap]))
+      let loss = -real(zcaps[at_loss]) / imag(zcaps[at_loss])
+      let cp_ff = 1e15 * imag(-i(vvg{$section})[at_cap] - i(vout{$section})[at_cap]) / omega[at_cap]
+      echo "section{$section}_mode{$modeval}_code{$k}: cap_pf = $&cap_pf loss = $&loss cp_ff = $&cp_ff"
 
-    * Report this code
-    if $modeval = 0
-      echo "cap_1m_code{$k}_pf = $&cap_pf"
-      echo "ron_1m_code{$k}_ohm = $&ron_ohm"
-    else
-      echo "cap_2m_code{$k}_pf = $&cap_pf"
-      echo "ron_2m_code{$k}_ohm = $&ron_ohm"
-    end
-
-    * Carry results past this plot
-    set cap_text = "$&cap_pf"
-    set loss_text = "$&loss"
-    set cp_text = "$&cp_ff"
-    set lead_text = "$&lead_ohm"
-    setplot const
-    let cap_now = $cap_text
-    let loss_now = $loss_text
-    let cp_now = $cp_text
-
-    * Track the worst figures
-    if $modeval = 0
-      let worst_1m = max(worst_1m, loss_now)
-      let worst_cp_1m = max(worst_cp_1m, cp_now)
-    else
-      let worst_2m = max(worst_2m, loss_now)
-      let worst_cp_2m = max(worst_cp_2m, cp_now)
-    end
-
-    * Keep code 3 for the mode ratio
-    if $k = 3
+      * Track the worst figures
       if $modeval = 0
-        let cap_1m_code3 = cap_now
-        let rlead_ohm = $lead_text
+        if loss gt $loss_1m
+          set loss_1m = "$&loss"
+        end
+        if cp_ff gt $cp_1m
+          set cp_1m = "$&cp_ff"
+        end
+        set cap_1m_s{$section} = "$&cap_pf"
       else
-        let cap_2m_code3 = cap_now
+        if loss gt $loss_2m
+          set loss_2m = "$&loss"
+        end
+        if cp_ff gt $cp_2m
+          set cp_2m = "$&cp_ff"
+        end
+
+        * Compare the modes at this code
+        if $section = 1
+          let ratio = $cap_1m_s1 / cap_pf
+        end
+        if $section = 2
+          let ratio = $cap_1m_s2 / cap_pf
+        end
+        if $section = 3
+          let ratio = $cap_1m_s3 / cap_pf
+        end
+        if ratio lt $ratio_low
+          set ratio_low = "$&ratio"
+        end
+        if ratio gt $ratio_high
+          set ratio_high = "$&ratio"
+        end
       end
     end
-    destroy all
   end
 end
 
 * Report bank summary
-let mode_ratio = cap_1m_code3 / cap_2m_code3
-echo "ron_c_w_1m = $&worst_1m"
-echo "ron_c_w_2m = $&worst_2m"
-echo "mode_ratio = $&mode_ratio"
-let worst_cp = max(worst_cp_1m, worst_cp_2m)
-echo "cp_vg_1m_ff = $&worst_cp_1m"
-echo "cp_vg_2m_ff = $&worst_cp_2m"
-echo "cp_vg_ff = $&worst_cp"
-echo "rlead_ohm = $&rlead_ohm"
+echo "ron_c_w_1m = $loss_1m"
+echo "ron_c_w_2m = $loss_2m"
+echo "cp_vg_1m_ff = $cp_1m"
+echo "cp_vg_2m_ff = $cp_2m"
+echo "mode_ratio_low = $ratio_low"
+echo "mode_ratio_high = $ratio_high"
 .endc
 
 .end
