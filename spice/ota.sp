@@ -26,8 +26,8 @@ xmcm2_diode cmo2 cmo2 vss vss sg13_lv_nmos w=1u l=2u $ one sink unit, 40 to 1 in
 xmcm2_dummy cm2dummy cm2dummy vss vss sg13_lv_nmos w=1u l=2u $ copies the diode drain voltage for balance
 
 * sense output common mode
-xrsense2_p outp cmsense2 vss rhigh w=0.5u l=184u $ about 500 kohm, an 8% load on the 30 kohm outputs
-xrsense2_n outn cmsense2 vss rhigh w=0.5u l=184u $ matched to the p side
+xrsense2_p outp cmsense2 vss rhigh w=0.5u l=22.405u b=7 $ about 500 kohm in eight legs, an 8% load on the 30 kohm outputs
+xrsense2_n outn cmsense2 vss rhigh w=0.5u l=22.405u b=7 $ matched to the p side
 xcsense2_p outp cmsense2 cap_cmim w=7u l=7u $ smallest cmim, a lead that lifts every CM margin by about 8 deg
 xcsense2_n outn cmsense2 cap_cmim w=7u l=7u $ matched to the p side
 
@@ -70,8 +70,8 @@ xsdummy_p cm1dummy modeb cm1dummygate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate s
 xsdummy_off cm1dummygate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * sense stage-1 common mode
-xrsense1_p firstp cmsense1 vss rhigh w=0.5u l=1000u $ about 2.7 Mohm, well above the stage-1 output resistance
-xrsense1_n firstn cmsense1 vss rhigh w=0.5u l=1000u $ matched to the p side
+xrsense1_p firstp cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ about 2.7 Mohm in forty legs, well above the stage-1 output resistance
+xrsense1_n firstn cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ matched to the p side
 xcsense1_p firstp cmsense1 cap_cmim w=7u l=7u $ smallest cmim, bypasses the sense pole of the CM loop
 xcsense1_n firstn cmsense1 cap_cmim w=7u l=7u $ matched to the p side
 
@@ -137,8 +137,8 @@ xssink_p cmg2 modeb sinkgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, ca
 xssink_off sinkgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * Miller compensation with nulling resistor
-xrnull_p outp millerp vss rppd w=1u l=38u $ about 10 kohm, above 1/gm2 for a left-half-plane zero
-xrnull_n outn millern vss rppd w=1u l=38u $ matched to the p side
+xrnull_p outp millerp vss rppd w=1u l=18.365u b=1 $ about 10 kohm in two legs, above 1/gm2 for a left-half-plane zero
+xrnull_n outn millern vss rppd w=1u l=18.365u b=1 $ matched to the p side
 xcmiller_p firstp millerp cap_cmim w=14u l=14u $ 0.29 pF sets fu near 25 MHz with the replica load
 xcmiller_n firstn millern cap_cmim w=14u l=14u $ matched to the p side
 

@@ -1,0 +1,723 @@
+"""Section 1 layout"""
+
+import os
+import re
+import sys
+
+import klayout.db as db
+
+# Device sizes, one line for each schematic instance
+# Values are w (total over all fingers) and l in um, and the number of drawn
+# fingers. Resistors give l of one leg and the bends b, capacitors the plate
+# side. Each line must agree with spice/ota.sp, spice/capbank.sp or spice/pole1.sp.
+SIZES = {
+    # OTA bias
+    "xmbias_a": (4.8, 0.3, 2),
+    "xmbias_b": (4.8, 0.3, 2),
+    "xsbias_n": (0.3, 0.13, 1),
+    "xsbias_p": (0.3, 0.13, 1),
+    "xsbias_off": (0.3, 0.13, 1),
+    "xmnbias_source": (0.4, 0.3, 1),
+    "xmnbias_diode": (1.0, 2.0, 1),
+
+    # OTA stage-2 CMFB
+    "xmcm2_tail": (0.6, 0.3, 1),
+    "xmcm2_sense": (10.0, 1.0, 2),
+    "xmcm2_ref": (10.0, 1.0, 2),
+    "xmcm2_diode": (1.0, 2.0, 1),
+    "xmcm2_dummy": (1.0, 2.0, 1),
+    "xrsense2_p": (0.5, 22.405, 7),
+    "xrsense2_n": (0.5, 22.405, 7),
+    "xcsense2_p": (7.0,),
+    "xcsense2_n": (7.0,),
+
+    # OTA stage-1 CMFB
+    "xmcm1_tail_top_a": (1.7, 2.0, 2),
+    "xmcm1_tail_bot_a": (1.7, 2.0, 2),
+    "xmcm1_tail_top_b": (1.7, 2.0, 2),
+    "xmcm1_tail_bot_b": (1.7, 2.0, 2),
+    "xmcm1_sense_a": (1.0, 4.0, 1),
+    "xmcm1_ref_a": (1.0, 4.0, 1),
+    "xmcm1_sense_b": (1.0, 4.0, 1),
+    "xmcm1_ref_b": (1.0, 4.0, 1),
+    "xmcm1_diode_a1": (0.5, 1.0, 1),
+    "xmcm1_diode_a2": (0.5, 1.0, 1),
+    "xmcm1_diode_a3": (0.5, 1.0, 1),
+    "xmcm1_diode_a4": (0.5, 1.0, 1),
+    "xmcm1_diode_b1": (0.5, 1.0, 1),
+    "xmcm1_diode_b2": (0.5, 1.0, 1),
+    "xmcm1_diode_b3": (0.5, 1.0, 1),
+    "xmcm1_diode_b4": (0.5, 1.0, 1),
+    "xsstack_n": (0.3, 0.13, 1),
+    "xsstack_p": (0.3, 0.13, 1),
+    "xsstack_off": (0.3, 0.13, 1),
+    "xmcm1_dummy_a1": (0.5, 1.0, 1),
+    "xmcm1_dummy_a2": (0.5, 1.0, 1),
+    "xmcm1_dummy_a3": (0.5, 1.0, 1),
+    "xmcm1_dummy_a4": (0.5, 1.0, 1),
+    "xmcm1_dummy_b1": (0.5, 1.0, 1),
+    "xmcm1_dummy_b2": (0.5, 1.0, 1),
+    "xmcm1_dummy_b3": (0.5, 1.0, 1),
+    "xmcm1_dummy_b4": (0.5, 1.0, 1),
+    "xsdummy_n": (0.3, 0.13, 1),
+    "xsdummy_p": (0.3, 0.13, 1),
+    "xsdummy_off": (0.3, 0.13, 1),
+    "xrsense1_p": (0.5, 24.34, 39),
+    "xrsense1_n": (0.5, 24.34, 39),
+    "xcsense1_p": (7.0,),
+    "xcsense1_n": (7.0,),
+
+    # OTA tail
+    "xmtail_a": (17.0, 2.0, 17),
+    "xmtail_b": (17.0, 2.0, 17),
+    "xstail_n": (0.3, 0.13, 1),
+    "xstail_p": (0.3, 0.13, 1),
+    "xstail_off": (0.3, 0.13, 1),
+
+    # OTA input pair, cascodes and start-up
+    "xmin_ap": (8.0, 1.0, 2),
+    "xmin_an": (8.0, 1.0, 2),
+    "xmin_bp": (8.0, 1.0, 2),
+    "xmin_bn": (8.0, 1.0, 2),
+    "xmcasbias_source": (0.2, 0.3, 1),
+    "xmcasbias_follower": (0.5, 2.0, 1),
+    "xmcas_ap": (8.0, 1.0, 2),
+    "xmcas_an": (8.0, 1.0, 2),
+    "xmcas_bp": (8.0, 1.0, 2),
+    "xmcas_bn": (8.0, 1.0, 2),
+    "xmstart_ap": (4.0, 1.0, 1),
+    "xmstart_an": (4.0, 1.0, 1),
+    "xmstart_bp": (4.0, 1.0, 1),
+    "xmstart_bn": (4.0, 1.0, 1),
+
+    # OTA stage-1 loads
+    "xmload_ap": (2.5, 1.0, 5),
+    "xmload_an": (2.5, 1.0, 5),
+    "xmload_bp": (2.5, 1.0, 5),
+    "xmload_bn": (2.5, 1.0, 5),
+    "xsload_n": (0.3, 0.13, 1),
+    "xsload_p": (0.3, 0.13, 1),
+    "xsload_off": (0.3, 0.13, 1),
+
+    # OTA drivers and sinks
+    "xmdrive_ap": (13.89, 0.3, 6),
+    "xmdrive_an": (13.89, 0.3, 6),
+    "xmdrive_bp": (13.89, 0.3, 6),
+    "xmdrive_bn": (13.89, 0.3, 6),
+    "xsdrive_p": (4.0, 0.13, 1),
+    "xsdrive_n": (4.0, 0.13, 1),
+    "xmsink_ap": (40.0, 2.0, 40),
+    "xmsink_an": (40.0, 2.0, 40),
+    "xmsink_bp": (40.0, 2.0, 40),
+    "xmsink_bn": (40.0, 2.0, 40),
+    "xssink_n": (0.3, 0.13, 1),
+    "xssink_p": (0.3, 0.13, 1),
+    "xssink_off": (0.3, 0.13, 1),
+
+    # OTA compensation
+    "xrnull_p": (1.0, 18.365, 1),
+    "xrnull_n": (1.0, 18.365, 1),
+    "xcmiller_p": (14.0,),
+    "xcmiller_n": (14.0,),
+    "xscomp_np": (6.0, 0.13, 1),
+    "xscomp_pp": (6.0, 0.13, 1),
+    "xscomp_nn": (6.0, 0.13, 1),
+    "xscomp_pn": (6.0, 0.13, 1),
+    "xsshort_np": (0.3, 0.13, 1),
+    "xsshort_pp": (0.3, 0.13, 1),
+    "xsshort_nn": (0.3, 0.13, 1),
+    "xsshort_pn": (0.3, 0.13, 1),
+    "xcstep_p": (7.0,),
+    "xcstep_n": (7.0,),
+    "xrstep_p": (1.0, 1.0, 0),
+    "xrstep_n": (1.0, 1.0, 0),
+
+    # Bank switches at pole1's cstep and cbase
+    "xswa0": (1.0, 0.5, 1),
+    "xswa1": (1.77, 0.5, 1),
+    "xswa2": (3.18, 0.5, 1),
+    "xswb0": (0.555, 0.5, 1),
+    "xswb1": (1.005, 0.5, 1),
+    "xswb2": (1.77, 0.5, 1),
+    "xswmode": (7.395, 0.5, 1),
+
+    # Bank plates, the unit for xca0 to xcb2d
+    "xcmaina": (25.975,),
+    "xcmainb": (25.975,),
+    "unit": (7.02,),
+
+    # Bank lead resistor, straight
+    "xrlead": (1.0, 10.625, 0),
+
+    # Cross-coupling resistors, two straight segments each
+    "xrifqp": (1.0, 97.035, 0),
+    "xrifqn": (1.0, 97.035, 0),
+    "xrifip": (1.0, 97.035, 0),
+    "xrifin": (1.0, 97.035, 0),
+}
+
+UNIT_KEY = "unit"
+
+# Drawing layers
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30,
+    "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "Via1": 19, "Via2": 29, "Via3": 49,
+    "Via4": 66, "TopVia1": 125, "NWell": 31,
+}
+
+# Routing pitches in um
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+STUB_WIDTH = 0.26
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.3
+GRID = 0.005
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# Read schematic connectivity
+def read_subckts(path):
+    """Return {subckt: {instance: (nodes, model)}} for the X lines of a SPICE file."""
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    subckts = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = subckts.setdefault(words[1], {})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].lower().startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            current[words[0].lower()] = (nodes[:-1], nodes[-1])
+    return subckts
+
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh",
+          "cap_cmim": "cmim"}
+
+
+class Drawing:
+    """One cell with helpers for boxes, vias and PCells."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.layers = {key: layout.layer(number, 0) for key, number in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layers[layer]).insert(
+            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def square(self, layer, x, y, side, height=None):
+        x, y = snap(x), snap(y)
+        height = height or side
+        self.box(layer, x - side / 2, y - height / 2, x + side / 2, y + height / 2)
+
+    def pcell(self, name, params, trans):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        if device is None:
+            raise SystemExit(f"pole1.py: PCell {name} is missing from SG13_dev")
+        self.cell.insert(db.DCellInstArray(device.cell_index(), trans))
+        return device
+
+    def shapes_of(self, device, trans, layer_number):
+        layer = self.layout.find_layer(layer_number, 0)
+        if layer is None:
+            return []
+        return [shape.dbox.transformed(trans) for shape in device.shapes(layer).each()
+                if shape.is_box()]
+
+
+def um(value):
+    return f"{snap(value):.3f}u"
+
+
+def shift(x, y, rotation=0):
+    return db.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+
+
+# Device drawers
+# Each returns the terminals as (net, stub kind, x, y) and the item's extent.
+def draw_mos(drawing, kind, width, length, x, y, nets):
+    """Draw one single-finger MOS with its gate contact; nets are (d, g, s)."""
+    trans = shift(x, y)
+    device = drawing.pcell(kind, {"w": um(width), "l": um(length), "ng": 1}, trans)
+    columns = sorted(drawing.shapes_of(device, trans, 8), key=lambda b: b.left)
+    source, drain = columns[0], columns[-1]
+    gate = drawing.shapes_of(device, trans, 5)[0]
+    top = max(source.top, drain.top)
+
+    # Contact the gate above the channel
+    centre = (gate.left + gate.right) / 2
+    contact_y = top + 0.43
+    drawing.box("GatPoly", centre - 0.15, gate.top - 0.05, centre + 0.15, contact_y + 0.15)
+    drawing.square("Cont", centre, contact_y, 0.16)
+    gate_x = drain.center().x + 0.55
+    drawing.box("Metal1", centre - 0.13, contact_y - 0.1, gate_x, contact_y + 0.1)
+
+    terminals = [
+        (nets[0], "m1", drain.center().x, drain.center().y),
+        (nets[1], "m1", gate_x, contact_y),
+        (nets[2], "m1", source.center().x, source.center().y),
+    ]
+    return terminals, db.DBox(x, y, gate_x + 0.145, contact_y + 0.25)
+
+
+def draw_tap(drawing, kind, x, y, net):
+    """Draw one substrate or well tie."""
+    side = 0.3 if kind == "ptap1" else 1.0
+    drawing.pcell(kind, {"w": um(side), "l": "1u"}, shift(x, y))
+    return [(net, "m1", x + side / 2, y + 0.5)], db.DBox(x, y, x + side, y + 1.0)
+
+
+def draw_resistor(drawing, kind, width, length, bends, x, y, nets):
+    """Draw an rppd or rhigh with both heads on top: a straight one lies on its side."""
+    if bends % 2 == 0 and bends:
+        raise SystemExit("pole1.py: give a bent resistor an odd number of bends")
+    params = {"w": um(width), "l": um(length), "b": bends, "ps": "0.18u"}
+    device = drawing.layout.create_cell(kind, "SG13_dev", params)
+    rotation = 90 if bends == 0 else 180
+    box = device.bbox().to_dtype(drawing.layout.dbu).transformed(shift(0, 0, rotation))
+    trans = shift(x - box.left, y - box.bottom, rotation)
+    drawing.cell.insert(db.DCellInstArray(device.cell_index(), trans))
+    heads = sorted(drawing.shapes_of(device, trans, 8), key=lambda b: b.center().x)
+    terminals = [(net, "m1", head.center().x, head.center().y) for net, head in zip(nets, (heads[0], heads[-1]))]
+    return terminals, box.moved(db.DVector(x - box.left, y - box.bottom))
+
+
+def draw_cmim(drawing, side, x, y, top_net, bottom_net):
+    """Draw one MIM plate; its Metal5 reaches 0.6 um past the dielectric."""
+    drawing.pcell("cmim", {"w": um(side), "l": um(side)}, shift(x + 0.6, y + 0.6))
+    terminals = []
+    if top_net is not None:
+        terminals.append((top_net, "tm1", x + 0.6 + side / 2, y + side - 0.4))
+    if bottom_net is not None:
+        terminals.append((bottom_net, "m5", x + 0.31, y + side + 0.6))
+    return terminals, db.DBox(x, y, x + side + 1.2, y + side + 1.2)
+
+
+# Stubs from a terminal up to its track
+def draw_stub(drawing, kind, x, y, track_y):
+    if kind == "m1":
+        drawing.square("Metal1", x, y, 0.29, 0.37)
+        drawing.square("Via1", x, y, 0.19)
+        drawing.box("Metal2", x - STUB_WIDTH / 2, y - 0.145, x + STUB_WIDTH / 2, track_y + 0.145)
+        drawing.square("Via2", x, track_y, 0.19)
+    elif kind == "tm1":
+        drawing.box("TopMetal1", x - 0.82, y, x + 0.82, track_y + 0.82)
+        drawing.square("TopVia1", x, track_y, 0.42)
+        drawing.square("Metal5", x, track_y, 0.62)
+        drawing.square("Via4", x, track_y, 0.19)
+        drawing.square("Metal4", x, track_y, 0.4)
+        drawing.square("Via3", x, track_y, 0.19)
+    elif kind == "m5":
+        drawing.box("Metal5", x - 0.31, y, x + 0.31, track_y + 0.31)
+        drawing.square("Via4", x, track_y, 0.19)
+        drawing.square("Metal4", x, track_y, 0.4)
+        drawing.square("Via3", x, track_y, 0.19)
+
+
+class Block:
+    """Rows of devices, each with a channel of Metal3 tracks above it, and Metal4 spines on the left.
+
+    A row is (name, kind, items, tracks). Kind n and p rows hold MOS fingers and ties, kind c rows
+    passives, and kind s rows MIM plates on one shared Metal5 sheet. Items name schematic
+    instances, one finger each; ~NAME is a dummy of NAME's size, t a tie to the row's supply and
+    t:NET a well tie to NET. The tracks list the channel's nets from the bottom up; each terminal
+    drops straight onto its net's track. Spines list the nets that leave the channel, left to right.
+    """
+
+    def __init__(self, layout, name, schematic, rows, spines, ports, joined=None, spine_offset=0.0):
+        self.drawing = Drawing(layout, name)
+        self.schematic = schematic
+        self.joined = joined or {}
+        self.fingers = {}
+        channels = []
+        base = 0.0
+        for row in rows:
+            channel = self.draw_row(row, base)
+            channels.append(channel)
+            base = channel["top"] + 1.6
+        self.top = base
+        self.spine_x = self.draw_spines(channels, spines, ports, spine_offset)
+        self.check_fingers()
+
+    def nets_of(self, instance):
+        nodes, model = self.schematic[instance]
+        return [self.joined.get(node, node) for node in nodes], MODELS[model]
+
+    def draw_row(self, row, base):
+        name, kind, items, tracks = row
+        drawing = self.drawing
+        supply = "vdd" if kind == "p" else "vss"
+        terminals = []
+        islands = []
+        x = 0.0
+        top = base + 1.0
+        self.sheet_tapped = False
+        for item in items:
+            if item == "|":
+                x += 2.6
+                continue
+            if item == "t" or item.startswith("t:"):
+                body = item[2:] or supply
+                found, extent = draw_tap(drawing, "ntap1" if kind == "p" else "ptap1", x, base, body)
+            else:
+                found, extent, body = self.draw_item(item.lstrip("~"), kind, x, base,
+                                                     supply if item.startswith("~") else None)
+            terminals += found
+            top = max(top, extent.top)
+            if kind == "p":
+                if islands and islands[-1][0] == body:
+                    islands[-1][2] = extent.right
+                elif islands and islands[-1][2] > extent.left - 2.4:
+                    raise SystemExit(f"pole1.py: row {name} changes well at {item} without a gap")
+                else:
+                    islands.append([body, extent.left, extent.right])
+            x = extent.right + (0.0 if kind == "s" else 1.0 if kind == "c" else 0.45)
+
+        # Draw the well and the shared bottom plate
+        for island in islands:
+            drawing.box("NWell", island[1] - 0.5, base - 0.5, island[2] + 0.5, top - 0.25)
+        if kind == "s":
+            drawing.box("Metal5", 0, base, x, top)
+
+        # Drop every terminal onto its track
+        first = top + 0.75
+        if not tracks:
+            tracks = sorted({t[0] for t in terminals})
+            print("TRACKS", name, tracks)
+        ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks)}
+        used = {}
+        for net, stub, sx, sy in terminals:
+            if net not in ys:
+                raise SystemExit(f"pole1.py: row {name} has no track for net {net}")
+            draw_stub(drawing, stub, sx, sy, ys[net])
+            used.setdefault(net, []).append(sx)
+        unused = [net for net in tracks if net not in used]
+        if unused:
+            raise SystemExit(f"pole1.py: row {name} lists unused tracks {unused}")
+        print(f"  row {name}: {len(items)} items, {x:.1f} um wide, {len(tracks)} tracks")
+        return {"name": name, "ys": ys, "used": used, "top": first + len(tracks) * TRACK_PITCH,
+                "right": x}
+
+    def draw_item(self, instance, kind, x, y, dummy_net):
+        drawing = self.drawing
+        if instance == UNIT_KEY:
+            found, extent = draw_cmim(drawing, SIZES[UNIT_KEY][0], x, y, None, None)
+            self.short_dummy_plate(extent)
+            return [], extent, None
+        nets, model = self.nets_of(instance)
+        size = SIZES[UNIT_KEY if re.fullmatch(r"xc[ab]\d[a-d]?", instance) else instance]
+        if dummy_net is None:
+            self.fingers[instance] = self.fingers.get(instance, 0) + 1
+        if model in ("nmos", "pmos"):
+            if (model == "pmos") != (kind == "p"):
+                raise SystemExit(f"pole1.py: {instance} sits in a row of the wrong kind")
+            width, length, fingers = size
+            terminals = nets[:3] if dummy_net is None else [dummy_net] * 3
+            body = nets[3] if dummy_net is None else dummy_net
+            found, extent = draw_mos(drawing, model, snap(width / fingers), length, x, y, terminals)
+            return found, extent, body
+        if model in ("rppd", "rhigh"):
+            width, length, bends = size
+            found, extent = draw_resistor(drawing, model, width, length, bends, x, y, nets[:2])
+            return found, extent, None
+        bottom = nets[1] if kind == "c" or not self.sheet_tapped else None
+        found, extent = draw_cmim(drawing, size[0], x, y, nets[0], bottom)
+        self.sheet_tapped = True
+        return found, extent, None
+
+    sheet_tapped = False
+
+    def short_dummy_plate(self, extent):
+        """Tie a dummy plate's top to the shared bottom plate beside it."""
+        drawing = self.drawing
+        centre = extent.center()
+        drawing.box("TopMetal1", centre.x - 0.82, extent.top - 1.5, centre.x + 0.82, extent.top + 2.4)
+        drawing.box("Metal5", centre.x - 1.0, extent.top - 0.6, centre.x + 1.0, extent.top + 2.4)
+        drawing.square("TopVia1", centre.x, extent.top + 1.4, 0.42)
+
+    def draw_spines(self, channels, spines, ports, offset):
+        drawing = self.drawing
+        where = {}
+        for channel in channels:
+            for net in channel["used"]:
+                where.setdefault(net, []).append(channel)
+        needed = {net for net, found in where.items() if len(found) > 1} | set(ports)
+        if not spines:
+            spines = sorted(needed)
+            print("SPINES", sorted(needed))
+        missing = needed - set(spines)
+        if missing:
+            raise SystemExit(f"pole1.py: {self.drawing.cell.name} needs spines for {sorted(missing)}")
+        spine_x = {}
+        for index, net in enumerate(reversed(spines)):
+            x = -(offset + 1.5 + index * SPINE_PITCH)
+            spine_x[net] = x
+            ys = [channel["ys"][net] for channel in where.get(net, [])]
+            if not ys:
+                raise SystemExit(f"pole1.py: spine {net} meets no track")
+            bottom = -2.0 if net in ports else min(ys) - 0.2
+            drawing.box("Metal4", x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, max(ys) + 0.2)
+            for y in ys:
+                drawing.square("Via3", x, y, 0.19)
+        for channel in channels:
+            for net, xs in channel["used"].items():
+                y = channel["ys"][net]
+                left = min(xs + [spine_x.get(net, min(xs))]) - 0.2
+                drawing.box("Metal3", left, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+        return spine_x
+
+    def check_fingers(self):
+        missing = sorted(set(self.schematic) - set(self.fingers))
+        if missing:
+            raise SystemExit(f"pole1.py: {self.drawing.cell.name} leaves out {missing}")
+        for instance, count in self.fingers.items():
+            wanted = 1
+            if MODELS[self.schematic[instance][1]] in ("nmos", "pmos"):
+                wanted = SIZES[instance][2]
+            if count != wanted:
+                raise SystemExit(f"pole1.py: {instance} has {count} fingers drawn, {wanted} in the table")
+
+
+# Row patterns
+def pattern(letters, names, dummy=None, ties=5, tie="t"):
+    """Spell a row from letters, with a dummy at each end and a tie every few fingers."""
+    items = [tie]
+    if dummy:
+        items.append("~" + names[dummy])
+    for count, letter in enumerate(letters.replace(" ", ""), start=1):
+        items.append(names[letter])
+        if count % ties == 0:
+            items.append(tie)
+    if dummy:
+        items.append("~" + names[dummy])
+    if items[-1] != tie:
+        items.append(tie)
+    return items
+
+
+SINKS = {"A": "xmsink_ap", "B": "xmsink_an", "C": "xmsink_bp", "D": "xmsink_bn"}
+TAILS = {"A": "xmtail_a", "B": "xmtail_b"}
+PAIRS = {"A": "xmin_ap", "B": "xmin_an", "C": "xmin_bp", "D": "xmin_bn"}
+CASCODES = {"A": "xmcas_ap", "B": "xmcas_an", "C": "xmcas_bp", "D": "xmcas_bn",
+            "E": "xmstart_ap", "F": "xmstart_an", "G": "xmstart_bp", "H": "xmstart_bn"}
+DRIVERS = {"A": "xmdrive_ap", "B": "xmdrive_an", "C": "xmdrive_bp", "D": "xmdrive_bn",
+           "E": "xsdrive_p", "F": "xsdrive_n"}
+LOADS = {"A": "xmload_ap", "B": "xmload_an", "C": "xmload_bp", "D": "xmload_bn",
+         "E": "xmbias_a", "F": "xmbias_b"}
+
+# OTA floorplan, bottom row first
+SINK_TRACKS = ["vss", "sinkgate_b", "cmo2", "outn", "outp"]
+OTA_ROWS = [
+    ("sinks1", "n", pattern("ABCDDCBA" * 5, SINKS, "A"), SINK_TRACKS),
+    ("sinks2", "n", pattern("CDABBADC" * 5, SINKS, "A"), SINK_TRACKS),
+    ("sinks3", "n", pattern("ABCDDCBA" * 5, SINKS, "A"), SINK_TRACKS),
+    ("sinks4", "n", pattern("CDABBADC" * 5, SINKS, "A"), SINK_TRACKS),
+    ("tails", "n", pattern("ABBA" * 8 + "AB", TAILS, "A"),
+     ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]),
+    ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
+     ["vss", "tail_b", "tail_a", "inn", "inp", "casn_b", "casp_b", "casn_a", "casp_a"]),
+    ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4) + pattern("EFHG", CASCODES, "E")[1:],
+     ["vss", "tail_b", "tail_a", "tailgate_b", "nbias", "casn_b", "casp_b", "casn_a", "casp_a",
+      "casgate", "firstn", "firstp"]),
+    ("nbias", "n", ["t", "xmnbias_diode", "xmcm2_diode", "xmcm2_dummy", "t",
+                    "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a", "t",
+                    "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b", "t",
+                    "xmcm1_sense_a", "xmcm1_ref_a", "xmcm1_ref_b", "xmcm1_sense_b", "t"],
+     []),
+    ("nswitches", "n", ["t", "xsbias_n", "xsstack_n", "xsdummy_n", "xstail_n", "xstail_off", "t",
+                        "xsload_n", "xssink_n", "xssink_off", "t",
+                        "xscomp_np", "xscomp_nn", "xsshort_np", "xsshort_nn", "t"],
+     []),
+    ("drivers", "p", pattern("ABCDDCBA" * 3, DRIVERS, "A", ties=6) + ["xsdrive_p", "xsdrive_n", "t"],
+     ["vdd", "modeb", "firstn", "firstp", "drain_bn", "drain_bp", "outn", "outp"]),
+    ("loads", "p", pattern("ABCDDCBA ABCDDCBA ABCD", LOADS, "A") + pattern("EFFE", LOADS, "E")[1:],
+     []),
+    ("stacks", "p", ["t", "xmcm1_diode_a1", "xmcm1_diode_a2", "xmcm1_diode_a3", "xmcm1_diode_a4", "t",
+                     "xmcm1_diode_b1", "xmcm1_diode_b2", "xmcm1_diode_b3", "xmcm1_diode_b4", "t",
+                     "xmcm1_dummy_a1", "xmcm1_dummy_a2", "xmcm1_dummy_a3", "xmcm1_dummy_a4", "t",
+                     "xmcm1_dummy_b1", "xmcm1_dummy_b2", "xmcm1_dummy_b3", "xmcm1_dummy_b4", "t",
+                     "xmnbias_source", "xmcm2_tail", "xmcasbias_source", "xmcasbias_follower", "t",
+                     "|", "t:cm2tail", "xmcm2_sense", "xmcm2_ref", "xmcm2_ref", "xmcm2_sense", "t:cm2tail"],
+     []),
+    ("pswitches", "p", ["t", "xsbias_p", "xsbias_off", "xsstack_p", "xsstack_off", "xsdummy_p", "t",
+                        "xsdummy_off", "xsload_p", "xsload_off", "xstail_p", "xssink_p", "t",
+                        "xsshort_pp", "xsshort_pn", "xscomp_pp", "xscomp_pn", "t"],
+     []),
+    ("resistors", "c", ["xrsense1_p", "xrsense1_n", "xrsense2_p", "xrsense2_n",
+                        "xrnull_p", "xrnull_n", "xrstep_p", "xrstep_n"],
+     []),
+    ("capacitors", "c", ["xcsense1_p", "xcsense1_n", "xcsense2_p", "xcsense2_n",
+                         "xcstep_p", "xcstep_n", "xcmiller_p", "xcmiller_n"],
+     []),
+]
+OTA_SPINES = []
+OTA_PORTS = ["inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb", "vdd", "vss"]
+
+# Bank floorplan: switches, then half A's plates, then half B's
+BANK_ROWS = [
+    ("switches", "n", ["t", "xswmode", "t", "xswa0", "xswa1", "xswa2", "t", "xswb0", "xswb1", "xswb2", "t",
+                       "xrlead"],
+     []),
+    ("halfa", "s", ["unit", "xca2a", "xca1a", "xca2b", "xca0", "xcmaina", "xca2c", "xca1b", "xca2d", "unit"],
+     []),
+    ("halfb", "s", ["unit", "xcb2a", "xcb1a", "xcb2b", "xcb0", "xcmainb", "xcb2c", "xcb1b", "xcb2d", "unit"],
+     []),
+]
+BANK_SPINES = []
+BANK_PORTS = ["vg", "out", "modeb", "trim0", "trim1", "trim2", "vss"]
+
+
+# Section nets on the global channel, bottom up; each carries the port's label
+GLOBAL_TRACKS = ["vss", "vdd", "mode", "modeb", "trim0", "trim1", "trim2", "vcm", "bi", "bq",
+                 "vgip", "vgin", "xip", "xin", "vgqp", "vgqn", "xqp", "xqn"]
+GLOBAL_PITCH = 0.8
+
+# Block ports on section nets, as in spice/pole1.sp
+CONNECT = {
+    "xotai": {"inp": "vgip", "inn": "vgin", "outp": "xip", "outn": "xin", "ibias": "bi", "vcm": "vcm",
+              "mode": "mode", "modeb": "modeb", "vdd": "vdd", "vss": "vss"},
+    "xotaq": {"inp": "vgqp", "inn": "vgqn", "outp": "xqp", "outn": "xqn", "ibias": "bq", "vcm": "vcm",
+              "mode": "mode", "modeb": "modeb", "vdd": "vdd", "vss": "vss"},
+    "xbankip": {"vg": "vgin", "out": "xip", "modeb": "modeb", "trim0": "trim0", "trim1": "trim1",
+                "trim2": "trim2", "vss": "vss"},
+    "xbankin": {"vg": "vgip", "out": "xin", "modeb": "modeb", "trim0": "trim0", "trim1": "trim1",
+                "trim2": "trim2", "vss": "vss"},
+    "xbankqp": {"vg": "vgqn", "out": "xqp", "modeb": "modeb", "trim0": "trim0", "trim1": "trim1",
+                "trim2": "trim2", "vss": "vss"},
+    "xbankqn": {"vg": "vgqp", "out": "xqn", "modeb": "modeb", "trim0": "trim0", "trim1": "trim1",
+                "trim2": "trim2", "vss": "vss"},
+}
+
+# Cross-coupling segments left to right, as (resistor, segment); the pattern is common-centroid
+COUPLING_ORDER = [("xrifip", "a"), ("xrifqp", "a"), ("xrifin", "a"), ("xrifqn", "a"),
+                  ("xrifqn", "b"), ("xrifin", "b"), ("xrifqp", "b"), ("xrifip", "b")]
+COUPLING_PITCH = 2.4
+
+
+class Section:
+    """The top cell: blocks on both sides of the axis, the coupling resistors on it."""
+
+    def __init__(self, layout, pole1):
+        self.drawing = Drawing(layout, "pole1")
+        self.pole1 = pole1
+        self.track_y = {net: 1.0 + index * GLOBAL_PITCH for index, net in enumerate(GLOBAL_TRACKS)}
+        self.track_x = {net: [] for net in GLOBAL_TRACKS}
+        self.base = 1.0 + len(GLOBAL_TRACKS) * GLOBAL_PITCH + 3.0
+
+    def place(self, block, instance, x, mirror, y=0.0):
+        """Place a block and drop its port spines onto the global channel."""
+        trans = db.DCplxTrans(1.0, 0, False, snap(x), snap(self.base + y))
+        if mirror:
+            trans = trans * db.DCplxTrans(1.0, 180, True, 0, 0)
+        self.drawing.cell.insert(db.DCellInstArray(block.drawing.cell.cell_index(), trans))
+        for port, net in CONNECT[instance].items():
+            spine = trans * db.DPoint(block.spine_x[port], -1.5)
+            track = self.track_y[net]
+            self.drawing.box("Metal4", spine.x - SPINE_WIDTH / 2, track - 0.2, spine.x + SPINE_WIDTH / 2, spine.y)
+            self.drawing.square("Via3", spine.x, track, 0.19)
+            self.track_x[net].append(spine.x)
+        return trans
+
+    def draw_coupling(self):
+        """Draw the four cross-coupling resistors as interleaved straight segments."""
+        drawing = self.drawing
+        mids = {}
+        y = self.base
+        for index, (name, segment) in enumerate(COUPLING_ORDER):
+            width, length, bends = SIZES[name]
+            x = (index - (len(COUPLING_ORDER) - 1) / 2) * COUPLING_PITCH - width / 2
+            drawing.pcell("rppd", {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u"}, shift(x, y))
+            head_x = x + width / 2
+            nodes = self.pole1[f"{name}_{segment}"][0]
+
+            # Drop the lower head onto its section net
+            low = nodes[0] if segment == "a" else nodes[1]
+            middle = nodes[1] if segment == "a" else nodes[0]
+            track = self.track_y[low]
+            drawing.square("Metal1", head_x, y - 0.28, 0.29)
+            drawing.square("Via1", head_x, y - 0.28, 0.19)
+            drawing.box("Metal2", head_x - STUB_WIDTH / 2, track - 0.145, head_x + STUB_WIDTH / 2, y - 0.135)
+            drawing.square("Via2", head_x, track, 0.19)
+            self.track_x[low].append(head_x)
+            mids.setdefault(middle, []).append((head_x, y + length + 0.28))
+
+        # Join the segments over the top
+        for index, (net, heads) in enumerate(sorted(mids.items())):
+            track = self.base + SIZES["xrifip"][1] + 1.2 + index * TRACK_PITCH
+            for head_x, head_y in heads:
+                draw_stub(drawing, "m1", head_x, head_y, track)
+            xs = [head_x for head_x, _ in heads]
+            drawing.box("Metal3", min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
+        return len(COUPLING_ORDER) * COUPLING_PITCH / 2
+
+    def draw_channel(self):
+        """Draw the global tracks and label the section's ports on them."""
+        drawing = self.drawing
+        label = drawing.layout.layer(LAYERS["Metal3"], 25)
+        left = min(min(xs) for xs in self.track_x.values() if xs) - 2.0
+        for net, y in self.track_y.items():
+            xs = self.track_x[net]
+            if not xs:
+                raise SystemExit(f"pole1.py: section net {net} meets nothing")
+            drawing.box("Metal3", left, y - 0.2, max(xs) + 0.3, y + 0.2)
+            drawing.cell.shapes(label).insert(db.DText(net, db.DTrans(snap(left + 0.5), snap(y))))
+
+
+def build(output):
+    sys.path += [os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"),
+                 os.path.join(os.environ["PDK_ROOT"],
+                              "ihp-sg13g2/libs.tech/klayout/python/pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    ota = read_subckts(os.path.join(ROOT, "spice/ota.sp"))["ota"]
+    bank = read_subckts(os.path.join(ROOT, "spice/capbank.sp"))["capbank"]
+    pole1 = read_subckts(os.path.join(ROOT, "spice/pole1.sp"))["pole1"]
+
+    # Draw the blocks
+    print("drawing the capacitor banks")
+    inner = Block(layout, "pole1_bank_inner", bank, BANK_ROWS, BANK_SPINES, BANK_PORTS)
+    outer = Block(layout, "pole1_bank_outer", bank, BANK_ROWS, BANK_SPINES, BANK_PORTS,
+                  spine_offset=len(inner.spine_x) * SPINE_PITCH + 1.0)
+    print("drawing the OTA")
+    ota_block = Block(layout, "pole1_ota", ota, OTA_ROWS, OTA_SPINES, OTA_PORTS,
+                      joined={"cmg1": "cmo1", "cmg2": "cmo2"})
+
+    # Place I on the left and Q as its mirror image
+    print("placing the section")
+    section = Section(layout, pole1)
+    half = section.draw_coupling()
+    ota_box = ota_block.drawing.cell.dbbox()
+    ota_x = -half - 4.0 - ota_box.right
+    bank_box = outer.drawing.cell.dbbox()
+    bank_x = ota_x + ota_box.left - 4.0 - bank_box.right
+    for side, mirror in ((-1, False), (1, True)):
+        letter = "i" if side < 0 else "q"
+        section.place(ota_block, f"xota{letter}", side * -ota_x, mirror)
+        section.place(inner, f"xbank{letter}n", side * -bank_x, mirror)
+        section.place(outer, f"xbank{letter}p", side * -bank_x, mirror, inner.top + 2.0)
+    section.draw_channel()
+
+    # Write the GDS
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    top = section.drawing.cell
+    layout.write(output)
+    box = top.dbbox()
+    print(f"wrote {output}: {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pole1.gds")
