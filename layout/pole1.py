@@ -393,9 +393,6 @@ class Block:
 
         # Drop every terminal onto its track
         first = top + 0.75
-        if not tracks:
-            tracks = sorted({t[0] for t in terminals})
-            print("TRACKS", name, tracks)
         ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks)}
         used = {}
         for net, stub, sx, sy in terminals:
@@ -454,9 +451,6 @@ class Block:
             for net in channel["used"]:
                 where.setdefault(net, []).append(channel)
         needed = {net for net, found in where.items() if len(found) > 1} | set(ports)
-        if not spines:
-            spines = sorted(needed)
-            print("SPINES", sorted(needed))
         missing = needed - set(spines)
         if missing:
             raise SystemExit(f"pole1.py: {self.drawing.cell.name} needs spines for {sorted(missing)}")
@@ -517,6 +511,10 @@ DRIVERS = {"A": "xmdrive_ap", "B": "xmdrive_an", "C": "xmdrive_bp", "D": "xmdriv
 LOADS = {"A": "xmload_ap", "B": "xmload_an", "C": "xmload_bp", "D": "xmload_bn",
          "E": "xmbias_a", "F": "xmbias_b"}
 
+SWITCH_TRACKS_N = ["vss", "mode", "modeb", "ibias", "biasgate_b", "nbias", "tailgate_b", "cmo1", "cm1gate_b",
+                   "cm1dummy", "cm1dummygate_b", "firstp", "firstn", "loadgate_b", "cmo2", "sinkgate_b",
+                   "compstep_p", "compstep_n", "stepmid_p", "stepmid_n"]
+
 # OTA floorplan, bottom row first
 SINK_TRACKS = ["vss", "sinkgate_b", "cmo2", "outn", "outp"]
 OTA_ROWS = [
@@ -535,47 +533,59 @@ OTA_ROWS = [
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a", "t",
                     "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b", "t",
                     "xmcm1_sense_a", "xmcm1_ref_a", "xmcm1_ref_b", "xmcm1_sense_b", "t"],
-     []),
+     ["vss", "nbias", "ibias", "tailgate_b", "cmo2", "cm2dummy", "cmo1", "cm1dummy", "cmsense1",
+      "cm1tail_a", "cm1tail_stack_a", "cm1tail_b", "cm1tail_stack_b"]),
     ("nswitches", "n", ["t", "xsbias_n", "xsstack_n", "xsdummy_n", "xstail_n", "xstail_off", "t",
                         "xsload_n", "xssink_n", "xssink_off", "t",
                         "xscomp_np", "xscomp_nn", "xsshort_np", "xsshort_nn", "t"],
-     []),
+     SWITCH_TRACKS_N),
     ("drivers", "p", pattern("ABCDDCBA" * 3, DRIVERS, "A", ties=6) + ["xsdrive_p", "xsdrive_n", "t"],
      ["vdd", "modeb", "firstn", "firstp", "drain_bn", "drain_bp", "outn", "outp"]),
     ("loads", "p", pattern("ABCDDCBA ABCDDCBA ABCD", LOADS, "A") + pattern("EFFE", LOADS, "E")[1:],
-     []),
+     ["vdd", "ibias", "biasgate_b", "loadgate_b", "cmo1", "firstn", "firstp"]),
     ("stacks", "p", ["t", "xmcm1_diode_a1", "xmcm1_diode_a2", "xmcm1_diode_a3", "xmcm1_diode_a4", "t",
                      "xmcm1_diode_b1", "xmcm1_diode_b2", "xmcm1_diode_b3", "xmcm1_diode_b4", "t",
                      "xmcm1_dummy_a1", "xmcm1_dummy_a2", "xmcm1_dummy_a3", "xmcm1_dummy_a4", "t",
                      "xmcm1_dummy_b1", "xmcm1_dummy_b2", "xmcm1_dummy_b3", "xmcm1_dummy_b4", "t",
                      "xmnbias_source", "xmcm2_tail", "xmcasbias_source", "xmcasbias_follower", "t",
                      "|", "t:cm2tail", "xmcm2_sense", "xmcm2_ref", "xmcm2_ref", "xmcm2_sense", "t:cm2tail"],
-     []),
+     ["vdd", "vss", "ibias", "nbias", "tail_a", "casgate", "vcm", "cm2tail", "cm2dummy", "cmsense2", "cmo2",
+      "cmo1", "cm1gate_b", "cm1stack_a1", "cm1stack_a2", "cm1stack_a3", "cm1stack_b1", "cm1stack_b2",
+      "cm1stack_b3", "cm1dummy", "cm1dummygate_b", "cm1dummy_a1", "cm1dummy_a2", "cm1dummy_a3",
+      "cm1dummy_b1", "cm1dummy_b2", "cm1dummy_b3"]),
     ("pswitches", "p", ["t", "xsbias_p", "xsbias_off", "xsstack_p", "xsstack_off", "xsdummy_p", "t",
                         "xsdummy_off", "xsload_p", "xsload_off", "xstail_p", "xssink_p", "t",
                         "xsshort_pp", "xsshort_pn", "xscomp_pp", "xscomp_pn", "t"],
-     []),
+     ["vdd"] + SWITCH_TRACKS_N[1:]),
     ("resistors", "c", ["xrsense1_p", "xrsense1_n", "xrsense2_p", "xrsense2_n",
                         "xrnull_p", "xrnull_n", "xrstep_p", "xrstep_n"],
-     []),
+     ["firstp", "firstn", "cmsense1", "cmsense2", "outp", "outn", "millerp", "millern", "stepmid_p",
+      "stepmid_n"]),
     ("capacitors", "c", ["xcsense1_p", "xcsense1_n", "xcsense2_p", "xcsense2_n",
                          "xcstep_p", "xcstep_n", "xcmiller_p", "xcmiller_n"],
-     []),
+     ["firstp", "firstn", "cmsense1", "cmsense2", "outp", "outn", "compstep_p", "compstep_n",
+      "stepmid_p", "stepmid_n", "millerp", "millern"]),
 ]
-OTA_SPINES = []
+OTA_SPINES = ["vss", "vdd", "inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb",
+              "firstp", "firstn", "casp_a", "casn_a", "casp_b", "casn_b", "tail_a", "tail_b", "casgate",
+              "nbias", "tailgate_b", "sinkgate_b", "loadgate_b", "biasgate_b", "cmo1", "cmo2",
+              "cm1gate_b", "cm1dummy", "cm1dummygate_b", "cm2dummy", "cmsense1", "cmsense2",
+              "compstep_p", "compstep_n", "stepmid_p", "stepmid_n", "millerp", "millern"]
 OTA_PORTS = ["inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb", "vdd", "vss"]
 
 # Bank floorplan: switches, then half A's plates, then half B's
 BANK_ROWS = [
     ("switches", "n", ["t", "xswmode", "t", "xswa0", "xswa1", "xswa2", "t", "xswb0", "xswb1", "xswb2", "t",
                        "xrlead"],
-     []),
+     ["vss", "modeb", "trim0", "trim1", "trim2", "vg", "halfb", "platea0", "platea1", "platea2",
+      "plateb0", "plateb1", "plateb2", "lead", "out"]),
     ("halfa", "s", ["unit", "xca2a", "xca1a", "xca2b", "xca0", "xcmaina", "xca2c", "xca1b", "xca2d", "unit"],
-     []),
+     ["lead", "vg", "platea0", "platea1", "platea2"]),
     ("halfb", "s", ["unit", "xcb2a", "xcb1a", "xcb2b", "xcb0", "xcmainb", "xcb2c", "xcb1b", "xcb2d", "unit"],
-     []),
+     ["lead", "halfb", "plateb0", "plateb1", "plateb2"]),
 ]
-BANK_SPINES = []
+BANK_SPINES = ["vss", "modeb", "trim0", "trim1", "trim2", "vg", "out", "halfb", "platea0", "platea1",
+               "platea2", "plateb0", "plateb1", "plateb2", "lead"]
 BANK_PORTS = ["vg", "out", "modeb", "trim0", "trim1", "trim2", "vss"]
 
 

@@ -1,0 +1,45 @@
+"""Section 1 layout picture"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+GDS = "build/gds/pole1.gds"
+PNG = "doc/pole1_layout.png"
+WIDTH, HEIGHT = 1600, 640
+
+# Layers shown, drawing datatype, bottom up
+SHOWN = {"NWell": 31, "Activ": 1, "GatPoly": 5, "PolyRes": 128, "Metal1": 8, "Metal2": 10, "Metal3": 30,
+         "Metal4": 50, "Metal5": 67, "MIM": 36, "TopMetal1": 126}
+
+
+def main():
+    if not os.path.exists(GDS):
+        raise SystemExit(f"plot_pole1.py: {GDS} is missing; run make layout first")
+
+    # Load the drawing with the kit's colours
+    view = lay.LayoutView()
+    view.load_layout(GDS, True)
+    properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.load_layer_props(properties)
+    view.max_hier()
+
+    # Hide the layers that only mark
+    wanted = set(SHOWN.values())
+    for layer in view.each_layer():
+        source = layer.source_layer, layer.source_datatype
+        layer.visible = source[0] in wanted and source[1] == 0
+
+    # Write the picture
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    view.save_image(PNG, WIDTH, HEIGHT)
+    size = os.path.getsize(PNG)
+    print(f"wrote {PNG}: {size // 1024} kB")
+    if size > 200 * 1024:
+        sys.exit("plot_pole1.py: the picture is over 200 kB")
+
+
+if __name__ == "__main__":
+    main()
