@@ -3,9 +3,10 @@
 CORNER ?= tt
 CONFIG = signoff/licpoly.toml
 PYTHON = .venv/bin/python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 ROW_BENCHES = response noise im3 supply startup function stability
 
-.PHONY: setup test signoff check typical ota capbank bias clean
+.PHONY: setup test signoff check typical ota capbank bias layout layout-plot layout-check clean
 
 # Create the Python environment
 setup: $(PYTHON)
@@ -45,6 +46,17 @@ capbank: $(PYTHON)
 
 bias: $(PYTHON)
 	signoff sim $(CONFIG) bias_block --corner $(CORNER)
+
+# Draw section 1 and check it
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/pole1.py build/gds/pole1.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_pole1.py
+
+layout-check: layout
+	signoff run signoff/pole1.toml --only drc,lvs,pex
 
 clean:
 	rm -rf build
