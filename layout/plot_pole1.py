@@ -24,6 +24,8 @@ def main():
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(properties)
     view.max_hier()
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
 
     # Hide the layers that only mark
     wanted = set(SHOWN.values())

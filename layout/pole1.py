@@ -6,10 +6,11 @@ import sys
 
 import klayout.db as db
 
-# Device sizes, one line for each schematic instance
-# Values are w (total over all fingers) and l in um, and the number of drawn
-# fingers. Resistors give l of one leg and the bends b, capacitors the plate
-# side. Each line must agree with spice/ota.sp, spice/capbank.sp or spice/pole1.sp.
+# Size every device
+# MOS lines give w over all fingers and l in um, and the number of drawn fingers.
+# Resistor lines give w, l of one leg and the bends b, capacitor lines the plate side.
+# Bank lines hold capbank.sp's formulas at pole1's cbase and cstep. Change a size
+# here and in the schematic together: LVS compares them within 1%.
 SIZES = {
     # OTA bias
     "xmbias_a": (4.8, 0.3, 2),
@@ -158,14 +159,14 @@ SIZES = {
 
 UNIT_KEY = "unit"
 
-# Drawing layers
+# Name drawing layers
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30,
     "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "Via1": 19, "Via2": 29, "Via3": 49,
     "Via4": 66, "TopVia1": 125, "NWell": 31,
 }
 
-# Routing pitches in um
+# Set routing pitches in um
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 STUB_WIDTH = 0.26
@@ -245,8 +246,8 @@ def shift(x, y, rotation=0):
     return db.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
 
 
-# Device drawers
-# Each returns the terminals as (net, stub kind, x, y) and the item's extent.
+# Draw devices
+# Each drawer returns the terminals as (net, stub kind, x, y) and the item's extent.
 def draw_mos(drawing, kind, width, length, x, y, nets):
     """Draw one single-finger MOS with its gate contact; nets are (d, g, s)."""
     trans = shift(x, y)
@@ -305,8 +306,9 @@ def draw_cmim(drawing, side, x, y, top_net, bottom_net):
     return terminals, db.DBox(x, y, x + side + 1.2, y + side + 1.2)
 
 
-# Stubs from a terminal up to its track
+# Drop terminals onto tracks
 def draw_stub(drawing, kind, x, y, track_y):
+    """Run a Metal2, Metal5 or TopMetal1 stub from a terminal up to its track, with the vias."""
     if kind == "m1":
         drawing.square("Metal1", x, y, 0.29, 0.37)
         drawing.square("Via1", x, y, 0.19)
@@ -341,6 +343,7 @@ class Block:
         self.schematic = schematic
         self.joined = joined or {}
         self.fingers = {}
+        self.sheet_tapped = False
         channels = []
         base = 0.0
         for row in rows:
@@ -410,7 +413,7 @@ class Block:
     def draw_item(self, instance, kind, x, y, dummy_net):
         drawing = self.drawing
         if instance == UNIT_KEY:
-            found, extent = draw_cmim(drawing, SIZES[UNIT_KEY][0], x, y, None, None)
+            _, extent = draw_cmim(drawing, SIZES[UNIT_KEY][0], x, y, None, None)
             self.short_dummy_plate(extent)
             return [], extent, None
         nets, model = self.nets_of(instance)
@@ -434,10 +437,8 @@ class Block:
         self.sheet_tapped = True
         return found, extent, None
 
-    sheet_tapped = False
-
     def short_dummy_plate(self, extent):
-        """Tie a dummy plate's top to the shared bottom plate beside it."""
+        """Tie a dummy plate's top to the shared bottom plate above it, so LVS drops it as shorted."""
         drawing = self.drawing
         centre = extent.center()
         drawing.box("TopMetal1", centre.x - 0.82, extent.top - 1.5, centre.x + 0.82, extent.top + 2.4)
@@ -484,7 +485,7 @@ class Block:
                 raise SystemExit(f"pole1.py: {instance} has {count} fingers drawn, {wanted} in the table")
 
 
-# Row patterns
+# Spell rows
 def pattern(letters, names, dummy=None, ties=5, tie="t"):
     """Spell a row from letters, with a dummy at each end and a tie every few fingers."""
     items = [tie]
@@ -515,15 +516,20 @@ SWITCH_TRACKS_N = ["vss", "mode", "modeb", "ibias", "biasgate_b", "nbias", "tail
                    "cm1dummy", "cm1dummygate_b", "firstp", "firstn", "loadgate_b", "cmo2", "sinkgate_b",
                    "compstep_p", "compstep_n", "stepmid_p", "stepmid_n"]
 
-# OTA floorplan, bottom row first
+# Floor-plan the OTA, bottom row first
 SINK_TRACKS = ["vss", "sinkgate_b", "cmo2", "outn", "outp"]
+TAIL_TRACKS = ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]
 OTA_ROWS = [
-    ("sinks1", "n", pattern("ABCDDCBA" * 5, SINKS, "A"), SINK_TRACKS),
-    ("sinks2", "n", pattern("CDABBADC" * 5, SINKS, "A"), SINK_TRACKS),
-    ("sinks3", "n", pattern("ABCDDCBA" * 5, SINKS, "A"), SINK_TRACKS),
-    ("sinks4", "n", pattern("CDABBADC" * 5, SINKS, "A"), SINK_TRACKS),
-    ("tails", "n", pattern("ABBA" * 8 + "AB", TAILS, "A"),
-     ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]),
+    ("sinks1", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
+    ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS),
+    ("sinks3", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS),
+    ("sinks4", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS),
+    ("sinks5", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS),
+    ("sinks6", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS),
+    ("sinks7", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS),
+    ("sinks8", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
+    ("tails1", "n", pattern("ABBA ABBA ABBA ABBA A", TAILS, "A"), TAIL_TRACKS),
+    ("tails2", "n", pattern("BAAB BAAB BAAB BAAB B", TAILS, "B"), TAIL_TRACKS),
     ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
      ["vss", "tail_b", "tail_a", "inn", "inp", "casn_b", "casp_b", "casn_a", "casp_a"]),
     ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4) + pattern("EFHG", CASCODES, "E")[1:],
@@ -573,7 +579,7 @@ OTA_SPINES = ["vss", "vdd", "inp", "inn", "outp", "outn", "ibias", "vcm", "mode"
               "compstep_p", "compstep_n", "stepmid_p", "stepmid_n", "millerp", "millern"]
 OTA_PORTS = ["inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb", "vdd", "vss"]
 
-# Bank floorplan: switches, then half A's plates, then half B's
+# Floor-plan the bank: switches, then half A's plates, then half B's
 BANK_ROWS = [
     ("switches", "n", ["t", "xswmode", "t", "xswa0", "xswa1", "xswa2", "t", "xswb0", "xswb1", "xswb2", "t",
                        "xrlead"],
@@ -589,12 +595,13 @@ BANK_SPINES = ["vss", "modeb", "trim0", "trim1", "trim2", "vg", "out", "halfb", 
 BANK_PORTS = ["vg", "out", "modeb", "trim0", "trim1", "trim2", "vss"]
 
 
-# Section nets on the global channel, bottom up; each carries the port's label
-GLOBAL_TRACKS = ["vss", "vdd", "mode", "modeb", "trim0", "trim1", "trim2", "vcm", "bi", "bq",
-                 "vgip", "vgin", "xip", "xin", "vgqp", "vgqn", "xqp", "xqn"]
+# Order the section's nets on the global channel, bottom up
+# A pair shares one track: the I net left of the axis, the Q net right of it.
+GLOBAL_TRACKS = ["vss", "vdd", "mode", "modeb", "trim0", "trim1", "trim2", "vcm", "bi bq",
+                 "vgip vgqp", "vgin vgqn", "xip xqp", "xin xqn"]
 GLOBAL_PITCH = 0.8
 
-# Block ports on section nets, as in spice/pole1.sp
+# Connect block ports to section nets as spice/pole1.sp does
 CONNECT = {
     "xotai": {"inp": "vgip", "inn": "vgin", "outp": "xip", "outn": "xin", "ibias": "bi", "vcm": "vcm",
               "mode": "mode", "modeb": "modeb", "vdd": "vdd", "vss": "vss"},
@@ -610,9 +617,10 @@ CONNECT = {
                 "trim2": "trim2", "vss": "vss"},
 }
 
-# Cross-coupling segments left to right, as (resistor, segment); the pattern is common-centroid
-COUPLING_ORDER = [("xrifip", "a"), ("xrifqp", "a"), ("xrifin", "a"), ("xrifqn", "a"),
-                  ("xrifqn", "b"), ("xrifin", "b"), ("xrifqp", "b"), ("xrifip", "b")]
+# Interleave the cross-coupling segments, left to right, about a common centroid
+# Each segment whose lower head is on an I net lies left of the axis, its twin on the right.
+COUPLING_ORDER = [("xrifip", "a"), ("xrifqp", "b"), ("xrifin", "a"), ("xrifqn", "b"),
+                  ("xrifqn", "a"), ("xrifin", "b"), ("xrifqp", "a"), ("xrifip", "b")]
 COUPLING_PITCH = 2.4
 
 
@@ -622,8 +630,9 @@ class Section:
     def __init__(self, layout, pole1):
         self.drawing = Drawing(layout, "pole1")
         self.pole1 = pole1
-        self.track_y = {net: 1.0 + index * GLOBAL_PITCH for index, net in enumerate(GLOBAL_TRACKS)}
-        self.track_x = {net: [] for net in GLOBAL_TRACKS}
+        self.track_y = {net: 1.0 + index * GLOBAL_PITCH
+                        for index, pair in enumerate(GLOBAL_TRACKS) for net in pair.split()}
+        self.track_x = {net: [] for net in self.track_y}
         self.base = 1.0 + len(GLOBAL_TRACKS) * GLOBAL_PITCH + 3.0
 
     def place(self, block, instance, x, mirror, y=0.0):
@@ -676,13 +685,19 @@ class Section:
         """Draw the global tracks and label the section's ports on them."""
         drawing = self.drawing
         label = drawing.layout.layer(LAYERS["Metal3"], 25)
-        left = min(min(xs) for xs in self.track_x.values() if xs) - 2.0
-        for net, y in self.track_y.items():
-            xs = self.track_x[net]
-            if not xs:
-                raise SystemExit(f"pole1.py: section net {net} meets nothing")
-            drawing.box("Metal3", left, y - 0.2, max(xs) + 0.3, y + 0.2)
-            drawing.cell.shapes(label).insert(db.DText(net, db.DTrans(snap(left + 0.5), snap(y))))
+        for pair in GLOBAL_TRACKS:
+            nets = pair.split()
+            for net in nets:
+                xs = self.track_x[net]
+                if not xs:
+                    raise SystemExit(f"pole1.py: section net {net} meets nothing")
+                y = self.track_y[net]
+                drawing.box("Metal3", min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
+                drawing.cell.shapes(label).insert(db.DText(net, db.DTrans(snap(xs[0]), snap(y))))
+
+            # Keep the I half of a shared track clear of the Q half
+            if len(nets) == 2 and max(self.track_x[nets[0]]) + 1.0 > min(self.track_x[nets[1]]):
+                raise SystemExit(f"pole1.py: {nets[0]} and {nets[1]} meet on their shared track")
 
 
 def build(output):
