@@ -16,7 +16,7 @@ licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex ban
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the schematic netlists with estimated wire loads, in `signoff sim` runs of each bench at each corner on this revision. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the schematic netlists with estimated wire loads, in `signoff sim` runs of each bench at each corner, made before section 1 was drawn. Drawing it split each cross-coupling resistor into two segments and bent the long OTA resistors, with values unchanged within 0.02 %; the response bench at tt then gives trimmed centre-frequency errors of +0.24 % and -0.29 % and image rejections of 35.84 dB and 36.11 dB in the 1 and 2 MHz modes. No figure comes from an extracted layout yet, and the model is not built.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -77,8 +77,42 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 | `make test` | Runs the pytest tests of the measurement code, the trim search and the run folders |
 | `make check` | Runs the tests, then `signoff run signoff/licpoly.toml`, as CI does |
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
+| `make layout` | Draws section 1 into `build/gds/pole1.gds` (needs `PYTHON_EXE`, a Python with the klayout module) |
+| `make layout-check` | Draws section 1, then runs its DRC, LVS and extraction |
+| `make layout-plot` | Draws section 1 and writes `doc/pole1_layout.png` |
 
 `make typical` takes about 25 minutes on one core. The whole sign-off runs every bench at five corners of process, supply and temperature, and the response bench also over 20 fixed-seed mismatch samples.
+
+## Layout of section 1
+
+![Section 1 layout](doc/pole1_layout.png)
+
+Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py` with klayout.db and the kit's PCells. The I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge.
+
+Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length.
+
+The devices are matched as follows.
+
+| Devices | Arrangement |
+|---|---|
+| OTA sinks, tails, input pair, cascodes, loads and drivers | the A and B halves and the p and n sides interleave in mirrored patterns, with a dummy finger at each row end |
+| bank plates | half A's units around its main plate in one row, half B's in the next, with a dummy plate at each row end whose top plate is tied to the shared bottom plate |
+| cross-coupling resistors | each is two straight segments in series, placed in the order ip, qp, in, qn, qn, in, qp, ip about the axis |
+
+Every device size sits in the table at the top of `layout/pole1.py`, under its schematic instance name. Nets come from the schematic, and each row's tracks and each block's spines are spelled out in the script. A size change is one line in that table and the same change in the schematic. A resistor that is bent is written in the schematic as the PCell draws it, with the length of one leg and the bends.
+
+The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pole1.limits.toml`.
+
+| Figure | Value |
+|---|---|
+| cell size | 525.3 um x 286.6 um |
+| devices in `build/extracted/pole1.spice` | 874 (562 NMOS and 188 PMOS fingers, 96 MIM plates, 28 resistors) |
+| DRC | no errors, 18 s |
+| LVS | match, 6 s |
+| extraction, capacitance only | 6 s |
+| operating point and a 51-point AC sweep at tt | 85 s extracted, 18 s on the schematic |
+
+The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it. The row `section_shift` waits for the command bench `section`, which simulates the extracted section.
 
 ## Benches
 
@@ -105,6 +139,7 @@ The trim search chooses the one code that minimises the larger centre-frequency 
 | `spice/` | one block a file: `ota.sp`, `capbank.sp`, `bias.sp`, `modebias.sp`, the sections `pole1.sp` to `pole3.sp` and the top `licpoly.sp` |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `licpoly/` | raw-file reader, measurements, trim search and response sweep |
-| `signoff/` | `licpoly.toml`, the locked `licpoly.limits.toml` and `pending` |
+| `layout/` | `pole1.py`, which draws section 1, and `plot_pole1.py`, which draws its picture |
+| `signoff/` | `licpoly.toml`, `pole1.toml`, the locked `licpoly.limits.toml` and `pole1.limits.toml`, and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the review table and the notes on design failures |
