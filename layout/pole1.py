@@ -333,9 +333,10 @@ class Block:
 
     A row is (name, kind, items, tracks). Kind n and p rows hold MOS fingers and ties, kind c rows
     passives, and kind s rows MIM plates on one shared Metal5 sheet. Items name schematic
-    instances, one finger each; ~NAME is a dummy of NAME's size, t a tie to the row's supply and
-    t:NET a well tie to NET. The tracks list the channel's nets from the bottom up; each terminal
-    drops straight onto its net's track. Spines list the nets that leave the channel, left to right.
+    instances, one finger each; ~NAME is a dummy of NAME's size, t a tie to the row's supply,
+    t:NET a well tie to NET and | a gap before a new well. The tracks list the channel's nets from
+    the bottom up; each terminal drops straight onto its net's track. Spines list the nets that
+    leave their channel, left to right.
     """
 
     def __init__(self, layout, name, schematic, rows, spines, ports, joined=None, spine_offset=0.0):
@@ -407,8 +408,7 @@ class Block:
         if unused:
             raise SystemExit(f"pole1.py: row {name} lists unused tracks {unused}")
         print(f"  row {name}: {len(items)} items, {x:.1f} um wide, {len(tracks)} tracks")
-        return {"name": name, "ys": ys, "used": used, "top": first + len(tracks) * TRACK_PITCH,
-                "right": x}
+        return {"name": name, "ys": ys, "used": used, "top": first + len(tracks) * TRACK_PITCH}
 
     def draw_item(self, instance, kind, x, y, dummy_net):
         drawing = self.drawing
@@ -673,8 +673,9 @@ class Section:
             mids.setdefault(middle, []).append((head_x, y + length + 0.28))
 
         # Join the segments over the top
+        top = max(head_y for heads in mids.values() for _, head_y in heads)
         for index, (net, heads) in enumerate(sorted(mids.items())):
-            track = self.base + SIZES["xrifip"][1] + 1.2 + index * TRACK_PITCH
+            track = top + 0.9 + index * TRACK_PITCH
             for head_x, head_y in heads:
                 draw_stub(drawing, "m1", head_x, head_y, track)
             xs = [head_x for head_x, _ in heads]
