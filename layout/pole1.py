@@ -399,11 +399,11 @@ class Block:
         first = top + 0.75
         ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks)}
         used = {}
-        for net, stub, sx, sy in terminals:
+        for net, stub, terminal_x, terminal_y in terminals:
             if net not in ys:
                 raise SystemExit(f"pole1.py: row {name} has no track for net {net}")
-            draw_stub(drawing, stub, sx, sy, ys[net])
-            used.setdefault(net, []).append(sx)
+            draw_stub(drawing, stub, terminal_x, terminal_y, ys[net])
+            used.setdefault(net, []).append(terminal_x)
         unused = [net for net in tracks if net not in used]
         if unused:
             raise SystemExit(f"pole1.py: row {name} lists unused tracks {unused}")
