@@ -512,29 +512,35 @@ DRIVERS = {"A": "xmdrive_ap", "B": "xmdrive_an", "C": "xmdrive_bp", "D": "xmdriv
 LOADS = {"A": "xmload_ap", "B": "xmload_an", "C": "xmload_bp", "D": "xmload_bn",
          "E": "xmbias_a", "F": "xmbias_b"}
 
-SWITCH_TRACKS_N = ["vss", "mode", "modeb", "ibias", "biasgate_b", "nbias", "tailgate_b", "cmo1", "cm1gate_b",
-                   "cm1dummy", "cm1dummygate_b", "firstp", "firstn", "loadgate_b", "cmo2", "sinkgate_b",
-                   "compstep_p", "compstep_n", "stepmid_p", "stepmid_n"]
+# Order the tracks of each channel
+# The p nets fill a channel from one edge and the n nets from the other, with supplies
+# and bias nets between them, and alternate rows flip, so that the two sides of every
+# differential net carry about the same wiring and little coupling to each other.
+SWITCH_TRACKS_N = ["firstp", "compstep_p", "stepmid_p", "vss", "mode", "modeb", "ibias", "biasgate_b", "nbias",
+                   "tailgate_b", "cmo1", "cm1gate_b", "cm1dummy", "cm1dummygate_b", "loadgate_b", "cmo2",
+                   "sinkgate_b", "stepmid_n", "compstep_n", "firstn"]
+SWITCH_TRACKS_P = ["vdd" if net == "vss" else net for net in SWITCH_TRACKS_N]
 
 # Floor-plan the OTA, bottom row first
-SINK_TRACKS = ["vss", "sinkgate_b", "cmo2", "outn", "outp"]
+SINK_TRACKS = ["outp", "cmo2", "vss", "sinkgate_b", "outn"]
+SINK_TRACKS_FLIPPED = SINK_TRACKS[::-1]
 TAIL_TRACKS = ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]
 OTA_ROWS = [
     ("sinks1", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
-    ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS),
+    ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS_FLIPPED),
     ("sinks3", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS),
-    ("sinks4", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS),
+    ("sinks4", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS_FLIPPED),
     ("sinks5", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS),
-    ("sinks6", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS),
+    ("sinks6", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS_FLIPPED),
     ("sinks7", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS),
-    ("sinks8", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
+    ("sinks8", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS_FLIPPED),
     ("tails1", "n", pattern("ABBA ABBA ABBA ABBA A", TAILS, "A"), TAIL_TRACKS),
     ("tails2", "n", pattern("BAAB BAAB BAAB BAAB B", TAILS, "B"), TAIL_TRACKS),
     ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
-     ["vss", "tail_b", "tail_a", "inn", "inp", "casn_b", "casp_b", "casn_a", "casp_a"]),
+     ["casp_a", "casp_b", "inp", "tail_a", "vss", "tail_b", "inn", "casn_b", "casn_a"]),
     ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4) + pattern("EFHG", CASCODES, "E")[1:],
-     ["vss", "tail_b", "tail_a", "tailgate_b", "nbias", "casn_b", "casp_b", "casn_a", "casp_a",
-      "casgate", "firstn", "firstp"]),
+     ["firstp", "casp_a", "casp_b", "tail_a", "casgate", "vss", "nbias", "tailgate_b", "tail_b", "casn_b",
+      "casn_a", "firstn"]),
     ("nbias", "n", ["t", "xmnbias_diode", "xmcm2_diode", "xmcm2_dummy", "t",
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a", "t",
                     "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b", "t",
@@ -544,11 +550,11 @@ OTA_ROWS = [
     ("nswitches", "n", ["t", "xsbias_n", "xsstack_n", "xsdummy_n", "xstail_n", "xstail_off", "t",
                         "xsload_n", "xssink_n", "xssink_off", "t",
                         "xscomp_np", "xscomp_nn", "xsshort_np", "xsshort_nn", "t"],
-     SWITCH_TRACKS_N),
+     SWITCH_TRACKS_N[::-1]),
     ("drivers", "p", pattern("ABCDDCBA" * 3, DRIVERS, "A", ties=6) + ["xsdrive_p", "xsdrive_n", "t"],
-     ["vdd", "modeb", "firstn", "firstp", "drain_bn", "drain_bp", "outn", "outp"]),
+     ["outp", "drain_bp", "firstp", "vdd", "modeb", "firstn", "drain_bn", "outn"]),
     ("loads", "p", pattern("ABCDDCBA ABCDDCBA ABCD", LOADS, "A") + pattern("EFFE", LOADS, "E")[1:],
-     ["vdd", "ibias", "biasgate_b", "loadgate_b", "cmo1", "firstn", "firstp"]),
+     ["firstn", "loadgate_b", "biasgate_b", "vdd", "ibias", "cmo1", "firstp"]),
     ("stacks", "p", ["t", "xmcm1_diode_a1", "xmcm1_diode_a2", "xmcm1_diode_a3", "xmcm1_diode_a4", "t",
                      "xmcm1_diode_b1", "xmcm1_diode_b2", "xmcm1_diode_b3", "xmcm1_diode_b4", "t",
                      "xmcm1_dummy_a1", "xmcm1_dummy_a2", "xmcm1_dummy_a3", "xmcm1_dummy_a4", "t",
@@ -562,17 +568,17 @@ OTA_ROWS = [
     ("pswitches", "p", ["t", "xsbias_p", "xsbias_off", "xsstack_p", "xsstack_off", "xsdummy_p", "t",
                         "xsdummy_off", "xsload_p", "xsload_off", "xstail_p", "xssink_p", "t",
                         "xsshort_pp", "xsshort_pn", "xscomp_pp", "xscomp_pn", "t"],
-     ["vdd"] + SWITCH_TRACKS_N[1:]),
+     SWITCH_TRACKS_P),
     ("resistors", "c", ["xrsense1_p", "xrsense1_n", "xrsense2_p", "xrsense2_n",
                         "xrnull_p", "xrnull_n", "xrstep_p", "xrstep_n"],
-     ["firstp", "firstn", "cmsense1", "cmsense2", "outp", "outn", "millerp", "millern", "stepmid_p",
-      "stepmid_n"]),
+     ["firstp", "millerp", "outp", "stepmid_p", "cmsense1", "cmsense2", "stepmid_n", "outn", "millern",
+      "firstn"]),
     ("capacitors", "c", ["xcsense1_p", "xcsense1_n", "xcsense2_p", "xcsense2_n",
                          "xcstep_p", "xcstep_n", "xcmiller_p", "xcmiller_n"],
-     ["firstp", "firstn", "cmsense1", "cmsense2", "outp", "outn", "compstep_p", "compstep_n",
-      "stepmid_p", "stepmid_n", "millerp", "millern"]),
+     ["firstn", "millern", "compstep_n", "outn", "stepmid_n", "cmsense2", "cmsense1", "stepmid_p", "outp",
+      "compstep_p", "millerp", "firstp"]),
 ]
-OTA_SPINES = ["vss", "vdd", "inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb",
+OTA_SPINES = ["outp", "vss", "outn", "vdd", "inp", "mode", "inn", "ibias", "vcm", "modeb",
               "firstp", "firstn", "casp_a", "casn_a", "casp_b", "casn_b", "tail_a", "tail_b", "casgate",
               "nbias", "tailgate_b", "sinkgate_b", "loadgate_b", "biasgate_b", "cmo1", "cmo2",
               "cm1gate_b", "cm1dummy", "cm1dummygate_b", "cm2dummy", "cmsense1", "cmsense2",
@@ -590,15 +596,15 @@ BANK_ROWS = [
     ("halfb", "s", ["unit", "xcb2a", "xcb1a", "xcb2b", "xcb0", "xcmainb", "xcb2c", "xcb1b", "xcb2d", "unit"],
      ["lead", "halfb", "plateb0", "plateb1", "plateb2"]),
 ]
-BANK_SPINES = ["vss", "modeb", "trim0", "trim1", "trim2", "vg", "out", "halfb", "platea0", "platea1",
+BANK_SPINES = ["vg", "vss", "out", "modeb", "trim0", "trim1", "trim2", "halfb", "platea0", "platea1",
                "platea2", "plateb0", "plateb1", "plateb2", "lead"]
 BANK_PORTS = ["vg", "out", "modeb", "trim0", "trim1", "trim2", "vss"]
 
 
 # Order the section's nets on the global channel, bottom up
 # A pair shares one track: the I net left of the axis, the Q net right of it.
-GLOBAL_TRACKS = ["vss", "vdd", "mode", "modeb", "trim0", "trim1", "trim2", "vcm", "bi bq",
-                 "vgip vgqp", "vgin vgqn", "xip xqp", "xin xqn"]
+GLOBAL_TRACKS = ["xip xqp", "vss", "xin xqn", "vdd", "vgip vgqp", "mode", "vgin vgqn", "modeb",
+                 "trim0", "trim1", "trim2", "vcm", "bi bq"]
 GLOBAL_PITCH = 0.8
 
 # Connect block ports to section nets as spice/pole1.sp does
