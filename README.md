@@ -89,7 +89,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 
 Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py` with klayout.db and the kit's PCells. The I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge.
 
-Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length.
+Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them, and alternate sink rows flip their channel. The two outputs of an OTA then differ by 3 % in wiring capacitance and couple to each other by under 10 fF. Each virtual ground of an outer bank carries 28 fF more than its partner, because its spines pass the inner bank.
 
 The devices are matched as follows.
 
@@ -105,12 +105,12 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 
 | Figure | Value |
 |---|---|
-| cell size | 525.3 um x 286.6 um |
+| cell size | 525.3 um x 287.1 um |
 | devices in `build/extracted/pole1.spice` | 874 (562 NMOS and 188 PMOS fingers, 96 MIM plates, 28 resistors) |
-| DRC | no errors, 18 s |
-| LVS | match, 6 s |
-| extraction, capacitance only | 6 s |
-| operating point and a 51-point AC sweep at tt | 85 s extracted, 18 s on the schematic |
+| DRC | no errors, 18 to 23 s |
+| LVS | match, 6 to 8 s |
+| extraction, capacitance only | 6 to 8 s |
+| operating point at tt, alone and with a 51-point AC sweep | 39 to 48 s and 85 to 110 s extracted, 8 to 12 s and 18 to 26 s on the schematic |
 
 The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it. The row `section_shift` waits for the command bench `section`, which simulates the extracted section.
 
