@@ -368,6 +368,8 @@ class Block:
         x = 0.0
         top = base + 1.0
         self.sheet_tapped = False
+
+        # Place the items left to right
         for item in items:
             if item == "|":
                 x += 2.6
@@ -447,6 +449,8 @@ class Block:
 
     def draw_spines(self, channels, spines, ports, offset):
         drawing = self.drawing
+
+        # Find the nets that need a spine
         where = {}
         for channel in channels:
             for net in channel["used"]:
@@ -455,6 +459,8 @@ class Block:
         missing = needed - set(spines)
         if missing:
             raise SystemExit(f"pole1.py: {self.drawing.cell.name} needs spines for {sorted(missing)}")
+
+        # Run each spine along its tracks
         spine_x = {}
         for index, net in enumerate(reversed(spines)):
             x = -(offset + 1.5 + index * SPINE_PITCH)
@@ -466,6 +472,8 @@ class Block:
             drawing.box("Metal4", x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, max(ys) + 0.2)
             for y in ys:
                 drawing.square("Via3", x, y, 0.19)
+
+        # Extend each track from its stubs to its spine
         for channel in channels:
             for net, xs in channel["used"].items():
                 y = channel["ys"][net]
