@@ -5,8 +5,11 @@ CONFIG = signoff/licpoly.toml
 PYTHON = .venv/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 ROW_BENCHES = response noise im3 supply startup function stability
+CROSSED_CORNERS = ss_cold_high ss_hot_high ff_cold_low ff_hot_low ss_cold_fast_passives ss_hot_fast_passives \
+	ff_cold_slow_passives ff_hot_slow_passives
+CROSSED_BENCHES = bias_block capbank_block ota_block stability
 
-.PHONY: setup test signoff check typical ota capbank bias layout layout-plot layout-check clean
+.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check clean
 
 # Create the Python environment
 setup: $(PYTHON)
@@ -46,6 +49,21 @@ capbank: $(PYTHON)
 
 bias: $(PYTHON)
 	signoff sim $(CONFIG) bias_block --corner $(CORNER)
+
+# Run the block benches at the crossed corners, one after another
+# Each run's printout lands in build/crossed/BENCH.CORNER.log. Every run goes ahead,
+# and the target fails at the end if any run failed.
+crossed: $(PYTHON)
+	@mkdir -p build/crossed
+	@status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+		for bench in $(CROSSED_BENCHES); do \
+			echo "running $$bench at $$corner"; \
+			signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
+				|| { echo "  $$bench failed at $$corner"; tail -3 build/crossed/$$bench.$$corner.log; status=1; }; \
+		done; \
+	done; \
+	exit $$status
 
 # Draw section 1 and check it
 layout:

@@ -114,6 +114,22 @@ cvg_nt vgn_top 0 0.1p
 .control
 set num_threads=1
 
+* read the bias point
+* The pair's drain margin is its VDS above the model's saturation voltage, for
+* half A in the 1 MHz mode and both halves in the 2 MHz mode.
+echo "ota_block: operating point"
+op
+let tail_1m_ua = 1e6*@n.xota_1m.xmtail_a.nsg13_lv_nmos[ids]
+let tail_2m_ua = 1e6*@n.xota_2m.xmtail_b.nsg13_lv_nmos[ids]
+let pair_margin_1m_mv = 1e3*(v(xota_1m.casp_a)-v(xota_1m.tail_a)-@n.xota_1m.xmin_ap.nsg13_lv_nmos[vdss])
+let pair_margin_2m_a = 1e3*(v(xota_2m.casp_a)-v(xota_2m.tail_a)-@n.xota_2m.xmin_ap.nsg13_lv_nmos[vdss])
+let pair_margin_2m_b = 1e3*(v(xota_2m.casp_b)-v(xota_2m.tail_b)-@n.xota_2m.xmin_bp.nsg13_lv_nmos[vdss])
+let pair_margin_2m_mv = min(pair_margin_2m_a, pair_margin_2m_b)
+echo "tail_1m_ua = $&tail_1m_ua"
+echo "tail_2m_ua = $&tail_2m_ua"
+echo "pair_margin_1m_mv = $&pair_margin_1m_mv"
+echo "pair_margin_2m_mv = $&pair_margin_2m_mv"
+
 * open-loop gain and unity-gain frequency
 * Preset each result so that a failed measure prints a failing value.
 echo "ota_block: open-loop response"

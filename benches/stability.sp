@@ -27,8 +27,9 @@ vspare_3 spare_3 vdd 0
 
 * Section 1 integrator replica
 * Banks of section 1, 12.5k, 50k and 100k at the virtual ground with its own
-* 100k termination and 20 fF of wire, 100k and 50k loads and 40 fF of wire
-* at the output.
+* 100k termination, 100k and 50k loads at the output. Section 1 is drawn, so
+* its wiring is the extracted 150 fF at each virtual ground and 350 fF at each
+* output (signoff extract of pole1, rounded up), not the 20 and 40 fF estimates.
 .subckt section1 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
 xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.032p cstep=0.150p rlead=2.8k
@@ -37,25 +38,25 @@ xrin_p vgp half 0 rppd w=1u l=47.8u
 xrcross_p vgp half 0 rppd w=1u l=192u
 xrladder_p vgp half 0 rppd w=1u l=384u
 xrterm_p outn vgp 0 rppd w=1u l=384u
-cwire_p vgp 0 20f
+cwire_p vgp 0 150f
 xrin_n vgn half 0 rppd w=1u l=47.8u
 xrcross_n vgn half 0 rppd w=1u l=192u
 xrladder_n vgn half 0 rppd w=1u l=384u
 xrterm_n outp vgn 0 rppd w=1u l=384u
-cwire_n vgn 0 20f
+cwire_n vgn 0 150f
 xrnext_p outp half 0 rppd w=1u l=384u
 xrcrossout_p outp half 0 rppd w=1u l=192u
-coutwire_p outp 0 40f
+coutwire_p outp 0 350f
 xrnext_n outn half 0 rppd w=1u l=384u
 xrcrossout_n outn half 0 rppd w=1u l=192u
-coutwire_n outn 0 40f
+coutwire_n outn 0 350f
 .ends section1
 
 * Section 2 integrator replica
 * Banks of section 2, 100k, 100k and 25k at the virtual ground and at the
-* output, no termination.
+* output, no termination, and the estimated 20 fF and 40 fF of wire.
 .subckt section2 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
-xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota
+xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota shunt_side=14u
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=5.035p cstep=0.372p rlead=1.1k
 xbank_n vgp outn modeb trim trim trim 0 capbank cbase=5.035p cstep=0.372p rlead=1.1k
 xrladder1_p vgp half 0 rppd w=1u l=384u
@@ -78,10 +79,11 @@ coutwire_n outn 0 40f
 
 * Section 3 integrator replica
 * Banks of section 3, 100k and 50k at the virtual ground with its own 100k
-* termination, 100k and 50k loads at the output, and the 1k isolation
-* resistor into the 2 pF sampling capacitor with 50 fF of wire.
+* termination, 100k and 50k loads at the output, the estimated 20 fF and 40 fF
+* of wire, and the 1k isolation resistor into the 2 pF sampling capacitor with
+* 50 fF of wire.
 .subckt section3 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
-xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota
+xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota null_leg=32.365u
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.457p cstep=0.181p rlead=2.3k
 xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.457p cstep=0.181p rlead=2.3k
 xrladder_p vgp half 0 rppd w=1u l=384u

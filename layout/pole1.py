@@ -18,8 +18,8 @@ SIZES = {
     "xsbias_n": (0.3, 0.13, 1),
     "xsbias_p": (0.3, 0.13, 1),
     "xsbias_off": (0.3, 0.13, 1),
-    "xmnbias_source": (0.4, 0.3, 1),
-    "xmnbias_diode": (1.0, 2.0, 1),
+    "xmnbias_source": (2.05, 0.3, 1),
+    "xmnbias_diode": (5.0, 2.0, 5),
 
     # OTA stage-2 CMFB
     "xmcm2_tail": (0.6, 0.3, 1),
@@ -67,6 +67,7 @@ SIZES = {
     "xrsense1_n": (0.5, 24.34, 39),
     "xcsense1_p": (7.0,),
     "xcsense1_n": (7.0,),
+    "xcsense1_shunt": (7.0,),
 
     # OTA tail
     "xmtail_a": (17.0, 2.0, 17),
@@ -107,17 +108,21 @@ SIZES = {
     "xmdrive_bn": (13.89, 0.3, 6),
     "xsdrive_p": (4.0, 0.13, 1),
     "xsdrive_n": (4.0, 0.13, 1),
-    "xmsink_ap": (40.0, 2.0, 40),
-    "xmsink_an": (40.0, 2.0, 40),
-    "xmsink_bp": (40.0, 2.0, 40),
-    "xmsink_bn": (40.0, 2.0, 40),
+    "xmsink_ap": (20.0, 2.0, 20),
+    "xmfixed_ap": (16.0, 2.0, 16),
+    "xmsink_an": (20.0, 2.0, 20),
+    "xmfixed_an": (16.0, 2.0, 16),
+    "xmsink_bp": (20.0, 2.0, 20),
+    "xmfixed_bp": (16.0, 2.0, 16),
+    "xmsink_bn": (20.0, 2.0, 20),
+    "xmfixed_bn": (16.0, 2.0, 16),
     "xssink_n": (0.3, 0.13, 1),
     "xssink_p": (0.3, 0.13, 1),
     "xssink_off": (0.3, 0.13, 1),
 
     # OTA compensation
-    "xrnull_p": (1.0, 18.365, 1),
-    "xrnull_n": (1.0, 18.365, 1),
+    "xrnull_p": (1.0, 22.365, 1),
+    "xrnull_n": (1.0, 22.365, 1),
     "xcmiller_p": (14.0,),
     "xcmiller_n": (14.0,),
     "xscomp_np": (6.0, 0.13, 1),
@@ -134,13 +139,13 @@ SIZES = {
     "xrstep_n": (1.0, 1.0, 0),
 
     # Bank switches at pole1's cstep and cbase
-    "xswa0": (1.0, 0.5, 1),
-    "xswa1": (1.77, 0.5, 1),
-    "xswa2": (3.18, 0.5, 1),
-    "xswb0": (0.555, 0.5, 1),
-    "xswb1": (1.005, 0.5, 1),
-    "xswb2": (1.77, 0.5, 1),
-    "xswmode": (7.395, 0.5, 1),
+    "xswa0": (0.5175, 0.5, 1),
+    "xswa1": (0.915, 0.5, 1),
+    "xswa2": (1.65, 0.5, 1),
+    "xswb0": (0.525, 0.5, 1),
+    "xswb1": (0.96, 0.5, 1),
+    "xswb2": (1.68, 0.5, 1),
+    "xswmode": (7.027, 0.5, 1),
 
     # Bank plates, the unit for xca0 to xcb2d
     "xcmaina": (25.975,),
@@ -309,6 +314,9 @@ def draw_cmim(drawing, side, x, y, top_net, bottom_net):
 # Drop terminals onto tracks
 def draw_stub(drawing, kind, x, y, track_y):
     """Run a Metal2, Metal5 or TopMetal1 stub from a terminal up to its track, with the vias."""
+    # Snap the terminal first: a column centre off the grid would round the via and its
+    # enclosure in opposite directions.
+    x, y = snap(x), snap(y)
     if kind == "m1":
         drawing.square("Metal1", x, y, 0.29, 0.37)
         drawing.square("Via1", x, y, 0.19)
@@ -510,7 +518,8 @@ def pattern(letters, names, dummy=None, ties=5, tie="t"):
     return items
 
 
-SINKS = {"A": "xmsink_ap", "B": "xmsink_an", "C": "xmsink_bp", "D": "xmsink_bn"}
+SINKS = {"A": "xmsink_ap", "B": "xmsink_an", "C": "xmsink_bp", "D": "xmsink_bn",
+         "E": "xmfixed_ap", "F": "xmfixed_an", "G": "xmfixed_bp", "H": "xmfixed_bn"}
 TAILS = {"A": "xmtail_a", "B": "xmtail_b"}
 PAIRS = {"A": "xmin_ap", "B": "xmin_an", "C": "xmin_bp", "D": "xmin_bn"}
 CASCODES = {"A": "xmcas_ap", "B": "xmcas_an", "C": "xmcas_bp", "D": "xmcas_bn",
@@ -530,18 +539,18 @@ SWITCH_TRACKS_N = ["firstp", "compstep_p", "stepmid_p", "vss", "mode", "modeb", 
 SWITCH_TRACKS_P = ["vdd" if net == "vss" else net for net in SWITCH_TRACKS_N]
 
 # Floor-plan the OTA, bottom row first
-SINK_TRACKS = ["outp", "cmo2", "vss", "sinkgate_b", "outn"]
+SINK_TRACKS = ["outp", "cmo2", "nbias", "vss", "tailgate_b", "sinkgate_b", "outn"]
 SINK_TRACKS_FLIPPED = SINK_TRACKS[::-1]
 TAIL_TRACKS = ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]
 OTA_ROWS = [
-    ("sinks1", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
-    ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS_FLIPPED),
-    ("sinks3", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS),
-    ("sinks4", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS_FLIPPED),
-    ("sinks5", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS),
-    ("sinks6", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS_FLIPPED),
-    ("sinks7", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS),
-    ("sinks8", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS_FLIPPED),
+    ("sinks1", "n", pattern("ABCD EFGH HGFE DCBA AB", SINKS, "A"), SINK_TRACKS),
+    ("sinks2", "n", pattern("DC BADC FEHG GHEF ABCD", SINKS, "D"), SINK_TRACKS_FLIPPED),
+    ("sinks3", "n", pattern("CDAB GHEF FEHG BADC CD", SINKS, "C"), SINK_TRACKS),
+    ("sinks4", "n", pattern("BA DCBA HGFE EFGH ABCD", SINKS, "B"), SINK_TRACKS_FLIPPED),
+    ("sinks5", "n", pattern("BA DCBA HGFE EFGH ABCD", SINKS, "B"), SINK_TRACKS),
+    ("sinks6", "n", pattern("CDAB GHEF FEHG BADC CD", SINKS, "C"), SINK_TRACKS_FLIPPED),
+    ("sinks7", "n", pattern("DC BADC FEHG GHEF ABCD", SINKS, "D"), SINK_TRACKS),
+    ("sinks8", "n", pattern("ABCD EFGH HGFE DCBA AB", SINKS, "A"), SINK_TRACKS_FLIPPED),
     ("tails1", "n", pattern("ABBA ABBA ABBA ABBA A", TAILS, "A"), TAIL_TRACKS),
     ("tails2", "n", pattern("BAAB BAAB BAAB BAAB B", TAILS, "B"), TAIL_TRACKS),
     ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
@@ -549,7 +558,7 @@ OTA_ROWS = [
     ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4) + pattern("EFHG", CASCODES, "E")[1:],
      ["firstp", "casp_a", "casp_b", "tail_a", "casgate", "vss", "nbias", "tailgate_b", "tail_b", "casn_b",
       "casn_a", "firstn"]),
-    ("nbias", "n", ["t", "xmnbias_diode", "xmcm2_diode", "xmcm2_dummy", "t",
+    ("nbias", "n", ["t"] + ["xmnbias_diode"] * 5 + ["t", "xmcm2_diode", "xmcm2_dummy", "t",
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a", "t",
                     "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b", "t",
                     "xmcm1_sense_a", "xmcm1_ref_a", "xmcm1_ref_b", "xmcm1_sense_b", "t"],
@@ -581,9 +590,9 @@ OTA_ROWS = [
                         "xrnull_p", "xrnull_n", "xrstep_p", "xrstep_n"],
      ["firstp", "millerp", "outp", "stepmid_p", "cmsense1", "cmsense2", "stepmid_n", "outn", "millern",
       "firstn"]),
-    ("capacitors", "c", ["xcsense1_p", "xcsense1_n", "xcsense2_p", "xcsense2_n",
+    ("capacitors", "c", ["xcsense1_p", "xcsense1_n", "xcsense1_shunt", "xcsense2_p", "xcsense2_n",
                          "xcstep_p", "xcstep_n", "xcmiller_p", "xcmiller_n"],
-     ["firstn", "millern", "compstep_n", "outn", "stepmid_n", "cmsense2", "cmsense1", "stepmid_p", "outp",
+     ["firstn", "millern", "compstep_n", "outn", "stepmid_n", "cmsense2", "vss", "cmsense1", "stepmid_p", "outp",
       "compstep_p", "millerp", "firstp"]),
 ]
 OTA_SPINES = ["outp", "vss", "outn", "vdd", "inp", "mode", "inn", "ibias", "vcm", "modeb",

@@ -11,18 +11,19 @@
 .param side_unit = {1e-6 * (sqrt(0.0256 + 6e15 * cstep / 2) - 0.16) / 3}
 
 * Size switches from switched capacitance
-* Half A trims switch in both modes and are held to 3 MHz. Half B trims and the mode switch
-* act only in the 1 MHz mode and are held to 1.5 MHz. Each W is the switched capacitance times
-* 2 pi f Ron W / 0.02, with Ron W the worse of ss_cold and ss_hot (source 0.54 V, gate 1.08 V,
-* L = 0.5 um) at the section-1 width. Ron W falls from 14.7 to 8.6 kohm um as one finger widens
-* from 1 to 20 um, so every switch is a single finger and wider banks only gain margin.
-.param width_trima0 = {13.3e6 * cstep / 2}
-.param width_trima1 = {11.8e6 * cstep}
-.param width_trima2 = {10.6e6 * 2 * cstep}
-.param width_trimb0 = {7.4e6 * cstep / 2}
-.param width_trimb1 = {6.7e6 * cstep}
-.param width_trimb2 = {5.9e6 * 2 * cstep}
-.param width_mode = {4.8e6 * (cbase + 7 * cstep) / 2}
+* The switches share one loss budget: the whole bank's Ron*C*w stays at or below 0.02 at
+* the top of each mode's passband at ss_cold and ss_hot. Half A trims act in both modes and
+* set the 2 MHz mode's loss, half B and the mode switch most of the 1 MHz mode's, so half A
+* is held at half its single-switch width and half B at about 0.95 of it. A single-switch
+* width is the switched capacitance times 2 pi f Ron W / 0.02, with Ron W from 8.6 to
+* 14.7 kohm um (L = 0.5 um, gate 1.08 V, source 0.54 V). Every switch is a single finger.
+.param width_trima0 = {6.9e6 * cstep / 2}
+.param width_trima1 = {6.1e6 * cstep}
+.param width_trima2 = {5.5e6 * 2 * cstep}
+.param width_trimb0 = {7.0e6 * cstep / 2}
+.param width_trimb1 = {6.4e6 * cstep}
+.param width_trimb2 = {5.6e6 * 2 * cstep}
+.param width_mode = {4.56e6 * (cbase + 7 * cstep) / 2}
 .param length_switch = 0.5u
 
 * Size lead resistor

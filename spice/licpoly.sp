@@ -63,12 +63,9 @@ xrisoqp x3qp outqp vss rppd w=1e-6 l=3.62e-6
 xrisoqn x3qn outqn vss rppd w=1e-6 l=3.62e-6
 
 * Estimate wire loads on section ports
-* These are schematic estimates of routing: 20 fF on each virtual ground and
-* 40 fF on each integrator output, which also runs to the other sections.
-cw1ip v1ip vss 20f
-cw1in v1in vss 20f
-cw1qp v1qp vss 20f
-cw1qn v1qn vss 20f
+* These are schematic estimates of routing for sections 2 and 3: 20 fF on each
+* virtual ground and 40 fF on each integrator output, which also runs to the
+* other sections. Section 1 is drawn and brings its own extracted wiring.
 cw2ip v2ip vss 20f
 cw2in v2in vss 20f
 cw2qp v2qp vss 20f
@@ -77,10 +74,6 @@ cw3ip v3ip vss 20f
 cw3in v3in vss 20f
 cw3qp v3qp vss 20f
 cw3qn v3qn vss 20f
-cwx1ip x1ip vss 40f
-cwx1in x1in vss 40f
-cwx1qp x1qp vss 40f
-cwx1qn x1qn vss 40f
 cwx2ip x2ip vss 40f
 cwx2in x2in vss 40f
 cwx2qp x2qp vss 40f

@@ -1,5 +1,6 @@
 * Two-stage Miller OTA
 .subckt ota inp inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd vss
++ null_leg=22.365u shunt_side=7u
 
 * bias diode, two matched halves
 * Every mirror half is switched at its gate, so no switch drop sits in its
@@ -13,16 +14,18 @@ xsbias_off biasgate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B of
 
 * NMOS reference for both tails
 * It has its own branch, because a reference taken from a CMFB amplifier
-* collapses when the outputs start high and leaves stage 1 unbiased.
-xmnbias_source nbias ibias vdd vdd sg13_lv_pmos w=0.4u l=0.3u $ about 0.45 uA, a twelfth of a bias half
-xmnbias_diode nbias nbias vss vss sg13_lv_nmos w=1u l=2u $ one tail unit, W=1u L=2u
+* collapses when the outputs start high and leaves stage 1 unbiased. The source
+* is one finger as wide as a bias-diode finger, because a narrow copy spread the
+* tails from 5.9 to 11.1 uA over the corners.
+xmnbias_source nbias ibias vdd vdd sg13_lv_pmos w=2.05u l=0.3u $ 2.3 uA, 2.05/2.4 of a bias-diode finger less its higher VDS
+xmnbias_diode nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ five tail units, 0.47 uA each
 
 * stage-2 CMFB amplifier
 * A PMOS pair senses the outputs at vdd/2 and runs from the bias diode.
 xmcm2_tail cm2tail ibias vdd vdd sg13_lv_pmos w=0.6u l=0.3u $ about 0.6 uA, a small share of the budget
 xmcm2_sense cm2dummy cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ wide and long for weak inversion near vdd/2
 xmcm2_ref cmo2 vcm cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ matched to the sense device
-xmcm2_diode cmo2 cmo2 vss vss sg13_lv_nmos w=1u l=2u $ one sink unit, 40 to 1 into each sink half
+xmcm2_diode cmo2 cmo2 vss vss sg13_lv_nmos w=1u l=2u $ one sink unit, 20 to 1 into each controlled sink half
 xmcm2_dummy cm2dummy cm2dummy vss vss sg13_lv_nmos w=1u l=2u $ copies the diode drain voltage for balance
 
 * sense output common mode
@@ -70,10 +73,14 @@ xsdummy_p cm1dummy modeb cm1dummygate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate s
 xsdummy_off cm1dummygate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * sense stage-1 common mode
+* The shunt plate divides the sensed common mode above about 1 MHz, which keeps the
+* stage-1 CM loop clear of the stage-2 loop. Section 2, whose large banks couple the
+* output common mode back into the inputs, takes a larger plate (shunt_side).
 xrsense1_p firstp cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ about 2.7 Mohm in forty legs, well above the stage-1 output resistance
 xrsense1_n firstn cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ matched to the p side
 xcsense1_p firstp cmsense1 cap_cmim w=7u l=7u $ smallest cmim, bypasses the sense pole of the CM loop
 xcsense1_n firstn cmsense1 cap_cmim w=7u l=7u $ matched to the p side
+xcsense1_shunt cmsense1 vss cap_cmim w={shunt_side} l={shunt_side} $ smallest cmim in sections 1 and 3
 
 * tail, two matched halves
 xmtail_a tail_a nbias vss vss sg13_lv_nmos w=17u l=2u ng=17 $ 17 units, 8 uA, L=2u for output resistance
@@ -128,17 +135,25 @@ xsdrive_p outp modeb drain_bp vdd sg13_lv_pmos w=4u l=0.13u $ series switch, wid
 xsdrive_n outn modeb drain_bn vdd sg13_lv_pmos w=4u l=0.13u $ matched to xsdrive_p
 
 * output sinks, two matched halves
-xmsink_ap outp cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ 40 units, L=2u for output resistance
-xmsink_an outn cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ matched to xmsink_ap
-xmsink_bp outp sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
-xmsink_bn outn sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
+* Only 20 of each half's 36 units follow the CMFB, so the stage-2 CM loop has half
+* the gain and half the capacitance on cmo2, and its margin holds with the banks.
+xmsink_ap outp cmg2 vss vss sg13_lv_nmos w=20u l=2u ng=20 $ 20 units under CM control, L=2u for output resistance
+xmfixed_ap outp nbias vss vss sg13_lv_nmos w=16u l=2u ng=16 $ 16 tail units, half the driver current at a fixed ratio
+xmsink_an outn cmg2 vss vss sg13_lv_nmos w=20u l=2u ng=20 $ matched to xmsink_ap
+xmfixed_an outn nbias vss vss sg13_lv_nmos w=16u l=2u ng=16 $ matched to xmfixed_ap
+xmsink_bp outp sinkgate_b vss vss sg13_lv_nmos w=20u l=2u ng=20 $ copy of half A for the 2 MHz mode
+xmfixed_bp outp tailgate_b vss vss sg13_lv_nmos w=16u l=2u ng=16 $ copy of half A for the 2 MHz mode
+xmsink_bn outn sinkgate_b vss vss sg13_lv_nmos w=20u l=2u ng=20 $ copy of half A for the 2 MHz mode
+xmfixed_bn outn tailgate_b vss vss sg13_lv_nmos w=16u l=2u ng=16 $ copy of half A for the 2 MHz mode
 xssink_n cmg2 mode sinkgate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xssink_p cmg2 modeb sinkgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xssink_off sinkgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * Miller compensation with nulling resistor
-xrnull_p outp millerp vss rppd w=1u l=18.365u b=1 $ about 10 kohm in two legs, above 1/gm2 for a left-half-plane zero
-xrnull_n outn millern vss rppd w=1u l=18.365u b=1 $ matched to the p side
+* Section 3 drives the 2 pF sampling load through 1 kohm and takes longer legs
+* (null_leg) for a lower zero.
+xrnull_p outp millerp vss rppd w=1u l={null_leg} b=1 $ about 12 kohm in two legs, a left-half-plane zero near the second pole
+xrnull_n outn millern vss rppd w=1u l={null_leg} b=1 $ matched to the p side
 xcmiller_p firstp millerp cap_cmim w=14u l=14u $ 0.29 pF sets fu near 25 MHz with the replica load
 xcmiller_n firstn millern cap_cmim w=14u l=14u $ matched to the p side
 
