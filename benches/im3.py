@@ -16,12 +16,9 @@ TONE_TOLERANCE = 0.1
 
 def tone_gains(folder):
     """Return the I output's gain for a quadrature input at each tone."""
-    from_i = sweep.single_plot(folder / "noise_gain_i.raw")
-    from_q = sweep.single_plot(folder / "noise_gain_q.raw")
-    freq = np.real(from_i.scale)
-    h_ii = from_i["v(outip)"] - from_i["v(outin)"]
-    h_iq = from_q["v(outip)"] - from_q["v(outin)"]
-    gain = measure.plus_if_gain(h_ii, h_iq)
+    plot = sweep.single_plot(folder / "gain.raw")
+    freq = np.real(plot.scale)
+    gain = np.abs(plot["v(outip)"] - plot["v(outin)"])
     gains = []
     for tone in TONES_HZ:
         index = int(np.argmin(np.abs(freq - tone)))
@@ -39,8 +36,7 @@ def main():
     choice = sweep.search(corner)
 
     # Measure the tone gains at the corner
-    outputs = ("noise_gain_i.raw", "noise_gain_q.raw")
-    folder = sweep.run_at_corner(corner, "noise.sp", "gain", choice.code, outputs, modes=(0,))
+    folder = sweep.run_at_corner(corner, "gain.sp", "gain", choice.code, ("gain.raw",), modes=(0,))
     gains = tone_gains(folder)
 
     # Set each tone to 200 mVpp differential at the output

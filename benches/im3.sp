@@ -27,8 +27,11 @@ save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
 alterparam mode = 0
 reset
 
-* Settle for 10 us, then keep two common periods of 10 us
-tran 5n 30u 10u
+* Settle for 10 us, then keep one common period of 10 us
+* The products sit near -88 dBc at typical. A settling time of 5 us moves
+* them by 1.6 dB and a 10 ns step by 0.3 dB, so neither is cut further. The
+* record starts at 9 us so that a whole period fits before its end.
+tran 5n 20u 9u
 write im3.raw v(outip) v(outin) v(outqp) v(outqn)
 let temperature_now = v(temperature)[0]
 let supply_now = v(vdd)[0]

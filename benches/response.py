@@ -20,11 +20,11 @@ def main():
     choice = sweep.search(corner)
 
     # Measure both modes at the corner
-    responses = sweep.measure_corner(corner, choice.code)
+    responses, nominal = sweep.measure_corner(corner, choice.code)
     figures = {}
     passbands = {}
     for mode in sweep.MODES:
-        response = responses[(mode, "trimmed")]
+        response = responses[mode]
         arguments = (response.freq, response.h_ii, response.h_iq, response.h_qi, response.h_qq,
                      sweep.IF_HZ[mode])
         rejection = measure.image_rejection(*arguments)
@@ -38,7 +38,7 @@ def main():
         figures[f"bw_err_{suffix}_pct"] = trim.errors_pct(band.bandwidth, BANDWIDTH_HZ[mode])
 
         # Report the details beside the figures
-        untrimmed = responses[(mode, "nominal")].passband()
+        untrimmed = nominal[mode]
         print(f"mode {suffix}: image rejection {rejection.i_db:.2f} dB at I, {rejection.q_db:.2f} dB at Q; "
               f"centre {band.centre / 1e6:.4f} MHz, bandwidth {band.bandwidth / 1e6:.4f} MHz, "
               f"peak gain {20 * math.log10(band.peak_gain):.2f} dB")

@@ -16,7 +16,7 @@ BENCHES = ROOT / "benches"
 UPPER_LEVELS = ("spice/pole1.sp", "spice/pole2.sp", "spice/pole3.sp", "spice/licpoly.sp")
 MODES = (0, 1)
 CODES = range(8)
-NOMINAL_CODE = 3
+NOMINAL_CODE = trim.NOMINAL_CODE
 IF_HZ = {0: 1.0e6, 1: 2.0e6}
 CM_LIMIT_V = 0.030
 TRIM_TEMP = 27.0
@@ -32,6 +32,11 @@ COMMON_MODE_PAIRS = {
 
 class BenchError(Exception):
     """A bench that cannot give its figures."""
+
+
+def report(text):
+    """Print a progress line at once, because signoff keeps the log of a slow bench."""
+    print(text, flush=True)
 
 
 def run_bench(name, main):
@@ -158,35 +163,76 @@ def run_deck(folder, deck, outputs, temp, vdd, modes=()):
     shutil.copy(BENCHES / deck, folder / deck)
     outputs = list(outputs) + [f"op_m{mode}.raw" for mode in modes]
     log_text = ngspice.run(deck, folder, outputs=outputs)
-    ngspice.check_conditions(log_text, temp, vdd)
+    conditions = ngspice.check_conditions(log_text, temp, vdd)
+    report(f"  {deck} ran at {conditions.temp:g} C and {conditions.vdd:g} V")
     if not modes:
         return None
     offset = check_offsets(folder, modes=modes)
-    print(f"  {deck}: worst common-mode offset {1e3 * offset:.1f} mV", flush=True)
+    report(f"  {deck}: worst common-mode offset {1e3 * offset:.1f} mV")
     return offset
 
 
-def run_sweep(folder, temp, vdd):
-    """Run every mode and code in folder and return their responses."""
-    outputs = [f"sweep_m{m}_c{c}_{d}.raw" for m in MODES for c in CODES for d in ("i", "q")]
+def sweep_codes(folder, codes, temp, vdd):
+    """Sweep the +IF response of the given codes in both modes.
+
+    Returns a mapping of each code to its (centre_1m, centre_2m).
+    """
+    folder = Path(folder)
+    codes = sorted(set(int(code) for code in codes))
+    if not codes or codes[0] < 0 or codes[-1] >= len(CODES):
+        raise BenchError(f"codes must lie between 0 and {len(CODES) - 1}, got {codes}")
+
+    # Mark the codes for the deck, and check the operating point at the first
+    mask = sum(1 << code for code in codes)
+    (folder / "bench_codes.spice").write_text(
+        f"* codes of this walk step\n.csparam codes_mask={mask}\n.csparam check_code={codes[0]}\n")
+
+    # Sweep and take each centre from the I output
+    outputs = [f"sweep_m{mode}_c{code}.raw" for mode in MODES for code in codes]
     run_deck(folder, "sweep.sp", outputs, temp, vdd, modes=MODES)
-    return {(m, c): read_response(folder, f"sweep_m{m}_c{c}") for m in MODES for c in CODES}
+    centres = {}
+    for code in codes:
+        centres[code] = tuple(plus_if_passband(folder / f"sweep_m{mode}_c{code}.raw").centre
+                              for mode in MODES)
+    return centres
 
 
-def search(corner, say=print):
+def plus_if_passband(path):
+    """Return the passband of a sweep driven at +IF, read at the I output."""
+    plot = single_plot(path)
+    return measure.passband(np.real(plot.scale), np.abs(plot["v(outip)"] - plot["v(outin)"]))
+
+
+def search(corner, say=report):
     """Choose the trim code at 27 C and 1.2 V for the corner's process, with the same seed."""
+    choice, _ = walk_search(corner, say)
+    return choice
+
+
+def walk_search(corner, say=report):
+    """Run the trim walk and return the choice and the centres of every code swept.
+
+    The walk starts at the nominal code and sweeps only the codes that it
+    needs, and each step runs in a folder of its own under search/.
+    """
     say(f"trim search at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
     header = ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD)
-    folder = prepare(corner.folder / "search", header, corner.netlist)
-    responses = run_sweep(folder, TRIM_TEMP, TRIM_VDD)
-    centres = {"1m": [responses[(0, c)].passband().centre for c in CODES],
-               "2m": [responses[(1, c)].passband().centre for c in CODES]}
-    for code in CODES:
-        say(f"  code {code}: centre {centres['1m'][code] / 1e6:.4f} MHz and "
-            f"{centres['2m'][code] / 1e6:.4f} MHz")
-    choice = trim.choose_code(centres)
+    steps = []
+
+    # Sweep one step of the walk
+    def simulate(codes):
+        steps.append(codes)
+        say(f"  step {len(steps)}: codes " + ", ".join(map(str, codes)))
+        folder = prepare(corner.folder / "search" / f"step{len(steps)}", header, corner.netlist)
+        return sweep_codes(folder, codes, TRIM_TEMP, TRIM_VDD)
+
+    # Walk, then report every code swept
+    choice, measured = trim.walk(simulate)
+    for code in sorted(measured):
+        say(f"  code {code}: centre {measured[code][0] / 1e6:.4f} MHz and "
+            f"{measured[code][1] / 1e6:.4f} MHz")
     say(f"  chosen code {choice.code}: errors {choice.error_1m_pct:+.2f} % and {choice.error_2m_pct:+.2f} %")
-    return choice
+    return choice, measured
 
 
 def run_at_corner(corner, deck, name, code, outputs, modes=(), parameters=None):
@@ -196,13 +242,23 @@ def run_at_corner(corner, deck, name, code, outputs, modes=(), parameters=None):
     return folder
 
 
-def measure_corner(corner, code, say=print):
-    """Run both modes at the corner, at the searched code and at the nominal code.
+def measure_corner(corner, code, say=report):
+    """Run both modes at the corner at the searched code, and the nominal code at +IF.
 
-    Returns the responses keyed by (mode, "trimmed") and (mode, "nominal").
+    Returns the responses at the searched code and the passbands at the
+    nominal code, each keyed by mode. The nominal code's passband is that of
+    the searched response when the search chose the nominal code.
     """
     say(f"response at {corner.temp:g} C and {corner.vdd:g} V, code {code} and nominal code {NOMINAL_CODE}")
-    outputs = [f"response_m{m}_n{n}_{d}.raw" for m in MODES for n in (0, 1) for d in ("i", "q")]
+    outputs = [f"response_m{mode}_{drive}.raw" for mode in MODES for drive in ("i", "q")]
+    if code != NOMINAL_CODE:
+        outputs += [f"response_m{mode}_nominal.raw" for mode in MODES]
     folder = run_at_corner(corner, "response.sp", "corner", code, outputs, modes=MODES)
-    return {(m, name): read_response(folder, f"response_m{m}_n{n}")
-            for m in MODES for n, name in ((0, "trimmed"), (1, "nominal"))}
+
+    # Pair the searched sweeps, then read or reuse the nominal ones
+    responses = {mode: read_response(folder, f"response_m{mode}") for mode in MODES}
+    if code == NOMINAL_CODE:
+        nominal = {mode: responses[mode].passband() for mode in MODES}
+    else:
+        nominal = {mode: plus_if_passband(folder / f"response_m{mode}_nominal.raw") for mode in MODES}
+    return responses, nominal

@@ -98,6 +98,16 @@ The stability bench places each OTA in a replica of its integrator built from ca
 
 The trim search chooses the one code that minimises the larger centre-frequency error of the two modes, because the chip holds a single static trim word, and every row of both modes uses that code. The response bench prints the untrimmed error, at the nominal code 3, beside the figures. Image rejection is computed at the I and at the Q output, and the lower value is reported. The swapped figure comes from the same four transfer functions with the inputs exchanged, so in this linear analysis it equals the image rejection by construction. Every command bench fails its run when its deck ran at another temperature or supply than its corner, or when any of the six integrators or the outputs sits more than 30 mV from vdd/2 after the operating point.
 
+### Trim search
+
+The search walks from the nominal code instead of sweeping all eight. Its first run sweeps codes 2, 3 and 4. The reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. The walk stops once the best code swept has both of its neighbours swept. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in the first run, and a die at a process corner takes one more.
+
+Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +IF response that the I-alone and Q-alone sweeps of the response bench give together. The search needs only the centre, and its sweeps take 116 points, a step of 20 kHz in the 1 MHz mode and 40 kHz in the 2 MHz mode. The interpolated -3 dB edges then put the centre within 0.01 % of a 461-point sweep. The response bench's own figures still come from 461-point sweeps of both drives.
+
+### Run time
+
+Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs about 10 s in the 1 MHz mode and 16 s in the 2 MHz mode on one core, while an AC sweep of 461 points adds about a second. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low. Each deck checks the operating point once for each mode and reads the temperature and supply from that same point, and the response bench sweeps the nominal code again only when the search chose another code. The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step.
+
 ## Repository
 
 | Folder | Contents |
