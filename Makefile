@@ -5,6 +5,11 @@ CONFIG = signoff/licpoly.toml
 PYTHON = .venv/bin/python
 ROW_BENCHES = response noise im3 supply startup function stability
 
+# Add the mid-code die, whose rows hold at the typical corner alone
+ifeq ($(CORNER),tt)
+ROW_BENCHES += midcode
+endif
+
 .PHONY: setup test signoff check typical ota capbank bias clean
 
 # Create the Python environment

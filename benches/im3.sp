@@ -22,10 +22,15 @@ vsqn2 sqn2 0 sin(0 {-amplitude2/2} 1.1e6 0 0 0)
 
 .control
 set num_threads=1
-optran 0 0 0 100n 10u 0
 save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
 alterparam mode = 0
 reset
+
+* Take the operating point from a transient
+* Set optran after reset, which forgets it. Set before, the operating point
+* first runs through Newton iteration, gmin stepping and source stepping,
+* which all fail, before ngspice falls back to the same 10 us transient.
+optran 0 0 0 100n 10u 0
 
 * Settle for 10 us, then keep one common period of 10 us
 * The products sit near -88 dBc at typical. A settling time of 5 us moves

@@ -80,9 +80,9 @@ if searched_code <> 3
     alter vmode dc = $&mode_level
     set name = "response_m{$m}_nominal.raw"
     if $m = 0
-      ac lin 116 0.2e6 2.5e6
+      ac lin 461 0.2e6 2.5e6
     else
-      ac lin 116 0.4e6 5e6
+      ac lin 461 0.4e6 5e6
     end
     write $name v(outip) v(outin)
   end

@@ -63,9 +63,9 @@ foreach m 0 1
       let trim_level = floor($c/4)*$level
       alter vtrim2 dc = $&trim_level
       if $m = 0
-        ac lin 116 0.2e6 2.5e6
+        ac lin 461 0.2e6 2.5e6
       else
-        ac lin 116 0.4e6 5e6
+        ac lin 461 0.4e6 5e6
       end
       set name = "sweep_m{$m}_c{$c}.raw"
       write $name v(outip) v(outin)

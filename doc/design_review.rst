@@ -103,9 +103,12 @@ the test or sign-off row in this project that covers it.
      - A die whose RC lies between two codes is up to half a step off at
        27 °C, and resistor and OTA drift add to that at the temperature
        ends. The five sign-off corners hold no such die.
-     - Not fixed yet. Equal-ratio code spacing, a drift budget within 5 %
-       and a run with a mid-code RC at both temperature ends are needed.
-     - open, listed in signoff/pending
+     - The midcode bench builds such a die from the typical corner with
+       the kit's worst-case resistors, trims it at 27 °C and 1.2 V and
+       holds the code at both temperature ends and both supply ends.
+       Equal-ratio code spacing is still open.
+     - midcode_centre_1m and midcode_centre_2m at tt; the spacing is
+       listed in signoff/pending
    * - R2
      - high
      - A start-up check that reads only the filter outputs passes while

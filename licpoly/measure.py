@@ -341,10 +341,12 @@ def worst(results, sense):
     """Return (name, value) of the worst case.
 
     sense is "min" for a figure with a lower limit, whose worst case is the
-    lowest, and "max" for a figure with an upper limit.
+    lowest, "max" for a figure with an upper limit, and "magnitude" for a
+    signed error with limits either side, whose worst case is the one
+    furthest from zero and keeps its sign.
     """
-    if sense not in ("min", "max"):
-        raise MeasurementError(f"sense must be 'min' or 'max', got {sense!r}")
+    if sense not in ("min", "max", "magnitude"):
+        raise MeasurementError(f"sense must be 'min', 'max' or 'magnitude', got {sense!r}")
     pairs = list(results.items()) if hasattr(results, "items") else list(results)
     if not pairs:
         raise MeasurementError("no results to compare")
@@ -361,4 +363,6 @@ def worst(results, sense):
     # Pick the worst, the first one on a tie
     if sense == "min":
         return min(checked, key=lambda pair: pair[1])
+    if sense == "magnitude":
+        return max(checked, key=lambda pair: abs(pair[1]))
     return max(checked, key=lambda pair: pair[1])

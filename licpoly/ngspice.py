@@ -136,6 +136,33 @@ def write_header(source_text, temp, vdd):
     return "".join(lines)
 
 
+RESISTOR_SECTION = re.compile(r"^(\s*\.lib\s+\S*cornerRES\.lib\s+)res_([a-z]+)(_mismatch)?(\s*)$",
+                              re.IGNORECASE)
+RESISTOR_CORNERS = ("typ", "bcs", "wcs")
+
+
+def switch_resistor_corner(source_text, corner):
+    """Return a copy of a sign-off header with the kit's resistor section at another corner.
+
+    corner is typ, bcs or wcs. A mismatch section stays a mismatch section,
+    so a sample keeps its draw.
+    """
+    if corner not in RESISTOR_CORNERS:
+        raise ValueError(f"resistor corner must be one of {', '.join(RESISTOR_CORNERS)}, got {corner!r}")
+    lines = source_text.splitlines(keepends=True)
+    count = 0
+    for index, line in enumerate(lines):
+        body = line.rstrip("\r\n")
+        match = RESISTOR_SECTION.match(body)
+        if match:
+            lines[index] = (f"{match.group(1)}res_{corner}{match.group(3) or ''}{match.group(4)}"
+                            f"{line[len(body):]}")
+            count += 1
+    if count != 1:
+        raise SimulationError(f"header must hold exactly one cornerRES.lib section, found {count}")
+    return "".join(lines)
+
+
 # Run conditions echoed by every deck
 
 @dataclass(frozen=True)

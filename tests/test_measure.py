@@ -258,6 +258,14 @@ def test_worst_in_both_orders():
         assert measure.worst(dict(order), "max") == ("ss_cold", 40.0)
 
 
+def test_worst_magnitude_keeps_the_sign_in_both_orders():
+    results = [("-40 C, 1.08 V", 4.26), ("85 C, 1.32 V", -4.9), ("-40 C, 1.32 V", 3.1)]
+    for order in (results, results[::-1]):
+        print(f"order {[name for name, _ in order]}")
+        assert measure.worst(order, "magnitude") == ("85 C, 1.32 V", -4.9)
+    assert measure.worst({"a": 2.0, "b": -1.5}, "magnitude") == ("a", 2.0)
+
+
 def test_worst_rejects_bad_input():
     with pytest.raises(MeasurementError, match="no results"):
         measure.worst({}, "min")
@@ -265,3 +273,7 @@ def test_worst_rejects_bad_input():
         measure.worst({"tt": 1.0}, "lowest")
     with pytest.raises(MeasurementError, match="finite"):
         measure.worst({"tt": 1.0, "ss_hot": float("nan")}, "min")
+    with pytest.raises(MeasurementError, match="finite"):
+        measure.worst({"tt": 1.0, "ss_hot": float("inf")}, "magnitude")
+    with pytest.raises(MeasurementError, match="pair"):
+        measure.worst([("tt", 1.0, 2.0)], "magnitude")

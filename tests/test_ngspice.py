@@ -127,6 +127,34 @@ def test_header_without_a_line_fails(source, missing):
         ngspice.write_header(source, 27, 1.2)
 
 
+# Resistor corner switch
+
+def test_resistor_switch_changes_only_the_resistor_section():
+    source = (CASES / "signoff_header.spi").read_text().replace("res_wcs", "res_typ")
+    switched = ngspice.switch_resistor_corner(source, "wcs")
+    print(switched)
+    changed = [(old, new) for old, new in zip(source.splitlines(), switched.splitlines()) if old != new]
+    assert changed == [(".lib cornerRES.lib res_typ", ".lib cornerRES.lib res_wcs")]
+    assert switched.count("\n") == source.count("\n")
+
+
+def test_resistor_switch_keeps_a_mismatch_section():
+    source = ".lib /kit/models/cornerRES.lib res_bcs_mismatch\n.temp 27\n"
+    assert ngspice.switch_resistor_corner(source, "wcs") == ".lib /kit/models/cornerRES.lib res_wcs_mismatch\n.temp 27\n"
+    assert ngspice.switch_resistor_corner(source, "typ") == ".lib /kit/models/cornerRES.lib res_typ_mismatch\n.temp 27\n"
+
+
+@pytest.mark.parametrize("source, corner, message", [
+    (".lib cornerCAP.lib cap_typ\n.temp 27\n", "wcs", "found 0"),
+    (".lib cornerRES.lib res_typ\n.lib cornerRES.lib res_typ\n", "wcs", "found 2"),
+    (".lib cornerRES.lib res_typ_stat\n", "wcs", "found 0"),
+    (".lib cornerRES.lib res_typ\n", "worst", "one of"),
+])
+def test_resistor_switch_rejects_bad_input(source, corner, message):
+    with pytest.raises((SimulationError, ValueError), match=message):
+        ngspice.switch_resistor_corner(source, corner)
+
+
 # Run conditions
 
 def run_at(tmp_path, temp, vdd):

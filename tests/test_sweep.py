@@ -59,3 +59,34 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(sweep.BenchError, match="missing environment"):
         sweep.corner_from_environment()
+
+
+# Walk steps
+
+def test_sweep_codes_marks_the_codes_and_checks_the_first(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run_deck(folder, deck, outputs, temp, vdd, modes=()):
+        seen.update(deck=deck, outputs=list(outputs), modes=modes)
+
+    def fake_passband(path):
+        mode, code = int(path.stem[7]), int(path.stem[10])
+        return sweep.measure.Passband(centre=(mode + 1) * (1e6 + 1e4 * code), bandwidth=1e6, peak_gain=1.0,
+                                      peak_frequency=1e6, low_edge=0.5e6, high_edge=1.5e6)
+
+    monkeypatch.setattr(sweep, "run_deck", fake_run_deck)
+    monkeypatch.setattr(sweep, "plus_if_passband", fake_passband)
+    centres = sweep.sweep_codes(tmp_path, [4, 2, 5], 27, 1.2)
+    codes_text = (tmp_path / "bench_codes.spice").read_text()
+    print(codes_text)
+    assert ".csparam codes_mask=52" in codes_text
+    assert ".csparam check_code=2" in codes_text
+    assert seen["deck"] == "sweep.sp" and seen["modes"] == sweep.MODES
+    assert sorted(seen["outputs"]) == sorted(f"sweep_m{m}_c{c}.raw" for m in (0, 1) for c in (2, 4, 5))
+    assert centres[5] == (1.05e6, 2.1e6)
+
+
+@pytest.mark.parametrize("codes", [[], [3, 8], [-1]])
+def test_sweep_codes_rejects_codes_off_the_grid(tmp_path, codes):
+    with pytest.raises(sweep.BenchError, match="codes must lie"):
+        sweep.sweep_codes(tmp_path, codes, 27, 1.2)

@@ -60,6 +60,26 @@ The trim search picks one code for each process corner at 27 °C and 1.2 V, and 
 
 The untrimmed error is that of the nominal code 3.
 
+A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. Its rows `midcode_centre_1m` and `midcode_centre_2m` are in `signoff/licpoly.toml`, with a limit of ±5 %. On this revision the die needs code 1.52 in the 1 MHz mode and code 1.44 in the 2 MHz mode:
+
+| Code | Centre, 1 MHz mode | Centre, 2 MHz mode |
+|---|---|---|
+| 1 | 1.0365 MHz | 2.0612 MHz |
+| 2 | 0.9686 MHz | 1.9274 MHz |
+| 3 | 0.9089 MHz | 1.8098 MHz |
+| 4 | 0.8558 MHz | 1.7051 MHz |
+
+The search picks code 2, whose larger error at 27 °C (-3.63 %) is 0.02 % below that of code 1, so the two codes are as good as tied. With code 2 held, the centre errors are:
+
+| Conditions | 1 MHz mode | 2 MHz mode |
+|---|---|---|
+| -40 °C, 1.08 V | -2.61 % | -2.89 % |
+| -40 °C, 1.32 V | -2.57 % | -2.93 % |
+| 85 °C, 1.08 V | -4.09 % | -4.67 % |
+| 85 °C, 1.32 V | -4.00 % | -4.63 % |
+
+Both rows are met, with 0.33 % left in the 2 MHz mode at 85 °C and 1.08 V. The resistors' +170 ppm/K lowers the centre at 85 °C, so a die trimmed to the higher code loses its margin hot, and one trimmed to the lower code loses it cold.
+
 All binding rows that have a bench are met on the schematic. Open items are listed in `signoff/pending`, which CI prints.
 
 ## Constant-shape mode scaling
@@ -78,7 +98,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 | `make check` | Runs the tests, then `signoff run signoff/licpoly.toml`, as CI does |
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
 
-`make typical` takes about 25 minutes on one core. The whole sign-off runs every bench at five corners of process, supply and temperature, and the response bench also over 20 fixed-seed mismatch samples.
+`make typical` runs the row benches one after another on one core, and at the typical corner also the midcode bench. The whole sign-off runs every bench at five corners of process, supply and temperature, and the response bench also over 20 fixed-seed mismatch samples.
 
 ## Benches
 
@@ -89,6 +109,7 @@ Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behin
 | response | command, `benches/response.py` | trim search at 27 °C and 1.2 V, then both modes at the corner: image rejection, swapped image rejection, centre and bandwidth errors, mode ratios |
 | noise | command, `benches/noise.py` | input-referred noise per branch, 0.5 to 1.5 MHz, 1 MHz mode |
 | im3 | command, `benches/im3.py` | IM3 of two quadrature tones set to 200 mVpp at the output, 1 MHz mode |
+| midcode | command, `benches/midcode.py` | a die midway between two codes, typical corner with worst-case resistors: trim search at 27 °C and 1.2 V, then the largest centre error of each mode at -40 and 85 °C and 1.08 and 1.32 V |
 | supply | deck, `benches/supply.sp` | supply current in each mode from a transient, typical corner |
 | startup | deck, `benches/startup.sp` | worst common-mode error of all six integrators and the outputs after start from rest, from 0 V and from vdd |
 | function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
@@ -100,13 +121,13 @@ The trim search chooses the one code that minimises the larger centre-frequency 
 
 ### Trim search
 
-The search walks from the nominal code instead of sweeping all eight. Its first run sweeps codes 2, 3 and 4. The reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. The walk stops once the best code swept has both of its neighbours swept. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in the first run, and a die at a process corner takes one more.
+The search walks from the nominal code instead of sweeping all eight. Its first run sweeps codes 2, 3 and 4. The reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. The walk stops once the best code swept has both of its neighbours swept, or its one neighbour at code 0 or 7. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in the first run, and a die at a process corner takes one more.
 
-Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +IF response that the I-alone and Q-alone sweeps of the response bench give together. The search needs only the centre, and its sweeps take 116 points, a step of 20 kHz in the 1 MHz mode and 40 kHz in the 2 MHz mode. The interpolated -3 dB edges then put the centre within 0.01 % of a 461-point sweep. The response bench's own figures still come from 461-point sweeps of both drives.
+Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +IF response that the I-alone and Q-alone sweeps of the response bench give together, and the search needs half the sweeps. The search keeps the 461 points of the response bench's sweeps, which cost little beside the operating point (see below), because the choice for a die midway between two codes can turn on 0.01 %, as much as the interpolated edges of a 116-point sweep move.
 
 ### Run time
 
-Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs about 10 s in the 1 MHz mode and 16 s in the 2 MHz mode on one core, while an AC sweep of 461 points adds about a second. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low. Each deck checks the operating point once for each mode and reads the temperature and supply from that same point, and the response bench sweeps the nominal code again only when the search chose another code. The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step.
+Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs about 10 s in the 1 MHz mode and 16 s in the 2 MHz mode on one core, while an AC sweep of 461 points adds about a second. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low. Each deck checks the operating point once for each mode and reads the temperature and supply from that same point, and the response bench sweeps the nominal code again only when the search chose another code. The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
 
 ## Repository
 
