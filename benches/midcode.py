@@ -27,8 +27,9 @@ def main():
     die = replace(corner, header=ngspice.switch_resistor_corner(corner.header, RESISTOR_CORNER))
 
     # Choose the code at 27 C and 1.2 V
-    choice, measured = sweep.walk_search(die)
-    needs = trim.needed_code(measured)
+    search = sweep.walk_search(die)
+    choice = search.choice
+    needs = trim.needed_code(search.measured)
     print(f"  needed code {needs['1m']:.2f} (1 MHz mode) and {needs['2m']:.2f} (2 MHz mode)")
 
     # Hold the code at each end of temperature and supply

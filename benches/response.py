@@ -16,11 +16,18 @@ def main():
     corner = sweep.corner_from_environment()
     print(f"response bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
 
-    # Choose the code at 27 C and 1.2 V
-    choice = sweep.search(corner)
+    # Choose the code at 27 C and 1.2 V, sweeping the nominal code as the corner deck does
+    search = sweep.walk_search(corner, split_code=sweep.NOMINAL_CODE)
+    choice = search.choice
 
     # Measure both modes at the corner
-    responses, nominal = sweep.measure_corner(corner, choice.code)
+    if choice.code == sweep.NOMINAL_CODE and sweep.at_search_conditions(corner):
+        print("response at the search's own conditions and the nominal code, taken from the search", flush=True)
+        folder = search.folders[choice.code]
+        responses = {mode: sweep.read_response(folder, f"sweep_m{mode}_c{choice.code}") for mode in sweep.MODES}
+        nominal = {mode: responses[mode].passband() for mode in sweep.MODES}
+    else:
+        responses, nominal = sweep.measure_corner(corner, choice.code)
     figures = {}
     passbands = {}
     for mode in sweep.MODES:

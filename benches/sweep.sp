@@ -9,8 +9,11 @@ licpoly trim search sweep
 * Drive a quadrature input at +IF
 * I is driven at 0 degrees and Q at -90 degrees, so one sweep gives the +IF
 * response at the I output, the same sum that the I-alone and Q-alone
-* sweeps of response.sp give. The control section switches the pin levels
-* with alter, which keeps the parsed circuit and so the mismatch draw.
+* sweeps of response.sp give. The code split_code alone is swept with I
+* alone and Q alone, as response.sp sweeps it, so that the response bench
+* can take its figures from the search when the corner is the search's own
+* conditions. The control section switches the pin levels and drives with
+* alter, which keeps the parsed circuit and so the mismatch draw.
 .param code=3
 vsupply vdd 0 {vdd}
 vsip sip 0 dc {vdd/2} ac 0.5
@@ -62,13 +65,45 @@ foreach m 0 1
       alter vtrim1 dc = $&trim_level
       let trim_level = floor($c/4)*$level
       alter vtrim2 dc = $&trim_level
-      if $m = 0
-        ac lin 461 0.2e6 2.5e6
+      if split_code = $c
+        * Sweep I alone, then Q alone, for the four transfer functions
+        alter vsqp acmag = 0
+        alter vsqn acmag = 0
+        if $m = 0
+          ac lin 461 0.2e6 2.5e6
+        else
+          ac lin 461 0.4e6 5e6
+        end
+        set name = "sweep_m{$m}_c{$c}_i.raw"
+        write $name v(outip) v(outin) v(outqp) v(outqn)
+        alter vsip acmag = 0
+        alter vsin acmag = 0
+        alter vsqp acmag = 0.5
+        alter vsqn acmag = 0.5
+        alter vsqp acphase = 0
+        alter vsqn acphase = 180
+        if $m = 0
+          ac lin 461 0.2e6 2.5e6
+        else
+          ac lin 461 0.4e6 5e6
+        end
+        set name = "sweep_m{$m}_c{$c}_q.raw"
+        write $name v(outip) v(outin) v(outqp) v(outqn)
+
+        * Return to the quadrature drive
+        alter vsip acmag = 0.5
+        alter vsin acmag = 0.5
+        alter vsqp acphase = -90
+        alter vsqn acphase = 90
       else
-        ac lin 461 0.4e6 5e6
+        if $m = 0
+          ac lin 461 0.2e6 2.5e6
+        else
+          ac lin 461 0.4e6 5e6
+        end
+        set name = "sweep_m{$m}_c{$c}.raw"
+        write $name v(outip) v(outin)
       end
-      set name = "sweep_m{$m}_c{$c}.raw"
-      write $name v(outip) v(outin)
     end
   end
 end

@@ -172,28 +172,40 @@ def run_deck(folder, deck, outputs, temp, vdd, modes=()):
     return offset
 
 
-def sweep_codes(folder, codes, temp, vdd):
+def sweep_codes(folder, codes, temp, vdd, split_code=None):
     """Sweep the +IF response of the given codes in both modes.
 
-    Returns a mapping of each code to its (centre_1m, centre_2m).
+    The code split_code, when among them, is swept with I alone and Q alone
+    instead, as the response bench sweeps it. Returns a mapping of each code
+    to its (centre_1m, centre_2m).
     """
     folder = Path(folder)
     codes = sorted(set(int(code) for code in codes))
     if not codes or codes[0] < 0 or codes[-1] >= len(CODES):
         raise BenchError(f"codes must lie between 0 and {len(CODES) - 1}, got {codes}")
+    split = -1 if split_code is None else int(split_code)
 
     # Mark the codes for the deck, and check the operating point at the first
     mask = sum(1 << code for code in codes)
     (folder / "bench_codes.spice").write_text(
-        f"* codes of this walk step\n.csparam codes_mask={mask}\n.csparam check_code={codes[0]}\n")
+        f"* codes of this walk step\n.csparam codes_mask={mask}\n.csparam check_code={codes[0]}\n"
+        f".csparam split_code={split}\n")
 
     # Sweep and take each centre from the I output
-    outputs = [f"sweep_m{mode}_c{code}.raw" for mode in MODES for code in codes]
+    outputs = []
+    for mode in MODES:
+        for code in codes:
+            drives = ("_i", "_q") if code == split else ("",)
+            outputs += [f"sweep_m{mode}_c{code}{drive}.raw" for drive in drives]
     run_deck(folder, "sweep.sp", outputs, temp, vdd, modes=MODES)
     centres = {}
     for code in codes:
-        centres[code] = tuple(plus_if_passband(folder / f"sweep_m{mode}_c{code}.raw").centre
-                              for mode in MODES)
+        if code == split:
+            centres[code] = tuple(read_response(folder, f"sweep_m{mode}_c{code}").passband().centre
+                                  for mode in MODES)
+        else:
+            centres[code] = tuple(plus_if_passband(folder / f"sweep_m{mode}_c{code}.raw").centre
+                                  for mode in MODES)
     return centres
 
 
@@ -203,28 +215,37 @@ def plus_if_passband(path):
     return measure.passband(np.real(plot.scale), np.abs(plot["v(outip)"] - plot["v(outin)"]))
 
 
+@dataclass
+class Search:
+    choice: trim.TrimChoice
+    measured: dict
+    folders: dict
+
+
 def search(corner, say=report):
     """Choose the trim code at 27 C and 1.2 V for the corner's process, with the same seed."""
-    choice, _ = walk_search(corner, say)
-    return choice
+    return walk_search(corner, say).choice
 
 
-def walk_search(corner, say=report):
-    """Run the trim walk and return the choice and the centres of every code swept.
+def walk_search(corner, say=report, split_code=None):
+    """Run the trim walk and return its choice, the centres of every code swept and their folders.
 
     The walk starts at the nominal code and sweeps only the codes that it
-    needs, and each step runs in a folder of its own under search/.
+    needs, and each step runs in a folder of its own under search/. The code
+    split_code is swept with I alone and Q alone (see sweep_codes).
     """
     say(f"trim search at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
     header = ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD)
     steps = []
+    folders = {}
 
     # Sweep one step of the walk
     def simulate(codes):
         steps.append(codes)
         say(f"  step {len(steps)}: codes " + ", ".join(map(str, codes)))
         folder = prepare(corner.folder / "search" / f"step{len(steps)}", header, corner.netlist)
-        return sweep_codes(folder, codes, TRIM_TEMP, TRIM_VDD)
+        folders.update((code, folder) for code in codes)
+        return sweep_codes(folder, codes, TRIM_TEMP, TRIM_VDD, split_code=split_code)
 
     # Walk, then report every code swept
     choice, measured = trim.walk(simulate)
@@ -232,7 +253,14 @@ def walk_search(corner, say=report):
         say(f"  code {code}: centre {measured[code][0] / 1e6:.4f} MHz and "
             f"{measured[code][1] / 1e6:.4f} MHz")
     say(f"  chosen code {choice.code}: errors {choice.error_1m_pct:+.2f} % and {choice.error_2m_pct:+.2f} %")
-    return choice, measured
+    return Search(choice=choice, measured=measured, folders=folders)
+
+
+def at_search_conditions(corner):
+    """Return True when the corner runs at the search's own temperature, supply and header."""
+    same_conditions = abs(corner.temp - TRIM_TEMP) <= ngspice.TEMP_TOLERANCE and \
+        abs(corner.vdd - TRIM_VDD) <= ngspice.VDD_TOLERANCE
+    return same_conditions and ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD) == corner.header
 
 
 def run_at_corner(corner, deck, name, code, outputs, modes=(), parameters=None):

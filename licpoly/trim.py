@@ -110,7 +110,7 @@ def predict_code(measured):
         else:
             slope, offset = _line(codes, reciprocal)
 
-        # Keep a centre that the line would make negative finite
+        # Clamp the line above zero, so that a far code keeps a finite centre
         predicted[name] = [1.0 / max(offset + slope * code, 1e-300) for code in range(CODES)]
     return choose_code(predicted).code
 
@@ -185,9 +185,9 @@ def needed_code(measured):
     needs = {}
     for index, (name, target) in enumerate(TARGETS.items()):
         for low, high in zip(codes, codes[1:]):
-            upper, lower = measured[low][index], measured[high][index]
-            if high == low + 1 and upper >= target >= lower and upper > lower:
-                fraction = (1 / target - 1 / upper) / (1 / lower - 1 / upper)
+            first, second = measured[low][index], measured[high][index]
+            if high == low + 1 and first >= target >= second and first > second:
+                fraction = (1 / target - 1 / first) / (1 / second - 1 / first)
                 needs[name] = low + fraction
                 break
         else:

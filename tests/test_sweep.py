@@ -90,3 +90,50 @@ def test_sweep_codes_marks_the_codes_and_checks_the_first(tmp_path, monkeypatch)
 def test_sweep_codes_rejects_codes_off_the_grid(tmp_path, codes):
     with pytest.raises(sweep.BenchError, match="codes must lie"):
         sweep.sweep_codes(tmp_path, codes, 27, 1.2)
+
+
+def test_sweep_codes_splits_one_code_into_both_drives(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run_deck(folder, deck, outputs, temp, vdd, modes=()):
+        seen.update(outputs=list(outputs))
+
+    class FakeResponse:
+        def __init__(self, centre):
+            self.centre = centre
+
+        def passband(self):
+            return self
+
+    monkeypatch.setattr(sweep, "run_deck", fake_run_deck)
+    monkeypatch.setattr(sweep, "plus_if_passband", lambda path: FakeResponse(1e6))
+    monkeypatch.setattr(sweep, "read_response", lambda folder, stem: FakeResponse(2e6))
+    centres = sweep.sweep_codes(tmp_path, [2, 3, 4], 27, 1.2, split_code=3)
+    print(sorted(seen["outputs"]))
+    assert ".csparam split_code=3" in (tmp_path / "bench_codes.spice").read_text()
+    assert "sweep_m1_c3_i.raw" in seen["outputs"] and "sweep_m1_c3_q.raw" in seen["outputs"]
+    assert "sweep_m1_c3.raw" not in seen["outputs"] and "sweep_m0_c4.raw" in seen["outputs"]
+    assert centres[3] == (2e6, 2e6) and centres[4] == (1e6, 1e6)
+
+
+# Reuse of the search at the typical corner
+
+def corner_with(header_text):
+    temp = float(header_text.split(".temp ")[1].split()[0])
+    vdd = float(header_text.split("vdd=")[1].split()[0])
+    return sweep.Corner(temp=temp, vdd=vdd, header=header_text, netlist=Path("cells.spice"), folder=Path("."))
+
+
+def test_search_conditions_hold_at_the_typical_corner_alone():
+    typical = ".lib cornerMOSlv.lib mos_tt_mismatch\n.option seed=7\n.temp 27\n.param vdd=1.2\n"
+    cold = typical.replace(".temp 27", ".temp -40").replace("vdd=1.2", "vdd=1.08")
+    hot_typical_supply = typical.replace(".temp 27", ".temp 85")
+    assert sweep.at_search_conditions(corner_with(typical))
+    assert not sweep.at_search_conditions(corner_with(cold))
+    assert not sweep.at_search_conditions(corner_with(hot_typical_supply))
+
+
+def test_search_conditions_need_a_readable_header():
+    corner = sweep.Corner(temp=27, vdd=1.2, header=".param vdd=1.2\n", netlist=Path("cells.spice"), folder=Path("."))
+    with pytest.raises(Exception, match=".temp"):
+        sweep.at_search_conditions(corner)
