@@ -23,7 +23,6 @@ bdifferentialq outputq 0 v=v(outqp)-v(outqn)
 
 .control
 set num_threads=1
-optran 0 0 0 100n 10u 0
 save v(outputi) v(outputq) v(vdd) v(temperature)
 
 * Pass +IF, then -IF, in each mode
@@ -31,10 +30,14 @@ save v(outputi) v(outputq) v(vdd) v(temperature)
 * a whole number of tone periods.
 * Each analysis starts a new plot, so results that must outlive it are kept
 * in variables.
+* Set optran after each reset, which forgets it. Set before, every operating
+* point first runs through Newton iteration, gmin stepping and source
+* stepping, which all fail, before ngspice falls back to a transient.
 foreach m 0 1
   alterparam mode = $m
   alterparam direction = 1
   reset
+  optran 0 0 0 100n 10u 0
   tran 10n 20u
   meas tran wanted_i rms v(outputi) from=10u to=20u
   meas tran wanted_q rms v(outputq) from=10u to=20u
@@ -42,6 +45,7 @@ foreach m 0 1
   set wanted_q_value = "$&wanted_q"
   alterparam direction = -1
   reset
+  optran 0 0 0 100n 10u 0
   tran 10n 20u
   meas tran image_i rms v(outputi) from=10u to=20u
   meas tran image_q rms v(outputq) from=10u to=20u

@@ -17,13 +17,16 @@ vsqn sqn 0 {vdd/2}
 
 .control
 set num_threads=1
-optran 0 0 0 100n 10u 0
 save i(vsupply) v(vdd) v(temperature)
 
 * Average the current after 30 us in each mode
+* Set optran after each reset, which forgets it. Set before, every operating
+* point first runs through Newton iteration, gmin stepping and source
+* stepping, which all fail, before ngspice falls back to a transient.
 foreach m 0 1
   alterparam mode = $m
   reset
+  optran 0 0 0 100n 10u 0
   tran 20n 40u
   meas tran supply_average avg i(vsupply) from=30u to=40u
   let current = -1e6*supply_average
