@@ -16,12 +16,15 @@ def main():
     corner = sweep.corner_from_environment()
     print(f"response bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
 
-    # Choose the code at 27 C and 1.2 V, sweeping the nominal code as the corner deck does
-    search = sweep.walk_search(corner, split_code=sweep.NOMINAL_CODE)
+    # Choose the code at 27 C and 1.2 V
+    # At the search's own conditions the search sweeps the nominal code as
+    # the corner deck does, so that the deck need not run when it is chosen.
+    reuse = sweep.at_search_conditions(corner)
+    search = sweep.walk_search(corner, split_code=sweep.NOMINAL_CODE if reuse else None)
     choice = search.choice
 
     # Measure both modes at the corner
-    if choice.code == sweep.NOMINAL_CODE and sweep.at_search_conditions(corner):
+    if reuse and choice.code == sweep.NOMINAL_CODE:
         print("response at the search's own conditions and the nominal code, taken from the search", flush=True)
         folder = search.folders[choice.code]
         responses = {mode: sweep.read_response(folder, f"sweep_m{mode}_c{choice.code}") for mode in sweep.MODES}
