@@ -55,7 +55,8 @@ def test_prepare_skips_levels_that_the_cells_define(tmp_path):
 
 
 def test_missing_environment_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD",
+                 "SIGNOFF_PROCESS"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(sweep.BenchError, match="missing environment"):
         sweep.corner_from_environment()
@@ -137,3 +138,16 @@ def test_search_conditions_need_a_readable_header():
     corner = sweep.Corner(temp=27, vdd=1.2, header=".param vdd=1.2\n", netlist=Path("cells.spice"), folder=Path("."))
     with pytest.raises(Exception, match=".temp"):
         sweep.at_search_conditions(corner)
+
+
+# First step of the walk
+
+def test_first_step_depends_on_the_process():
+    assert sweep.first_codes("tt") == (2, 3, 4)
+    assert sweep.first_codes("ss") == (3,)
+    assert sweep.first_codes("ff") == (3,)
+
+
+def test_first_step_of_an_unknown_process_fails():
+    with pytest.raises(sweep.BenchError, match="process"):
+        sweep.first_codes("typical")

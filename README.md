@@ -121,7 +121,7 @@ The trim search chooses the one code that minimises the larger centre-frequency 
 
 ### Trim search
 
-The search walks from the nominal code instead of sweeping all eight. Its first run sweeps codes 2, 3 and 4. The reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. The walk stops once the best code swept has both of its neighbours swept, or its one neighbour at code 0 or 7. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in the first run, and a die at a process corner takes one more.
+The search walks from the nominal code instead of sweeping all eight. The reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. A line through one code takes its slope from the design step, 6 % of the bank at code 3. At the typical process the first run sweeps codes 2, 3 and 4, and at a process corner, whose need lies several codes away, the nominal code alone. The walk stops once the best code swept has both of its neighbours swept, or its one neighbour at code 0 or 7. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in the first run, and a die at a process corner takes one more.
 
 Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +IF response that the I-alone and Q-alone sweeps of the response bench give together, and the search needs half the sweeps. The search keeps the 461 points of the response bench's sweeps, which cost little beside the operating point (see below), because the choice for a die midway between two codes can turn on 0.01 %, as much as the interpolated edges of a 116-point sweep move.
 
