@@ -21,16 +21,20 @@ save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
 save v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in)
 save v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn)
 
+* Keep the sweep's operating point as a plot of its own
+* The check below reads it instead of running an op of its own.
+option keepopinfo
+
+* Take the gain at 0.9, 1.0 and 1.1 MHz
+ac lin 3 0.9e6 1.1e6
+write gain.raw v(outip) v(outin)
+
 * Check the operating point
-op
+setplot previous
 write op_m0.raw v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
 let temperature_now = v(temperature)
 let supply_now = v(vdd)
 echo "bench_temp = $&temperature_now"
 echo "bench_vdd = $&supply_now"
-
-* Take the gain at 0.9, 1.0 and 1.1 MHz
-ac lin 3 0.9e6 1.1e6
-write gain.raw v(outip) v(outin)
 .endc
 .end

@@ -17,13 +17,10 @@ set num_threads=1
 optran 0 0 0 100n 10u 0
 * Save every vector, because a save list leaves the noise analysis with no data
 
-* Check the operating point
-op
-write op_m0.raw v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
-let temperature_now = v(temperature)
-let supply_now = v(vdd)
-echo "bench_temp = $&temperature_now"
-echo "bench_vdd = $&supply_now"
+* Keep each sweep's operating point as a plot of its own
+* The check below reads the point of the first gain sweep instead of
+* running an op of its own.
+option keepopinfo
 
 * Take the I output's noise density
 noise v(outip,outin) vsip lin 201 0.5e6 1.5e6
@@ -33,6 +30,15 @@ write noise_i.raw onoise_spectrum
 * Take the branch gains, I alone then Q alone
 ac lin 201 0.5e6 1.5e6
 write noise_gain_i.raw v(outip) v(outin) v(outqp) v(outqn)
+
+* Check the operating point
+setplot previous
+write op_m0.raw v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
+let temperature_now = v(temperature)
+let supply_now = v(vdd)
+echo "bench_temp = $&temperature_now"
+echo "bench_vdd = $&supply_now"
+
 alter vsip acmag = 0
 alter vsin acmag = 0
 alter vsqp acmag = 0.5

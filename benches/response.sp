@@ -25,6 +25,11 @@ save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
 save v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in)
 save v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn)
 
+* Keep each sweep's operating point as a plot of its own
+* Every analysis takes its operating point afresh, so the check below reads
+* the point of the I-alone sweep instead of running an op of its own.
+option keepopinfo
+
 * Run the searched code in both modes
 foreach m 0 1
   let mode_level = $m*$level
@@ -32,16 +37,7 @@ foreach m 0 1
   set name_i = "response_m{$m}_i.raw"
   set name_q = "response_m{$m}_q.raw"
 
-  * Check the operating point and report the conditions
-  op
-  set name = "op_m{$m}.raw"
-  write $name v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
-  let temperature_now = v(temperature)
-  let supply_now = v(vdd)
-  echo "bench_temp = $&temperature_now"
-  echo "bench_vdd = $&supply_now"
-
-  * Sweep with I alone, then Q alone
+  * Sweep with I alone
   alter vsip acmag = 0.5
   alter vsin acmag = 0.5
   alter vsqp acmag = 0
@@ -52,6 +48,17 @@ foreach m 0 1
     ac lin 461 0.4e6 5e6
   end
   write $name_i v(outip) v(outin) v(outqp) v(outqn)
+
+  * Check the operating point and report the conditions
+  setplot previous
+  set name = "op_m{$m}.raw"
+  write $name v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
+  let temperature_now = v(temperature)
+  let supply_now = v(vdd)
+  echo "bench_temp = $&temperature_now"
+  echo "bench_vdd = $&supply_now"
+
+  * Sweep with Q alone
   alter vsip acmag = 0
   alter vsin acmag = 0
   alter vsqp acmag = 0.5

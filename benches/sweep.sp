@@ -34,26 +34,15 @@ save v(outip) v(outin) v(vdd) v(temperature)
 save v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in)
 save v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn)
 
+* Keep each sweep's operating point as a plot of its own
+* Every analysis takes its operating point afresh, so the check below reads
+* the point of the mode's first sweep instead of running an op of its own.
+option keepopinfo
+
 foreach m 0 1
   let mode_level = $m*$level
   alter vmode dc = $&mode_level
-
-  * Check the operating point at the first code of the step
-  * Each analysis takes its operating point afresh, so this one op also
-  * gives the conditions, and no separate op runs for them.
-  let trim_level = (check_code - 2*floor(check_code/2))*$level
-  alter vtrim0 dc = $&trim_level
-  let trim_level = (floor(check_code/2) - 2*floor(check_code/4))*$level
-  alter vtrim1 dc = $&trim_level
-  let trim_level = floor(check_code/4)*$level
-  alter vtrim2 dc = $&trim_level
-  op
-  set name = "op_m{$m}.raw"
-  write $name v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
-  let temperature_now = v(temperature)
-  let supply_now = v(vdd)
-  echo "bench_temp = $&temperature_now"
-  echo "bench_vdd = $&supply_now"
+  set checked = 0
 
   * Sweep each code that codes_mask marks
   foreach c 0 1 2 3 4 5 6 7
@@ -103,6 +92,18 @@ foreach m 0 1
         end
         set name = "sweep_m{$m}_c{$c}.raw"
         write $name v(outip) v(outin)
+      end
+
+      * Check the operating point of the mode's first sweep
+      if $checked = 0
+        setplot previous
+        set name = "op_m{$m}.raw"
+        write $name v(outip) v(outin) v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in) v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn) v(vdd)
+        let temperature_now = v(temperature)
+        let supply_now = v(vdd)
+        echo "bench_temp = $&temperature_now"
+        echo "bench_vdd = $&supply_now"
+        set checked = 1
       end
     end
   end

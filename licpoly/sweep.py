@@ -205,11 +205,10 @@ def sweep_codes(folder, codes, temp, vdd, split_code=None):
         raise BenchError(f"codes must lie between 0 and {len(CODES) - 1}, got {codes}")
     split = -1 if split_code is None else int(split_code)
 
-    # Mark the codes for the deck, and check the operating point at the first
+    # Mark the codes for the deck
     mask = sum(1 << code for code in codes)
     (folder / "bench_codes.spice").write_text(
-        f"* codes of this walk step\n.csparam codes_mask={mask}\n.csparam check_code={codes[0]}\n"
-        f".csparam split_code={split}\n")
+        f"* codes of this walk step\n.csparam codes_mask={mask}\n.csparam split_code={split}\n")
 
     # Sweep and take each centre from the I output
     outputs = []

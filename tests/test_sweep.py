@@ -64,7 +64,7 @@ def test_missing_environment_fails(monkeypatch):
 
 # Walk steps
 
-def test_sweep_codes_marks_the_codes_and_checks_the_first(tmp_path, monkeypatch):
+def test_sweep_codes_marks_the_codes(tmp_path, monkeypatch):
     seen = {}
 
     def fake_run_deck(folder, deck, outputs, temp, vdd, modes=()):
@@ -81,7 +81,7 @@ def test_sweep_codes_marks_the_codes_and_checks_the_first(tmp_path, monkeypatch)
     codes_text = (tmp_path / "bench_codes.spice").read_text()
     print(codes_text)
     assert ".csparam codes_mask=52" in codes_text
-    assert ".csparam check_code=2" in codes_text
+    assert ".csparam split_code=-1" in codes_text
     assert seen["deck"] == "sweep.sp" and seen["modes"] == sweep.MODES
     assert sorted(seen["outputs"]) == sorted(f"sweep_m{m}_c{c}.raw" for m in (0, 1) for c in (2, 4, 5))
     assert centres[5] == (1.05e6, 2.1e6)
