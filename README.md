@@ -127,7 +127,11 @@ Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +I
 
 ### Run time
 
-Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs about 10 s in the 1 MHz mode and 16 s in the 2 MHz mode on one core, while an AC sweep of 461 points adds about a second. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low. With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a plot of its own, so each deck checks the common modes and reads the temperature and supply from the point of its first sweep in each mode, and runs no `op` of its own. When the response bench's corner runs at the search's own temperature, supply and header, as the typical corner and its mismatch samples do, its search sweeps the nominal code with I alone and Q alone, as the response deck does. If the search then chooses the nominal code, the bench takes its figures from those sweeps and runs no deck of its own. Elsewhere the response deck sweeps the nominal code again only when the search chose another code. The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
+Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs about 10 s in the 1 MHz mode and 16 s in the 2 MHz mode on one core, while an AC sweep of 461 points adds about a second. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low.
+
+With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a plot of its own, so each deck checks the common modes and reads the temperature and supply from the point of its first sweep in each mode, and runs no `op` of its own. When the response bench's corner runs at the search's own temperature, supply and header, as the typical corner and its mismatch samples do, its search sweeps the nominal code with I alone and Q alone, as the response deck does. If the search then chooses the nominal code, the bench takes its figures from those sweeps and runs no deck of its own. Elsewhere the response deck sweeps the nominal code again only when the search chose another code.
+
+The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
 
 ## Repository
 
