@@ -9,6 +9,11 @@ CROSSED_CORNERS = ss_cold_high ss_hot_high ff_cold_low ff_hot_low ss_cold_fast_p
 	ff_cold_slow_passives ff_hot_slow_passives
 CROSSED_BENCHES = bias_block capbank_block ota_block stability
 
+# Add the mid-code die, whose rows hold at the typical corner alone
+ifeq ($(CORNER),tt)
+ROW_BENCHES += midcode
+endif
+
 .PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check clean
 
 # Create the Python environment

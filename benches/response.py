@@ -17,14 +17,24 @@ def main():
     print(f"response bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
 
     # Choose the code at 27 C and 1.2 V
-    choice = sweep.search(corner)
+    # At the search's own conditions the search sweeps the nominal code as
+    # the corner deck does, so that the deck need not run when it is chosen.
+    reuse = sweep.at_search_conditions(corner)
+    search = sweep.walk_search(corner, split_code=sweep.NOMINAL_CODE if reuse else None)
+    choice = search.choice
 
     # Measure both modes at the corner
-    responses = sweep.measure_corner(corner, choice.code)
+    if reuse and choice.code == sweep.NOMINAL_CODE:
+        print("response at the search's own conditions and the nominal code, taken from the search", flush=True)
+        folder = search.folders[choice.code]
+        responses = {mode: sweep.read_response(folder, f"sweep_m{mode}_c{choice.code}") for mode in sweep.MODES}
+        nominal = {mode: responses[mode].passband() for mode in sweep.MODES}
+    else:
+        responses, nominal = sweep.measure_corner(corner, choice.code)
     figures = {}
     passbands = {}
     for mode in sweep.MODES:
-        response = responses[(mode, "trimmed")]
+        response = responses[mode]
         arguments = (response.freq, response.h_ii, response.h_iq, response.h_qi, response.h_qq,
                      sweep.IF_HZ[mode])
         rejection = measure.image_rejection(*arguments)
@@ -38,7 +48,7 @@ def main():
         figures[f"bw_err_{suffix}_pct"] = trim.errors_pct(band.bandwidth, BANDWIDTH_HZ[mode])
 
         # Report the details beside the figures
-        untrimmed = responses[(mode, "nominal")].passband()
+        untrimmed = nominal[mode]
         print(f"mode {suffix}: image rejection {rejection.i_db:.2f} dB at I, {rejection.q_db:.2f} dB at Q; "
               f"centre {band.centre / 1e6:.4f} MHz, bandwidth {band.bandwidth / 1e6:.4f} MHz, "
               f"peak gain {20 * math.log10(band.peak_gain):.2f} dB")

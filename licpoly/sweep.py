@@ -16,7 +16,7 @@ BENCHES = ROOT / "benches"
 UPPER_LEVELS = ("spice/pole1.sp", "spice/pole2.sp", "spice/pole3.sp", "spice/licpoly.sp")
 MODES = (0, 1)
 CODES = range(8)
-NOMINAL_CODE = 3
+NOMINAL_CODE = trim.NOMINAL_CODE
 IF_HZ = {0: 1.0e6, 1: 2.0e6}
 CM_LIMIT_V = 0.030
 TRIM_TEMP = 27.0
@@ -32,6 +32,11 @@ COMMON_MODE_PAIRS = {
 
 class BenchError(Exception):
     """A bench that cannot give its figures."""
+
+
+def report(text):
+    """Print a progress line at once, because signoff keeps the log of a slow bench."""
+    print(text, flush=True)
 
 
 def run_bench(name, main):
@@ -63,11 +68,12 @@ class Corner:
     header: str
     netlist: Path
     folder: Path
+    process: str = "tt"
 
 
 def corner_from_environment():
     """Read the corner that signoff hands to a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_PROCESS")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
@@ -77,7 +83,26 @@ def corner_from_environment():
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     return Corner(temp=float(os.environ["SIGNOFF_TEMP"]), vdd=float(os.environ["SIGNOFF_VDD"]),
-                  header=header.read_text(), netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]))
+                  header=header.read_text(), netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]),
+                  process=os.environ["SIGNOFF_PROCESS"])
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def first_codes(process):
+    """Return the codes of the walk's first step for a die of the given process.
+
+    A typical die starts at the nominal code and both its neighbours, which
+    settles it in one run. A die at a process corner starts at the nominal
+    code alone, because its need lies several codes away, where the design
+    step's line points.
+    """
+    if process not in PROCESSES:
+        raise BenchError(f"process must be one of {', '.join(PROCESSES)}, got {process!r}")
+    if process == "tt":
+        return (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
+    return (NOMINAL_CODE,)
 
 
 def prepare(folder, header_text, netlist, code=None, parameters=None):
@@ -158,35 +183,103 @@ def run_deck(folder, deck, outputs, temp, vdd, modes=()):
     shutil.copy(BENCHES / deck, folder / deck)
     outputs = list(outputs) + [f"op_m{mode}.raw" for mode in modes]
     log_text = ngspice.run(deck, folder, outputs=outputs)
-    ngspice.check_conditions(log_text, temp, vdd)
+    conditions = ngspice.check_conditions(log_text, temp, vdd)
+    report(f"  {deck} ran at {conditions.temp:g} C and {conditions.vdd:g} V")
     if not modes:
         return None
     offset = check_offsets(folder, modes=modes)
-    print(f"  {deck}: worst common-mode offset {1e3 * offset:.1f} mV", flush=True)
+    report(f"  {deck}: worst common-mode offset {1e3 * offset:.1f} mV")
     return offset
 
 
-def run_sweep(folder, temp, vdd):
-    """Run every mode and code in folder and return their responses."""
-    outputs = [f"sweep_m{m}_c{c}_{d}.raw" for m in MODES for c in CODES for d in ("i", "q")]
+def sweep_codes(folder, codes, temp, vdd, split_code=None):
+    """Sweep the +IF response of the given codes in both modes.
+
+    The code split_code, when among them, is swept with I alone and Q alone
+    instead, as the response bench sweeps it. Returns a mapping of each code
+    to its (centre_1m, centre_2m).
+    """
+    folder = Path(folder)
+    codes = sorted(set(int(code) for code in codes))
+    if not codes or codes[0] < 0 or codes[-1] >= len(CODES):
+        raise BenchError(f"codes must lie between 0 and {len(CODES) - 1}, got {codes}")
+    split = -1 if split_code is None else int(split_code)
+
+    # Mark the codes for the deck
+    mask = sum(1 << code for code in codes)
+    (folder / "bench_codes.spice").write_text(
+        f"* codes of this walk step\n.csparam codes_mask={mask}\n.csparam split_code={split}\n")
+
+    # Sweep and take each centre from the I output
+    outputs = []
+    for mode in MODES:
+        for code in codes:
+            drives = ("_i", "_q") if code == split else ("",)
+            outputs += [f"sweep_m{mode}_c{code}{drive}.raw" for drive in drives]
     run_deck(folder, "sweep.sp", outputs, temp, vdd, modes=MODES)
-    return {(m, c): read_response(folder, f"sweep_m{m}_c{c}") for m in MODES for c in CODES}
+    centres = {}
+    for code in codes:
+        if code == split:
+            centres[code] = tuple(read_response(folder, f"sweep_m{mode}_c{code}").passband().centre
+                                  for mode in MODES)
+        else:
+            centres[code] = tuple(plus_if_passband(folder / f"sweep_m{mode}_c{code}.raw").centre
+                                  for mode in MODES)
+    return centres
 
 
-def search(corner, say=print):
+def plus_if_passband(path):
+    """Return the passband of a sweep driven at +IF, read at the I output."""
+    plot = single_plot(path)
+    return measure.passband(np.real(plot.scale), np.abs(plot["v(outip)"] - plot["v(outin)"]))
+
+
+@dataclass
+class Search:
+    choice: trim.TrimChoice
+    measured: dict
+    folders: dict
+
+
+def search(corner, say=report):
     """Choose the trim code at 27 C and 1.2 V for the corner's process, with the same seed."""
+    return walk_search(corner, say).choice
+
+
+def walk_search(corner, say=report, split_code=None):
+    """Run the trim walk and return its choice, the centres of every code swept and their folders.
+
+    The walk starts at the nominal code and sweeps only the codes that it
+    needs, and each step runs in a folder of its own under search/. The code
+    split_code is swept with I alone and Q alone (see sweep_codes).
+    """
     say(f"trim search at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
     header = ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD)
-    folder = prepare(corner.folder / "search", header, corner.netlist)
-    responses = run_sweep(folder, TRIM_TEMP, TRIM_VDD)
-    centres = {"1m": [responses[(0, c)].passband().centre for c in CODES],
-               "2m": [responses[(1, c)].passband().centre for c in CODES]}
-    for code in CODES:
-        say(f"  code {code}: centre {centres['1m'][code] / 1e6:.4f} MHz and "
-            f"{centres['2m'][code] / 1e6:.4f} MHz")
-    choice = trim.choose_code(centres)
+    steps = []
+    folders = {}
+
+    # Sweep one step of the walk
+    def simulate(codes):
+        steps.append(codes)
+        say(f"  step {len(steps)}: codes " + ", ".join(map(str, codes)))
+        folder = prepare(corner.folder / "search" / f"step{len(steps)}", header, corner.netlist)
+        folders.update((code, folder) for code in codes)
+        return sweep_codes(folder, codes, TRIM_TEMP, TRIM_VDD, split_code=split_code)
+
+    # Walk, then report every code swept
+    choice, measured = trim.walk(simulate, first=first_codes(corner.process))
+    for code in sorted(measured):
+        say(f"  code {code}: centre {measured[code][0] / 1e6:.4f} MHz and "
+            f"{measured[code][1] / 1e6:.4f} MHz")
     say(f"  chosen code {choice.code}: errors {choice.error_1m_pct:+.2f} % and {choice.error_2m_pct:+.2f} %")
-    return choice
+    return Search(choice=choice, measured=measured, folders=folders)
+
+
+def at_search_conditions(corner):
+    """Return True when the corner runs at the search's own temperature, supply and header."""
+    same_conditions = abs(corner.temp - TRIM_TEMP) <= ngspice.TEMP_TOLERANCE and \
+        abs(corner.vdd - TRIM_VDD) <= ngspice.VDD_TOLERANCE
+    return same_conditions and ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD) == corner.header
 
 
 def run_at_corner(corner, deck, name, code, outputs, modes=(), parameters=None):
@@ -196,13 +289,23 @@ def run_at_corner(corner, deck, name, code, outputs, modes=(), parameters=None):
     return folder
 
 
-def measure_corner(corner, code, say=print):
-    """Run both modes at the corner, at the searched code and at the nominal code.
+def measure_corner(corner, code, say=report):
+    """Run both modes at the corner at the searched code, and the nominal code at +IF.
 
-    Returns the responses keyed by (mode, "trimmed") and (mode, "nominal").
+    Returns the responses at the searched code and the passbands at the
+    nominal code, each keyed by mode. The nominal code's passband is that of
+    the searched response when the search chose the nominal code.
     """
     say(f"response at {corner.temp:g} C and {corner.vdd:g} V, code {code} and nominal code {NOMINAL_CODE}")
-    outputs = [f"response_m{m}_n{n}_{d}.raw" for m in MODES for n in (0, 1) for d in ("i", "q")]
+    outputs = [f"response_m{mode}_{drive}.raw" for mode in MODES for drive in ("i", "q")]
+    if code != NOMINAL_CODE:
+        outputs += [f"response_m{mode}_nominal.raw" for mode in MODES]
     folder = run_at_corner(corner, "response.sp", "corner", code, outputs, modes=MODES)
-    return {(m, name): read_response(folder, f"response_m{m}_n{n}")
-            for m in MODES for n, name in ((0, "trimmed"), (1, "nominal"))}
+
+    # Pair the searched sweeps, then read or reuse the nominal ones
+    responses = {mode: read_response(folder, f"response_m{mode}") for mode in MODES}
+    if code == NOMINAL_CODE:
+        nominal = {mode: responses[mode].passband() for mode in MODES}
+    else:
+        nominal = {mode: plus_if_passband(folder / f"response_m{mode}_nominal.raw") for mode in MODES}
+    return responses, nominal

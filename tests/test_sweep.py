@@ -55,7 +55,99 @@ def test_prepare_skips_levels_that_the_cells_define(tmp_path):
 
 
 def test_missing_environment_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD",
+                 "SIGNOFF_PROCESS"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(sweep.BenchError, match="missing environment"):
         sweep.corner_from_environment()
+
+
+# Walk steps
+
+def test_sweep_codes_marks_the_codes(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run_deck(folder, deck, outputs, temp, vdd, modes=()):
+        seen.update(deck=deck, outputs=list(outputs), modes=modes)
+
+    def fake_passband(path):
+        mode, code = int(path.stem[7]), int(path.stem[10])
+        return sweep.measure.Passband(centre=(mode + 1) * (1e6 + 1e4 * code), bandwidth=1e6, peak_gain=1.0,
+                                      peak_frequency=1e6, low_edge=0.5e6, high_edge=1.5e6)
+
+    monkeypatch.setattr(sweep, "run_deck", fake_run_deck)
+    monkeypatch.setattr(sweep, "plus_if_passband", fake_passband)
+    centres = sweep.sweep_codes(tmp_path, [4, 2, 5], 27, 1.2)
+    codes_text = (tmp_path / "bench_codes.spice").read_text()
+    print(codes_text)
+    assert ".csparam codes_mask=52" in codes_text
+    assert ".csparam split_code=-1" in codes_text
+    assert seen["deck"] == "sweep.sp" and seen["modes"] == sweep.MODES
+    assert sorted(seen["outputs"]) == sorted(f"sweep_m{m}_c{c}.raw" for m in (0, 1) for c in (2, 4, 5))
+    assert centres[5] == (1.05e6, 2.1e6)
+
+
+@pytest.mark.parametrize("codes", [[], [3, 8], [-1]])
+def test_sweep_codes_rejects_codes_off_the_grid(tmp_path, codes):
+    with pytest.raises(sweep.BenchError, match="codes must lie"):
+        sweep.sweep_codes(tmp_path, codes, 27, 1.2)
+
+
+def test_sweep_codes_splits_one_code_into_both_drives(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run_deck(folder, deck, outputs, temp, vdd, modes=()):
+        seen.update(outputs=list(outputs))
+
+    class FakeResponse:
+        def __init__(self, centre):
+            self.centre = centre
+
+        def passband(self):
+            return self
+
+    monkeypatch.setattr(sweep, "run_deck", fake_run_deck)
+    monkeypatch.setattr(sweep, "plus_if_passband", lambda path: FakeResponse(1e6))
+    monkeypatch.setattr(sweep, "read_response", lambda folder, stem: FakeResponse(2e6))
+    centres = sweep.sweep_codes(tmp_path, [2, 3, 4], 27, 1.2, split_code=3)
+    print(sorted(seen["outputs"]))
+    assert ".csparam split_code=3" in (tmp_path / "bench_codes.spice").read_text()
+    assert "sweep_m1_c3_i.raw" in seen["outputs"] and "sweep_m1_c3_q.raw" in seen["outputs"]
+    assert "sweep_m1_c3.raw" not in seen["outputs"] and "sweep_m0_c4.raw" in seen["outputs"]
+    assert centres[3] == (2e6, 2e6) and centres[4] == (1e6, 1e6)
+
+
+# Reuse of the search at the typical corner
+
+def corner_with(header_text):
+    temp = float(header_text.split(".temp ")[1].split()[0])
+    vdd = float(header_text.split("vdd=")[1].split()[0])
+    return sweep.Corner(temp=temp, vdd=vdd, header=header_text, netlist=Path("cells.spice"), folder=Path("."))
+
+
+def test_search_conditions_hold_at_the_typical_corner_alone():
+    typical = ".lib cornerMOSlv.lib mos_tt_mismatch\n.option seed=7\n.temp 27\n.param vdd=1.2\n"
+    cold = typical.replace(".temp 27", ".temp -40").replace("vdd=1.2", "vdd=1.08")
+    hot_typical_supply = typical.replace(".temp 27", ".temp 85")
+    assert sweep.at_search_conditions(corner_with(typical))
+    assert not sweep.at_search_conditions(corner_with(cold))
+    assert not sweep.at_search_conditions(corner_with(hot_typical_supply))
+
+
+def test_search_conditions_need_a_readable_header():
+    corner = sweep.Corner(temp=27, vdd=1.2, header=".param vdd=1.2\n", netlist=Path("cells.spice"), folder=Path("."))
+    with pytest.raises(Exception, match=".temp"):
+        sweep.at_search_conditions(corner)
+
+
+# First step of the walk
+
+def test_first_step_depends_on_the_process():
+    assert sweep.first_codes("tt") == (2, 3, 4)
+    assert sweep.first_codes("ss") == (3,)
+    assert sweep.first_codes("ff") == (3,)
+
+
+def test_first_step_of_an_unknown_process_fails():
+    with pytest.raises(sweep.BenchError, match="process"):
+        sweep.first_codes("typical")
