@@ -1,0 +1,55 @@
+section 1 trim search
+
+.include bench_header.spice
+.include bench_cells.spice
+.include bench_section.spice
+.param code=3
+
+.control
+set num_threads=1
+
+* Take every operating point from a transient
+* Newton iteration, gmin stepping and source stepping all fail on the
+* extracted section and cost about 45 s before ngspice falls back to its
+* transient operating point, which takes about 11 s, so go there at once.
+optran 0 0 0 100n 10u 0
+save v(xip) v(xin) v(xqp) v(xqn) v(vdd) v(temperature)
+
+* Report the conditions
+op
+let level_now = v(vdd)
+set level = "$&level_now"
+let temperature_now = v(temperature)
+echo "bench_temp = $&temperature_now"
+echo "bench_vdd = $level"
+
+foreach m 0 1
+  let mode_level = $m*$level
+  alter vmode dc = $&mode_level
+
+  * Sweep every code around the peak
+  * The grid spans 0.5 to 1.75 times the IF in steps of 0.05, which holds
+  * the peak of every code at the ss and ff extremes.
+  foreach bit2 0 1
+    foreach bit1 0 1
+      foreach bit0 0 1
+        let code_now = 4*$bit2 + 2*$bit1 + $bit0
+        set name = "search_m{$m}_c{$&code_now}.raw"
+        let trim_level = $bit0*$level
+        alter vtrim0 dc = $&trim_level
+        let trim_level = $bit1*$level
+        alter vtrim1 dc = $&trim_level
+        let trim_level = $bit2*$level
+        alter vtrim2 dc = $&trim_level
+        if $m = 0
+          ac lin 26 0.5e6 1.75e6
+        else
+          ac lin 26 1e6 3.5e6
+        end
+        write $name v(xip) v(xin) v(xqp) v(xqn)
+      end
+    end
+  end
+end
+.endc
+.end
