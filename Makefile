@@ -6,7 +6,7 @@ PYTHON = .venv/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 ROW_BENCHES = response noise im3 supply startup function stability
 
-.PHONY: setup test signoff check typical ota capbank bias layout layout-plot layout-check clean
+.PHONY: setup test signoff check typical ota capbank bias layout layout-plot layout-check section clean
 
 # Create the Python environment
 setup: $(PYTHON)
@@ -57,6 +57,10 @@ layout-plot: layout
 
 layout-check: layout
 	signoff run signoff/pole1.toml --only drc,lvs,pex
+
+# Run the section bench on the extracted section 1 at one corner
+section: layout $(PYTHON)
+	signoff sim signoff/pole1.toml section --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -98,7 +98,8 @@ def prepare(folder, header_text, netlist, code=None):
     (folder / "bench_header.spice").write_text(header_text)
     (folder / "bench_cells.spice").write_text(cells_text)
 
-    # Add the bias blocks, which are no cells of the section
+    # Add the bias blocks
+    # They are no cells of pole1.toml, so signoff hands over only the section.
     parts = [(BENCHES / "section_fixture.spice").read_text()]
     parts += [(ROOT / name).read_text() for name in BLOCKS]
     (folder / "bench_section.spice").write_text("\n".join(parts))
@@ -144,12 +145,12 @@ def peak_frequency(freq, gain):
     if np.any(gain <= 0):
         raise measure.MeasurementError("gain must be positive")
 
-    # Find the highest point inside the sweep
+    # Find the highest inner point
     peak = int(np.argmax(gain))
     if peak in (0, freq.size - 1):
         raise measure.MeasurementError(f"the peak lies at the sweep edge, {freq[peak]:g} Hz")
 
-    # Take the vertex of the parabola through the three points
+    # Fit the parabola's vertex
     points = freq[peak - 1:peak + 2]
     inverse = 1 / gain[peak - 1:peak + 2] ** 2
     curvature, slope, _ = np.polyfit(points - freq[peak], inverse, 2)
@@ -217,7 +218,7 @@ def search(corner, say=report):
     outputs = [f"search_m{mode}_c{code}.raw" for mode in MODES for code in CODES]
     run_deck(folder, "section_search.sp", outputs, TRIM_TEMP, TRIM_VDD, say=say)
 
-    # Score every code by the worse output of each mode
+    # Score codes by worse output
     centres = {SUFFIX[mode]: [] for mode in MODES}
     for code in CODES:
         found = {mode: read_centre(folder / f"search_m{mode}_c{code}.raw") for mode in MODES}
@@ -240,7 +241,7 @@ def measure_corner(corner, code, say=report):
     outputs += [f"op_m{mode}.raw" for mode in MODES]
     run_deck(folder, "section.sp", outputs, corner.temp, corner.vdd, say=say)
 
-    # Check the operating point of each mode
+    # Check each mode's operating point
     offset = max(check_common_mode(folder / f"op_m{mode}.raw") for mode in MODES)
     say(f"  worst integrator common-mode offset {1e3 * offset:.1f} mV")
     return {(mode, name): read_centre(folder / f"section_m{mode}_n{nominal}.raw")

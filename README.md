@@ -16,7 +16,7 @@ licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex ban
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the schematic netlists with estimated wire loads, in `signoff sim` runs of each bench at each corner, made before section 1 was drawn. Drawing it split each cross-coupling resistor into two segments and bent the long OTA resistors, with values unchanged within 0.02 %; the response bench at tt then gives trimmed centre-frequency errors of +0.24 % and -0.29 % and image rejections of 35.84 dB and 36.11 dB in the 1 and 2 MHz modes. No figure comes from an extracted layout yet, and the model is not built.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the schematic netlists with estimated wire loads, in `signoff sim` runs of each bench at each corner, made before section 1 was drawn. Drawing it split each cross-coupling resistor into two segments and bent the long OTA resistors, with values unchanged within 0.02 %; the response bench at tt then gives trimmed centre-frequency errors of +0.24 % and -0.29 % and image rejections of 35.84 dB and 36.11 dB in the 1 and 2 MHz modes. Only the row `section_shift`, under Layout of section 1, comes from an extracted layout, and the model is not built.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -79,6 +79,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
 | `make layout` | Draws section 1 into `build/gds/pole1.gds` (needs `PYTHON_EXE`, a Python with the klayout module) |
 | `make layout-check` | Draws section 1, then runs its DRC, LVS and extraction |
+| `make section` | Draws section 1 and runs the section bench on its extracted netlist at `CORNER` |
 | `make layout-plot` | Draws section 1 and writes `doc/pole1_layout.png` |
 
 `make typical` takes about 25 minutes on one core. The whole sign-off runs every bench at five corners of process, supply and temperature, and the response bench also over 20 fixed-seed mismatch samples.
@@ -112,7 +113,46 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 | extraction, capacitance only | 6 to 8 s |
 | operating point at tt, alone and with a 51-point AC sweep | 39 to 48 s and 85 to 110 s extracted, 8 to 12 s and 18 to 26 s on the schematic |
 
-The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it. The row `section_shift` waits for the command bench `section`, which simulates the extracted section.
+The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it.
+
+### Section bench
+
+The row `section_shift` of `signoff/pole1.limits.toml` holds the drawn section's complex pole within 5 % of its target after trim. The command bench `section` (`benches/section.py`) simulates the extracted `pole1` netlist that signoff hands over, alone but in the surroundings that it has in the filter.
+
+| Part | In the bench |
+|---|---|
+| drive | the mixer-TIA stand-in, a source at vdd/2 behind 1 kΩ on each side, then Rin; Q lags I by 90° |
+| termination | Rt1, 100 kΩ from each integrator output back to its virtual ground |
+| load | R12, 100 kΩ from each integrator output to vdd/2, and R21, 100 kΩ from vdd/2 into each virtual ground |
+| bias | `spice/bias.sp` and `spice/modebias.sp` with the 10 µA reference, the spare mirror outputs sinking into vdd |
+| mode and trim | static levels through 1 kΩ |
+
+No wire-load estimates are added, because the extracted netlist carries the section's own wiring. The fixture is `benches/section_fixture.spice`, and the bench copies it with the two bias blocks into each run folder.
+
+With the quadrature drive the AC response is the +IF response, whose peak is the section's centre, 1/(RIF1·C1) = 1.000 MHz or 2.000 MHz. Each sweep takes 26 points from 0.5 to 1.75 times the IF. The centre is the vertex of a parabola through 1/gain² at the three highest points, which is exact for a first-order complex pole, and of the I and Q outputs the one farther from the target counts.
+
+The bench runs in two steps:
+
+1. `benches/section_search.sp` sweeps all eight codes in both modes at 27 °C and 1.2 V for the corner's process, with a copy of the corner's header in which only those two lines change. The one code that minimises the larger error of the two modes is chosen.
+2. `benches/section.sp` runs both modes at the corner's own temperature and supply, at that code and at the nominal code 3. It fails when an integrator's output common mode sits more than 30 mV from vdd/2 after the operating point.
+
+Each deck prints the temperature and supply that it ran at, and the bench fails when they differ from those intended. It prints `shift_err_pct`, the signed error of larger magnitude of the two modes, and beside it each mode's centre and error, the untrimmed error and the code. `make section` runs it at `CORNER`.
+
+Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and cost about 45 s before ngspice falls back. A corner then takes 5 to 6 minutes on one core, and the schematic runs about five times faster (`signoff sim signoff/pole1.toml section --schematic`).
+
+The extracted section at each corner gives:
+
+| Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz | Run time |
+|---|---|---|---|---|
+| tt | 3 | +0.19 / -2.69 % | +0.19 / -2.69 % | TIME_tt |
+| ss_cold | 0 | -15.4 / -17.4 % | +1.82 / -1.08 % | TIME_ss_cold |
+| ss_hot | 0 | -20.7 / -22.7 % | -5.55 / -8.19 % | TIME_ss_hot |
+| ff_cold | 7 | +29.2 / +25.3 % | +7.00 / +5.89 % | TIME_ff_cold |
+| ff_hot | 7 | +20.6 / +17.2 % | +0.59 / -3.02 % | TIME_ff_hot |
+
+The run times come from a whole sign-off run with three corners at a time. Every integrator's common mode stays within 15 mV of vdd/2.
+
+The row is missed at ss_hot and ff_cold, where the trim range ends: at 27 °C, code 0 leaves the ss process at -0.60 % and -3.58 % and code 7 leaves the ff process at +3.14 % and +1.63 %. A wider range alone would not meet it. At one code the section's centre moves 6 to 9 points between -40 and 85 °C, and its 2 MHz centre lies up to 3.6 points below its 1 MHz centre, so at the ff process the four errors span 10 points, the whole window. The schematic of section 1 alone misses as well, with -5.09 % at ss_hot and +10.95 % at ff_cold, because the drawn wiring lowers every centre by 3 to 4 points. The row stays in `signoff/pending` until the section's temperature drift and mode gap shrink.
 
 ## Benches
 
@@ -138,7 +178,7 @@ The trim search chooses the one code that minimises the larger centre-frequency 
 |---|---|
 | `spice/` | one block a file: `ota.sp`, `capbank.sp`, `bias.sp`, `modebias.sp`, the sections `pole1.sp` to `pole3.sp` and the top `licpoly.sp` |
 | `benches/` | ngspice decks and the scripts of the command benches |
-| `licpoly/` | raw-file reader, measurements, trim search and response sweep |
+| `licpoly/` | raw-file reader, measurements, trim search, response sweep and the section bench's steps |
 | `layout/` | `pole1.py`, which draws section 1, and `plot_pole1.py`, which draws its picture |
 | `signoff/` | `licpoly.toml`, `pole1.toml`, the locked `licpoly.limits.toml` and `pole1.limits.toml`, and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
