@@ -145,3 +145,21 @@ def test_netlist_with_the_schematic_ports_passes():
 def test_other_netlists_fail(text, message):
     with pytest.raises(section.SectionError, match=message):
         section.check_netlist(text)
+
+
+def test_run_folder_carries_the_bias_chain(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f"* pole1\n.subckt pole1 {PORT_LINE}\nr1 xip xin 1k\n.ends pole1\n")
+    folder = section.prepare(tmp_path / "run", ".temp 27\n.param vdd=1.2\n", cells, code=6)
+    fixture = (folder / "bench_section.spice").read_text()
+    print("run folder holds " + ", ".join(sorted(path.name for path in folder.iterdir())))
+    assert ".subckt bias " in fixture and ".subckt modebias " in fixture
+    assert "xdut vgip vgin vgqp vgqn xip xin xqp xqn b1i b1q vcm" in fixture
+    assert ".param code=6" in (folder / "bench_setup.spice").read_text()
+
+
+def test_run_folder_refuses_another_port_order(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".subckt pole1 {PORT_LINE.replace('vdd vss', 'vss vdd')}\n.ends pole1\n")
+    with pytest.raises(section.SectionError, match="expected vgip"):
+        section.prepare(tmp_path / "run", ".temp 27\n", cells)

@@ -138,7 +138,7 @@ The bench runs in two steps:
 
 Each deck prints the temperature and supply that it ran at, and the bench fails when they differ from those intended. It prints `shift_err_pct`, the signed error of larger magnitude of the two modes, and beside it each mode's centre and error, the untrimmed error and the code. `make section` runs it at `CORNER`.
 
-Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and cost about 45 s before ngspice falls back. A corner then takes 5 to 6 minutes on one core, and the schematic runs about five times faster (`signoff sim signoff/pole1.toml section --schematic`).
+Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and cost about 45 s before ngspice falls back. The schematic runs about five times faster than the extracted section (`signoff sim signoff/pole1.toml section --schematic`).
 
 The extracted section at each corner gives:
 
@@ -152,7 +152,7 @@ The extracted section at each corner gives:
 
 The run times come from a whole sign-off run with three corners at a time. Every integrator's common mode stays within 15 mV of vdd/2.
 
-The row is missed at ss_hot and ff_cold, where the trim range ends: at 27 °C, code 0 leaves the ss process at -0.60 % and -3.58 % and code 7 leaves the ff process at +3.14 % and +1.63 %. A wider range alone would not meet it. At one code the section's centre moves 6 to 9 points between -40 and 85 °C, and its 2 MHz centre lies up to 3.6 points below its 1 MHz centre, so at the ff process the four errors span 10 points, the whole window. The schematic of section 1 alone misses as well, with -5.09 % at ss_hot and +10.95 % at ff_cold, because the drawn wiring lowers every centre by 3 to 4 points. The row stays in `signoff/pending` until the section's temperature drift and mode gap shrink.
+The row is missed at ss_hot and ff_cold, where the trim range ends: at 27 °C, code 0 leaves the ss process at -0.60 % and -3.58 % and code 7 leaves the ff process at +3.14 % and +1.63 %. A wider range alone would not meet it. At one code the section's centre moves 6 to 9 points between -40 and 85 °C, and its 2 MHz centre lies up to 3.6 points below its 1 MHz centre, so at the ff process the four errors span 10 points, the whole window. The schematic of section 1 alone misses as well, with -5.09 % at ss_hot and +10.95 % at ff_cold. The drawn wiring lowers every centre by 3 to 4 points, which helps at ff and hurts at ss. The row stays in `signoff/pending` until the section's temperature drift and mode gap shrink.
 
 ## Benches
 
