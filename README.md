@@ -144,13 +144,13 @@ The extracted section at each corner gives:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz | Run time |
 |---|---|---|---|---|
-| tt | 3 | +0.19 / -2.69 % | +0.19 / -2.69 % | TIME_tt |
-| ss_cold | 0 | -15.4 / -17.4 % | +1.82 / -1.08 % | TIME_ss_cold |
-| ss_hot | 0 | -20.7 / -22.7 % | -5.55 / -8.19 % | TIME_ss_hot |
-| ff_cold | 7 | +29.2 / +25.3 % | +7.00 / +5.89 % | TIME_ff_cold |
-| ff_hot | 7 | +20.6 / +17.2 % | +0.59 / -3.02 % | TIME_ff_hot |
+| tt | 3 | +0.19 / -2.69 % | +0.19 / -2.69 % | 5.4 min |
+| ss_cold | 0 | -15.4 / -17.4 % | +1.82 / -1.08 % | 4.4 min |
+| ss_hot | 0 | -20.7 / -22.7 % | -5.55 / -8.19 % | 4.6 min |
+| ff_cold | 7 | +29.2 / +25.3 % | +7.00 / +5.89 % | 6.3 min |
+| ff_hot | 7 | +20.6 / +17.2 % | +0.59 / -3.02 % | 6.7 min |
 
-The run times come from a whole sign-off run with three corners at a time. Every integrator's common mode stays within 15 mV of vdd/2.
+The run times come from a whole sign-off run with three corners at a time (`-j 3`), which took 11.5 minutes. Every integrator's common mode stays within 15 mV of vdd/2.
 
 The row is missed at ss_hot and ff_cold, where the trim range ends: at 27 °C, code 0 leaves the ss process at -0.60 % and -3.58 % and code 7 leaves the ff process at +3.14 % and +1.63 %. A wider range alone would not meet it. At one code the section's centre moves 6 to 9 points between -40 and 85 °C, and its 2 MHz centre lies up to 3.6 points below its 1 MHz centre, so at the ff process the four errors span 10 points, the whole window. The schematic of section 1 alone misses as well, with -5.09 % at ss_hot and +10.95 % at ff_cold. The drawn wiring lowers every centre by 3 to 4 points, which helps at ff and hurts at ss. The row stays in `signoff/pending` until the section's temperature drift and mode gap shrink.
 
