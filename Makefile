@@ -14,7 +14,7 @@ ifeq ($(CORNER),tt)
 ROW_BENCHES += midcode
 endif
 
-.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check clean
+.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check section clean
 
 # Create the Python environment
 setup: $(PYTHON)
@@ -80,6 +80,10 @@ layout-plot: layout
 
 layout-check: layout
 	signoff run signoff/pole1.toml --only drc,lvs,pex
+
+# Run the section bench on the extracted section 1 at one corner
+section: layout $(PYTHON)
+	signoff sim signoff/pole1.toml section --corner $(CORNER)
 
 clean:
 	rm -rf build
