@@ -4,8 +4,10 @@ Design review
 The table holds the faults found in the plan of licpoly before design, by
 hand and numpy calculation with no circuit simulated (DR1 to DR11), and the
 cases found in a second reading of the plan and the specification (R1 to
-R4). Each row names the failing case, its severity, the fix in the design and
-the test or sign-off row in this project that covers it.
+R4) and in a reading of the first transistor-level circuit, each shown by a
+single-corner simulation of the schematic (R5 to R11). Each row names the
+failing case, its severity, the fix in the design and the test or sign-off
+row in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +108,10 @@ the test or sign-off row in this project that covers it.
      - The midcode bench builds such a die from the typical corner with
        the kit's worst-case resistors, trims it at 27 °C and 1.2 V and
        holds the code at both temperature ends and both supply ends.
-       Equal-ratio code spacing is still open.
-     - midcode_centre_1m and midcode_centre_2m at tt; the spacing is
-       listed in signoff/pending
+       Equal-ratio spacing does not fit a binary bank, whose best fit to
+       6 % ratios is the present linear grid within 0.3 %
+       (``doc/failures/trim-grid-equal-ratio.md``).
+     - midcode_centre_1m and midcode_centre_2m at tt
    * - R2
      - high
      - A start-up check that reads only the filter outputs passes while
@@ -133,3 +136,65 @@ the test or sign-off row in this project that covers it.
      - Image rejection and its swap are computed at both outputs and the
        lower is reported, in the transient function bench too.
      - ``tests/test_measure.py``; irr, swap and function rows
+   * - R5
+     - high
+     - The stability replicas used one cap_cmim near the code-3 value, ideal
+       bias and an L-C break. With the real banks at code 7, section 3's
+       differential margin fell to 41.8° at ff_cold, and the L-C break hid
+       the CMFB loops' worst case, 37.8° for section 2's stage-1 loop in
+       the 2 MHz mode.
+     - Replicas from each section's banks at codes 0 and 7 in both modes,
+       the real bias chain, wire loads (section 1's extracted), and loops
+       cut by double injection. Output sinks split into a CMFB-controlled
+       and a fixed part, section-specific nulling resistor and CM sense
+       shunt (``doc/failures/stability-real-bank.md``).
+     - stability rows at every corner
+   * - R6
+     - medium
+     - Cascodes shared by both pair halves doubled their current in the
+       2 MHz mode and left the pair 32 mV above saturation at ff_hot.
+     - One cascode per pair half (``doc/failures/ota-shared-cascodes.md``).
+     - pair_margin_1m_mv and pair_margin_2m_mv printed by ``make ota`` at
+       every corner
+   * - R7
+     - medium
+     - Bank switches sized one by one put up to 266 fF on a virtual
+       ground, and the capbank block bench described a bank that no
+       section uses.
+     - Switches sized to one Ron·C·ω budget of 0.02 for the whole bank;
+       the block bench instantiates each section's own bank
+       (``doc/failures/capbank-parasitic.md``).
+     - ``make capbank`` at every corner (ron_c_w and cp_vg figures)
+   * - R8
+     - medium
+     - A die whose RC need lies between two codes gets half a step of
+       error at 27 °C before any drift.
+     - As R1: the midcode bench with a typical die on worst-case
+       resistors, whose need is code 1.5; equal ratios do not fit a
+       binary bank.
+     - midcode_centre_1m and midcode_centre_2m at tt
+   * - R9
+     - medium
+     - Crossed corners (slow and fast transistors at the other supply end,
+       and against the opposite passive corner) were not run.
+     - ``make crossed`` runs every block bench at eight crossings
+       (``benches/crossed.toml``); results in
+       ``doc/crossed-corners.md``.
+     - ``make crossed``, outside CI
+   * - R10
+     - medium
+     - A 0.4u/0.3u PMOS copy spread every tail from 5.9 to 11.1 µA over
+       the corners, moving every unity-gain frequency.
+     - A copy one diode finger wide into a reference of five tail units;
+       tails 6.8 to 9.2 µA (``doc/failures/ota-tail-spread.md``). Supply
+       current printed at every corner.
+     - tail_1m_ua, tail_2m_ua, idd_1m_ua and idd_2m_ua printed by
+       ``make ota`` at every corner
+   * - R11
+     - high
+     - One response run took 8 to 11 minutes, and a CI run on a busy
+       machine passed the im3 bench's 20-minute time-out.
+     - Trim search that walks from the nominal code, operating points
+       checked on the AC sweeps, reuse of the search's sweeps at tt, and a
+       shorter IM3 record; no figure at tt moved by more than 0.007 dB.
+     - CI wall time in each closing note

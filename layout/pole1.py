@@ -87,10 +87,10 @@ SIZES = {
     "xmcas_an": (8.0, 1.0, 2),
     "xmcas_bp": (8.0, 1.0, 2),
     "xmcas_bn": (8.0, 1.0, 2),
-    "xmstart_ap": (4.0, 1.0, 1),
-    "xmstart_an": (4.0, 1.0, 1),
-    "xmstart_bp": (4.0, 1.0, 1),
-    "xmstart_bn": (4.0, 1.0, 1),
+    "xmstart_ap": (16.0, 1.0, 4),
+    "xmstart_an": (16.0, 1.0, 4),
+    "xmstart_bp": (16.0, 1.0, 4),
+    "xmstart_bn": (16.0, 1.0, 4),
 
     # OTA stage-1 loads
     "xmload_ap": (2.5, 1.0, 5),
@@ -108,14 +108,10 @@ SIZES = {
     "xmdrive_bn": (13.89, 0.3, 6),
     "xsdrive_p": (4.0, 0.13, 1),
     "xsdrive_n": (4.0, 0.13, 1),
-    "xmsink_ap": (20.0, 2.0, 20),
-    "xmfixed_ap": (16.0, 2.0, 16),
-    "xmsink_an": (20.0, 2.0, 20),
-    "xmfixed_an": (16.0, 2.0, 16),
-    "xmsink_bp": (20.0, 2.0, 20),
-    "xmfixed_bp": (16.0, 2.0, 16),
-    "xmsink_bn": (20.0, 2.0, 20),
-    "xmfixed_bn": (16.0, 2.0, 16),
+    "xmsink_ap": (40.0, 2.0, 40),
+    "xmsink_an": (40.0, 2.0, 40),
+    "xmsink_bp": (40.0, 2.0, 40),
+    "xmsink_bn": (40.0, 2.0, 40),
     "xssink_n": (0.3, 0.13, 1),
     "xssink_p": (0.3, 0.13, 1),
     "xssink_off": (0.3, 0.13, 1),
@@ -123,6 +119,8 @@ SIZES = {
     # OTA compensation
     "xrnull_p": (1.0, 22.365, 1),
     "xrnull_n": (1.0, 22.365, 1),
+    "xccm2_p": (7.0,),
+    "xccm2_n": (7.0,),
     "xcmiller_p": (14.0,),
     "xcmiller_n": (14.0,),
     "xscomp_np": (6.0, 0.13, 1),
@@ -518,8 +516,7 @@ def pattern(letters, names, dummy=None, ties=5, tie="t"):
     return items
 
 
-SINKS = {"A": "xmsink_ap", "B": "xmsink_an", "C": "xmsink_bp", "D": "xmsink_bn",
-         "E": "xmfixed_ap", "F": "xmfixed_an", "G": "xmfixed_bp", "H": "xmfixed_bn"}
+SINKS = {"A": "xmsink_ap", "B": "xmsink_an", "C": "xmsink_bp", "D": "xmsink_bn"}
 TAILS = {"A": "xmtail_a", "B": "xmtail_b"}
 PAIRS = {"A": "xmin_ap", "B": "xmin_an", "C": "xmin_bp", "D": "xmin_bn"}
 CASCODES = {"A": "xmcas_ap", "B": "xmcas_an", "C": "xmcas_bp", "D": "xmcas_bn",
@@ -539,23 +536,23 @@ SWITCH_TRACKS_N = ["firstp", "compstep_p", "stepmid_p", "vss", "mode", "modeb", 
 SWITCH_TRACKS_P = ["vdd" if net == "vss" else net for net in SWITCH_TRACKS_N]
 
 # Floor-plan the OTA, bottom row first
-SINK_TRACKS = ["outp", "cmo2", "nbias", "vss", "tailgate_b", "sinkgate_b", "outn"]
+SINK_TRACKS = ["outp", "cmo2", "vss", "sinkgate_b", "outn"]
 SINK_TRACKS_FLIPPED = SINK_TRACKS[::-1]
 TAIL_TRACKS = ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]
 OTA_ROWS = [
-    ("sinks1", "n", pattern("ABCD EFGH HGFE DCBA AB", SINKS, "A"), SINK_TRACKS),
-    ("sinks2", "n", pattern("DC BADC FEHG GHEF ABCD", SINKS, "D"), SINK_TRACKS_FLIPPED),
-    ("sinks3", "n", pattern("CDAB GHEF FEHG BADC CD", SINKS, "C"), SINK_TRACKS),
-    ("sinks4", "n", pattern("BA DCBA HGFE EFGH ABCD", SINKS, "B"), SINK_TRACKS_FLIPPED),
-    ("sinks5", "n", pattern("BA DCBA HGFE EFGH ABCD", SINKS, "B"), SINK_TRACKS),
-    ("sinks6", "n", pattern("CDAB GHEF FEHG BADC CD", SINKS, "C"), SINK_TRACKS_FLIPPED),
-    ("sinks7", "n", pattern("DC BADC FEHG GHEF ABCD", SINKS, "D"), SINK_TRACKS),
-    ("sinks8", "n", pattern("ABCD EFGH HGFE DCBA AB", SINKS, "A"), SINK_TRACKS_FLIPPED),
+    ("sinks1", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
+    ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS_FLIPPED),
+    ("sinks3", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS),
+    ("sinks4", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS_FLIPPED),
+    ("sinks5", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS),
+    ("sinks6", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS_FLIPPED),
+    ("sinks7", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS),
+    ("sinks8", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS_FLIPPED),
     ("tails1", "n", pattern("ABBA ABBA ABBA ABBA A", TAILS, "A"), TAIL_TRACKS),
     ("tails2", "n", pattern("BAAB BAAB BAAB BAAB B", TAILS, "B"), TAIL_TRACKS),
     ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
      ["casp_a", "casp_b", "inp", "tail_a", "vss", "tail_b", "inn", "casn_b", "casn_a"]),
-    ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4) + pattern("EFHG", CASCODES, "E")[1:],
+    ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4) + pattern("EFHG HGFE GHEF FEHG", CASCODES, "E", ties=4)[1:],
      ["firstp", "casp_a", "casp_b", "tail_a", "casgate", "vss", "nbias", "tailgate_b", "tail_b", "casn_b",
       "casn_a", "firstn"]),
     ("nbias", "n", ["t"] + ["xmnbias_diode"] * 5 + ["t", "xmcm2_diode", "xmcm2_dummy", "t",
@@ -591,9 +588,9 @@ OTA_ROWS = [
      ["firstp", "millerp", "outp", "stepmid_p", "cmsense1", "cmsense2", "stepmid_n", "outn", "millern",
       "firstn"]),
     ("capacitors", "c", ["xcsense1_p", "xcsense1_n", "xcsense1_shunt", "xcsense2_p", "xcsense2_n",
-                         "xcstep_p", "xcstep_n", "xcmiller_p", "xcmiller_n"],
-     ["firstn", "millern", "compstep_n", "outn", "stepmid_n", "cmsense2", "vss", "cmsense1", "stepmid_p", "outp",
-      "compstep_p", "millerp", "firstp"]),
+                         "xccm2_p", "xccm2_n", "xcstep_p", "xcstep_n", "xcmiller_p", "xcmiller_n"],
+     ["firstn", "millern", "compstep_n", "outn", "stepmid_n", "cmsense2", "vss", "cmo2", "cmsense1", "stepmid_p",
+      "outp", "compstep_p", "millerp", "firstp"]),
 ]
 OTA_SPINES = ["outp", "vss", "outn", "vdd", "inp", "mode", "inn", "ibias", "vcm", "modeb",
               "firstp", "firstn", "casp_a", "casn_a", "casp_b", "casn_b", "tail_a", "tail_b", "casgate",

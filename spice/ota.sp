@@ -25,7 +25,7 @@ xmnbias_diode nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ five tail units,
 xmcm2_tail cm2tail ibias vdd vdd sg13_lv_pmos w=0.6u l=0.3u $ about 0.6 uA, a small share of the budget
 xmcm2_sense cm2dummy cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ wide and long for weak inversion near vdd/2
 xmcm2_ref cmo2 vcm cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ matched to the sense device
-xmcm2_diode cmo2 cmo2 vss vss sg13_lv_nmos w=1u l=2u $ one sink unit, 20 to 1 into each controlled sink half
+xmcm2_diode cmo2 cmo2 vss vss sg13_lv_nmos w=1u l=2u $ one sink unit, 40 to 1 into each sink half
 xmcm2_dummy cm2dummy cm2dummy vss vss sg13_lv_nmos w=1u l=2u $ copies the diode drain voltage for balance
 
 * sense output common mode
@@ -112,10 +112,12 @@ xmcas_bn firstn casgate casn_b vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of half A,
 * start-up helpers
 * They take the tail current only when the inputs fall below nbias, so a dead
 * state with every input at 0 V still biases stage 1 and lets stage 2 pull up.
-xmstart_ap firstp nbias tail_a vss sg13_lv_nmos w=4u l=1u $ W/L near the tail's, so it can carry the whole tail
-xmstart_an firstn nbias tail_a vss sg13_lv_nmos w=4u l=1u $ matched to xmstart_ap
-xmstart_bp firstp tailgate_b tail_b vss sg13_lv_nmos w=4u l=1u $ copy for half B
-xmstart_bn firstn tailgate_b tail_b vss sg13_lv_nmos w=4u l=1u $ copy for half B
+* Each helper carries the whole tail at under 0.3 V of gate drive, so stage 1
+* reaches its bias level however low the outputs start.
+xmstart_ap firstp nbias tail_a vss sg13_lv_nmos w=16u l=1u ng=4 $ twice the tail's W/L, carries the tail from 0.25 V of drive
+xmstart_an firstn nbias tail_a vss sg13_lv_nmos w=16u l=1u ng=4 $ matched to xmstart_ap
+xmstart_bp firstp tailgate_b tail_b vss sg13_lv_nmos w=16u l=1u ng=4 $ copy for half B
+xmstart_bn firstn tailgate_b tail_b vss sg13_lv_nmos w=16u l=1u ng=4 $ copy for half B
 
 * stage-1 loads, two matched halves
 xmload_ap firstp cmg1 vdd vdd sg13_lv_pmos w=2.5u l=1u ng=5 $ 5 units, 4 uA, moderate inversion for low noise
@@ -135,19 +137,20 @@ xsdrive_p outp modeb drain_bp vdd sg13_lv_pmos w=4u l=0.13u $ series switch, wid
 xsdrive_n outn modeb drain_bn vdd sg13_lv_pmos w=4u l=0.13u $ matched to xsdrive_p
 
 * output sinks, two matched halves
-* Only 20 of each half's 36 units follow the CMFB, so the stage-2 CM loop has half
-* the gain and half the capacitance on cmo2, and its margin holds with the banks.
-xmsink_ap outp cmg2 vss vss sg13_lv_nmos w=20u l=2u ng=20 $ 20 units under CM control, L=2u for output resistance
-xmfixed_ap outp nbias vss vss sg13_lv_nmos w=16u l=2u ng=16 $ 16 tail units, half the driver current at a fixed ratio
-xmsink_an outn cmg2 vss vss sg13_lv_nmos w=20u l=2u ng=20 $ matched to xmsink_ap
-xmfixed_an outn nbias vss vss sg13_lv_nmos w=16u l=2u ng=16 $ matched to xmfixed_ap
-xmsink_bp outp sinkgate_b vss vss sg13_lv_nmos w=20u l=2u ng=20 $ copy of half A for the 2 MHz mode
-xmfixed_bp outp tailgate_b vss vss sg13_lv_nmos w=16u l=2u ng=16 $ copy of half A for the 2 MHz mode
-xmsink_bn outn sinkgate_b vss vss sg13_lv_nmos w=20u l=2u ng=20 $ copy of half A for the 2 MHz mode
-xmfixed_bn outn tailgate_b vss vss sg13_lv_nmos w=16u l=2u ng=16 $ copy of half A for the 2 MHz mode
+xmsink_ap outp cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ 40 units, L=2u for output resistance
+xmsink_an outn cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ matched to xmsink_ap
+xmsink_bp outp sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
+xmsink_bn outn sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
 xssink_n cmg2 mode sinkgate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xssink_p cmg2 modeb sinkgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xssink_off sinkgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
+
+* Miller plates around the sinks
+* A plate from each output to the sink gates splits the stage-2 CM loop's poles,
+* so that loop crosses below the stage-1 loop with its margin, whatever the bank.
+* In the differential mode the sink gates stay still and each plate is a load.
+xccm2_p cmg2 outp cap_cmim w=7u l=7u $ smallest cmim, about 0.08 pF
+xccm2_n cmg2 outn cap_cmim w=7u l=7u $ matched to the p side
 
 * Miller compensation with nulling resistor
 * Section 3 drives the 2 pF sampling load through 1 kohm and takes longer legs

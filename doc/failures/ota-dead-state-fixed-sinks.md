@@ -1,0 +1,7 @@
+# Dead state with fixed sinks
+
+Splitting each output sink into 20 units under CMFB control and 16 units biased from nbias made the OTA block bench's start-up replicas stay at an output common mode of 56 mV at tt, 544 mV from vdd/2, from rest and from both forced states (schematic, `signoff sim` of the ota_block bench at tt).
+
+In that state the inputs sit at 0 V with the outputs, the pair is off and the start-up helpers must carry the tail current out of the stage-1 outputs. The 4u/1u helpers had only 0.25 V of gate drive, so the tail sat in triode at 34 mV and the stage-1 outputs stayed 60 mV above the bias diode's level. The drivers then gave about 2.5 µA per side, which the fixed sinks absorbed at 56 mV of drain voltage. Before the split every sink followed the CMFB, was off in this state, and let any driver current lift the outputs.
+
+The helpers are now 16u/1u in four fingers, twice the tail's W/L. The replicas then settle within 15 mV at tt, 13 mV at ss_cold and 39 mV at ff_hot 20 µs after the start, and the open-loop gain, unity-gain frequency and noise of the block move by less than 0.1 dB, 2 % and 0.1 %.
