@@ -27,9 +27,16 @@ $(PYTHON):
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# Run the whole sign-off
-signoff: $(PYTHON)
-	signoff run $(CONFIG)
+# Run the whole sign-off on every configuration
+# Each configuration runs even when one before it failed, and the target fails at the end.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: $(PYTHON) layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Run the tests, then the sign-off, as CI does
 check: test signoff
