@@ -63,8 +63,9 @@ bias: $(PYTHON)
 	signoff sim $(CONFIG) bias_block --corner $(CORNER)
 
 # Run the block benches at the crossed corners, one after another
-# Each run's printout lands in build/crossed/BENCH.CORNER.log. Every run goes ahead,
-# and the target fails at the end if any run failed.
+# Each run's summary lands in build/crossed/BENCH.CORNER.log and its whole ngspice log,
+# with every figure, in BENCH.CORNER.run.log. Every run goes ahead, and the target fails
+# at the end if any run failed.
 crossed: $(PYTHON)
 	@mkdir -p build/crossed
 	@status=0; \
@@ -73,6 +74,8 @@ crossed: $(PYTHON)
 			echo "running $$bench at $$corner"; \
 			signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
 				|| { echo "  $$bench failed at $$corner"; tail -3 build/crossed/$$bench.$$corner.log; status=1; }; \
+			cp build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log build/crossed/$$bench.$$corner.run.log \
+				|| { echo "  $$bench left no log at $$corner"; status=1; }; \
 		done; \
 	done; \
 	exit $$status

@@ -3,6 +3,7 @@ section 1 trim search
 .include bench_header.spice
 .include bench_cells.spice
 .include bench_section.spice
+.include bench_codes.spice
 .param code=3
 
 .control
@@ -27,27 +28,25 @@ foreach m 0 1
   let mode_level = $m*$level
   alter vmode dc = $&mode_level
 
-  * Sweep every code around the peak
+  * Sweep each code that codes_mask marks
   * The grid spans 0.5 to 1.75 times the IF in steps of 0.05, which holds
   * the peak of every code at the ss and ff extremes.
-  foreach bit2 0 1
-    foreach bit1 0 1
-      foreach bit0 0 1
-        let code_now = 4*$bit2 + 2*$bit1 + $bit0
-        set name = "search_m{$m}_c{$&code_now}.raw"
-        let trim_level = $bit0*$level
-        alter vtrim0 dc = $&trim_level
-        let trim_level = $bit1*$level
-        alter vtrim1 dc = $&trim_level
-        let trim_level = $bit2*$level
-        alter vtrim2 dc = $&trim_level
-        if $m = 0
-          ac lin 26 0.5e6 1.75e6
-        else
-          ac lin 26 1e6 3.5e6
-        end
-        write $name v(xip) v(xin) v(xqp) v(xqn)
+  foreach c 0 1 2 3 4 5 6 7
+    let wanted = floor(codes_mask/2^$c) - 2*floor(codes_mask/2^($c + 1))
+    if wanted > 0.5
+      set name = "search_m{$m}_c{$c}.raw"
+      let trim_level = ($c - 2*floor($c/2))*$level
+      alter vtrim0 dc = $&trim_level
+      let trim_level = (floor($c/2) - 2*floor($c/4))*$level
+      alter vtrim1 dc = $&trim_level
+      let trim_level = floor($c/4)*$level
+      alter vtrim2 dc = $&trim_level
+      if $m = 0
+        ac lin 26 0.5e6 1.75e6
+      else
+        ac lin 26 1e6 3.5e6
       end
+      write $name v(xip) v(xin) v(xqp) v(xqn)
     end
   end
 end

@@ -1,7 +1,6 @@
 """Section 1 centre search and measurement"""
 
 import math
-import os
 import re
 import shutil
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from licpoly import measure, ngspice, rawfile, trim
+from licpoly import measure, ngspice, rawfile, sweep, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -19,7 +18,6 @@ PORTS = ("vgip", "vgin", "vgqp", "vgqn", "xip", "xin", "xqp", "xqn", "bi", "bq",
 MODES = (0, 1)
 SUFFIX = {0: "1m", 1: "2m"}
 IF_HZ = {0: 1.0e6, 1: 2.0e6}
-CODES = range(8)
 NOMINAL_CODE = 3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -34,15 +32,6 @@ def report(text):
 
 class SectionError(Exception):
     """A section bench that cannot give its figure."""
-
-
-@dataclass
-class Corner:
-    temp: float
-    vdd: float
-    header: str
-    netlist: Path
-    folder: Path
 
 
 @dataclass(frozen=True)
@@ -64,17 +53,10 @@ class Centre:
 
 def corner_from_environment():
     """Read the corner that signoff hands to a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SectionError("missing environment: " + ", ".join(missing))
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise SectionError(f"{path} does not exist")
-    return Corner(temp=float(os.environ["SIGNOFF_TEMP"]), vdd=float(os.environ["SIGNOFF_VDD"]),
-                  header=header.read_text(), netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]))
+    try:
+        return sweep.corner_from_environment()
+    except sweep.BenchError as error:
+        raise SectionError(str(error)) from error
 
 
 # Run folders
@@ -211,21 +193,36 @@ def check_common_mode(path, limit=CM_LIMIT_V):
 # Bench steps
 
 def search(corner, say=report):
-    """Choose the trim code at 27 C and 1.2 V for the corner's process, with the same seed."""
+    """Choose the trim code at 27 C and 1.2 V for the corner's process, with the same seed.
+
+    The search walks from the nominal code as the filter's search does, and
+    each step sweeps only the codes that the walk asks for, in a folder of its own.
+    """
     say(f"trim search at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
     header = ngspice.write_header(corner.header, TRIM_TEMP, TRIM_VDD)
-    folder = prepare(corner.folder / "search", header, corner.netlist)
-    outputs = [f"search_m{mode}_c{code}.raw" for mode in MODES for code in CODES]
-    run_deck(folder, "section_search.sp", outputs, TRIM_TEMP, TRIM_VDD, say=say)
+    steps = []
 
-    # Score codes by worse output
-    centres = {SUFFIX[mode]: [] for mode in MODES}
-    for code in CODES:
-        found = {mode: read_centre(folder / f"search_m{mode}_c{code}.raw") for mode in MODES}
-        for mode in MODES:
-            centres[SUFFIX[mode]].append(found[mode].worse_hz(IF_HZ[mode]))
-        say(f"  code {code}: centre {centres['1m'][-1] / 1e6:.4f} MHz and {centres['2m'][-1] / 1e6:.4f} MHz")
-    choice = trim.choose_code(centres)
+    # Sweep one step of the walk
+    def simulate(codes):
+        steps.append(codes)
+        say(f"  step {len(steps)}: codes " + ", ".join(map(str, codes)))
+        folder = prepare(corner.folder / "search" / f"step{len(steps)}", header, corner.netlist)
+        mask = sum(1 << code for code in codes)
+        (folder / "bench_codes.spice").write_text(f"* codes of this walk step\n.csparam codes_mask={mask}\n")
+        outputs = [f"search_m{mode}_c{code}.raw" for mode in MODES for code in codes]
+        run_deck(folder, "section_search.sp", outputs, TRIM_TEMP, TRIM_VDD, say=say)
+
+        # Take each code's centre from the output farther from target
+        centres = {}
+        for code in codes:
+            found = {mode: read_centre(folder / f"search_m{mode}_c{code}.raw") for mode in MODES}
+            centres[code] = tuple(found[mode].worse_hz(IF_HZ[mode]) for mode in MODES)
+        return centres
+
+    # Walk, then report every code swept
+    choice, measured = trim.walk(simulate, first=sweep.first_codes(corner.process))
+    for code in sorted(measured):
+        say(f"  code {code}: centre {measured[code][0] / 1e6:.4f} MHz and {measured[code][1] / 1e6:.4f} MHz")
     say(f"  chosen code {choice.code}: errors {choice.error_1m_pct:+.2f} % and {choice.error_2m_pct:+.2f} %")
     return choice
 
