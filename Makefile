@@ -28,13 +28,27 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off on every configuration
-# Each configuration runs even when one before it failed, and the target fails at the end.
+# The first configuration streams its report. The others run beside it, because its
+# last benches leave cores idle, and their reports follow when it ends. The target
+# fails at the end if any run failed.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: $(PYTHON) layout
+	@mkdir -p build
 	@status=0; \
-	for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+	set -- $(CONFIGS); first=$$1; shift; \
+	for config in "$$@"; do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, report in build/signoff-$$name.log"; \
+		( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; \
+	echo "signoff run $$first"; \
+	signoff run $$first || status=1; \
+	wait; \
+	for config in "$$@"; do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config:"; \
+		cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 

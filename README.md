@@ -95,8 +95,9 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 | `make setup` | Creates `.venv` with numpy, scipy, matplotlib and pytest |
 | `make typical` | Runs every row bench at the typical corner and prints its table (`CORNER=ss_hot` picks another corner) |
 | `make test` | Runs the pytest tests of the measurement code, the trim search and the run folders |
-| `make check` | Runs the tests, then `signoff run signoff/licpoly.toml`, as CI does |
+| `make check` | Runs the tests, draws section 1, then runs `signoff run` on every configuration in `signoff/`, as CI does |
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
+| `make crossed` | Runs every block bench and the stability bench at eight crossed corners (`benches/crossed.toml`), outside CI |
 | `make layout` | Draws section 1 into `build/gds/pole1.gds` (needs `PYTHON_EXE`, a Python with the klayout module) |
 | `make layout-check` | Draws section 1, then runs its DRC, LVS and extraction |
 | `make section` | Draws section 1 and runs the section bench on its extracted netlist at `CORNER` |
@@ -110,7 +111,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 
 Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py` with klayout.db and the kit's PCells. The I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge.
 
-Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them, and alternate sink rows flip their channel. The two outputs of an OTA then differ by about 3 % in wiring capacitance and couple to each other by under 10 fF. Each virtual ground of an outer bank carries 28 fF more than its partner, because its spines pass the inner bank.
+Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them, and alternate sink rows flip their channel. The two outputs of an OTA then differ by about 5 % in wiring capacitance and couple to each other by under 10 fF. Each virtual ground of an outer bank carries 28 fF more than its partner, because its spines pass the inner bank.
 
 The devices are matched as follows.
 
@@ -126,12 +127,14 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 
 | Figure | Value |
 |---|---|
-| cell size | 525.3 um x 287.1 um |
-| devices in `build/extracted/pole1.spice` | 874 (562 NMOS and 188 PMOS fingers, 96 MIM plates, 28 resistors) |
-| DRC | no errors, 18 to 23 s |
-| LVS | match, 6 to 8 s |
-| extraction, capacitance only | 6 to 8 s |
-| operating point at tt, alone and with a 51-point AC sweep | 39 to 48 s and 85 to 110 s extracted, 8 to 12 s and 18 to 26 s on the schematic |
+| cell size | 580.5 um x 288.5 um |
+| devices in `build/extracted/pole1.spice` | 912 (594 NMOS and 188 PMOS fingers, 80 of them shorted dummies, 102 MIM plates, 28 resistors) and 2145 wiring capacitors |
+| wiring at the section's nets | 117 to 147 fF at each virtual ground, 330 to 348 fF at each integrator output |
+| DRC | no errors, about 30 s |
+| LVS | match, about 10 s |
+| extraction, capacitance only | about 10 s |
+
+The times come from `signoff run signoff/pole1.toml --only drc,lvs,pex` on a machine that was running other simulations. The wiring figures sum every wiring capacitor of `signoff extract signoff/pole1.toml pole1` that touches the net, coupling included.
 
 The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it.
 
@@ -189,7 +192,7 @@ Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behin
 | function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
 | stability | deck, `benches/stability.sp` | lowest phase margin of the differential and common-mode loops in integrator replicas |
 
-The stability bench places each OTA in a replica of its integrator built from cap_cmim and rppd, feeds its bias current and vcm from ideal sources, and opens each loop with an L-C break. The noise figure includes the rppd resistors' thermal noise, which `tests/test_kit_noise.py` checks against 4kTR for one resistor.
+The stability bench places each OTA in a replica of its integrator: the section's own two capacitor banks at codes 0 and 7 in both modes, the resistors at its virtual grounds and outputs, and the wire loads (for section 1 the extracted wiring of the drawn section, 150 fF at each virtual ground and 350 fF at each output, for sections 2 and 3 the 20 fF and 40 fF estimates). Two real bias and mirror chains with their 10 µA references bias the nine OTAs and give vcm. Each differential loop is cut at the OTA's inputs and each CMFB loop between the CMFB output and the gates it drives, by a series voltage source and a shunt current source at the same point, and the loop gain follows from one sweep with each (Middlebrook's double injection), so the loading on both sides of the cut counts. The noise figure includes the rppd resistors' thermal noise, which `tests/test_kit_noise.py` checks against 4kTR for one resistor.
 
 The trim search chooses the one code that minimises the larger centre-frequency error of the two modes, because the chip holds a single static trim word, and every row of both modes uses that code. The response bench prints the untrimmed error, at the nominal code 3, beside the figures. Image rejection is computed at the I and at the Q output, and the lower value is reported. The swapped figure comes from the same four transfer functions with the inputs exchanged, so in this linear analysis it equals the image rejection by construction. Every command bench fails its run when its deck ran at another temperature or supply than its corner, or when any of the six integrators or the outputs sits more than 30 mV from vdd/2 after the operating point.
 
