@@ -147,7 +147,10 @@ row in this project that covers it.
        the real bias chain, wire loads (section 1's extracted), and loops
        cut by double injection. Output sinks split into a CMFB-controlled
        and a fixed part, section-specific nulling resistor and CM sense
-       shunt (``doc/failures/stability-real-bank.md``).
+       shunt, Miller plates on the sink gates
+       (``doc/failures/stability-real-bank.md``). The wiring inside the
+       drawn OTAs is not in the replicas yet
+       (``doc/failures/drawn-section-cm-loop.md``).
      - stability rows at every corner
    * - R6
      - medium
@@ -177,9 +180,11 @@ row in this project that covers it.
      - medium
      - Crossed corners (slow and fast transistors at the other supply end,
        and against the opposite passive corner) were not run.
-     - ``make crossed`` runs every block bench at eight crossings
-       (``benches/crossed.toml``); results in
-       ``doc/crossed-corners.md``.
+     - ``make crossed`` runs the block benches and the stability bench at
+       eight crossings (``benches/crossed.toml``). Every block works there;
+       the stability bench misses 45° by up to 1° at two crossings, listed
+       in signoff/pending as crossed_stability
+       (``doc/crossed-corners.md``).
      - ``make crossed``, outside CI
    * - R10
      - medium

@@ -16,71 +16,76 @@ licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex ban
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the schematic netlists with estimated wire loads, in `signoff sim` runs of each bench at each corner, made before section 1 was drawn. Drawing it split each cross-coupling resistor into two segments and bent the long OTA resistors, with values unchanged within 0.02 %; the response bench at tt then gives trimmed centre-frequency errors of +0.24 % and -0.29 % and image rejections of 35.84 dB and 36.11 dB in the 1 and 2 MHz modes. Only the row `section_shift`, under Layout of section 1, comes from an extracted layout, and the model is not built.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from `make signoff` on this revision, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` with 2145 wiring capacitors) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on the same revision, with every section a schematic; the mismatch rows were not run that way. The stability rows come from integrator replicas built from the schematic OTA in both runs, and the model is not built.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| image_rejection_1m | at least 30 dB | 34.8 dB | ff_cold |
-| image_rejection_2m | at least 30 dB | 34.97 dB | ff_cold |
-| image_rejection_mismatch_1m | at least 28 dB | 33.57 dB | tt sample 16 |
-| image_rejection_mismatch_2m | at least 28 dB | 33.53 dB | tt sample 1 |
-| centre_frequency_1m | -5 to 5 % | 1.595 % | ss_cold |
-| centre_frequency_2m | -5 to 5 % | -1.953 % | ff_hot |
-| noise_1m | at most 150 uVrms | 81.09 uVrms | ss_hot |
-| im3_1m | at most -40 dBc | -75.26 dBc | ff_hot |
-| supply_1m | at most 350 uA | 292.9 uA | tt |
-| supply_2m | at most 600 uA | 560.7 uA | tt |
-| image_rejection_stretch_1m (stretch) | at least 33 dB | 34.8 dB | ff_cold |
-| image_rejection_stretch_2m (stretch) | at least 33 dB | 34.97 dB | ff_cold |
-| function_1m | at least 30 dB | 35.84 dB | tt |
-| function_2m | at least 30 dB | 36.16 dB | tt |
-| passband_swap_1m | at least 30 dB | 34.8 dB | ff_cold |
-| passband_swap_2m | at least 30 dB | 34.97 dB | ff_cold |
-| output_cm_1m | at most 30 mV | 18.2 mV | ss_cold |
-| output_cm_2m | at most 30 mV | 16.49 mV | ff_hot |
-| mode_scale_fc | 1.9 to 2.1 | 1.986 | ss_hot |
-| mode_scale_bw | 1.9 to 2.1 | 1.95 | ss_hot |
-| bandwidth_1m | -10 to 10 % | -3.327 % | ss_hot |
-| bandwidth_2m | -10 to 10 % | -5.734 % | ss_hot |
-| stability_diff_1m | at least 45 deg | 45.74 deg | ff_cold |
-| stability_diff_2m | at least 45 deg | 51.49 deg | ff_hot |
-| stability_cm_1m | at least 45 deg | 69.22 deg | ff_hot |
-| stability_cm_2m | at least 45 deg | 58.82 deg | ss_cold |
-| model_agreement | at most 3 dB | not built yet | |
+| Row | Limit | Section 1 extracted | Where | Schematic | Where |
+|---|---|---|---|---|---|
+| image_rejection_1m | at least 30 dB | 35.18 dB | ff_cold | 34.90 dB | ff_cold |
+| image_rejection_2m | at least 30 dB | 35.26 dB | ff_cold | 35.03 dB | ff_cold |
+| image_rejection_mismatch_1m | at least 28 dB | 33.68 dB | tt sample 20 | not run | |
+| image_rejection_mismatch_2m | at least 28 dB | 33.92 dB | tt sample 20 | not run | |
+| centre_frequency_1m | -5 to 5 % | 1.53 % | ss_cold | -1.51 % | ff_hot |
+| centre_frequency_2m | -5 to 5 % | -25.97 %, missed | ff_hot | -2.24 % | ff_hot |
+| noise_1m | at most 150 uVrms | 79.5 uVrms | ss_hot | 80.0 uVrms | ss_hot |
+| im3_1m | at most -40 dBc | -65.8 dBc | ss_cold | -72.9 dBc | ss_hot |
+| supply_1m | at most 350 uA | 305.5 uA | tt | 305.5 uA | tt |
+| supply_2m | at most 600 uA | 574.6 uA | tt | 574.7 uA | tt |
+| image_rejection_stretch_1m (stretch) | at least 33 dB | 35.18 dB | ff_cold | 34.90 dB | ff_cold |
+| image_rejection_stretch_2m (stretch) | at least 33 dB | 35.26 dB | ff_cold | 35.03 dB | ff_cold |
+| function_1m | at least 30 dB | 36.15 dB | tt | 35.83 dB | tt |
+| function_2m | at least 30 dB | 36.32 dB | tt | 36.08 dB | tt |
+| passband_swap_1m | at least 30 dB | 35.18 dB | ff_cold | 34.90 dB | ff_cold |
+| passband_swap_2m | at least 30 dB | 35.26 dB | ff_cold | 35.03 dB | ff_cold |
+| output_cm_1m | at most 30 mV | 18.0 mV | ss_cold | 18.0 mV | ss_cold |
+| output_cm_2m | at most 30 mV | 34.6 mV, missed | ff_hot | 16.3 mV | ss_cold |
+| mode_scale_fc | 1.9 to 2.1 | 1.503, missed | ff_hot | 1.985 | ff_hot |
+| mode_scale_bw | 1.9 to 2.1 | 0.015, missed | ff_hot | 1.963 | ss_hot |
+| bandwidth_1m | -10 to 10 % | -4.67 % | ss_hot | -2.75 % | ss_hot |
+| bandwidth_2m | -10 to 10 % | -99.3 %, missed | ff_hot | -4.54 % | ss_hot |
+| stability_diff_1m | at least 45 deg | 48.6 deg (replicas) | ff_cold | the same | |
+| stability_diff_2m | at least 45 deg | 48.3 deg (replicas) | ff_cold | the same | |
+| stability_cm_1m | at least 45 deg | 49.0 deg (replicas) | ff_hot | the same | |
+| stability_cm_2m | at least 45 deg | 45.9 deg (replicas) | ff_hot | the same | |
+| model_agreement | at most 3 dB | not built yet | | | |
+| midcode_centre_1m (own row) | -5 to 5 % | 4.22 % | tt, worst-case resistors | 4.17 % | tt |
+| midcode_centre_2m (own row) | -5 to 5 % | 3.51 % | tt, worst-case resistors | 3.70 % | tt |
 
-The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself are:
+The five misses all come from one fault of the drawn section. In the 2 MHz mode at ff_hot the extracted section 1 rings in common mode at 1.48 MHz, one point of the response sweep reads 16 dB, and the passband measures collapse onto that point. The wiring inside the drawn OTAs, chiefly 125 fF on the stage-1 CMFB output, lowers the stage-1 common-mode loop's margin, which the schematic replicas of the stability bench do not see (`doc/failures/drawn-section-cm-loop.md`). These rows stand in `signoff/pending` with their figures.
+
+The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself, with section 1 extracted, are:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
-| tt | 3 | +0.21 / -0.38 % | +0.21 / -0.38 % |
-| ss_cold | 0 | -17.2 / -17.4 % | +1.60 / +1.12 % |
-| ss_hot | 0 | -18.5 / -18.9 % | -0.06 / -0.74 % |
-| ff_cold | 7 | +24.7 / +24.2 % | -0.20 / -0.50 % |
-| ff_hot | 7 | +22.9 / +22.1 % | -1.58 / -1.95 % |
+| tt | 3 | -0.07 / -1.00 % | -0.07 / -1.00 % |
+| ss_cold | 0 | -17.66 / -18.15 % | +1.53 / +1.09 % |
+| ss_hot | 0 | -18.75 / -19.48 % | +0.04 / -0.71 % |
+| ff_cold | 7 | +24.66 / +23.59 % | -0.09 / -0.82 % |
+| ff_hot | 7 | +22.78 / +21.25 % | -1.51 / -25.97 % |
 
 The untrimmed error is that of the nominal code 3.
 
-A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. Its rows `midcode_centre_1m` and `midcode_centre_2m` are in `signoff/licpoly.toml`, with a limit of ±5 %. On this revision the die needs code 1.52 in the 1 MHz mode and code 1.44 in the 2 MHz mode:
+A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. With section 1 extracted the die needs code 1.48 in the 1 MHz mode and 1.37 in the 2 MHz mode:
 
 | Code | Centre, 1 MHz mode | Centre, 2 MHz mode |
 |---|---|---|
-| 1 | 1.0365 MHz | 2.0612 MHz |
-| 2 | 0.9686 MHz | 1.9274 MHz |
-| 3 | 0.9089 MHz | 1.8098 MHz |
-| 4 | 0.8558 MHz | 1.7051 MHz |
+| 0 | 1.1148 MHz | 2.2119 MHz |
+| 1 | 1.0354 MHz | 2.0531 MHz |
+| 2 | 0.9645 MHz | 1.9140 MHz |
+| 3 | 0.9068 MHz | 1.7987 MHz |
+| 4 | 0.8524 MHz | 1.6925 MHz |
 
-The search picks code 2, whose larger error at 27 °C (-3.63 %) is 0.02 % below that of code 1, so the two codes are as good as tied. With code 2 held, the centre errors are:
+The search picks code 1, whose larger error at 27 °C is +3.54 %. With code 1 held, the centre errors are:
 
 | Conditions | 1 MHz mode | 2 MHz mode |
 |---|---|---|
-| -40 °C, 1.08 V | -2.61 % | -2.89 % |
-| -40 °C, 1.32 V | -2.57 % | -2.93 % |
-| 85 °C, 1.08 V | -4.09 % | -4.67 % |
-| 85 °C, 1.32 V | -4.00 % | -4.63 % |
+| -40 °C, 1.08 V | +4.12 % | +3.50 % |
+| -40 °C, 1.32 V | +4.22 % | +3.51 % |
+| 85 °C, 1.08 V | +2.51 % | +1.56 % |
+| 85 °C, 1.32 V | +2.63 % | +1.57 % |
 
-Both rows are met, with 0.33 % left in the 2 MHz mode at 85 °C and 1.08 V. The resistors' +170 ppm/K lowers the centre at 85 °C, so a die trimmed to the higher code loses its margin hot, and one trimmed to the lower code loses it cold.
+Both rows are met, with 0.78 % left in the 1 MHz mode at -40 °C and 1.32 V. The resistors' +170 ppm/K lowers the centre at 85 °C, so a die trimmed to the lower code loses its margin cold, and one trimmed to the higher code loses it hot. The trim steps are equal in capacitance, not in ratio, because a binary bank cannot step by equal ratios (`doc/failures/trim-grid-equal-ratio.md`).
 
-All binding rows that have a bench are met on the schematic. Open items are listed in `signoff/pending`, which CI prints.
+Open items are listed in `signoff/pending`, which CI prints.
 
 ## Constant-shape mode scaling
 
@@ -156,26 +161,24 @@ With the quadrature drive the AC response is the +IF response, whose peak is the
 
 The bench runs in two steps:
 
-1. `benches/section_search.sp` sweeps all eight codes in both modes at 27 °C and 1.2 V for the corner's process, with a copy of the corner's header in which only those two lines change. The one code that minimises the larger error of the two modes is chosen.
+1. `benches/section_search.sp` sweeps the codes that the trim walk asks for (see Trim search below) in both modes at 27 °C and 1.2 V for the corner's process, with a copy of the corner's header in which only those two lines change. The one code that minimises the larger error of the two modes is chosen.
 2. `benches/section.sp` runs both modes at the corner's own temperature and supply, at that code and at the nominal code 3. It fails when an integrator's output common mode sits more than 30 mV from vdd/2 after the operating point.
 
 Each deck prints the temperature and supply that it ran at, and the bench fails when they differ from those intended. It prints `shift_err_pct`, the signed error of larger magnitude of the two modes, and beside it each mode's centre and error, the untrimmed error and the code. `make section` runs it at `CORNER`.
 
 Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and cost about 45 s before ngspice falls back. The schematic runs about five times faster than the extracted section (`signoff sim signoff/pole1.toml section --schematic`).
 
-The extracted section at each corner gives:
+The extracted section at each corner gives (`make signoff` on this revision):
 
-| Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz | Run time |
-|---|---|---|---|---|
-| tt | 3 | +0.19 / -2.69 % | +0.19 / -2.69 % | 5.4 min |
-| ss_cold | 0 | -15.4 / -17.4 % | +1.82 / -1.08 % | 4.4 min |
-| ss_hot | 0 | -20.7 / -22.7 % | -5.55 / -8.19 % | 4.6 min |
-| ff_cold | 7 | +29.2 / +25.3 % | +7.00 / +5.89 % | 6.3 min |
-| ff_hot | 7 | +20.6 / +17.2 % | +0.59 / -3.02 % | 6.7 min |
+| Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
+|---|---|---|---|
+| tt | 3 | +0.17 / -2.79 % | +0.17 / -2.79 % |
+| ss_cold | 0 | -14.44 / -16.65 % | +3.36 / +0.48 % |
+| ss_hot | 0 | -20.36 / -22.55 % | -5.10 / -7.75 % |
+| ff_cold | 7 | +28.17 / +24.60 % | +6.22 / +3.03 % |
+| ff_hot | 7 | +18.72 / +14.70 % | -0.84 / -4.00 % |
 
-The run times come from a whole sign-off run with three corners at a time (`-j 3`), which took 11.5 minutes. Every integrator's common mode stays within 15 mV of vdd/2.
-
-The row is missed at ss_hot and ff_cold, where the trim range ends: at 27 °C, code 0 leaves the ss process at -0.60 % and -3.58 % and code 7 leaves the ff process at +3.14 % and +1.63 %. A wider range alone would not meet it. At one code the section's centre moves 6 to 9 points between -40 and 85 °C, and its 2 MHz centre lies up to 3.6 points below its 1 MHz centre, so at the ff process the four errors span 10 points, the whole window. The schematic of section 1 alone misses as well, with -5.09 % at ss_hot and +10.95 % at ff_cold. The drawn wiring lowers every centre by 3 to 4 points, which helps at ff and hurts at ss. The row stays in `signoff/pending` until the section's temperature drift and mode gap shrink.
+The row is missed at ss_hot and ff_cold, where the trim range ends. Section 1 has the largest sum of conductances at its virtual grounds, mostly the 12.5 kΩ input resistor, so its integrators carry the largest error ΣG/(C·ωu). The OTAs' unity-gain frequency falls as the temperature rises, because the weak-inversion input pair's gm scales as 1/T at a nearly constant tail current, so at one code the section's centre moves 6 to 9 points between -40 and 85 °C. The section trimmed alone therefore needs codes beyond the grid that the whole filter fits, whose own centre errors stay within 2.3 % on the schematic. A faster section-1 OTA or a bias current that rises with temperature would shrink the drift; the row stays in `signoff/pending` until then.
 
 ## Benches
 
@@ -220,4 +223,4 @@ The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps 
 | `layout/` | `pole1.py`, which draws section 1, and `plot_pole1.py`, which draws its picture |
 | `signoff/` | `licpoly.toml`, `pole1.toml`, the locked `licpoly.limits.toml` and `pole1.limits.toml`, and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the review table and the notes on design failures |
+| `doc/` | the review table, the notes on design failures, the crossed-corner results and the layout picture |

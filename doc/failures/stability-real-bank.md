@@ -6,10 +6,12 @@ The replicas now take each section's own banks at codes 0 and 7 in both modes, t
 
 Three changes were tried that did not help. A stage-2 CMFB with twice the current and twice the diode moved its output pole up but cost the stage-1 loop 3.5°. A larger nulling resistor in every OTA raised section 3 by 4° and lowered section 2 by 8°. Degenerating the sinks halved the stage-2 loop gain but left the stage-1 loops at 33° to 44°.
 
+Splitting each output sink into 20 units under CMFB control and 16 biased from nbias halved the stage-2 loop gain and the capacitance on its amplifier output, and raised the stage-2 loops of section 3 from about 42° to 50°, but it left a dead state at start-up (see ota-dead-state-fixed-sinks.md), so it was dropped.
+
 The changes kept are these:
-- 16 of each sink half's 36 units are biased from nbias and only 20 follow the CMFB, which halves the stage-2 CM loop gain and the capacitance on its amplifier output. This raised the stage-2 loops of section 3 from about 42° to 50° and, because the two CM loops then separate in frequency, the stage-1 loops by 5° to 10°.
+- A plate of the smallest cmim (about 0.08 pF) from each output to the sink gates splits the stage-2 CM loop's poles, so that loop crosses below the stage-1 loop. This raised the stage-2 loops to 52° and more and the stage-1 loops of the 2 MHz mode by up to 10°.
 - Section 3's OTAs take 66 µm of nulling resistor (about 17 kΩ) against 46 µm in the other sections, because they drive the 2 pF sampling load.
 - A shunt plate from the stage-1 sense node to vss divides the sensed common mode above about 1 MHz, the smallest cmim in sections 1 and 3 and a 14 µm plate in section 2, whose large banks couple the output common mode back into the inputs.
-- The start-up helpers grew to 16u/1u, because the fixed sinks otherwise hold a dead state (see ota-dead-state-fixed-sinks.md).
+- The start-up helpers are 16u/1u, twice the tail's W/L.
 
-The margins then lie between 49.1° and 61.3° at every corner, with section 1's replica carrying its extracted wiring. Some loops stay between 49° and 50°, short of a 50° aim that would leave room for the drawn section's wiring; the values per loop are printed by the bench.
+The margins then lie between 45.9° and 61° at every sign-off corner (`make signoff` on this revision: 48.6° and 48.3° differential at ff_cold, 49.0° and 45.9° common mode at ff_hot, in the 1 and 2 MHz modes), with section 1's replica carrying its extracted port wiring. The 50° aim, which would leave room for the drawn section's wiring, is not met by every loop, and the wiring inside the drawn OTAs is not in these replicas (see drawn-section-cm-loop.md).
