@@ -202,4 +202,7 @@ row in this project that covers it.
      - Trim search that walks from the nominal code, operating points
        checked on the AC sweeps, reuse of the search's sweeps at tt, and a
        shorter IM3 record; no figure at tt moved by more than 0.007 dB.
+       With section 1 extracted, CI still takes 46 minutes against the
+       30-minute aim, and the startup, function and response benches use
+       more than a third of their time-outs; not met yet.
      - CI wall time in each closing note
