@@ -6,12 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from licpoly import measure, ngspice, rawfile, section, trim  # noqa: E402
+from licpoly import section, sweep  # noqa: E402
 from licpoly.section import report  # noqa: E402
 
 
 def main():
-    corner = section.corner_from_environment()
+    corner = sweep.corner_from_environment()
     report(f"section bench at {corner.temp:g} C and {corner.vdd:g} V")
 
     # Choose the code at 27 C and 1.2 V
@@ -43,9 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (section.SectionError, ngspice.SimulationError, rawfile.RawFileError,
-            measure.MeasurementError, trim.TrimError) as error:
-        print(f"section bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sweep.run_bench("section", main)

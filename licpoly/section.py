@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from licpoly import measure, ngspice, rawfile, sweep, trim
+from licpoly import measure, ngspice, sweep, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -25,12 +25,10 @@ CM_LIMIT_V = 0.030
 OUTPUTS = {"I": ("v(xip)", "v(xin)"), "Q": ("v(xqp)", "v(xqn)")}
 
 
-def report(text):
-    """Print a progress line at once, so that a long run shows where it is."""
-    print(text, flush=True)
+report = sweep.report
 
 
-class SectionError(Exception):
+class SectionError(sweep.BenchError):
     """A section bench that cannot give its figure."""
 
 
@@ -49,14 +47,6 @@ class Centre:
     def worse_hz(self, target):
         """Return the centre of the output that lies farther from target."""
         return max((self.i_hz, self.q_hz), key=lambda centre: abs(centre - target))
-
-
-def corner_from_environment():
-    """Read the corner that signoff hands to a command bench."""
-    try:
-        return sweep.corner_from_environment()
-    except sweep.BenchError as error:
-        raise SectionError(str(error)) from error
 
 
 # Run folders
@@ -152,17 +142,9 @@ def larger_error(errors):
     return max(errors, key=abs)
 
 
-def single_plot(path):
-    """Read a raw file that must hold exactly one plot."""
-    plots = rawfile.read(path)
-    if len(plots) != 1:
-        raise SectionError(f"{path} holds {len(plots)} plots, expected 1")
-    return plots[0]
-
-
 def read_centre(path):
     """Return the +IF peaks at the I and Q outputs of a quadrature-driven AC run."""
-    plot = single_plot(path)
+    plot = sweep.single_plot(path)
     if not plot.is_complex:
         raise SectionError(f"{path} holds no AC analysis")
     freq = np.real(plot.scale)
@@ -177,7 +159,7 @@ def read_centre(path):
 
 def check_common_mode(path, limit=CM_LIMIT_V):
     """Fail unless both integrators' output common modes lie within limit of vdd/2."""
-    point = single_plot(path)
+    point = sweep.single_plot(path)
     vdd = float(np.real(point["v(vdd)"][0]))
     worst = 0.0
     for name, (positive, negative) in OUTPUTS.items():
