@@ -213,7 +213,7 @@ With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a
 
 The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
 
-`.ci/run` on a clean clone of this revision, on 8 cores, took 46 minutes (2746 s), against an aim of 30 minutes. The filter's spec check took 41 minutes and the section's 8 minutes beside it. The extracted section 1 carries about 900 devices and 2145 wiring capacitors, so the transient benches slowed most: in that run a startup corner took 10.5 to 12.4 minutes, the function bench 10.1 minutes and the slowest response corner 10.7 minutes, so these benches used more than a third of their time-outs.
+`.ci/run` on a clean clone, on 8 cores, took 46 minutes (2746 s) for the revision whose figures this README gives and 45 minutes (2674 s) for this one, against an aim of 30 minutes. The filter's spec check took 41 minutes and the section's 8 minutes beside it. The extracted section 1 carries about 900 devices and 2145 wiring capacitors, so the transient benches slowed most: in that run a startup corner took 10.5 to 12.4 minutes, the function bench 10.1 minutes and the slowest response corner 10.7 minutes, so these benches used more than a third of their time-outs.
 
 ## Repository
 
