@@ -1,11 +1,16 @@
 OTA stability bench
 
+.include bench_header.spice
+.include bench_cells.spice
+.include bench_drawn.spice
+
 * Supplies, reference and pins
 * Both modes and the trim codes 0 and 7 are swept with alterparam. Every bank
 * pin of a replica is driven from one trim level, so code 0 is all bits low
 * and code 7 all bits high.
 .param mode=0 code=0
 vsupply vdd 0 {vdd}
+btemperature temperature 0 v=temper
 vhalf half 0 {vdd/2}
 vmode mode_level 0 {mode*vdd}
 rmode mode_level mode 1k
@@ -28,10 +33,12 @@ vspare_3 spare_3 vdd 0
 * Section 1 integrator replica
 * Banks of section 1, 12.5k, 50k and 100k at the virtual ground with its own
 * 100k termination, 100k and 50k loads at the output. Section 1 is drawn, so
-* its wiring is the extracted 150 fF at each virtual ground and 350 fF at each
-* output (signoff extract of pole1, rounded up), not the 20 and 40 fF estimates.
+* its OTA is ota_drawn, which stability.py cuts with its wiring out of the
+* extracted pole1, and the wiring between blocks is the extracted 150 fF at
+* each virtual ground and 350 fF at each output (signoff extract of pole1,
+* rounded up), not the 20 and 40 fF estimates.
 .subckt section1 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
-xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota
+xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota_drawn
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.032p cstep=0.150p rlead=2.8k
 xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.032p cstep=0.150p rlead=2.8k
 xrin_p vgp half 0 rppd w=1u l=47.8u
@@ -170,6 +177,17 @@ foreach m 0 1
     alterparam code = $k
     reset
     optran 0 0 0 100n 10u 0
+
+    * Echo the run's conditions once
+    if $m = 0
+      if $k = 0
+        op
+        let temperature_now = v(temperature)
+        let supply_now = v(vdd)
+        echo "bench_temp = $&temperature_now"
+        echo "bench_vdd = $&supply_now"
+      end
+    end
 
     * Sweep with voltage injection
     echo "stability: mode $m code $k, voltage injection"

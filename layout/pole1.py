@@ -33,40 +33,40 @@ SIZES = {
     "xcsense2_n": (7.0,),
 
     # OTA stage-1 CMFB
-    "xmcm1_tail_top_a": (1.7, 2.0, 2),
-    "xmcm1_tail_bot_a": (1.7, 2.0, 2),
-    "xmcm1_tail_top_b": (1.7, 2.0, 2),
-    "xmcm1_tail_bot_b": (1.7, 2.0, 2),
+    "xmcm1_tail_top_a": (3.4, 2.0, 4),
+    "xmcm1_tail_bot_a": (3.4, 2.0, 4),
+    "xmcm1_tail_top_b": (3.4, 2.0, 4),
+    "xmcm1_tail_bot_b": (3.4, 2.0, 4),
     "xmcm1_sense_a": (1.0, 4.0, 1),
     "xmcm1_ref_a": (1.0, 4.0, 1),
     "xmcm1_sense_b": (1.0, 4.0, 1),
     "xmcm1_ref_b": (1.0, 4.0, 1),
-    "xmcm1_diode_a1": (0.5, 1.0, 1),
-    "xmcm1_diode_a2": (0.5, 1.0, 1),
-    "xmcm1_diode_a3": (0.5, 1.0, 1),
-    "xmcm1_diode_a4": (0.5, 1.0, 1),
-    "xmcm1_diode_b1": (0.5, 1.0, 1),
-    "xmcm1_diode_b2": (0.5, 1.0, 1),
-    "xmcm1_diode_b3": (0.5, 1.0, 1),
-    "xmcm1_diode_b4": (0.5, 1.0, 1),
+    "xmcm1_diode_a1": (1.0, 1.0, 2),
+    "xmcm1_diode_a2": (1.0, 1.0, 2),
+    "xmcm1_diode_a3": (1.0, 1.0, 2),
+    "xmcm1_diode_a4": (1.0, 1.0, 2),
+    "xmcm1_diode_b1": (1.0, 1.0, 2),
+    "xmcm1_diode_b2": (1.0, 1.0, 2),
+    "xmcm1_diode_b3": (1.0, 1.0, 2),
+    "xmcm1_diode_b4": (1.0, 1.0, 2),
     "xsstack_n": (0.3, 0.13, 1),
     "xsstack_p": (0.3, 0.13, 1),
     "xsstack_off": (0.3, 0.13, 1),
-    "xmcm1_dummy_a1": (0.5, 1.0, 1),
-    "xmcm1_dummy_a2": (0.5, 1.0, 1),
-    "xmcm1_dummy_a3": (0.5, 1.0, 1),
-    "xmcm1_dummy_a4": (0.5, 1.0, 1),
-    "xmcm1_dummy_b1": (0.5, 1.0, 1),
-    "xmcm1_dummy_b2": (0.5, 1.0, 1),
-    "xmcm1_dummy_b3": (0.5, 1.0, 1),
-    "xmcm1_dummy_b4": (0.5, 1.0, 1),
+    "xmcm1_dummy_a1": (1.0, 1.0, 2),
+    "xmcm1_dummy_a2": (1.0, 1.0, 2),
+    "xmcm1_dummy_a3": (1.0, 1.0, 2),
+    "xmcm1_dummy_a4": (1.0, 1.0, 2),
+    "xmcm1_dummy_b1": (1.0, 1.0, 2),
+    "xmcm1_dummy_b2": (1.0, 1.0, 2),
+    "xmcm1_dummy_b3": (1.0, 1.0, 2),
+    "xmcm1_dummy_b4": (1.0, 1.0, 2),
     "xsdummy_n": (0.3, 0.13, 1),
     "xsdummy_p": (0.3, 0.13, 1),
     "xsdummy_off": (0.3, 0.13, 1),
     "xrsense1_p": (0.5, 24.34, 39),
     "xrsense1_n": (0.5, 24.34, 39),
-    "xcsense1_p": (7.0,),
-    "xcsense1_n": (7.0,),
+    "xcsense1_p": (10.0,),
+    "xcsense1_n": (10.0,),
     "xcsense1_shunt": (7.0,),
 
     # OTA tail
@@ -161,6 +161,11 @@ SIZES = {
 }
 
 UNIT_KEY = "unit"
+
+# Mark a grounded shield track
+# A shield track carries the row's supply across the whole row, beside a net
+# that must not couple to its neighbours.
+SHIELD = "-"
 
 # Name drawing layers
 LAYERS = {
@@ -341,8 +346,8 @@ class Block:
     passives, and kind s rows MIM plates on one shared Metal5 sheet. Items name schematic
     instances, one finger each; ~NAME is a dummy of NAME's size, t a tie to the row's supply,
     t:NET a well tie to NET and | a gap before a new well. The tracks list the channel's nets from
-    the bottom up; each terminal drops straight onto its net's track. Spines list the nets that
-    leave their channel, left to right.
+    the bottom up, with - for a shield on the row's supply (vss in c rows); each terminal drops
+    straight onto its net's track. Spines list the nets that leave their channel, left to right.
     """
 
     def __init__(self, layout, name, schematic, rows, spines, ports, joined=None, spine_offset=0.0):
@@ -405,18 +410,20 @@ class Block:
 
         # Drop every terminal onto its track
         first = top + 0.75
-        ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks)}
+        ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks) if net != SHIELD}
+        shields = [(first + index * TRACK_PITCH, supply) for index, net in enumerate(tracks) if net == SHIELD]
         used = {}
         for net, stub, terminal_x, terminal_y in terminals:
             if net not in ys:
                 raise SystemExit(f"pole1.py: row {name} has no track for net {net}")
             draw_stub(drawing, stub, terminal_x, terminal_y, ys[net])
             used.setdefault(net, []).append(terminal_x)
-        unused = [net for net in tracks if net not in used]
+        unused = [net for net in tracks if net not in used and net != SHIELD]
         if unused:
             raise SystemExit(f"pole1.py: row {name} lists unused tracks {unused}")
         print(f"  row {name}: {len(items)} items, {x:.1f} um wide, {len(tracks)} tracks")
-        return {"name": name, "ys": ys, "used": used, "top": first + len(tracks) * TRACK_PITCH}
+        return {"name": name, "ys": ys, "used": used, "shields": shields, "right": x,
+                "top": first + len(tracks) * TRACK_PITCH}
 
     def draw_item(self, instance, kind, x, y, dummy_net):
         drawing = self.drawing
@@ -466,12 +473,13 @@ class Block:
         if missing:
             raise SystemExit(f"pole1.py: {self.drawing.cell.name} needs spines for {sorted(missing)}")
 
-        # Run each spine along its tracks
+        # Run each spine along its tracks and shields
         spine_x = {}
         for index, net in enumerate(reversed(spines)):
             x = -(offset + 1.5 + index * SPINE_PITCH)
             spine_x[net] = x
             ys = [channel["ys"][net] for channel in where.get(net, [])]
+            ys += [y for channel in channels for y, supply in channel["shields"] if supply == net]
             if not ys:
                 raise SystemExit(f"pole1.py: spine {net} meets no track")
             bottom = -2.0 if net in ports else min(ys) - 0.2
@@ -485,6 +493,14 @@ class Block:
                 y = channel["ys"][net]
                 left = min(xs + [spine_x.get(net, min(xs))]) - 0.2
                 drawing.box("Metal3", left, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+
+        # Run each shield from its supply spine across the row
+        for channel in channels:
+            for y, supply in channel["shields"]:
+                if supply not in spine_x:
+                    raise SystemExit(f"pole1.py: row {channel['name']} has a shield but no {supply} spine")
+                drawing.box("Metal3", spine_x[supply] - 0.2, y - TRACK_WIDTH / 2, channel["right"],
+                            y + TRACK_WIDTH / 2)
         return spine_x
 
     def check_fingers(self):
@@ -516,6 +532,11 @@ def pattern(letters, names, dummy=None, ties=5, tie="t"):
     return items
 
 
+def stack(name):
+    """Spell a stack of four devices, two fingers each, bottom device first."""
+    return [f"{name}{position}" for position in range(1, 5) for _ in range(2)]
+
+
 SINKS = {"A": "xmsink_ap", "B": "xmsink_an", "C": "xmsink_bp", "D": "xmsink_bn"}
 TAILS = {"A": "xmtail_a", "B": "xmtail_b"}
 PAIRS = {"A": "xmin_ap", "B": "xmin_an", "C": "xmin_bp", "D": "xmin_bn"}
@@ -528,16 +549,21 @@ LOADS = {"A": "xmload_ap", "B": "xmload_an", "C": "xmload_bp", "D": "xmload_bn",
 
 # Order the tracks of each channel
 # The p nets fill a channel from one edge and the n nets from the other, with supplies
-# and bias nets between them, and alternate rows flip, so that the two sides of every
-# differential net carry about the same wiring and little coupling to each other.
-SWITCH_TRACKS_N = ["firstp", "compstep_p", "stepmid_p", "vss", "mode", "modeb", "ibias", "biasgate_b", "nbias",
-                   "tailgate_b", "cmo1", "cm1gate_b", "cm1dummy", "cm1dummygate_b", "loadgate_b", "cmo2",
-                   "sinkgate_b", "stepmid_n", "compstep_n", "firstn"]
+# and bias nets between them, so that the two sides of every differential net carry
+# about the same wiring. The common-mode nets of each loop (cmo1, cmsense1 and cmo2,
+# cmsense2) lie beside a supply, a shield, a quiet bias or a net of their own loop,
+# never beside an output or a net of the other loop: 16 fF from cmsense2 and 9 fF from
+# stepmid_p onto cmsense1 took the stage-1 CM loop of the drawn OTA from 48 to 15 deg.
+SWITCH_TRACKS_N = ["firstp", "compstep_p", "stepmid_p", "vss", "mode", "modeb", "biasgate_b", "ibias",
+                   "tailgate_b", "cmo1", "cm1gate_b", "loadgate_b", "cm1dummygate_b", "cm1dummy", "nbias",
+                   "cmo2", "sinkgate_b", SHIELD, "stepmid_n", "compstep_n", "firstn"]
 SWITCH_TRACKS_P = ["vdd" if net == "vss" else net for net in SWITCH_TRACKS_N]
 
 # Floor-plan the OTA, bottom row first
-SINK_TRACKS = ["outp", "cmo2", "vss", "sinkgate_b", "outn"]
-SINK_TRACKS_FLIPPED = SINK_TRACKS[::-1]
+# The sink rows alternate which output lies beside the sink gates' switch net, which
+# joins cmo2 in the 2 MHz mode, so both outputs couple equally to the stage-2 CM loop.
+SINK_TRACKS = ["outp", "vss", "cmo2", "sinkgate_b", SHIELD, "outn"]
+SINK_TRACKS_FLIPPED = ["outp", SHIELD, "sinkgate_b", "cmo2", "vss", "outn"]
 TAIL_TRACKS = ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]
 OTA_ROWS = [
     ("sinks1", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
@@ -552,15 +578,18 @@ OTA_ROWS = [
     ("tails2", "n", pattern("BAAB BAAB BAAB BAAB B", TAILS, "B"), TAIL_TRACKS),
     ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
      ["casp_a", "casp_b", "inp", "tail_a", "vss", "tail_b", "inn", "casn_b", "casn_a"]),
-    ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4) + pattern("EFHG HGFE GHEF FEHG", CASCODES, "E", ties=4)[1:],
+    ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4)
+     + pattern("EFHG HGFE GHEF FEHG", CASCODES, "E", ties=4)[1:],
      ["firstp", "casp_a", "casp_b", "tail_a", "casgate", "vss", "nbias", "tailgate_b", "tail_b", "casn_b",
       "casn_a", "firstn"]),
     ("nbias", "n", ["t"] + ["xmnbias_diode"] * 5 + ["t", "xmcm2_diode", "xmcm2_dummy", "t",
+                    "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a",
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a", "t",
+                    "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b",
                     "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b", "t",
                     "xmcm1_sense_a", "xmcm1_ref_a", "xmcm1_ref_b", "xmcm1_sense_b", "t"],
-     ["vss", "nbias", "ibias", "tailgate_b", "cmo2", "cm2dummy", "cmo1", "cm1dummy", "cmsense1",
-      "cm1tail_a", "cm1tail_stack_a", "cm1tail_b", "cm1tail_stack_b"]),
+     ["cmo2", "cm2dummy", "vss", "nbias", "tailgate_b", "ibias", "cmo1", "cm1tail_stack_a", "cm1tail_b",
+      "cm1tail_stack_b", "cm1dummy", "cm1tail_a", "cmsense1"]),
     ("nswitches", "n", ["t", "xsbias_n", "xsstack_n", "xsdummy_n", "xstail_n", "xstail_off", "t",
                         "xsload_n", "xssink_n", "xssink_off", "t",
                         "xscomp_np", "xscomp_nn", "xsshort_np", "xsshort_nn", "t"],
@@ -568,15 +597,13 @@ OTA_ROWS = [
     ("drivers", "p", pattern("ABCDDCBA" * 3, DRIVERS, "A", ties=6) + ["xsdrive_p", "xsdrive_n", "t"],
      ["outp", "drain_bp", "firstp", "vdd", "modeb", "firstn", "drain_bn", "outn"]),
     ("loads", "p", pattern("ABCDDCBA ABCDDCBA ABCD", LOADS, "A") + pattern("EFFE", LOADS, "E")[1:],
-     ["firstn", "loadgate_b", "biasgate_b", "vdd", "ibias", "cmo1", "firstp"]),
-    ("stacks", "p", ["t", "xmcm1_diode_a1", "xmcm1_diode_a2", "xmcm1_diode_a3", "xmcm1_diode_a4", "t",
-                     "xmcm1_diode_b1", "xmcm1_diode_b2", "xmcm1_diode_b3", "xmcm1_diode_b4", "t",
-                     "xmcm1_dummy_a1", "xmcm1_dummy_a2", "xmcm1_dummy_a3", "xmcm1_dummy_a4", "t",
-                     "xmcm1_dummy_b1", "xmcm1_dummy_b2", "xmcm1_dummy_b3", "xmcm1_dummy_b4", "t",
+     ["firstp", SHIELD, "loadgate_b", "cmo1", "ibias", "biasgate_b", "vdd", "firstn"]),
+    ("stacks", "p", ["t"] + stack("xmcm1_diode_a") + ["t"] + stack("xmcm1_diode_b") + ["t"] +
+     stack("xmcm1_dummy_a") + ["t"] + stack("xmcm1_dummy_b") + ["t",
                      "xmnbias_source", "xmcm2_tail", "xmcasbias_source", "xmcasbias_follower", "t",
                      "|", "t:cm2tail", "xmcm2_sense", "xmcm2_ref", "xmcm2_ref", "xmcm2_sense", "t:cm2tail"],
-     ["vdd", "vss", "ibias", "nbias", "tail_a", "casgate", "vcm", "cm2tail", "cm2dummy", "cmsense2", "cmo2",
-      "cmo1", "cm1gate_b", "cm1stack_a1", "cm1stack_a2", "cm1stack_a3", "cm1stack_b1", "cm1stack_b2",
+     ["vdd", "vss", "ibias", "nbias", "tail_a", "casgate", "vcm", "cm2tail", "cmsense2", "cm2dummy", "cmo2",
+      SHIELD, "cmo1", "cm1gate_b", "cm1stack_a1", "cm1stack_a2", "cm1stack_a3", "cm1stack_b1", "cm1stack_b2",
       "cm1stack_b3", "cm1dummy", "cm1dummygate_b", "cm1dummy_a1", "cm1dummy_a2", "cm1dummy_a3",
       "cm1dummy_b1", "cm1dummy_b2", "cm1dummy_b3"]),
     ("pswitches", "p", ["t", "xsbias_p", "xsbias_off", "xsstack_p", "xsstack_off", "xsdummy_p", "t",
@@ -585,18 +612,18 @@ OTA_ROWS = [
      SWITCH_TRACKS_P),
     ("resistors", "c", ["xrsense1_p", "xrsense1_n", "xrsense2_p", "xrsense2_n",
                         "xrnull_p", "xrnull_n", "xrstep_p", "xrstep_n"],
-     ["firstp", "millerp", "outp", "stepmid_p", "cmsense1", "cmsense2", "stepmid_n", "outn", "millern",
-      "firstn"]),
+     [SHIELD, "cmsense2", SHIELD, "firstp", "millerp", "outp", "stepmid_p", SHIELD, "cmsense1", SHIELD,
+      "stepmid_n", "outn", "millern", "firstn", SHIELD]),
     ("capacitors", "c", ["xcsense1_p", "xcsense1_n", "xcsense1_shunt", "xcsense2_p", "xcsense2_n",
                          "xccm2_p", "xccm2_n", "xcstep_p", "xcstep_n", "xcmiller_p", "xcmiller_n"],
-     ["firstn", "millern", "compstep_n", "outn", "stepmid_n", "cmsense2", "vss", "cmo2", "cmsense1", "stepmid_p",
-      "outp", "compstep_p", "millerp", "firstp"]),
+     ["firstn", "millern", "compstep_n", "outn", "stepmid_n", SHIELD, "cmsense2", "cmo2", "vss", "cmsense1",
+      SHIELD, "stepmid_p", "outp", "compstep_p", "millerp", "firstp"]),
 ]
-OTA_SPINES = ["outp", "vss", "outn", "vdd", "inp", "mode", "inn", "ibias", "vcm", "modeb",
-              "firstp", "firstn", "casp_a", "casn_a", "casp_b", "casn_b", "tail_a", "tail_b", "casgate",
-              "nbias", "tailgate_b", "sinkgate_b", "loadgate_b", "biasgate_b", "cmo1", "cmo2",
-              "cm1gate_b", "cm1dummy", "cm1dummygate_b", "cm2dummy", "cmsense1", "cmsense2",
-              "compstep_p", "compstep_n", "stepmid_p", "stepmid_n", "millerp", "millern"]
+OTA_SPINES = ["outp", "vss", "outn", "vdd", "inp", "mode", "inn", "ibias", "firstp", "firstn",
+              "casp_a", "casn_a", "casp_b", "casn_b", "tail_a", "tail_b", "casgate",
+              "compstep_p", "compstep_n", "stepmid_p", "stepmid_n", "millerp", "millern",
+              "tailgate_b", "sinkgate_b", "cmo2", "cm2dummy", "cmsense2", "modeb", "cm1gate_b", "cmo1",
+              "loadgate_b", "biasgate_b", "cm1dummygate_b", "cm1dummy", "nbias", "cmsense1", "vcm"]
 OTA_PORTS = ["inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb", "vdd", "vss"]
 
 # Floor-plan the bank: switches, then half A's plates, then half B's

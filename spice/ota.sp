@@ -1,6 +1,6 @@
 * Two-stage Miller OTA
 .subckt ota inp inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd vss
-+ null_leg=22.365u shunt_side=7u
++ null_leg=22.365u shunt_side=7u sense_side=7u
 
 * bias diode, two matched halves
 * Every mirror half is switched at its gate, so no switch drop sits in its
@@ -37,37 +37,40 @@ xcsense2_n outn cmsense2 cap_cmim w=7u l=7u $ matched to the p side
 * stage-1 CMFB amplifier, two matched halves
 * It holds stage 1 at the bias diode voltage, so the drivers copy the bias density.
 * Half B doubles tail, pair and diode in the 2 MHz mode, so the diode keeps its
-* gm per load gate and the CM loop keeps its pole and margin.
-xmcm1_tail_top_a cm1tail_a nbias cm1tail_stack_a vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
-xmcm1_tail_bot_a cm1tail_stack_a nbias vss vss sg13_lv_nmos w=1.7u l=2u ng=2 $ stacked to match the tail units despite a higher drain
-xmcm1_tail_top_b cm1tail_b tailgate_b cm1tail_stack_b vss sg13_lv_nmos w=1.7u l=2u ng=2 $ copy of half A, off with the tail half B
-xmcm1_tail_bot_b cm1tail_stack_b tailgate_b vss vss sg13_lv_nmos w=1.7u l=2u ng=2 $ copy of half A, off with the tail half B
+* gm per load gate and the CM loop keeps its pole and margin. The diode stack runs
+* at half a load unit's current, so its pole stays above the loop's crossover with
+* the drawn wiring on cmo1. Every stack device keeps the load's 0.5 um finger,
+* because a 1 um finger mirrors 14 % less current into the loads.
+xmcm1_tail_top_a cm1tail_a nbias cm1tail_stack_a vss sg13_lv_nmos w=3.4u l=2u ng=4 $ 0.8 uA, stacked to match the tail units despite a higher drain
+xmcm1_tail_bot_a cm1tail_stack_a nbias vss vss sg13_lv_nmos w=3.4u l=2u ng=4 $ 0.8 uA, stacked to match the tail units despite a higher drain
+xmcm1_tail_top_b cm1tail_b tailgate_b cm1tail_stack_b vss sg13_lv_nmos w=3.4u l=2u ng=4 $ copy of half A, off with the tail half B
+xmcm1_tail_bot_b cm1tail_stack_b tailgate_b vss vss sg13_lv_nmos w=3.4u l=2u ng=4 $ copy of half A, off with the tail half B
 xmcm1_sense_a cm1dummy cmsense1 cm1tail_a vss sg13_lv_nmos w=1u l=4u $ long channel keeps the loop gain and ugf moderate
 xmcm1_ref_a cmo1 ibias cm1tail_a vss sg13_lv_nmos w=1u l=4u $ matched to the sense device
 xmcm1_sense_b cm1dummy cmsense1 cm1tail_b vss sg13_lv_nmos w=1u l=4u $ copy of half A for the 2 MHz mode
 xmcm1_ref_b cmo1 ibias cm1tail_b vss sg13_lv_nmos w=1u l=4u $ copy of half A for the 2 MHz mode
-xmcm1_diode_a1 cmo1 cmo1 cm1stack_a1 vdd sg13_lv_pmos w=0.5u l=1u $ stack of four load units, a quarter unit current
-xmcm1_diode_a2 cm1stack_a1 cmo1 cm1stack_a2 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
-xmcm1_diode_a3 cm1stack_a2 cmo1 cm1stack_a3 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
-xmcm1_diode_a4 cm1stack_a3 cmo1 vdd vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
-xmcm1_diode_b1 cmo1 cm1gate_b cm1stack_b1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the stack for the 2 MHz mode
-xmcm1_diode_b2 cm1stack_b1 cm1gate_b cm1stack_b2 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
-xmcm1_diode_b3 cm1stack_b2 cm1gate_b cm1stack_b3 vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
-xmcm1_diode_b4 cm1stack_b3 cm1gate_b vdd vdd sg13_lv_pmos w=0.5u l=1u $ stack unit
+xmcm1_diode_a1 cmo1 cmo1 cm1stack_a1 vdd sg13_lv_pmos w=1u l=1u ng=2 $ stack of four double load units, 0.4 uA
+xmcm1_diode_a2 cm1stack_a1 cmo1 cm1stack_a2 vdd sg13_lv_pmos w=1u l=1u ng=2 $ stack unit
+xmcm1_diode_a3 cm1stack_a2 cmo1 cm1stack_a3 vdd sg13_lv_pmos w=1u l=1u ng=2 $ stack unit
+xmcm1_diode_a4 cm1stack_a3 cmo1 vdd vdd sg13_lv_pmos w=1u l=1u ng=2 $ stack unit
+xmcm1_diode_b1 cmo1 cm1gate_b cm1stack_b1 vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the stack for the 2 MHz mode
+xmcm1_diode_b2 cm1stack_b1 cm1gate_b cm1stack_b2 vdd sg13_lv_pmos w=1u l=1u ng=2 $ stack unit
+xmcm1_diode_b3 cm1stack_b2 cm1gate_b cm1stack_b3 vdd sg13_lv_pmos w=1u l=1u ng=2 $ stack unit
+xmcm1_diode_b4 cm1stack_b3 cm1gate_b vdd vdd sg13_lv_pmos w=1u l=1u ng=2 $ stack unit
 xsstack_n cmo1 mode cm1gate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xsstack_p cmo1 modeb cm1gate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xsstack_off cm1gate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
 
 * match the sense-side drain to the diode side
 * A drain at vdd would shift the pair's balance by its DIBL.
-xmcm1_dummy_a1 cm1dummy cm1dummy cm1dummy_a1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
-xmcm1_dummy_a2 cm1dummy_a1 cm1dummy cm1dummy_a2 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
-xmcm1_dummy_a3 cm1dummy_a2 cm1dummy cm1dummy_a3 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
-xmcm1_dummy_a4 cm1dummy_a3 cm1dummy vdd vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack
-xmcm1_dummy_b1 cm1dummy cm1dummygate_b cm1dummy_b1 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
-xmcm1_dummy_b2 cm1dummy_b1 cm1dummygate_b cm1dummy_b2 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
-xmcm1_dummy_b3 cm1dummy_b2 cm1dummygate_b cm1dummy_b3 vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
-xmcm1_dummy_b4 cm1dummy_b3 cm1dummygate_b vdd vdd sg13_lv_pmos w=0.5u l=1u $ copy of the diode stack, half B
+xmcm1_dummy_a1 cm1dummy cm1dummy cm1dummy_a1 vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack
+xmcm1_dummy_a2 cm1dummy_a1 cm1dummy cm1dummy_a2 vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack
+xmcm1_dummy_a3 cm1dummy_a2 cm1dummy cm1dummy_a3 vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack
+xmcm1_dummy_a4 cm1dummy_a3 cm1dummy vdd vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack
+xmcm1_dummy_b1 cm1dummy cm1dummygate_b cm1dummy_b1 vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack, half B
+xmcm1_dummy_b2 cm1dummy_b1 cm1dummygate_b cm1dummy_b2 vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack, half B
+xmcm1_dummy_b3 cm1dummy_b2 cm1dummygate_b cm1dummy_b3 vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack, half B
+xmcm1_dummy_b4 cm1dummy_b3 cm1dummygate_b vdd vdd sg13_lv_pmos w=1u l=1u ng=2 $ copy of the diode stack, half B
 xsdummy_n cm1dummy mode cm1dummygate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xsdummy_p cm1dummy modeb cm1dummygate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xsdummy_off cm1dummygate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode
@@ -75,11 +78,15 @@ xsdummy_off cm1dummygate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half
 * sense stage-1 common mode
 * The shunt plate divides the sensed common mode above about 1 MHz, which keeps the
 * stage-1 CM loop clear of the stage-2 loop. Section 2, whose large banks couple the
-* output common mode back into the inputs, takes a larger plate (shunt_side).
+* output common mode back into the inputs, takes a larger plate (shunt_side). The
+* sense plates and resistors form a lag-lead whose lag grows with the capacitance on
+* cmsense1, so drawn section 1, with about 70 fF of wiring there, takes larger sense
+* plates (sense_side). They load the stage-1 outputs, which costs section 3 3 deg of
+* differential margin, so the other sections keep the smallest plate.
 xrsense1_p firstp cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ about 2.7 Mohm in forty legs, well above the stage-1 output resistance
 xrsense1_n firstn cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ matched to the p side
-xcsense1_p firstp cmsense1 cap_cmim w=7u l=7u $ smallest cmim, bypasses the sense pole of the CM loop
-xcsense1_n firstn cmsense1 cap_cmim w=7u l=7u $ matched to the p side
+xcsense1_p firstp cmsense1 cap_cmim w={sense_side} l={sense_side} $ bypasses the sense pole of the CM loop
+xcsense1_n firstn cmsense1 cap_cmim w={sense_side} l={sense_side} $ matched to the p side
 xcsense1_shunt cmsense1 vss cap_cmim w={shunt_side} l={shunt_side} $ smallest cmim in sections 1 and 3
 
 * tail, two matched halves

@@ -1,9 +1,26 @@
-# Drawn section 1 rings in common mode at ff_hot
+# Drawn section 1 rang in common mode at ff_hot
 
-With section 1 extracted from its layout, the 2 MHz mode at ff_hot showed a common-mode resonance at 1.48 MHz: every output swung about 32 V per volt of drive at that one frequency of the response sweep, the trimmed centre read -26 % and the bandwidth -99 %, and the startup bench's 2 MHz output common mode settled 34.6 mV from vdd/2 (`make signoff`, section 1 extracted). The schematic of the same revision gives -2.2 %, -4.5 % and 16.3 mV at worst (`signoff sim --schematic` of each bench at each corner), and the stability replicas, which use the schematic OTA, give at least 45.9° for every common-mode loop.
+With section 1 extracted from its first layout, the 2 MHz mode at ff_hot showed a common-mode resonance at 1.48 MHz: every output swung about 32 V per volt of drive at that one frequency of the response sweep, the trimmed centre read -26 % and the bandwidth -99 %, and the startup bench's 2 MHz output common mode settled 34.6 mV from vdd/2 (`make signoff`, section 1 extracted). The schematic gave -2.2 %, -4.5 % and 16.3 mV at worst, and the stability replicas, built from the schematic OTA, gave at least 45.9° for every common-mode loop.
 
-The extraction carries wiring inside each OTA that the schematic has not: 125 fF on the stage-1 CMFB output cmo1, 76 fF on the sense node cmsense1, 163 to 172 fF on the stage-1 outputs, 371 fF on the sink gates and 188 fF on nbias. The stage-1 CMFB output is a stack of four quarter-current diodes, about 6 µS, so 125 fF more moves its pole from about 9 MHz to 4 MHz. Adding these capacitances as lumped loads to the schematic OTA in the stability replicas (an ad hoc run, outside the project's benches) brought every stage-1 CM loop to 24° to 34° at ff_hot and ff_cold; without the 125 fF on cmo1 they came back to about 41°, without the others they stayed near 25°.
+## Cause
 
-One change was tried: twice the stage-1 CMFB current with stack devices twice as wide. It raised those loops to 38° to 50° but moved the OTA's supply current by 7 % and its output common mode at ff_hot to -28 mV, so it was not kept.
+The stability bench now builds section 1's replica from OTA I of the extracted pole1, devices and wiring together (`licpoly/drawn.py`). On the first layout that replica gave 7.5° for the stage-1 CM loop and 20.6° for the stage-2 CM loop in the 2 MHz mode at ff_hot, against 47.7° and 67.8° for the same devices without their wiring. Runs of the same deck that kept only some of the wiring (ad hoc, outside the project's benches) found the cause in the coupling between the two loops, not in the capacitance to ground:
 
-This is not fixed yet. The fix needs a stage-1 CMFB output that drives the load gates from a lower impedance, and a layout that keeps cmo1, cmsense1 and the stage-1 outputs short, and then a stability replica built from the extracted OTA, so that the stability rows see the drawn wiring. The rows that miss with section 1 extracted are listed in `signoff/pending`.
+| Wiring kept | Stage-1 CM | Stage-2 CM |
+|---|---|---|
+| none | 47.7° | 67.8° |
+| all | 7.5° | 20.6° |
+| cmsense1's 76 fF only | 15.0° | 24.4° |
+| cmsense1 to vss only | 46.8° | 67.1° |
+| cmsense1 to cmsense2 only, 16 fF | 27.3° | 39.1° |
+| cmsense1 to stepmid_p only, 9 fF | 35.6° | 53.2° |
+
+The stage-1 sense node cmsense1 ran beside the stage-2 sense node and an output-side node in the resistor and capacitor channels and on the spines, and the sink gates' net cmo2 ran beside outp in every sink row, 96 fF to outp against 19 fF to outn.
+
+## Fix
+
+1. The layout orders each channel so that the CM nets of one loop lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop (`layout/pole1.py`, the track lists and the `-` shields). cmsense1 now couples only to vss, nbias and vcm, and cmo2 couples 16.5 and 28 fF to the two outputs. The replica then gave 30.0° and 56.5°.
+2. The stage-1 CMFB diode stack runs at twice the current, 0.4 µA, with its tail doubled, so its pole at cmo1 stays above the loop's crossover with about 120 fF of wiring. Each stack device keeps the loads' 0.5 µm finger and takes two of them: with one 1 µm finger the narrow-width effect mirrored 14 % less current into the loads, the OTA's supply current fell from 46.8 to 40.3 µA and its output common mode moved 15 mV at tt (`make ota`). That effect is why the same change looked wrong in an earlier try. The replica then gave 37.1° and 56.3°.
+3. The stage-1 sense plates grow from 7 µm to 10 µm. The sense resistors and the plates form a lag-lead whose lag grows with the ratio of all the capacitance on cmsense1 to the sense plates, and the wiring had raised that ratio from 1.5 to 1.9. A larger shunt plate, tried at 10, 14 and 20 µm, made the stage-1 loop worse (27.8°, 24.8° and 21.6°).
+
+With all three, the replica from the extracted OTA gives at least 52.1° for the stage-1 and 58.7° for the stage-2 CM loop of section 1 over the five corners, both modes and codes 0 and 7 (ad hoc runs of the stability deck at each corner). The stability bench at ff_hot gives 53.2° and 53.1° for the worst CM loop of each mode (`signoff sim` of stability at ff_hot, section 1 extracted). The filter's response at ff_hot with section 1 extracted gives a trimmed 2 MHz centre of -2.32 %, bandwidth -2.33 %, ratios 1.977 and 1.985, and the startup bench 14.9 mV in the 2 MHz mode (`signoff sim` of response and startup at ff_hot). The supply current at tt rises to 312.2 and 588.0 µA (`signoff sim` of supply at tt), within 350 and 600 µA.
