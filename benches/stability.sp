@@ -39,8 +39,8 @@ vspare_3 spare_3 vdd 0
 * rounded up), not the 20 and 40 fF estimates.
 .subckt section1 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
 xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota_drawn
-xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.032p cstep=0.150p rlead=2.8k
-xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.032p cstep=0.150p rlead=2.8k
+xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.143p cstep=0.157p rlead=2.8k split=0.07
+xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.143p cstep=0.157p rlead=2.8k split=0.07
 xrin_p vgp half 0 rppd w=1u l=47.8u
 xrcross_p vgp half 0 rppd w=1u l=192u
 xrladder_p vgp half 0 rppd w=1u l=384u

@@ -145,11 +145,13 @@ row in this project that covers it.
        the 2 MHz mode.
      - Replicas from each section's banks at codes 0 and 7 in both modes,
        the real bias chain, wire loads (section 1's extracted), and loops
-       cut by double injection. Output sinks split into a CMFB-controlled
-       and a fixed part, section-specific nulling resistor and CM sense
-       shunt, Miller plates on the sink gates
-       (``doc/failures/stability-real-bank.md``). The wiring inside the
-       drawn OTAs is not in the replicas yet
+       cut by double injection. Section-specific nulling resistor and CM
+       sense shunt, Miller plates on the sink gates
+       (``doc/failures/stability-real-bank.md``). Section 1's replica
+       takes OTA I with its wiring from the extracted pole1, whose first
+       layout coupled the two CM loops; the channels now keep them apart,
+       the stage-1 CMFB stack runs at twice the current and section 1
+       takes larger stage-1 sense plates
        (``doc/failures/drawn-section-cm-loop.md``).
      - stability rows at every corner
    * - R6

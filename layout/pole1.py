@@ -9,7 +9,7 @@ import klayout.db as db
 # Size every device
 # MOS lines give w over all fingers and l in um, and the number of drawn fingers.
 # Resistor lines give w, l of one leg and the bends b, capacitor lines the plate side.
-# Bank lines hold capbank.sp's formulas at pole1's cbase and cstep. Change a size
+# Bank lines hold capbank.sp's formulas at pole1's cbase, cstep and split. Change a size
 # here and in the schematic together: LVS compares them within 1%.
 SIZES = {
     # OTA bias
@@ -121,8 +121,8 @@ SIZES = {
     "xrnull_n": (1.0, 22.365, 1),
     "xccm2_p": (7.0,),
     "xccm2_n": (7.0,),
-    "xcmiller_p": (14.0,),
-    "xcmiller_n": (14.0,),
+    "xcmiller_p": (11.0,),
+    "xcmiller_n": (11.0,),
     "xscomp_np": (6.0, 0.13, 1),
     "xscomp_pp": (6.0, 0.13, 1),
     "xscomp_nn": (6.0, 0.13, 1),
@@ -131,24 +131,24 @@ SIZES = {
     "xsshort_pp": (0.3, 0.13, 1),
     "xsshort_nn": (0.3, 0.13, 1),
     "xsshort_pn": (0.3, 0.13, 1),
-    "xcstep_p": (7.0,),
-    "xcstep_n": (7.0,),
+    "xcstep_p": (10.0,),
+    "xcstep_n": (10.0,),
     "xrstep_p": (1.0, 1.0, 0),
     "xrstep_n": (1.0, 1.0, 0),
 
     # Bank switches at pole1's cstep and cbase
-    "xswa0": (0.5175, 0.5, 1),
-    "xswa1": (0.915, 0.5, 1),
-    "xswa2": (1.65, 0.5, 1),
-    "xswb0": (0.525, 0.5, 1),
-    "xswb1": (0.96, 0.5, 1),
-    "xswb2": (1.68, 0.5, 1),
-    "xswmode": (7.027, 0.5, 1),
+    "xswa0": (0.5417, 0.5, 1),
+    "xswa1": (0.9577, 0.5, 1),
+    "xswa2": (1.727, 0.5, 1),
+    "xswb0": (0.5495, 0.5, 1),
+    "xswb1": (1.0048, 0.5, 1),
+    "xswb2": (1.7584, 0.5, 1),
+    "xswmode": (7.3918, 0.5, 1),
 
     # Bank plates, the unit for xca0 to xcb2d
-    "xcmaina": (25.975,),
-    "xcmainb": (25.975,),
-    "unit": (7.02,),
+    "xcmaina": (25.720,),
+    "xcmainb": (27.595,),
+    "unit": (7.180,),
 
     # Bank lead resistor, straight
     "xrlead": (1.0, 10.625, 0),

@@ -1,13 +1,16 @@
 * Integrator capacitor bank
 
-.subckt capbank vg out modeb trim0 trim1 trim2 vss cbase=2.2p cstep=0.2p rlead=2.8k
+.subckt capbank vg out modeb trim0 trim1 trim2 vss cbase=2.2p cstep=0.2p rlead=2.8k split=0
 
 * Size plates from capacitance
 * Every plate has its top (plus) on the vg side and its bottom plate toward out, whose low
 * impedance absorbs the bottom plate's substrate parasitic after extraction.
 * Solve 1.5 fF/um^2 area plus 0.04 fF/um perimeter for the side of a square plate,
 * so each plate lands on its value and the kit's 7 to 75 um range holds for cstep >= 0.15 pF.
-.param side_main = {1e-6 * (sqrt(0.0256 + 6e15 * cbase / 2) - 0.16) / 3}
+* A split moves main capacitance from half A to half B, which raises the 2 MHz mode's
+* centre against the 1 MHz mode's where the mode switch and the OTA leave it low.
+.param side_maina = {1e-6 * (sqrt(0.0256 + 6e15 * cbase * (1 - split) / 2) - 0.16) / 3}
+.param side_mainb = {1e-6 * (sqrt(0.0256 + 6e15 * cbase * (1 + split) / 2) - 0.16) / 3}
 .param side_unit = {1e-6 * (sqrt(0.0256 + 6e15 * cstep / 2) - 0.16) / 3}
 
 * Size switches from switched capacitance
@@ -31,7 +34,7 @@
 .param length_lead = {(rlead - 70) * 1.012e-6 / 260}
 
 * Place half A main plate
-xcmaina vg lead cap_cmim w={side_main} l={side_main}
+xcmaina vg lead cap_cmim w={side_maina} l={side_maina}
 
 * Switch half A bit 0
 xswa0 vg trim0 platea0 vss sg13_lv_nmos w={width_trima0} l={length_switch}
@@ -55,7 +58,7 @@ xca2d platea2 lead cap_cmim w={side_unit} l={side_unit}
 xswmode vg modeb halfb vss sg13_lv_nmos w={width_mode} l={length_switch}
 
 * Place half B main plate
-xcmainb halfb lead cap_cmim w={side_main} l={side_main}
+xcmainb halfb lead cap_cmim w={side_mainb} l={side_mainb}
 
 * Switch half B bit 0
 xswb0 halfb trim0 plateb0 vss sg13_lv_nmos w={width_trimb0} l={length_switch}

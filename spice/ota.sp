@@ -1,6 +1,6 @@
 * Two-stage Miller OTA
 .subckt ota inp inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd vss
-+ null_leg=22.365u shunt_side=7u sense_side=7u
++ null_leg=22.365u shunt_side=7u sense_side=7u miller_side=14u step_side=7u
 
 * bias diode, two matched halves
 * Every mirror half is switched at its gate, so no switch drop sits in its
@@ -161,16 +161,19 @@ xccm2_n cmg2 outn cap_cmim w=7u l=7u $ matched to the p side
 
 * Miller compensation with nulling resistor
 * Section 3 drives the 2 pF sampling load through 1 kohm and takes longer legs
-* (null_leg) for a lower zero.
+* (null_leg) for a lower zero. Section 1, whose 12.5 kohm input gives its
+* integrators the largest sigma G/(C wu), takes smaller plates (miller_side) for
+* a higher fu, so that its centre drifts less with the pair's gm over temperature.
 xrnull_p outp millerp vss rppd w=1u l={null_leg} b=1 $ about 12 kohm in two legs, a left-half-plane zero near the second pole
 xrnull_n outn millern vss rppd w=1u l={null_leg} b=1 $ matched to the p side
-xcmiller_p firstp millerp cap_cmim w=14u l=14u $ 0.29 pF sets fu near 25 MHz with the replica load
-xcmiller_n firstn millern cap_cmim w=14u l=14u $ matched to the p side
+xcmiller_p firstp millerp cap_cmim w={miller_side} l={miller_side} $ 0.29 pF at 14 um sets fu near 25 MHz with the replica load
+xcmiller_n firstn millern cap_cmim w={miller_side} l={miller_side} $ matched to the p side
 
 * Miller step for the 2 MHz mode
 * The resistive replica load costs relatively less fu when gm2 doubles, so a
 * little more Miller capacitance keeps fu at twice its 1 MHz value.
-* In the 1 MHz mode the step is shorted rather than left floating.
+* In the 1 MHz mode the step is shorted rather than left floating. Section 1, with
+* its smaller Miller plates, takes a larger step (step_side) for its 2 MHz margin.
 xscomp_np firstp mode compstep_p vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
 xscomp_pp firstp modeb compstep_p vdd sg13_lv_pmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
 xscomp_nn firstn mode compstep_n vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
@@ -179,8 +182,8 @@ xsshort_np compstep_p modeb stepmid_p vss sg13_lv_nmos w=0.3u l=0.13u $ shorts t
 xsshort_pp compstep_p mode stepmid_p vdd sg13_lv_pmos w=0.3u l=0.13u $ shorts the idle step
 xsshort_nn compstep_n modeb stepmid_n vss sg13_lv_nmos w=0.3u l=0.13u $ shorts the idle step
 xsshort_pn compstep_n mode stepmid_n vdd sg13_lv_pmos w=0.3u l=0.13u $ shorts the idle step
-xcstep_p compstep_p stepmid_p cap_cmim w=7u l=7u $ 0.08 pF, the smallest cmim, centres the bandwidth ratio over the corners
-xcstep_n compstep_n stepmid_n cap_cmim w=7u l=7u $ matched to the p side
+xcstep_p compstep_p stepmid_p cap_cmim w={step_side} l={step_side} $ 0.08 pF at 7 um centres the bandwidth ratio over the corners
+xcstep_n compstep_n stepmid_n cap_cmim w={step_side} l={step_side} $ matched to the p side
 xrstep_p outp stepmid_p vss rppd w=1u l=1u $ about 0.3 kohm in series with the switch resistance
 xrstep_n outn stepmid_n vss rppd w=1u l=1u $ matched to the p side
 

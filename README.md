@@ -193,9 +193,9 @@ Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behin
 | supply | deck, `benches/supply.sp` | supply current in each mode from a transient, typical corner |
 | startup | deck, `benches/startup.sp` | worst common-mode error of all six integrators and the outputs after start from rest, from 0 V and from vdd |
 | function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
-| stability | deck, `benches/stability.sp` | lowest phase margin of the differential and common-mode loops in integrator replicas |
+| stability | command, `benches/stability.py` | lowest phase margin of the differential and common-mode loops in integrator replicas, section 1's built from its extracted OTA |
 
-The stability bench places each OTA in a replica of its integrator: the section's own two capacitor banks at codes 0 and 7 in both modes, the resistors at its virtual grounds and outputs, and the wire loads (for section 1 the extracted wiring of the drawn section, 150 fF at each virtual ground and 350 fF at each output, for sections 2 and 3 the 20 fF and 40 fF estimates). Two real bias and mirror chains with their 10 µA references bias the nine OTAs and give vcm. Each differential loop is cut at the OTA's inputs and each CMFB loop between the CMFB output and the gates it drives, by a series voltage source and a shunt current source at the same point, and the loop gain follows from one sweep with each (Middlebrook's double injection), so the loading on both sides of the cut counts. The noise figure includes the rppd resistors' thermal noise, which `tests/test_kit_noise.py` checks against 4kTR for one resistor.
+The stability bench places each OTA in a replica of its integrator: the section's own two capacitor banks at codes 0 and 7 in both modes, the resistors at its virtual grounds and outputs, and the wire loads (for section 1 the extracted wiring between its blocks, 150 fF at each virtual ground and 350 fF at each output, for sections 2 and 3 the 20 fF and 40 fF estimates). Section 1's OTA in its replica is `ota_drawn`, which `licpoly/drawn.py` cuts out of the extracted pole1 that signoff hands over: OTA I's devices and every wiring capacitor that touches one of its own nets, with a capacitor's far end on another block's net taken to vss. The drawn OTA joins each CMFB output to the gates it drives, so the cut moves the gate-side devices, which it knows from the schematic by their other nets, back onto cmg1 and cmg2. With `--schematic` the replica wraps the schematic OTA with section 1's parameters. Two real bias and mirror chains with their 10 µA references bias the nine OTAs and give vcm. Each differential loop is cut at the OTA's inputs and each CMFB loop between the CMFB output and the gates it drives, by a series voltage source and a shunt current source at the same point, and the loop gain follows from one sweep with each (Middlebrook's double injection), so the loading on both sides of the cut counts. The noise figure includes the rppd resistors' thermal noise, which `tests/test_kit_noise.py` checks against 4kTR for one resistor.
 
 The trim search chooses the one code that minimises the larger centre-frequency error of the two modes, because the chip holds a single static trim word, and every row of both modes uses that code. The response bench prints the untrimmed error, at the nominal code 3, beside the figures. Image rejection is computed at the I and at the Q output, and the lower value is reported. The swapped figure comes from the same four transfer functions with the inputs exchanged, so in this linear analysis it equals the image rejection by construction. Every command bench fails its run when its deck ran at another temperature or supply than its corner, or when any of the six integrators or the outputs sits more than 30 mV from vdd/2 after the operating point.
 
