@@ -51,11 +51,16 @@ def test_other_blocks_stay_out():
 
 def test_schematic_section_wraps_ota():
     schematic = (f".subckt pole1 {PORTS}\n"
-                 "xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota sense_side=10u\n.ends\n")
+                 "xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota\n.ends\n")
     text, summary = drawn.cut(schematic)
-    wrapper = "xota_drawn inp inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd vss ota sense_side=10u"
-    assert wrapper in text.splitlines()
     assert "schematic" in summary
+
+    # Take OTA I's parameters from spice/pole1.sp
+    _, lines = drawn.subckt_body((drawn.ROOT / "spice/pole1.sp").read_text(), "pole1")
+    found = [line.split() for line in lines if line.split()[0] == "xotai"]
+    parameters = [word for word in found[0] if "=" in word]
+    wrapper = "xota_drawn inp inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd vss ota"
+    assert text.splitlines()[1] == " ".join([wrapper] + parameters)
 
 
 @pytest.mark.parametrize("netlist", [
