@@ -5,7 +5,8 @@ The table holds the faults found in the plan of licpoly before design, by
 hand and numpy calculation with no circuit simulated (DR1 to DR11), and the
 cases found in a second reading of the plan and the specification (R1 to
 R4) and in a reading of the first transistor-level circuit, each shown by a
-single-corner simulation of the schematic (R5 to R11). Each row names the
+single-corner simulation of the schematic (R5 to R11), and the case found
+in the mismatch samples of the drawn section's sign-off (R12). Each row names the
 failing case, its severity, the fix in the design and the test or sign-off
 row in this project that covers it.
 
@@ -184,9 +185,9 @@ row in this project that covers it.
        and against the opposite passive corner) were not run.
      - ``make crossed`` runs the block benches and the stability bench at
        eight crossings (``benches/crossed.toml``). Every block works there;
-       the stability bench misses 45° by up to 1° at two crossings, listed
-       in signoff/pending as crossed_stability
-       (``doc/crossed-corners.md``).
+       section 2's differential loop keeps 44.5° in the 2 MHz mode at
+       ff_cold_slow_passives, listed in signoff/pending as
+       crossed_stability (``doc/crossed-corners.md``).
      - ``make crossed``, outside CI
    * - R10
      - medium
@@ -208,3 +209,13 @@ row in this project that covers it.
        30-minute aim, and the startup, function and response benches use
        more than a third of their time-outs; not met yet.
      - CI wall time in each closing note
+   * - R12
+     - medium
+     - Under mismatch the integrators' output common modes spread with a
+       sigma of 6 to 12 mV at tt, and one of 20 fixed-seed samples leaves
+       integrator 2I 33 mV from vdd/2, which the benches' 30 mV check
+       rejects.
+     - Not fixed: the stage-2 CMFB amplifier runs short of range when the
+       drivers' current moves by 30 %; a larger CMFB diode made the spread
+       worse (``doc/failures/mismatch-integrator-cm.md``).
+     - image_rejection_mismatch rows, in signoff/pending

@@ -116,7 +116,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 
 Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py` with klayout.db and the kit's PCells. The I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge.
 
-Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them, and alternate sink rows flip their channel. The two outputs of an OTA then differ by about 5 % in wiring capacitance and couple to each other by under 10 fF. Each virtual ground of an outer bank carries 28 fF more than its partner, because its spines pass the inner bank.
+Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them. The nets of each common-mode loop (cmo1 and cmsense1, cmo2 and cmsense2) lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop, never beside an output or a net of the other loop, and the sink rows alternate which output lies beside the sink gates' switch net. The two outputs of an OTA carry 361 and 412 fF of wiring and couple to each other by 11 fF. Each virtual ground of an outer bank carries about 29 fF more than its partner, because its spines pass the inner bank.
 
 The devices are matched as follows.
 
@@ -132,9 +132,9 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 
 | Figure | Value |
 |---|---|
-| cell size | 580.5 um x 288.5 um |
-| devices in `build/extracted/pole1.spice` | 912 (594 NMOS and 188 PMOS fingers, 80 of them shorted dummies, 102 MIM plates, 28 resistors) and 2145 wiring capacitors |
-| wiring at the section's nets | 117 to 147 fF at each virtual ground, 330 to 348 fF at each integrator output |
+| cell size | 600.6 um x 298.8 um |
+| devices in `build/signoff/pole1/netlists/pole1.spice` | 960 (610 NMOS and 220 PMOS fingers, 80 of them shorted dummies, 102 MIM plates, 28 resistors) and 2123 wiring capacitors |
+| wiring at the section's nets | 122 to 153 fF at each virtual ground, 361 to 413 fF at each integrator output |
 | DRC | no errors, about 30 s |
 | LVS | match, about 10 s |
 | extraction, capacitance only | about 10 s |
@@ -168,17 +168,17 @@ Each deck prints the temperature and supply that it ran at, and the bench fails 
 
 Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and cost about 45 s before ngspice falls back. The schematic runs about five times faster than the extracted section (`signoff sim signoff/pole1.toml section --schematic`).
 
-The extracted section at each corner gives (`make signoff` on this revision):
+The extracted section at each corner gives (`signoff sim` of the section bench at each corner on this revision):
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
-| tt | 3 | +0.17 / -2.79 % | +0.17 / -2.79 % |
-| ss_cold | 0 | -14.44 / -16.65 % | +3.36 / +0.48 % |
-| ss_hot | 0 | -20.36 / -22.55 % | -5.10 / -7.75 % |
-| ff_cold | 7 | +28.17 / +24.60 % | +6.22 / +3.03 % |
-| ff_hot | 7 | +18.72 / +14.70 % | -0.84 / -4.00 % |
+| tt | 3 | -0.04 / -0.64 % | -0.04 / -0.64 % |
+| ss_cold | 0 | -15.11 / -15.28 % | +3.38 / +3.46 % |
+| ss_hot | 0 | -19.87 / -20.76 % | -3.35 / -4.43 % |
+| ff_cold | 7 | +26.80 / +27.14 % | +4.41 / +4.28 % |
+| ff_hot | 7 | +19.05 / +17.21 % | -1.30 / -2.76 % |
 
-The row is missed at ss_hot and ff_cold, where the trim range ends. Section 1 has the largest sum of conductances at its virtual grounds, mostly the 12.5 kΩ input resistor, so its integrators carry the largest error ΣG/(C·ωu). The OTAs' unity-gain frequency falls as the temperature rises, because the weak-inversion input pair's gm scales as 1/T at a nearly constant tail current, so at one code the section's centre moves 6 to 9 points between -40 and 85 °C. The section trimmed alone therefore needs codes beyond the grid that the whole filter fits, whose own centre errors stay within 2.3 % on the schematic. A faster section-1 OTA or a bias current that rises with temperature would shrink the drift; the row stays in `signoff/pending` until then.
+Section 1 has the largest sum of conductances at its virtual grounds, mostly the 12.5 kΩ input resistor, so its integrators carry the largest error ΣG/(C·ωu), and the weak-inversion input pair's gm falls as the temperature rises. Section 1's OTAs therefore take smaller Miller plates than the other sections' for a higher ωu, with a larger 2 MHz Miller step, and its banks split their main plates so that the two modes share one code. `doc/failures/section-shift-drift.md` gives the attempts and the figures that led there. The cold corners keep less than 1 % of margin.
 
 ## Benches
 
