@@ -205,16 +205,16 @@ row in this project that covers it.
      - Trim search that walks from the nominal code, operating points
        checked on the AC sweeps, reuse of the search's sweeps at tt, and a
        shorter IM3 record; no figure at tt moved by more than 0.007 dB.
-       With section 1 extracted, CI still takes 46 minutes against the
-       30-minute aim, and the startup, function and response benches use
-       more than a third of their time-outs; not met yet.
+       With section 1 extracted, CI still takes 40 minutes against the
+       30-minute aim, and the startup, function, IM3 and response benches
+       use more than a third of their time-outs; not met yet.
      - CI wall time in each closing note
    * - R12
      - medium
      - Under mismatch the integrators' output common modes spread with a
        sigma of 6 to 12 mV at tt, and one of 20 fixed-seed samples leaves
        integrator 2I 33 mV from vdd/2, which the benches' 30 mV check
-       rejects.
+       rejects; at ss_cold and ss_hot 16 and 9 of the 20 samples do.
      - Not fixed: the stage-2 CMFB amplifier runs short of range when the
        drivers' current moves by 30 %; a larger CMFB diode made the spread
        worse (``doc/failures/mismatch-integrator-cm.md``).

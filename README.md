@@ -16,80 +16,80 @@ licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex ban
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from `make signoff` on this revision, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` with 2145 wiring capacitors) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on the same revision, with every section a schematic; the mismatch rows were not run that way. The stability rows come from integrator replicas built from the schematic OTA in both runs, and the model is not built.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of this revision, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` with 2123 wiring capacitors) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on the same revision, with every section a schematic; the mismatch rows were not run that way. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second, and the model is not built.
 
 | Row | Limit | Section 1 extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
-| image_rejection_1m | at least 30 dB | 35.18 dB | ff_cold | 34.90 dB | ff_cold |
-| image_rejection_2m | at least 30 dB | 35.26 dB | ff_cold | 35.03 dB | ff_cold |
-| image_rejection_mismatch_1m | at least 28 dB | 33.68 dB | tt sample 20 | not run | |
-| image_rejection_mismatch_2m | at least 28 dB | 33.92 dB | tt sample 20 | not run | |
-| centre_frequency_1m | -5 to 5 % | 1.53 % | ss_cold | -1.51 % | ff_hot |
-| centre_frequency_2m | -5 to 5 % | -25.97 %, missed | ff_hot | -2.24 % | ff_hot |
-| noise_1m | at most 150 uVrms | 79.5 uVrms | ss_hot | 80.0 uVrms | ss_hot |
-| im3_1m | at most -40 dBc | -65.8 dBc | ss_cold | -72.9 dBc | ss_hot |
-| supply_1m | at most 350 uA | 305.5 uA | tt | 305.5 uA | tt |
-| supply_2m | at most 600 uA | 574.6 uA | tt | 574.7 uA | tt |
-| image_rejection_stretch_1m (stretch) | at least 33 dB | 35.18 dB | ff_cold | 34.90 dB | ff_cold |
-| image_rejection_stretch_2m (stretch) | at least 33 dB | 35.26 dB | ff_cold | 35.03 dB | ff_cold |
-| function_1m | at least 30 dB | 36.15 dB | tt | 35.83 dB | tt |
-| function_2m | at least 30 dB | 36.32 dB | tt | 36.08 dB | tt |
-| passband_swap_1m | at least 30 dB | 35.18 dB | ff_cold | 34.90 dB | ff_cold |
-| passband_swap_2m | at least 30 dB | 35.26 dB | ff_cold | 35.03 dB | ff_cold |
-| output_cm_1m | at most 30 mV | 18.0 mV | ss_cold | 18.0 mV | ss_cold |
-| output_cm_2m | at most 30 mV | 34.6 mV, missed | ff_hot | 16.3 mV | ss_cold |
-| mode_scale_fc | 1.9 to 2.1 | 1.503, missed | ff_hot | 1.985 | ff_hot |
-| mode_scale_bw | 1.9 to 2.1 | 0.015, missed | ff_hot | 1.963 | ss_hot |
-| bandwidth_1m | -10 to 10 % | -4.67 % | ss_hot | -2.75 % | ss_hot |
-| bandwidth_2m | -10 to 10 % | -99.3 %, missed | ff_hot | -4.54 % | ss_hot |
-| stability_diff_1m | at least 45 deg | 48.6 deg (replicas) | ff_cold | the same | |
-| stability_diff_2m | at least 45 deg | 48.3 deg (replicas) | ff_cold | the same | |
-| stability_cm_1m | at least 45 deg | 49.0 deg (replicas) | ff_hot | the same | |
-| stability_cm_2m | at least 45 deg | 45.9 deg (replicas) | ff_hot | the same | |
+| image_rejection_1m | at least 30 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
+| image_rejection_2m | at least 30 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
+| image_rejection_mismatch_1m | at least 28 dB | not measured, sample 5 rejected; 35.08 dB over the other 19 | tt | not run | |
+| image_rejection_mismatch_2m | at least 28 dB | not measured, sample 5 rejected; 35.17 dB over the other 19 | tt | not run | |
+| centre_frequency_1m | -5 to 5 % | -1.96 % | ff_hot | -1.99 % | ff_hot |
+| centre_frequency_2m | -5 to 5 % | -2.25 % | ff_hot | -2.01 % | ff_hot |
+| noise_1m | at most 150 uVrms | 79.8 uVrms | ss_hot | 80.6 uVrms | ss_hot |
+| im3_1m | at most -40 dBc | -67.2 dBc | ss_cold | -73.0 dBc | ss_hot |
+| supply_1m | at most 350 uA | 312.2 uA | tt | 312.3 uA | tt |
+| supply_2m | at most 600 uA | 588.0 uA | tt | 588.0 uA | tt |
+| image_rejection_stretch_1m (stretch) | at least 33 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
+| image_rejection_stretch_2m (stretch) | at least 33 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
+| function_1m | at least 30 dB | 36.05 dB | tt | 35.68 dB | tt |
+| function_2m | at least 30 dB | 36.41 dB | tt | 35.99 dB | tt |
+| passband_swap_1m | at least 30 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
+| passband_swap_2m | at least 30 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
+| output_cm_1m | at most 30 mV | 21.1 mV | ss_cold | 21.1 mV | ss_cold |
+| output_cm_2m | at most 30 mV | 19.2 mV | ss_cold | 19.2 mV | ss_cold |
+| mode_scale_fc | 1.9 to 2.1 | 2.011 | ss_cold | 2.015 | ss_cold |
+| mode_scale_bw | 1.9 to 2.1 | 1.946 | ss_hot | 1.967 | ss_hot |
+| bandwidth_1m | -10 to 10 % | -3.21 % | ss_hot | -2.05 % | ff_cold |
+| bandwidth_2m | -10 to 10 % | -5.82 % | ss_hot | -3.36 % | ss_hot |
+| stability_diff_1m | at least 45 deg | 48.6 deg | ff_cold | 48.6 deg | ff_cold |
+| stability_diff_2m | at least 45 deg | 48.3 deg | ff_cold | 48.3 deg | ff_cold |
+| stability_cm_1m | at least 45 deg | 53.9 deg | ff_hot | 53.9 deg | ff_hot |
+| stability_cm_2m | at least 45 deg | 52.4 deg | ff_hot | 52.4 deg | ff_hot |
 | model_agreement | at most 3 dB | not built yet | | | |
-| midcode_centre_1m (own row) | -5 to 5 % | 4.22 % | tt, worst-case resistors | 4.17 % | tt |
-| midcode_centre_2m (own row) | -5 to 5 % | 3.51 % | tt, worst-case resistors | 3.70 % | tt |
+| midcode_centre_1m (own row) | -5 to 5 % | +3.62 % | tt, worst-case resistors | +3.58 % | tt |
+| midcode_centre_2m (own row) | -5 to 5 % | +4.08 % | tt, worst-case resistors | +4.21 % | tt |
 
-The five misses all come from one fault of the drawn section. In the 2 MHz mode at ff_hot the extracted section 1 rings in common mode at 1.48 MHz, one point of the response sweep reads 16 dB, and the passband measures collapse onto that point. The wiring inside the drawn OTAs, chiefly 125 fF on the stage-1 CMFB output, lowers the stage-1 common-mode loop's margin, which the schematic replicas of the stability bench do not see (`doc/failures/drawn-section-cm-loop.md`). These rows stand in `signoff/pending` with their figures.
+The two mismatch rows are not measured. Sample 5 of the 20 leaves integrator 2I 33.1 mV from vdd/2 at the operating point, so the response bench's common-mode check, at 30 mV, rejects that run, and signoff counts a row with a missing sample as not measured. The other 19 samples give at least 35.08 dB in the 1 MHz mode and 35.17 dB in the 2 MHz mode. The stage-2 CMFB amplifier runs short of range when mismatch moves the drivers' current by 30 % (`doc/failures/mismatch-integrator-cm.md`), and both rows stand in `signoff/pending`. The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
 
 The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself, with section 1 extracted, are:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
-| tt | 3 | -0.07 / -1.00 % | -0.07 / -1.00 % |
-| ss_cold | 0 | -17.66 / -18.15 % | +1.53 / +1.09 % |
-| ss_hot | 0 | -18.75 / -19.48 % | +0.04 / -0.71 % |
-| ff_cold | 7 | +24.66 / +23.59 % | -0.09 / -0.82 % |
-| ff_hot | 7 | +22.78 / +21.25 % | -1.51 / -25.97 % |
+| tt | 3 | -0.47 / -0.52 % | -0.47 / -0.52 % |
+| ss_cold | 0 | -18.15 / -17.96 % | +1.11 / +1.66 % |
+| ss_hot | 0 | -19.01 / -19.12 % | -0.11 / +0.14 % |
+| ff_cold | 7 | +23.97 / +24.14 % | -0.70 / -0.68 % |
+| ff_hot | 7 | +22.45 / +22.13 % | -1.96 / -2.25 % |
 
 The untrimmed error is that of the nominal code 3.
 
-A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. With section 1 extracted the die needs code 1.48 in the 1 MHz mode and 1.37 in the 2 MHz mode:
+A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. With section 1 extracted the die needs code 1.43 in the 1 MHz mode and 1.45 in the 2 MHz mode:
 
 | Code | Centre, 1 MHz mode | Centre, 2 MHz mode |
 |---|---|---|
-| 0 | 1.1148 MHz | 2.2119 MHz |
-| 1 | 1.0354 MHz | 2.0531 MHz |
-| 2 | 0.9645 MHz | 1.9140 MHz |
-| 3 | 0.9068 MHz | 1.7987 MHz |
-| 4 | 0.8524 MHz | 1.6925 MHz |
+| 0 | 1.1113 MHz | 2.2290 MHz |
+| 1 | 1.0315 MHz | 2.0663 MHz |
+| 2 | 0.9603 MHz | 1.9241 MHz |
+| 3 | 0.9023 MHz | 1.8066 MHz |
+| 4 | 0.8479 MHz | 1.6984 MHz |
 
-The search picks code 1, whose larger error at 27 °C is +3.54 %. With code 1 held, the centre errors are:
+The search picks code 1, whose larger error at 27 °C is +3.32 %. With code 1 held, the centre errors are:
 
 | Conditions | 1 MHz mode | 2 MHz mode |
 |---|---|---|
-| -40 °C, 1.08 V | +4.12 % | +3.50 % |
-| -40 °C, 1.32 V | +4.22 % | +3.51 % |
-| 85 °C, 1.08 V | +2.51 % | +1.56 % |
-| 85 °C, 1.32 V | +2.63 % | +1.57 % |
+| -40 °C, 1.08 V | +3.59 % | +4.08 % |
+| -40 °C, 1.32 V | +3.62 % | +4.07 % |
+| 85 °C, 1.08 V | +2.28 % | +2.27 % |
+| 85 °C, 1.32 V | +2.33 % | +2.27 % |
 
-Both rows are met, with 0.78 % left in the 1 MHz mode at -40 °C and 1.32 V. The resistors' +170 ppm/K lowers the centre at 85 °C, so a die trimmed to the lower code loses its margin cold, and one trimmed to the higher code loses it hot. The trim steps are equal in capacitance, not in ratio, because a binary bank cannot step by equal ratios (`doc/failures/trim-grid-equal-ratio.md`).
+Both rows are met, with 0.92 % left in the 2 MHz mode at -40 °C and 1.08 V.
 
 Open items are listed in `signoff/pending`, which CI prints.
 
 ## Constant-shape mode scaling
 
-The 2 MHz mode halves every integrating capacitor and doubles every OTA's current, while the resistors stay the same. Each OTA's bias diode, tail, input pair, loads and output stage are built as two matched halves, and the 1 MHz mode turns one half off, so the current density and therefore every device's operating point is the same in both modes. The unity-gain frequency then doubles with the capacitance halved, the integrators' excess-phase error ΣG/(C·ωu) stays the same, and so does the phase-lead correction. The normalised response is therefore the same in both modes, the centre frequency and bandwidth scale by two, and one trim word centres both modes. Part of each OTA's load does not scale with the mode (the sampling capacitor behind the isolation resistor, the wiring and the sense capacitors), so a small Miller capacitance step is switched in for the 2 MHz mode to hold the bandwidth ratio near two.
+The 2 MHz mode halves every integrating capacitor and doubles every OTA's current, while the resistors stay the same. Each OTA's bias diode, tail, input pair, loads and output stage are built as two matched halves, and the 1 MHz mode turns one half off, so the current density and therefore every device's operating point is the same in both modes. The unity-gain frequency then doubles with the capacitance halved, the integrators' excess-phase error ΣG/(C·ωu) stays the same, and so does the phase-lead correction. The normalised response is therefore the same in both modes, the centre frequency and bandwidth scale by two, and one trim word centres both modes. Part of each OTA's load does not scale with the mode (the sampling capacitor behind the isolation resistor, the wiring and the sense capacitors), so a small Miller capacitance step is switched in for the 2 MHz mode to hold the bandwidth ratio near two. Section 1, whose OTAs run with smaller Miller plates and a larger step, still sat 3 % low in its 2 MHz mode, so its banks put 7 % more of the main capacitance in the half that the 2 MHz mode switches off.
 
 ## Running it
 
@@ -168,7 +168,7 @@ Each deck prints the temperature and supply that it ran at, and the bench fails 
 
 Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and cost about 45 s before ngspice falls back. The schematic runs about five times faster than the extracted section (`signoff sim signoff/pole1.toml section --schematic`).
 
-The extracted section at each corner gives (`signoff sim` of the section bench at each corner on this revision):
+The extracted section at each corner gives these figures in the clean-clone `.ci/run` of this revision, and the same in `signoff sim` of the section bench at each corner:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
@@ -213,7 +213,7 @@ With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a
 
 The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
 
-`.ci/run` on a clean clone, on 8 cores, took 46 minutes (2746 s) for the revision whose figures this README gives and 45 minutes (2674 s) for this one, against an aim of 30 minutes. The filter's spec check took 41 minutes and the section's 8 minutes beside it. The extracted section 1 carries about 900 devices and 2145 wiring capacitors, so the transient benches slowed most: in that run a startup corner took 10.5 to 12.4 minutes, the function bench 10.1 minutes and the slowest response corner 10.7 minutes, so these benches used more than a third of their time-outs.
+`.ci/run` on a clean clone of this revision, on 8 cores, took 40 minutes (2376 s), against an aim of 30 minutes. The filter's spec check took 36 minutes (2130 s), and the section's configuration ran beside it. The extracted section 1 carries 960 devices and 2123 wiring capacitors, so the transient benches are the slowest: in that run a startup corner took 10.0 to 10.8 minutes and the function bench 10.1 minutes of their 30-minute time-out, and the slowest IM3 and response corners 7.7 and 7.4 minutes of their 20, so these benches still use more than a third of their time-outs.
 
 ## Repository
 

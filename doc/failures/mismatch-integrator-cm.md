@@ -12,7 +12,7 @@ An operating-point deck of the whole filter, with section 1 extracted and the sa
 | 3I and the outputs | +13.0 mV | +28.5 mV | 12.4 mV |
 | the other four | within 17.1 mV | | 6.1 to 9.8 mV |
 
-The same deck on the schematic of the earlier revision 56508a7 gives 40.4 mV at 2Q in one sample, so the spread is not new. That revision's clean-clone run passed its 20 samples because its extracted section drew different mismatch values.
+The same deck on the schematic of the earlier revision 56508a7 gives 40.4 mV at 2Q in one sample, so the spread is not new. At the slow corners it is worse: `signoff sim --schematic` of the response bench at ss_cold and at ss_hot, which also ran the 20 samples there, found 16 and 9 of them beyond the 30 mV check, up to 36.5 mV at 2Q. The specification takes mismatch at tt alone, so these runs bind no row, but a die at a slow corner would show the same. That revision's clean-clone run passed its 20 samples because its extracted section drew different mismatch values.
 
 ## Cause
 
