@@ -23,4 +23,4 @@ The stage-1 sense node cmsense1 ran beside the stage-2 sense node and an output-
 2. The stage-1 CMFB diode stack runs at twice the current, 0.4 µA, with its tail doubled, so its pole at cmo1 stays above the loop's crossover with about 120 fF of wiring. Each stack device keeps the loads' 0.5 µm finger and takes two of them: with one 1 µm finger the narrow-width effect mirrored 14 % less current into the loads, the OTA's supply current fell from 46.8 to 40.3 µA and its output common mode moved 15 mV at tt (`make ota`). That effect is why the same change looked wrong in an earlier try. The replica then gave 37.1° and 56.3°.
 3. Section 1's stage-1 sense plates grow from 7 µm to 10 µm (the OTA parameter sense_side). The sense resistors and the plates form a lag-lead whose lag grows with the ratio of all the capacitance on cmsense1 to the sense plates, and the wiring had raised that ratio from 1.5 to 1.9. A larger shunt plate, tried at 10, 14 and 20 µm, made the stage-1 loop worse (27.8°, 24.8° and 21.6°). The larger sense plates load the stage-1 outputs, and in every OTA they took section 3's differential margin at ff_cold from 48.6° to 45.7° (`signoff sim` of stability at ff_cold), so sections 2 and 3 keep the 7 µm plates.
 
-With all three, the replica from the extracted OTA gives at least 52.1° for the stage-1 and 58.7° for the stage-2 CM loop of section 1 over the five corners, both modes and codes 0 and 7 (ad hoc runs of the stability deck at each corner). The stability bench at ff_hot gives 53.2° and 53.1° for the worst CM loop of each mode (`signoff sim` of stability at ff_hot, section 1 extracted). The filter's response at ff_hot with section 1 extracted gives a trimmed 2 MHz centre of -2.32 %, bandwidth -2.33 %, ratios 1.977 and 1.985, and the startup bench 14.9 mV in the 2 MHz mode (`signoff sim` of response and startup at ff_hot). The supply current at tt rises to 312.2 and 588.0 µA (`signoff sim` of supply at tt), within 350 and 600 µA.
+With all three, the replica from the extracted OTA gives at least 52.1° for the stage-1 and 58.7° for the stage-2 CM loop of section 1 over the five corners, both modes and codes 0 and 7 (ad hoc runs of the stability deck at each corner, before section 1's Miller plates changed for section_shift). In the clean-clone `.ci/run` of the revision that also holds those plates, with section 1 extracted, the stability bench's worst common-mode margins are 53.9° and 52.4° at ff_hot, in section 2, and at ff_hot the filter gives trimmed centres of -1.96 and -2.25 %, bandwidths of -1.77 and -1.99 %, ratios of 1.994 and 1.996, and an output common mode of 14.9 mV in the 2 MHz mode. The supply current at tt rises to 312.2 and 588.0 µA, within 350 and 600 µA.
