@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 REPLICA = "ota_drawn"
 INSTANCE = "xotai"
+GATES = {"cmo1": "cmg1", "cmo2": "cmg2"}
 
 
 class DrawnError(Exception):
@@ -62,7 +63,7 @@ def schematic_map():
     # cmg1 and cmg2 join cmo1 and cmo2 in the drawn section, so the replica splits them
     # again to cut the loops there, and knows a device by the nets besides the joined one.
     gate_side = {}
-    for output, gate in (("cmo1", "cmg1"), ("cmo2", "cmg2")):
+    for output, gate in GATES.items():
         signatures = []
         for line in ota_lines:
             if not line.lower().startswith("x"):
@@ -106,7 +107,7 @@ def cut(netlist_text):
     for line in lines:
         if not line.lower().startswith("x"):
             continue
-        name, nodes, model, parameters = instance_nodes(line)
+        name, nodes, model, settings = instance_nodes(line)
         if not any(is_own(node) for node in nodes):
             continue
         names = [port_name(node) for node in nodes]
@@ -118,8 +119,8 @@ def cut(netlist_text):
             if output in names:
                 others = frozenset(node for node in names if node != output)
                 if others in gate_side[output]:
-                    names = [output.replace("cmo", "cmg") if node == output else node for node in names]
-        devices.append(" ".join([name] + names + [model] + parameters))
+                    names = [GATES[output] if node == output else node for node in names]
+        devices.append(" ".join([name] + names + [model] + settings))
 
     # Take the capacitors that touch OTA I
     capacitors = []
@@ -137,7 +138,7 @@ def cut(netlist_text):
     if not devices or not capacitors:
         raise DrawnError(f"OTA I gave {len(devices)} devices and {len(capacitors)} capacitors")
     for output in joined:
-        gates = sum(1 for line in devices if f" {output.replace('cmo', 'cmg')} " in f" {line} ")
+        gates = sum(1 for line in devices if f" {GATES[output]} " in f" {line} ")
         if gates == 0:
             raise DrawnError(f"no device of OTA I lies on the gate side of {output}")
     text = "\n".join([header] + devices + capacitors + [f".ends {REPLICA}", ""])
