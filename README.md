@@ -50,9 +50,9 @@ The table gives the worst figure of each row of `signoff/licpoly.limits.toml` an
 | midcode_centre_1m (own row) | -5 to 5 % | +3.62 % | tt, worst-case resistors | +3.58 % | tt |
 | midcode_centre_2m (own row) | -5 to 5 % | +4.08 % | tt, worst-case resistors | +4.21 % | tt |
 
-The two mismatch rows are not measured. Sample 5 of the 20 leaves integrator 2I 33.1 mV from vdd/2 at the operating point, so the response bench's common-mode check, at 30 mV, rejects that run, and signoff counts a row with a missing sample as not measured. The other 19 samples give at least 35.08 dB in the 1 MHz mode and 35.17 dB in the 2 MHz mode. The stage-2 CMFB amplifier runs short of range when mismatch moves the drivers' current by 30 % (`doc/failures/mismatch-integrator-cm.md`), and both rows stand in `signoff/pending`. The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
+The two mismatch rows are not measured in the clean-clone `.ci/run` of this revision, with section 1 extracted. Sample 5 of the 20 leaves integrator 2I 33.1 mV from vdd/2 at the operating point, so the response bench's common-mode check, at 30 mV, rejects that run, and signoff counts a row with a missing sample as not measured. The other 19 samples give at least 35.08 dB in the 1 MHz mode and 35.17 dB in the 2 MHz mode. The stage-2 CMFB amplifier runs short of range when mismatch moves the drivers' current by 30 % (`doc/failures/mismatch-integrator-cm.md`), and both rows stand in `signoff/pending`. The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
 
-The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself, with section 1 extracted, are:
+The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself, with section 1 extracted, from the response bench's printout in the clean-clone `.ci/run` of this revision, are:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The trim search picks one code for each process corner at 27 °C and 1.2 V, and 
 
 The untrimmed error is that of the nominal code 3.
 
-A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. With section 1 extracted the die needs code 1.43 in the 1 MHz mode and 1.45 in the 2 MHz mode:
+A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. In the clean-clone `.ci/run` of this revision, with section 1 extracted, the bench's printout shows that the die needs code 1.43 in the 1 MHz mode and 1.45 in the 2 MHz mode:
 
 | Code | Centre, 1 MHz mode | Centre, 2 MHz mode |
 |---|---|---|
@@ -139,7 +139,7 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 | LVS | match, about 10 s |
 | extraction, capacitance only | about 10 s |
 
-The times come from `signoff run signoff/pole1.toml --only drc,lvs,pex` on a machine that was running other simulations. The wiring figures sum every wiring capacitor of `signoff extract signoff/pole1.toml pole1` that touches the net, coupling included.
+The times come from `signoff run signoff/pole1.toml --only drc,lvs,pex` on a machine that was running other simulations. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
 
 The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it.
 
@@ -166,7 +166,7 @@ The bench runs in two steps:
 
 Each deck prints the temperature and supply that it ran at, and the bench fails when they differ from those intended. It prints `shift_err_pct`, the signed error of larger magnitude of the two modes, and beside it each mode's centre and error, the untrimmed error and the code. `make section` runs it at `CORNER`.
 
-Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and cost about 45 s before ngspice falls back. The schematic runs about five times faster than the extracted section (`signoff sim signoff/pole1.toml section --schematic`).
+Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and only waste time before ngspice falls back. On the revision that first drew the section, the schematic ran about five times faster than the extracted section (`signoff sim signoff/pole1.toml section` with and without `--schematic`).
 
 The extracted section at each corner gives these figures in the clean-clone `.ci/run` of this revision, and the same in `signoff sim` of the section bench at each corner:
 
@@ -207,7 +207,7 @@ Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +I
 
 ### Run time
 
-Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs about 10 s in the 1 MHz mode and 16 s in the 2 MHz mode on one core, while an AC sweep of 461 points adds about a second. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low.
+Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs much more than an AC sweep of 461 points. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low.
 
 With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a plot of its own, so each deck checks the common modes and reads the temperature and supply from the point of its first sweep in each mode, and runs no `op` of its own. When the response bench's corner runs at the search's own temperature, supply and header, as the typical corner and its mismatch samples do, its search sweeps the nominal code with I alone and Q alone, as the response deck does. If the search then chooses the nominal code, the bench takes its figures from those sweeps and runs no deck of its own. Elsewhere the response deck sweeps the nominal code again only when the search chose another code.
 
