@@ -533,7 +533,7 @@ def pattern(letters, names, dummy=None, ties=5, tie="t"):
 
 
 def stack(name):
-    """Spell a stack of four devices, two fingers each, bottom device first."""
+    """Spell a stack of four devices, two fingers each, in the order of their names."""
     return [f"{name}{position}" for position in range(1, 5) for _ in range(2)]
 
 
