@@ -184,10 +184,10 @@ row in this project that covers it.
      - Crossed corners (slow and fast transistors at the other supply end,
        and against the opposite passive corner) were not run.
      - ``make crossed`` runs the block benches and the stability bench at
-       eight crossings (``benches/crossed.toml``). Every block works there;
-       section 2's differential loop keeps 44.5° in the 2 MHz mode at
-       ff_cold_slow_passives, listed in signoff/pending as
-       crossed_stability (``doc/crossed-corners.md``).
+       eight crossings (``benches/crossed.toml``). Every block works there,
+       and every loop keeps at least 47.9°, once section 2 took the 10 µm
+       Miller step for its 2 MHz differential loop, which had kept 44.5°
+       at ff_cold_slow_passives (``doc/crossed-corners.md``).
      - ``make crossed``, outside CI
    * - R10
      - medium
@@ -215,7 +215,9 @@ row in this project that covers it.
        sigma of 6 to 12 mV at tt, and one of 20 fixed-seed samples leaves
        integrator 2I 33 mV from vdd/2, which the benches' 30 mV check
        rejects; at ss_cold and ss_hot 16 and 9 of the 20 samples do.
-     - Not fixed: the stage-2 CMFB amplifier runs short of range when the
-       drivers' current moves by 30 %; a larger CMFB diode made the spread
-       worse (``doc/failures/mismatch-integrator-cm.md``).
-     - image_rejection_mismatch rows, in signoff/pending
+     - The stage-2 CMFB amplifier's diode load, which gave its loop 16 dB
+       of DC gain, became a current mirror (about 50 dB), with a 0.16 µA
+       tail and 10 µm Miller plates on the sink gates for the loop's
+       margin; section 2 takes the 10 µm Miller step for its 2 MHz
+       differential margin (``doc/failures/mismatch-integrator-cm.md``).
+     - image_rejection_mismatch and output_cm rows

@@ -22,11 +22,11 @@ SIZES = {
     "xmnbias_diode": (5.0, 2.0, 5),
 
     # OTA stage-2 CMFB
-    "xmcm2_tail": (0.6, 0.3, 1),
+    "xmcm2_tail": (0.6, 2.4, 1),
     "xmcm2_sense": (10.0, 1.0, 2),
     "xmcm2_ref": (10.0, 1.0, 2),
     "xmcm2_diode": (1.0, 2.0, 1),
-    "xmcm2_dummy": (1.0, 2.0, 1),
+    "xmcm2_mirror": (1.0, 2.0, 1),
     "xrsense2_p": (0.5, 22.405, 7),
     "xrsense2_n": (0.5, 22.405, 7),
     "xcsense2_p": (7.0,),
@@ -119,8 +119,8 @@ SIZES = {
     # OTA compensation
     "xrnull_p": (1.0, 22.365, 1),
     "xrnull_n": (1.0, 22.365, 1),
-    "xccm2_p": (7.0,),
-    "xccm2_n": (7.0,),
+    "xccm2_p": (10.0,),
+    "xccm2_n": (10.0,),
     "xcmiller_p": (11.0,),
     "xcmiller_n": (11.0,),
     "xscomp_np": (6.0, 0.13, 1),
@@ -582,13 +582,13 @@ OTA_ROWS = [
      + pattern("EFHG HGFE GHEF FEHG", CASCODES, "E", ties=4)[1:],
      ["firstp", "casp_a", "casp_b", "tail_a", "casgate", "vss", "nbias", "tailgate_b", "tail_b", "casn_b",
       "casn_a", "firstn"]),
-    ("nbias", "n", ["t"] + ["xmnbias_diode"] * 5 + ["t", "xmcm2_diode", "xmcm2_dummy", "t",
+    ("nbias", "n", ["t"] + ["xmnbias_diode"] * 5 + ["t", "xmcm2_mirror", "xmcm2_diode", "t",
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a",
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a", "t",
                     "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b",
                     "xmcm1_tail_bot_b", "xmcm1_tail_top_b", "xmcm1_tail_top_b", "xmcm1_tail_bot_b", "t",
                     "xmcm1_sense_a", "xmcm1_ref_a", "xmcm1_ref_b", "xmcm1_sense_b", "t"],
-     ["cmo2", "cm2dummy", "vss", "nbias", "tailgate_b", "ibias", "cmo1", "cm1tail_stack_a", "cm1tail_b",
+     ["cmo2", "cm2mirror", "vss", "nbias", "tailgate_b", "ibias", "cmo1", "cm1tail_stack_a", "cm1tail_b",
       "cm1tail_stack_b", "cm1dummy", "cm1tail_a", "cmsense1"]),
     ("nswitches", "n", ["t", "xsbias_n", "xsstack_n", "xsdummy_n", "xstail_n", "xstail_off", "t",
                         "xsload_n", "xssink_n", "xssink_off", "t",
@@ -602,7 +602,7 @@ OTA_ROWS = [
      stack("xmcm1_dummy_a") + ["t"] + stack("xmcm1_dummy_b") + ["t",
                      "xmnbias_source", "xmcm2_tail", "xmcasbias_source", "xmcasbias_follower", "t",
                      "|", "t:cm2tail", "xmcm2_sense", "xmcm2_ref", "xmcm2_ref", "xmcm2_sense", "t:cm2tail"],
-     ["vdd", "vss", "ibias", "nbias", "tail_a", "casgate", "vcm", "cm2tail", "cmsense2", "cm2dummy", "cmo2",
+     ["vdd", "vss", "ibias", "nbias", "tail_a", "casgate", "vcm", "cm2tail", "cmsense2", "cm2mirror", "cmo2",
       SHIELD, "cmo1", "cm1gate_b", "cm1stack_a1", "cm1stack_a2", "cm1stack_a3", "cm1stack_b1", "cm1stack_b2",
       "cm1stack_b3", "cm1dummy", "cm1dummygate_b", "cm1dummy_a1", "cm1dummy_a2", "cm1dummy_a3",
       "cm1dummy_b1", "cm1dummy_b2", "cm1dummy_b3"]),
@@ -622,7 +622,7 @@ OTA_ROWS = [
 OTA_SPINES = ["outp", "vss", "outn", "vdd", "inp", "mode", "inn", "ibias", "firstp", "firstn",
               "casp_a", "casn_a", "casp_b", "casn_b", "tail_a", "tail_b", "casgate",
               "compstep_p", "compstep_n", "stepmid_p", "stepmid_n", "millerp", "millern",
-              "tailgate_b", "sinkgate_b", "cmo2", "cm2dummy", "cmsense2", "modeb", "cm1gate_b", "cmo1",
+              "tailgate_b", "sinkgate_b", "cmo2", "cm2mirror", "cmsense2", "modeb", "cm1gate_b", "cmo1",
               "loadgate_b", "biasgate_b", "cm1dummygate_b", "cm1dummy", "nbias", "cmsense1", "vcm"]
 OTA_PORTS = ["inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb", "vdd", "vss"]
 

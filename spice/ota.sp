@@ -21,12 +21,15 @@ xmnbias_source nbias ibias vdd vdd sg13_lv_pmos w=2.05u l=0.3u $ 2.3 uA, 2.05/2.
 xmnbias_diode nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ five tail units, 0.47 uA each
 
 * stage-2 CMFB amplifier
-* A PMOS pair senses the outputs at vdd/2 and runs from the bias diode.
-xmcm2_tail cm2tail ibias vdd vdd sg13_lv_pmos w=0.6u l=0.3u $ about 0.6 uA, a small share of the budget
-xmcm2_sense cm2dummy cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ wide and long for weak inversion near vdd/2
+* A PMOS pair senses the outputs at vdd/2 and runs from the bias diode. Its
+* mirror load gives the loop about 50 dB of DC gain, so the output common mode
+* holds within a few millivolts however far mismatch moves the drivers' current.
+* A diode load gave 16 dB, and one sample in 20 left an integrator 33 mV off.
+xmcm2_tail cm2tail ibias vdd vdd sg13_lv_pmos w=0.6u l=2.4u $ about 0.16 uA, sets the CM loop's crossover near 2 MHz
+xmcm2_sense cm2mirror cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ wide and long for weak inversion near vdd/2
 xmcm2_ref cmo2 vcm cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ matched to the sense device
-xmcm2_diode cmo2 cmo2 vss vss sg13_lv_nmos w=1u l=2u $ one sink unit, 40 to 1 into each sink half
-xmcm2_dummy cm2dummy cm2dummy vss vss sg13_lv_nmos w=1u l=2u $ copies the diode drain voltage for balance
+xmcm2_diode cm2mirror cm2mirror vss vss sg13_lv_nmos w=1u l=2u $ one sink unit
+xmcm2_mirror cmo2 cm2mirror vss vss sg13_lv_nmos w=1u l=2u $ matched to the diode
 
 * sense output common mode
 xrsense2_p outp cmsense2 vss rhigh w=0.5u l=22.405u b=7 $ about 500 kohm in eight legs, an 8% load on the 30 kohm outputs
@@ -156,8 +159,8 @@ xssink_off sinkgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B o
 * A plate from each output to the sink gates splits the stage-2 CM loop's poles,
 * so that loop crosses below the stage-1 loop with its margin, whatever the bank.
 * In the differential mode the sink gates stay still and each plate is a load.
-xccm2_p cmg2 outp cap_cmim w=7u l=7u $ smallest cmim, about 0.08 pF
-xccm2_n cmg2 outn cap_cmim w=7u l=7u $ matched to the p side
+xccm2_p cmg2 outp cap_cmim w=10u l=10u $ about 0.16 pF, the 7 um plate left the mirror-loaded loop 33 deg at ff_cold
+xccm2_n cmg2 outn cap_cmim w=10u l=10u $ matched to the p side
 
 * Miller compensation with nulling resistor
 * Section 3 drives the 2 pF sampling load through 1 kohm and takes longer legs
@@ -172,8 +175,10 @@ xcmiller_n firstn millern cap_cmim w={miller_side} l={miller_side} $ matched to 
 * Miller step for the 2 MHz mode
 * The resistive replica load costs relatively less fu when gm2 doubles, so a
 * little more Miller capacitance keeps fu at twice its 1 MHz value.
-* In the 1 MHz mode the step is shorted rather than left floating. Section 1, with
-* its smaller Miller plates, takes a larger step (step_side) for its 2 MHz margin.
+* In the 1 MHz mode the step is shorted rather than left floating. Sections 1 and 2
+* take a larger step (step_side) for their 2 MHz margin: section 1 for its smaller
+* Miller plates, section 2 because its large banks leave the loop crossing at the
+* OTA's own fu, which the 7 um step let reach 80 MHz against 33 MHz in the 1 MHz mode.
 xscomp_np firstp mode compstep_p vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
 xscomp_pp firstp modeb compstep_p vdd sg13_lv_pmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
 xscomp_nn firstn mode compstep_n vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold

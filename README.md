@@ -16,7 +16,7 @@ licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex ban
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of this revision, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` with 2123 wiring capacitors) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on the same revision, with every section a schematic; the mismatch rows were not run that way. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second, and the model is not built.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span 1.08 to 1.32 V and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of this revision, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` with 2127 wiring capacitors) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on the same revision, with every section a schematic; the mismatch rows were not run that way. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second, and the model is not built.
 
 | Row | Limit | Section 1 extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The table gives the worst figure of each row of `signoff/licpoly.limits.toml` an
 | midcode_centre_1m (own row) | -5 to 5 % | +3.62 % | tt, worst-case resistors | +3.58 % | tt |
 | midcode_centre_2m (own row) | -5 to 5 % | +4.08 % | tt, worst-case resistors | +4.21 % | tt |
 
-The two mismatch rows are not measured in the clean-clone `.ci/run` of this revision, with section 1 extracted. Sample 5 of the 20 leaves integrator 2I 33.1 mV from vdd/2 at the operating point, so the response bench's common-mode check, at 30 mV, rejects that run, and signoff counts a row with a missing sample as not measured. The other 19 samples give at least 35.08 dB in the 1 MHz mode and 35.17 dB in the 2 MHz mode. The stage-2 CMFB amplifier runs short of range when mismatch moves the drivers' current by 30 % (`doc/failures/mismatch-integrator-cm.md`), and both rows stand in `signoff/pending`. The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
+Over the 20 fixed-seed mismatch samples at tt, with section 1 extracted, image rejection stays at or above 34.75 dB in the 1 MHz mode and 34.48 dB in the 2 MHz mode. The stage-2 CMFB amplifier drives the sink gates through a current mirror, so each integrator's output common mode stays within 11.1 mV of vdd/2 in every sample (an operating-point deck of the schematic, outside the benches). With its earlier diode load one sample in 20 left an integrator 33 mV off, which the benches' 30 mV check rejected (`doc/failures/mismatch-integrator-cm.md`). The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
 
 The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself, with section 1 extracted, from the response bench's printout in the clean-clone `.ci/run` of this revision, are:
 
@@ -116,7 +116,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 
 Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py` with klayout.db and the kit's PCells. The I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge.
 
-Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them. The nets of each common-mode loop (cmo1 and cmsense1, cmo2 and cmsense2) lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop, never beside an output or a net of the other loop, and the sink rows alternate which output lies beside the sink gates' switch net. The two outputs of an OTA carry 361 and 412 fF of wiring and couple to each other by 11 fF. Each virtual ground of an outer bank carries about 29 fF more than its partner, because its spines pass the inner bank.
+Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them. The nets of each common-mode loop (cmo1 and cmsense1, cmo2 and cmsense2) lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop, never beside an output or a net of the other loop, and the sink rows alternate which output lies beside the sink gates' switch net. The two outputs of an OTA carry 363 and 415 fF of wiring and couple to each other by 11 fF. Each virtual ground of an outer bank carries about 30 fF more than its partner, because its spines pass the inner bank.
 
 The devices are matched as follows.
 
@@ -132,8 +132,8 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 
 | Figure | Value |
 |---|---|
-| cell size | 600.6 um x 298.8 um |
-| devices in `build/signoff/pole1/netlists/pole1.spice` | 960 (610 NMOS and 220 PMOS fingers, 80 of them shorted dummies, 102 MIM plates, 28 resistors) and 2123 wiring capacitors |
+| cell size | 612.6 um x 298.8 um |
+| devices in `build/signoff/pole1/netlists/pole1.spice` | 960 (610 NMOS and 220 PMOS fingers, 80 of them shorted dummies, 102 MIM plates, 28 resistors) and 2127 wiring capacitors |
 | wiring at the section's nets | 122 to 153 fF at each virtual ground, 361 to 413 fF at each integrator output |
 | DRC | no errors, about 30 s |
 | LVS | match, about 10 s |
@@ -201,7 +201,7 @@ The trim search chooses the one code that minimises the larger centre-frequency 
 
 ### Trim search
 
-The search walks from the nominal code instead of sweeping all eight. The reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. A line through one code takes its slope from the design step, 6 % of the bank at code 3. At the typical process the first run sweeps codes 2, 3 and 4, and at a process corner, whose need lies several codes away, the nominal code alone. The walk stops once the best code swept has both of its neighbours swept, or its one neighbour at code 0 or 7. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in the first run, and a die at a process corner takes one more.
+The search walks from the nominal code instead of sweeping all eight, and its first run sweeps the nominal code alone. A neighbouring code moves the centre by the ratio r of the two banks, so it can only do better when the larger error of the two modes exceeds |1 - r| / (1 + r), 2.9 % at code 3. When both errors of the best code swept lie within 70 % of that bound (2.04 % at code 3), the walk stops there, and a bank whose step is a quarter smaller than the design's still cannot hide a better code. Otherwise the reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. A line through one code takes its slope from the design step, 6 % of the bank at code 3. The walk then stops once the best code swept has both of its neighbours swept, or its one neighbour at code 0 or 7. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in its first run, on one code, and a die at a process corner takes one or two more.
 
 Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +IF response that the I-alone and Q-alone sweeps of the response bench give together, and the search needs half the sweeps. The search keeps the 461 points of the response bench's sweeps, which cost little beside the operating point (see below), because the choice for a die midway between two codes can turn on 0.01 %, as much as the interpolated edges of a 116-point sweep move.
 

@@ -19,16 +19,16 @@ The start-up figure is the output common mode's distance from vdd/2 20 µs after
 
 | Corner | Tail | Pair margin, 1 / 2 MHz | DC gain | fu | Supply per OTA, 1 / 2 MHz | Output CM error, 1 / 2 MHz | Start-up |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high | 7.63 µA | 79.9 / 79.8 mV | 60.2 dB | 33.3 MHz | 48.4 / 93.3 µA | +10.2 / +10.3 mV | 11.8 mV |
-| ss_hot_high | 8.24 µA | 64.1 / 64.1 mV | 54.1 dB | 19.6 MHz | 49.8 / 96.1 µA | +5.4 / +5.5 mV | 6.4 mV |
-| ff_cold_low | 7.89 µA | 85.3 / 85.5 mV | 55.6 dB | 32.6 MHz | 45.4 / 87.1 µA | -3.9 / -4.6 mV | 4.5 mV |
-| ff_hot_low | 8.54 µA | 67.4 / 67.7 mV | 49.1 dB | 21.0 MHz | 48.2 / 92.0 µA | -10.0 / -10.6 mV | 12.1 mV |
-| ss_cold_fast_passives | 6.78 µA | 71.7 / 71.7 mV | 56.3 dB | 29.5 MHz | 46.7 / 89.3 µA | +17.2 / +17.2 mV | 21.1 mV |
-| ss_hot_fast_passives | 7.57 µA | 53.4 / 53.3 mV | 49.9 dB | 18.9 MHz | 48.7 / 93.6 µA | +11.4 / +11.7 mV | 14.4 mV |
-| ff_cold_slow_passives | 8.79 µA | 93.5 / 93.6 mV | 59.2 dB | 37.5 MHz | 47.7 / 91.8 µA | -7.1 / -7.7 mV | 7.9 mV |
-| ff_hot_slow_passives | 9.22 µA | 78.3 / 78.5 mV | 52.7 dB | 21.7 MHz | 49.8 / 95.3 µA | -13.6 / -14.2 mV | 15.8 mV |
+| ss_cold_high | 7.59 µA | 82.1 / 82.1 mV | 60.1 dB | 32.5 MHz | 47.7 / 92.2 µA | +1.0 / +1.0 mV | 1.0 mV |
+| ss_hot_high | 8.23 µA | 64.8 / 64.8 mV | 54.1 dB | 19.4 MHz | 49.2 / 95.4 µA | +2.7 / +2.7 mV | 2.7 mV |
+| ff_cold_low | 7.92 µA | 84.1 / 84.1 mV | 55.6 dB | 32.4 MHz | 45.1 / 87.0 µA | +0.8 / +0.9 mV | 0.9 mV |
+| ff_hot_low | 8.59 µA | 63.9 / 63.9 mV | 49.1 dB | 21.0 MHz | 48.0 / 92.2 µA | +2.9 / +2.9 mV | 2.9 mV |
+| ss_cold_fast_passives | 6.70 µA | 75.8 / 75.8 mV | 56.1 dB | 28.8 MHz | 45.8 / 87.6 µA | +1.1 / +1.1 mV | 1.1 mV |
+| ss_hot_fast_passives | 7.54 µA | 55.8 / 55.8 mV | 49.8 dB | 18.7 MHz | 47.9 / 92.5 µA | +2.8 / +2.7 mV | 2.8 mV |
+| ff_cold_slow_passives | 8.82 µA | 91.6 / 91.6 mV | 59.2 dB | 37.0 MHz | 47.5 / 91.8 µA | +0.8 / +0.8 mV | 0.8 mV |
+| ff_hot_slow_passives | 9.28 µA | 74.1 / 74.1 mV | 52.7 dB | 21.7 MHz | 49.7 / 95.7 µA | +2.8 / +2.8 mV | 2.8 mV |
 
-Every OTA starts, holds its pair in saturation and keeps its output common mode within 18 mV. The DC gain falls to 49.1 dB at ff_hot_low and 49.9 dB at ss_hot_fast_passives, below the plan's 50 dB budget for the integrators' Q, which no row of the specification holds directly.
+Every OTA starts, holds its pair in saturation and keeps its output common mode within 3 mV. The DC gain falls to 49.1 dB at ff_hot_low and 49.8 dB at ss_hot_fast_passives, below the plan's 50 dB budget for the integrators' Q, which no row of the specification holds directly.
 
 ## Bank and bias blocks
 
@@ -49,13 +49,13 @@ The banks keep their loss below the 0.02 budget, and the bias block its vcm, at 
 
 | Corner | Differential, 1 / 2 MHz | Common mode, 1 / 2 MHz |
 |---|---|---|
-| ss_cold_high | 55.9 / 53.4° | 60.4 / 56.0° |
-| ss_hot_high | 55.1 / 56.9° | 57.2 / 56.3° |
-| ff_cold_low | 48.9 / 49.1° | 55.2 / 53.9° |
-| ff_hot_low | 50.1 / 51.4° | 52.8 / 51.6° |
-| ss_cold_fast_passives | 51.6 / 55.3° | 54.3 / 55.3° |
-| ss_hot_fast_passives | 53.4 / 53.7° | 49.7 / 49.4° |
-| ff_cold_slow_passives | 53.2 / 44.5° | 61.6 / 53.4° |
-| ff_hot_slow_passives | 53.1 / 55.2° | 60.7 / 56.4° |
+| ss_cold_high | 55.1 / 53.6° | 58.1 / 59.0° |
+| ss_hot_high | 54.4 / 56.1° | 57.4 / 59.7° |
+| ff_cold_low | 48.3 / 48.3° | 54.1 / 55.5° |
+| ff_hot_low | 49.5 / 50.8° | 54.1 / 54.8° |
+| ss_cold_fast_passives | 51.0 / 54.5° | 51.7 / 52.3° |
+| ss_hot_fast_passives | 52.9 / 53.0° | 50.1 / 51.4° |
+| ff_cold_slow_passives | 51.6 / 47.9° | 60.4 / 61.8° |
+| ff_hot_slow_passives | 52.3 / 54.3° | 61.8 / 63.8° |
 
-Every common-mode loop now keeps at least 49.4°. Section 2's differential loop keeps 44.5° in the 2 MHz mode at code 7 at ff_cold_slow_passives, fast transistors against slow passives, below the specification's 45°. That crossing stands in `signoff/pending` as crossed_stability.
+Every loop keeps at least 45° at every crossing: the differential loops 47.9° or more, the lowest being the 2 MHz mode at ff_cold_slow_passives, and the common-mode loops 50.1° or more, the lowest at ss_hot_fast_passives. Section 2 takes the 10 µm Miller step that section 1 uses, because its large banks leave its differential loop crossing at the OTA's own fu. With the 7 µm step that loop kept 44.5° in the 2 MHz mode at code 7 at ff_cold_slow_passives, where it crossed at 82 MHz (`doc/failures/mismatch-integrator-cm.md`).
