@@ -55,7 +55,11 @@ foreach m 0 1
       alterparam force = 1
     end
     reset
-    tran 20n 40u uic
+
+    * Step at 50 ns
+    * That keeps 10 to 20 points in a period at the CM loops' 1 to 2 MHz crossover, and
+    * a 20 ns step gave the same figures to 0.01 uV in twice the time.
+    tran 50n 40u uic
     meas tran common_end max v(common) from=35u to=40u
     meas tran differential_end max v(differential) from=35u to=40u
     let score = 1e3*common_end

@@ -27,7 +27,7 @@ foreach m 0 1
   alterparam mode = $m
   reset
   optran 0 0 0 100n 10u 0
-  tran 20n 40u
+  tran 50n 40u
   meas tran supply_average avg i(vsupply) from=30u to=40u
   let current = -1e6*supply_average
   let temperature_now = v(temperature)[0]

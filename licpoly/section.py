@@ -202,7 +202,7 @@ def search(corner, say=report):
         return centres
 
     # Walk, then report every code swept
-    choice, measured = trim.walk(simulate, first=sweep.first_codes(corner.process))
+    choice, measured = trim.walk(simulate)
     for code in sorted(measured):
         say(f"  code {code}: centre {measured[code][0] / 1e6:.4f} MHz and {measured[code][1] / 1e6:.4f} MHz")
     say(f"  chosen code {choice.code}: errors {choice.error_1m_pct:+.2f} % and {choice.error_2m_pct:+.2f} %")

@@ -68,12 +68,11 @@ class Corner:
     header: str
     netlist: Path
     folder: Path
-    process: str = "tt"
 
 
 def corner_from_environment():
     """Read the corner that signoff hands to a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_PROCESS")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
@@ -83,26 +82,7 @@ def corner_from_environment():
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     return Corner(temp=float(os.environ["SIGNOFF_TEMP"]), vdd=float(os.environ["SIGNOFF_VDD"]),
-                  header=header.read_text(), netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]),
-                  process=os.environ["SIGNOFF_PROCESS"])
-
-
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-
-
-def first_codes(process):
-    """Return the codes of the walk's first step for a die of the given process.
-
-    A typical die starts at the nominal code and both its neighbours, which
-    settles it in one run. A die at a process corner starts at the nominal
-    code alone, because its need lies several codes away, where the design
-    step's line points.
-    """
-    if process not in PROCESSES:
-        raise BenchError(f"process must be one of {', '.join(PROCESSES)}, got {process!r}")
-    if process == "tt":
-        return (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
-    return (NOMINAL_CODE,)
+                  header=header.read_text(), netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]))
 
 
 def prepare(folder, header_text, netlist, code=None, parameters=None):
@@ -267,7 +247,7 @@ def walk_search(corner, say=report, split_code=None):
         return sweep_codes(folder, codes, TRIM_TEMP, TRIM_VDD, split_code=split_code)
 
     # Walk, then report every code swept
-    choice, measured = trim.walk(simulate, first=first_codes(corner.process))
+    choice, measured = trim.walk(simulate)
     for code in sorted(measured):
         say(f"  code {code}: centre {measured[code][0] / 1e6:.4f} MHz and "
             f"{measured[code][1] / 1e6:.4f} MHz")

@@ -12,6 +12,12 @@ TARGETS = {"1m": 1.0e6, "2m": 2.0e6}
 # spice/pole3.sp), and the reciprocal of the centre follows the capacitance.
 STEP_FRACTION = 0.06
 
+# Share of the design step's half that a settled code's errors may use
+# The walk trusts a code without its neighbours only well inside half a step,
+# so a bank whose real step is a quarter smaller than the design's still
+# cannot hide a better code.
+GUARD_SHARE = 0.7
+
 
 class TrimError(ValueError):
     """Centre frequencies that cannot give a trim code."""
@@ -115,19 +121,44 @@ def predict_code(measured):
     return choose_code(predicted).code
 
 
+def guard_pct(code):
+    """Return the larger error below which no other code can beat code.
+
+    A neighbour moves the centre by the ratio r of the two banks, so it can
+    only do better when the larger error exceeds |1 - r| / (1 + r), 2.9 % at
+    code 3. The guard is GUARD_SHARE of the smaller bound of the code's
+    neighbours.
+    """
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise TrimError(f"code must be an integer from 0 to {CODES - 1}, got {code!r}")
+    bounds = []
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour < CODES:
+            ratio = (1 + STEP_FRACTION * (code - NOMINAL_CODE)) / (1 + STEP_FRACTION * (neighbour - NOMINAL_CODE))
+            bounds.append(100.0 * abs(1 - ratio) / (1 + ratio))
+    return GUARD_SHARE * min(bounds)
+
+
 def next_codes(measured):
     """Return the codes still to simulate before the walk's choice is certain.
 
-    The walk measures the predicted code and its two neighbours, then the
-    neighbours of the best code measured so far. It stops once that code has
-    both of its neighbours measured. Centres that fall with the code make the
-    larger error of the two modes fall to one minimum and rise after it, so
-    that code is the one choose_code would pick from all eight. Measured
-    centres that do not fall with the code ask for every code instead.
+    The walk stops at once when the best code measured has both errors inside
+    its guard (guard_pct). Otherwise it measures the predicted code and its two
+    neighbours, then the neighbours of the best code measured so far, and stops
+    once that code has both of its neighbours measured. Centres that fall with
+    the code make the larger error of the two modes fall to one minimum and
+    rise after it, so that code is the one choose_code would pick from all
+    eight. Measured centres that do not fall with the code ask for every code
+    instead.
     """
     measured = _measured(measured)
     if not _falling(measured):
         return [code for code in range(CODES) if code not in measured]
+
+    # Stop at a code that no other code can beat
+    best = _best(measured)
+    if best.worst_pct < guard_pct(best.code):
+        return []
 
     # Measure around the prediction
     predicted = predict_code(measured)
@@ -153,12 +184,12 @@ def choose_measured(measured):
     return _best(measured)
 
 
-def walk(simulate, first=(NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)):
+def walk(simulate, first=(NOMINAL_CODE,)):
     """Run the walk and return (choice, measured).
 
     simulate takes a list of codes and returns a mapping of each of them to
-    its (centre_1m, centre_2m). The first step sweeps the nominal code and
-    its neighbours, which settles a die near the typical corner in one run.
+    its (centre_1m, centre_2m). The first step sweeps the nominal code alone,
+    which settles a die near the typical corner in one run of one code.
     """
     measured = {}
     wanted = list(first)

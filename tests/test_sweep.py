@@ -138,16 +138,3 @@ def test_search_conditions_need_a_readable_header():
     corner = sweep.Corner(temp=27, vdd=1.2, header=".param vdd=1.2\n", netlist=Path("cells.spice"), folder=Path("."))
     with pytest.raises(Exception, match=".temp"):
         sweep.at_search_conditions(corner)
-
-
-# First step of the walk
-
-def test_first_step_depends_on_the_process():
-    assert sweep.first_codes("tt") == (2, 3, 4)
-    assert sweep.first_codes("ss") == (3,)
-    assert sweep.first_codes("ff") == (3,)
-
-
-def test_first_step_of_an_unknown_process_fails():
-    with pytest.raises(sweep.BenchError, match="process"):
-        sweep.first_codes("typical")

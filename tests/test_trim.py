@@ -99,15 +99,36 @@ def test_walk_picks_the_code_of_the_full_search(need_1m, need_2m, first):
 
 
 def test_walk_settles_the_typical_corner_in_one_step():
-    choice, measured, steps = walk_over(measured_table(3.0, 3.0))
+    choice, measured, steps = walk_over(measured_table(3.2, 2.8), first=(3,))
     assert choice.code == 3
-    assert steps == [[2, 3, 4]]
+    assert steps == [[3]]
 
 
-def test_walk_from_one_code_confirms_both_neighbours():
-    choice, measured, steps = walk_over(measured_table(3.0, 3.0), first=(3,))
+def test_walk_confirms_both_neighbours_outside_the_guard():
+    # Code 3 is best, but its 2.8 % error lies outside the guard
+    table = measured_table(3.47, 3.47)
+    choice, measured, steps = walk_over(table, first=(3,))
+    print(f"error {choice.worst_pct:.2f} %, guard {trim.guard_pct(3):.2f} %, steps {steps}")
+    assert choice == full_choice(table)
     assert choice.code == 3
     assert steps == [[3], [2, 4]]
+
+
+@pytest.mark.parametrize("code", range(8))
+def test_no_neighbour_beats_a_code_inside_its_guard(code):
+    # Put both modes just inside the guard on either side, with banks that
+    # step by the design's 6 % of code 3 and by a quarter less
+    for step in (0.06, 0.045):
+        for sign in (-1, 1):
+            error = sign * 0.99 * trim.guard_pct(code) / 100
+            table = {k: (1e6 * (1 + error) * (1 + step * (code - 3)) / (1 + step * (k - 3)),
+                         2e6 * (1 + error) * (1 + step * (code - 3)) / (1 + step * (k - 3))) for k in range(8)}
+            assert full_choice(table).code == code, f"step {step}, error {100 * error:+.2f} %"
+
+
+def test_guard_of_an_unknown_code_fails():
+    with pytest.raises(TrimError, match="integer from 0 to 7"):
+        trim.guard_pct(8)
 
 
 def test_walk_follows_a_step_unlike_the_design_step():
@@ -135,7 +156,7 @@ def test_centres_that_do_not_fall_make_the_walk_sweep_every_code():
 
 
 def test_unsettled_walk_fails():
-    table = measured_table(3.0, 3.0)
+    table = measured_table(3.47, 3.47)
     with pytest.raises(TrimError, match="not settled"):
         trim.choose_measured({3: table[3], 4: table[4]})
 
