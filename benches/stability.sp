@@ -63,7 +63,7 @@ coutwire_n outn 0 350f
 * Banks of section 2, 100k, 100k and 25k at the virtual ground and at the
 * output, no termination, and the estimated 20 fF and 40 fF of wire.
 .subckt section2 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
-xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota shunt_side=14u step_side=10u
+xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota shunt_side=14u null_leg=18u
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=5.035p cstep=0.372p rlead=1.1k
 xbank_n vgp outn modeb trim trim trim 0 capbank cbase=5.035p cstep=0.372p rlead=1.1k
 xrladder1_p vgp half 0 rppd w=1u l=384u

@@ -185,9 +185,9 @@ row in this project that covers it.
        and against the opposite passive corner) were not run.
      - ``make crossed`` runs the block benches and the stability bench at
        eight crossings (``benches/crossed.toml``). Every block works there,
-       and every loop keeps at least 47.9°, once section 2 took the 10 µm
-       Miller step for its 2 MHz differential loop, which had kept 44.5°
-       at ff_cold_slow_passives (``doc/crossed-corners.md``).
+       and every loop keeps at least 47.9°, once section 2 took a shorter
+       nulling resistor for its 2 MHz differential loop, which had kept
+       44.5° at ff_cold_slow_passives (``doc/crossed-corners.md``).
      - ``make crossed``, outside CI
    * - R10
      - medium
@@ -218,6 +218,6 @@ row in this project that covers it.
      - The stage-2 CMFB amplifier's diode load, which gave its loop 16 dB
        of DC gain, became a current mirror (about 50 dB), with a 0.16 µA
        tail and 10 µm Miller plates on the sink gates for the loop's
-       margin; section 2 takes the 10 µm Miller step for its 2 MHz
+       margin; section 2 takes a shorter nulling resistor for its 2 MHz
        differential margin (``doc/failures/mismatch-integrator-cm.md``).
      - image_rejection_mismatch and output_cm rows

@@ -164,7 +164,10 @@ xccm2_n cmg2 outn cap_cmim w=10u l=10u $ matched to the p side
 
 * Miller compensation with nulling resistor
 * Section 3 drives the 2 pF sampling load through 1 kohm and takes longer legs
-* (null_leg) for a lower zero. Section 1, whose 12.5 kohm input gives its
+* (null_leg) for a lower zero. Section 2 takes shorter legs, about 10 kohm,
+* because its large banks leave its loop crossing at the OTA's own fu in the
+* 2 MHz mode, where a 12 kohm resistor left 43 deg at ff_cold_slow_passives, and a
+* larger Miller step would narrow the 2 MHz band at ss_hot. Section 1, whose 12.5 kohm input gives its
 * integrators the largest sigma G/(C wu), takes smaller plates (miller_side) for
 * a higher fu, so that its centre drifts less with the pair's gm over temperature.
 xrnull_p outp millerp vss rppd w=1u l={null_leg} b=1 $ about 12 kohm in two legs, a left-half-plane zero near the second pole
@@ -175,10 +178,8 @@ xcmiller_n firstn millern cap_cmim w={miller_side} l={miller_side} $ matched to 
 * Miller step for the 2 MHz mode
 * The resistive replica load costs relatively less fu when gm2 doubles, so a
 * little more Miller capacitance keeps fu at twice its 1 MHz value.
-* In the 1 MHz mode the step is shorted rather than left floating. Sections 1 and 2
-* take a larger step (step_side) for their 2 MHz margin: section 1 for its smaller
-* Miller plates, section 2 because its large banks leave the loop crossing at the
-* OTA's own fu, which the 7 um step let reach 80 MHz against 33 MHz in the 1 MHz mode.
+* In the 1 MHz mode the step is shorted rather than left floating. Section 1, with
+* its smaller Miller plates, takes a larger step (step_side) for its 2 MHz margin.
 xscomp_np firstp mode compstep_p vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
 xscomp_pp firstp modeb compstep_p vdd sg13_lv_pmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold
 xscomp_nn firstn mode compstep_n vss sg13_lv_nmos w=6u l=0.13u $ wide, its resistance adds to the step resistor at ss_cold

@@ -49,13 +49,13 @@ The banks keep their loss below the 0.02 budget, and the bias block its vcm, at 
 
 | Corner | Differential, 1 / 2 MHz | Common mode, 1 / 2 MHz |
 |---|---|---|
-| ss_cold_high | 55.1 / 53.6° | 58.1 / 59.0° |
-| ss_hot_high | 54.4 / 56.1° | 57.4 / 59.7° |
-| ff_cold_low | 48.3 / 48.3° | 54.1 / 55.5° |
-| ff_hot_low | 49.5 / 50.8° | 54.1 / 54.8° |
-| ss_cold_fast_passives | 51.0 / 54.5° | 51.7 / 52.3° |
-| ss_hot_fast_passives | 52.9 / 53.0° | 50.1 / 51.4° |
-| ff_cold_slow_passives | 51.6 / 47.9° | 60.4 / 61.8° |
-| ff_hot_slow_passives | 52.3 / 54.3° | 61.8 / 63.8° |
+| ss_cold_high | 55.1 / 53.6° | 57.6 / 61.0° |
+| ss_hot_high | 54.4 / 56.1° | 57.1 / 61.7° |
+| ff_cold_low | 48.3 / 48.3° | 53.7 / 59.2° |
+| ff_hot_low | 49.5 / 50.8° | 53.8 / 57.9° |
+| ss_cold_fast_passives | 51.0 / 54.5° | 51.4 / 56.0° |
+| ss_hot_fast_passives | 52.9 / 53.0° | 49.9 / 54.0° |
+| ff_cold_slow_passives | 51.6 / 47.9° | 59.9 / 63.6° |
+| ff_hot_slow_passives | 52.3 / 54.3° | 61.4 / 66.3° |
 
-Every loop keeps at least 45° at every crossing: the differential loops 47.9° or more, the lowest being the 2 MHz mode at ff_cold_slow_passives, and the common-mode loops 50.1° or more, the lowest at ss_hot_fast_passives. Section 2 takes the 10 µm Miller step that section 1 uses, because its large banks leave its differential loop crossing at the OTA's own fu. With the 7 µm step that loop kept 44.5° in the 2 MHz mode at code 7 at ff_cold_slow_passives, where it crossed at 82 MHz (`doc/failures/mismatch-integrator-cm.md`).
+Every loop keeps at least 45° at every crossing: the differential loops 47.9° or more, the lowest being the 2 MHz mode at ff_cold_slow_passives, and the common-mode loops 49.9° or more, the lowest at ss_hot_fast_passives. Section 2's large banks leave its differential loop crossing at the OTA's own fu in the 2 MHz mode. With the default nulling resistor that loop kept 44.5° at code 7 at ff_cold_slow_passives, where it crossed at 82 MHz, so section 2 takes a shorter one, about 10 kΩ (`doc/failures/mismatch-integrator-cm.md`).
