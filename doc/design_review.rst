@@ -205,9 +205,10 @@ row in this project that covers it.
      - Trim search that walks from the nominal code, operating points
        checked on the AC sweeps, reuse of the search's sweeps at tt, and a
        shorter IM3 record; no figure at tt moved by more than 0.007 dB.
-       With section 1 extracted, CI still takes 40 minutes against the
-       30-minute aim, and the startup, function, IM3 and response benches
-       use more than a third of their time-outs; not met yet.
+       With section 1 extracted that left CI at 40 minutes, so the walk
+       now stops at a code that no neighbour can beat, and the start-up
+       and supply transients step at 50 ns. CI takes 26.8 minutes, and
+       every bench finishes within a third of its time-out.
      - CI wall time in each closing note
    * - R12
      - medium

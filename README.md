@@ -22,68 +22,67 @@ The table gives the worst figure of each row of `signoff/licpoly.limits.toml` an
 |---|---|---|---|---|---|
 | image_rejection_1m | at least 30 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
 | image_rejection_2m | at least 30 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
-| image_rejection_mismatch_1m | at least 28 dB | not measured, sample 5 rejected; 35.08 dB over the other 19 | tt | not run | |
-| image_rejection_mismatch_2m | at least 28 dB | not measured, sample 5 rejected; 35.17 dB over the other 19 | tt | not run | |
-| centre_frequency_1m | -5 to 5 % | -1.96 % | ff_hot | -1.99 % | ff_hot |
-| centre_frequency_2m | -5 to 5 % | -2.25 % | ff_hot | -2.01 % | ff_hot |
+| image_rejection_mismatch_1m | at least 28 dB | 34.75 dB | tt sample 16, 20 samples | not run | |
+| image_rejection_mismatch_2m | at least 28 dB | 34.44 dB | tt sample 16, 20 samples | not run | |
+| centre_frequency_1m | -5 to 5 % | -1.93 % | ff_hot | -1.98 % | ff_hot |
+| centre_frequency_2m | -5 to 5 % | -2.20 % | ff_hot | -1.96 % | ff_hot |
 | noise_1m | at most 150 uVrms | 79.8 uVrms | ss_hot | 80.6 uVrms | ss_hot |
-| im3_1m | at most -40 dBc | -67.2 dBc | ss_cold | -73.0 dBc | ss_hot |
-| supply_1m | at most 350 uA | 312.2 uA | tt | 312.3 uA | tt |
-| supply_2m | at most 600 uA | 588.0 uA | tt | 588.0 uA | tt |
+| im3_1m | at most -40 dBc | -65.2 dBc | ss_cold | -68.4 dBc | ss_hot |
+| supply_1m | at most 350 uA | 309.3 uA | tt | 309.4 uA | tt |
+| supply_2m | at most 600 uA | 585.3 uA | tt | 585.4 uA | tt |
 | image_rejection_stretch_1m (stretch) | at least 33 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
 | image_rejection_stretch_2m (stretch) | at least 33 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
-| function_1m | at least 30 dB | 36.05 dB | tt | 35.68 dB | tt |
-| function_2m | at least 30 dB | 36.41 dB | tt | 35.99 dB | tt |
+| function_1m | at least 30 dB | 36.07 dB | tt | 35.69 dB | tt |
+| function_2m | at least 30 dB | 36.44 dB | tt | 36.01 dB | tt |
 | passband_swap_1m | at least 30 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
 | passband_swap_2m | at least 30 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
-| output_cm_1m | at most 30 mV | 21.1 mV | ss_cold | 21.1 mV | ss_cold |
-| output_cm_2m | at most 30 mV | 19.2 mV | ss_cold | 19.2 mV | ss_cold |
-| mode_scale_fc | 1.9 to 2.1 | 2.011 | ss_cold | 2.015 | ss_cold |
-| mode_scale_bw | 1.9 to 2.1 | 1.946 | ss_hot | 1.967 | ss_hot |
-| bandwidth_1m | -10 to 10 % | -3.21 % | ss_hot | -2.05 % | ff_cold |
-| bandwidth_2m | -10 to 10 % | -5.82 % | ss_hot | -3.36 % | ss_hot |
-| stability_diff_1m | at least 45 deg | 48.6 deg | ff_cold | 48.6 deg | ff_cold |
-| stability_diff_2m | at least 45 deg | 48.3 deg | ff_cold | 48.3 deg | ff_cold |
-| stability_cm_1m | at least 45 deg | 53.9 deg | ff_hot | 53.9 deg | ff_hot |
-| stability_cm_2m | at least 45 deg | 52.4 deg | ff_hot | 52.4 deg | ff_hot |
+| output_cm_1m | at most 30 mV | 2.8 mV | ff_hot | 2.8 mV | ff_hot |
+| output_cm_2m | at most 30 mV | 2.8 mV | ff_hot | 2.8 mV | ff_hot |
+| mode_scale_fc | 1.9 to 2.1 | 2.009 | ss_cold | 2.013 | ss_cold |
+| mode_scale_bw | 1.9 to 2.1 | 1.944 | ss_hot | 1.966 | ss_hot |
+| bandwidth_1m | -10 to 10 % | -3.39 % | ss_hot | -2.02 % | ff_cold |
+| bandwidth_2m | -10 to 10 % | -6.11 % | ss_hot | -3.45 % | ss_hot |
+| stability_diff_1m | at least 45 deg | 47.9 deg | ff_cold | 47.9 deg | ff_cold |
+| stability_diff_2m | at least 45 deg | 47.6 deg | ff_cold | 47.6 deg | ff_cold |
+| stability_cm_1m | at least 45 deg | 55.0 deg | ff_cold | 55.0 deg | ff_cold |
+| stability_cm_2m | at least 45 deg | 59.5 deg | ff_hot | 59.5 deg | ff_hot |
 | model_agreement | at most 3 dB | not built yet | | | |
-| midcode_centre_1m (own row) | -5 to 5 % | +3.62 % | tt, worst-case resistors | +3.58 % | tt |
-| midcode_centre_2m (own row) | -5 to 5 % | +4.08 % | tt, worst-case resistors | +4.21 % | tt |
+| midcode_centre_1m (own row) | -5 to 5 % | +3.71 % | tt, worst-case resistors | +3.68 % | tt |
+| midcode_centre_2m (own row) | -5 to 5 % | +4.22 % | tt, worst-case resistors | +4.34 % | tt |
 
-Over the 20 fixed-seed mismatch samples at tt, with section 1 extracted, image rejection stays at or above 34.75 dB in the 1 MHz mode and 34.48 dB in the 2 MHz mode. The stage-2 CMFB amplifier drives the sink gates through a current mirror, so each integrator's output common mode stays within 11.1 mV of vdd/2 in every sample (an operating-point deck of the schematic, outside the benches). With its earlier diode load one sample in 20 left an integrator 33 mV off, which the benches' 30 mV check rejected (`doc/failures/mismatch-integrator-cm.md`). The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
+Over the 20 fixed-seed mismatch samples at tt, with section 1 extracted, image rejection stays at or above 34.75 dB in the 1 MHz mode and 34.44 dB in the 2 MHz mode. The stage-2 CMFB amplifier drives the sink gates through a current mirror, so each integrator's output common mode stays within 11.1 mV of vdd/2 in every sample (an operating-point deck of the schematic, outside the benches). With its earlier diode load one sample in 20 left an integrator 33 mV off, which the benches' 30 mV check rejected (`doc/failures/mismatch-integrator-cm.md`). The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
 
 The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself, with section 1 extracted, from the response bench's printout in the clean-clone `.ci/run` of this revision, are:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
-| tt | 3 | -0.47 / -0.52 % | -0.47 / -0.52 % |
-| ss_cold | 0 | -18.15 / -17.96 % | +1.11 / +1.66 % |
-| ss_hot | 0 | -19.01 / -19.12 % | -0.11 / +0.14 % |
-| ff_cold | 7 | +23.97 / +24.14 % | -0.70 / -0.68 % |
-| ff_hot | 7 | +22.45 / +22.13 % | -1.96 / -2.25 % |
+| tt | 3 | -0.39 / -0.41 % | -0.39 / -0.41 % |
+| ss_cold | 0 | -17.89 / -17.74 % | +1.35 / +1.80 % |
+| ss_hot | 0 | -18.87 / -18.97 % | +0.09 / +0.39 % |
+| ff_cold | 7 | +24.04 / +24.25 % | -0.67 / -0.63 % |
+| ff_hot | 7 | +22.53 / +22.25 % | -1.93 / -2.20 % |
 
 The untrimmed error is that of the nominal code 3.
 
-A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. In the clean-clone `.ci/run` of this revision, with section 1 extracted, the bench's printout shows that the die needs code 1.43 in the 1 MHz mode and 1.45 in the 2 MHz mode:
+A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. In the clean-clone `.ci/run` of this revision, with section 1 extracted, the bench's printout shows that the die needs code 1.44 in the 1 MHz mode and 1.47 in the 2 MHz mode:
 
 | Code | Centre, 1 MHz mode | Centre, 2 MHz mode |
 |---|---|---|
-| 0 | 1.1113 MHz | 2.2290 MHz |
-| 1 | 1.0315 MHz | 2.0663 MHz |
-| 2 | 0.9603 MHz | 1.9241 MHz |
-| 3 | 0.9023 MHz | 1.8066 MHz |
-| 4 | 0.8479 MHz | 1.6984 MHz |
+| 0 | 1.1125 MHz | 2.2323 MHz |
+| 1 | 1.0325 MHz | 2.0689 MHz |
+| 2 | 0.9611 MHz | 1.9263 MHz |
+| 3 | 0.9030 MHz | 1.8084 MHz |
 
-The search picks code 1, whose larger error at 27 °C is +3.32 %. With code 1 held, the centre errors are:
+The search picks code 1, whose larger error at 27 °C is +3.45 %. With code 1 held, the centre errors are:
 
 | Conditions | 1 MHz mode | 2 MHz mode |
 |---|---|---|
-| -40 °C, 1.08 V | +3.59 % | +4.08 % |
-| -40 °C, 1.32 V | +3.62 % | +4.07 % |
-| 85 °C, 1.08 V | +2.28 % | +2.27 % |
-| 85 °C, 1.32 V | +2.33 % | +2.27 % |
+| -40 °C, 1.08 V | +3.71 % | +4.22 % |
+| -40 °C, 1.32 V | +3.70 % | +4.18 % |
+| 85 °C, 1.08 V | +2.39 % | +2.43 % |
+| 85 °C, 1.32 V | +2.42 % | +2.41 % |
 
-Both rows are met, with 0.92 % left in the 2 MHz mode at -40 °C and 1.08 V.
+Both rows are met, with 0.78 % left in the 2 MHz mode at -40 °C and 1.08 V.
 
 Open items are listed in `signoff/pending`, which CI prints.
 
@@ -168,15 +167,15 @@ Each deck prints the temperature and supply that it ran at, and the bench fails 
 
 Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and only waste time before ngspice falls back. On the revision that first drew the section, the schematic ran about five times faster than the extracted section (`signoff sim signoff/pole1.toml section` with and without `--schematic`).
 
-The extracted section at each corner gives these figures in the clean-clone `.ci/run` of this revision, and the same in `signoff sim` of the section bench at each corner:
+The extracted section at each corner gives these figures in the clean-clone `.ci/run` of this revision:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
-| tt | 3 | -0.04 / -0.64 % | -0.04 / -0.64 % |
-| ss_cold | 0 | -15.11 / -15.28 % | +3.38 / +3.46 % |
-| ss_hot | 0 | -19.87 / -20.76 % | -3.35 / -4.43 % |
-| ff_cold | 7 | +26.80 / +27.14 % | +4.41 / +4.28 % |
-| ff_hot | 7 | +19.05 / +17.21 % | -1.30 / -2.76 % |
+| tt | 3 | +0.00 / -0.65 % | +0.00 / -0.65 % |
+| ss_cold | 0 | -15.09 / -15.29 % | +3.40 / +3.42 % |
+| ss_hot | 0 | -19.85 / -20.77 % | -3.31 / -4.43 % |
+| ff_cold | 7 | +26.85 / +27.13 % | +4.44 / +4.30 % |
+| ff_hot | 7 | +19.14 / +17.23 % | -1.24 / -2.77 % |
 
 Section 1 has the largest sum of conductances at its virtual grounds, mostly the 12.5 kΩ input resistor, so its integrators carry the largest error ΣG/(C·ωu), and the weak-inversion input pair's gm falls as the temperature rises. Section 1's OTAs therefore take smaller Miller plates than the other sections' for a higher ωu, with a larger 2 MHz Miller step, and its banks split their main plates so that the two modes share one code. `doc/failures/section-shift-drift.md` gives the attempts and the figures that led there. The cold corners keep less than 1 % of margin.
 
@@ -213,7 +212,9 @@ With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a
 
 The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
 
-`.ci/run` on a clean clone of this revision, on 8 cores, took 40 minutes (2376 s), against an aim of 30 minutes. The filter's spec check took 36 minutes (2130 s), and the section's configuration ran beside it. The extracted section 1 carries 960 devices and 2123 wiring capacitors, so the transient benches are the slowest: in that run a startup corner took 10.0 to 10.8 minutes and the function bench 10.1 minutes of their 30-minute time-out, and the slowest IM3 and response corners 7.7 and 7.4 minutes of their 20, so these benches still use more than a third of their time-outs.
+An operating point of the whole filter takes about 900 Newton iterations at 15 ms each, and about 85 % of that time goes into evaluating the device models (ngspice's `rusage` after one operating point at tt), so the benches save analyses rather than sweep points: halving an AC sweep's 461 points saved about 5 % of a search run. The trim walk therefore settles a typical die, and each of its mismatch samples, on one code. The start-up transients step at 50 ns, which moved their figure at tt by less than 0.01 µV, and the supply transients, whose figure is a 10 µs average of a settled current, step at 50 ns as well.
+
+`.ci/run` on a clean clone of this revision, on 8 cores, took 26.8 minutes (1607 s), within the aim of 30 minutes. The filter's spec check took 24.4 minutes (1466 s), and the section's configuration ran beside it. Every bench finished within a third of its time-out: the slowest runs were the function bench at 7.7 minutes and the start-up corners at up to 4.6 minutes of their 30, and the IM3 and response corners at up to 6.6 and 6.4 minutes of their 20.
 
 ## Repository
 
