@@ -153,7 +153,12 @@ row in this project that covers it.
        layout coupled the two CM loops; the channels now keep them apart,
        the stage-1 CMFB stack runs at twice the current and section 1
        takes larger stage-1 sense plates
-       (``doc/failures/drawn-section-cm-loop.md``).
+       (``doc/failures/drawn-section-cm-loop.md``). In the clean-clone
+       run the drawn section 1 keeps at least 50.9° differential and
+       58.4° common mode, and section 3's differential loop 47.6° at
+       ff_cold, below the 50° aim for a section still to be drawn. A
+       15 µm Miller plate in section 3 gave 51.9° and 50.3° at ff_cold
+       at code 7 (replica alone, ad hoc); its other rows were not run.
      - stability rows at every corner
    * - R6
      - medium
