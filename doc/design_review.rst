@@ -224,6 +224,7 @@ row in this project that covers it.
      - The stage-2 CMFB amplifier's diode load, which gave its loop 16 dB
        of DC gain, became a current mirror (about 50 dB), with a 0.16 µA
        tail and 10 µm Miller plates on the sink gates for the loop's
-       margin; section 2 takes a shorter nulling resistor for its 2 MHz
-       differential margin (``doc/failures/mismatch-integrator-cm.md``).
+       margin (``doc/failures/mismatch-integrator-cm.md``); section 2
+       takes a shorter nulling resistor for its 2 MHz differential margin
+       (``doc/failures/section2-2m-margin.md``).
      - image_rejection_mismatch and output_cm rows

@@ -50,7 +50,7 @@ The table gives the worst figure of each row of `signoff/licpoly.limits.toml` an
 | midcode_centre_1m (own row) | -5 to 5 % | +3.71 % | tt, worst-case resistors | +3.68 % | tt |
 | midcode_centre_2m (own row) | -5 to 5 % | +4.22 % | tt, worst-case resistors | +4.34 % | tt |
 
-Over the 20 fixed-seed mismatch samples at tt, with section 1 extracted, image rejection stays at or above 34.75 dB in the 1 MHz mode and 34.44 dB in the 2 MHz mode. The stage-2 CMFB amplifier drives the sink gates through a current mirror, so each integrator's output common mode stays within 11.1 mV of vdd/2 in every sample (an operating-point deck of the schematic, outside the benches). With its earlier diode load one sample in 20 left an integrator 33 mV off, which the benches' 30 mV check rejected (`doc/failures/mismatch-integrator-cm.md`). The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
+Over the 20 fixed-seed mismatch samples at tt, with section 1 extracted, image rejection stays at or above 34.75 dB in the 1 MHz mode and 34.44 dB in the 2 MHz mode. The stage-2 CMFB amplifier drives the sink gates through a current mirror, so each integrator's output common mode stays within 11.1 mV of vdd/2 in every sample (an operating-point deck of this OTA in the schematic filter at tt over the same 20 samples, run outside the benches). With its earlier diode load one sample in 20 left an integrator 33 mV off, which the benches' 30 mV check rejected (`doc/failures/mismatch-integrator-cm.md`). The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode; the layout and the OTA were changed, and `doc/failures/drawn-section-cm-loop.md` tells how.
 
 The trim search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The centre-frequency errors at the corner itself, with section 1 extracted, from the response bench's printout in the clean-clone `.ci/run` of this revision, are:
 
@@ -115,7 +115,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 
 Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py` with klayout.db and the kit's PCells. The I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge.
 
-Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them. The nets of each common-mode loop (cmo1 and cmsense1, cmo2 and cmsense2) lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop, never beside an output or a net of the other loop, and the sink rows alternate which output lies beside the sink gates' switch net. The two outputs of an OTA carry 363 and 415 fF of wiring and couple to each other by 11 fF. Each virtual ground of an outer bank carries about 30 fF more than its partner, because its spines pass the inner bank.
+Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them. The nets of each common-mode loop (cmo1 and cmsense1, cmo2 and cmsense2) lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop, never beside an output or a net of the other loop, and the sink rows alternate which output lies beside the sink gates' switch net. In the netlist extracted by the clean-clone `.ci/run` of this revision, the two outputs of an OTA carry 363 and 415 fF of wiring and couple to each other by 11 fF, and each virtual ground of an outer bank carries about 30 fF more than its partner, because its spines pass the inner bank.
 
 The devices are matched as follows.
 
@@ -133,12 +133,12 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 |---|---|
 | cell size | 612.6 um x 298.8 um |
 | devices in `build/signoff/pole1/netlists/pole1.spice` | 960 (610 NMOS and 220 PMOS fingers, 80 of them shorted dummies, 102 MIM plates, 28 resistors) and 2127 wiring capacitors |
-| wiring at the section's nets | 122 to 153 fF at each virtual ground, 361 to 413 fF at each integrator output |
-| DRC | no errors, about 30 s |
-| LVS | match, about 10 s |
-| extraction, capacitance only | about 10 s |
+| wiring at the section's nets | 123 to 154 fF at each virtual ground, 363 to 416 fF at each integrator output |
+| DRC | no errors, 42 s |
+| LVS | match, 7 s |
+| extraction, capacitance only | 6 s |
 
-The times come from `signoff run signoff/pole1.toml --only drc,lvs,pex` on a machine that was running other simulations. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
+The times come from the clean-clone `.ci/run` of this revision, in which the filter's configuration ran beside the section's. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
 
 The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it.
 
@@ -212,7 +212,7 @@ With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a
 
 The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
 
-An operating point of the whole filter takes about 900 Newton iterations at 15 ms each, and about 85 % of that time goes into evaluating the device models (ngspice's `rusage` after one operating point at tt), so the benches save analyses rather than sweep points: halving an AC sweep's 461 points saved about 5 % of a search run. The trim walk therefore settles a typical die, and each of its mismatch samples, on one code. The start-up transients step at 50 ns, which moved their figure at tt by less than 0.01 µV, and the supply transients, whose figure is a 10 µs average of a settled current, step at 50 ns as well.
+An operating point of the whole filter takes about 900 Newton iterations at 15 ms each, and about 85 % of that time goes into evaluating the device models (ngspice's `rusage` after one operating point of the extracted filter at tt, in the trim search's deck of the revision before this one, run outside the benches), so the benches save analyses rather than sweep points: halving an AC sweep's 461 points saved about 5 % of that search run. The trim walk therefore settles a typical die, and each of its mismatch samples, on one code. The start-up transients step at 50 ns, which moved their figure at tt by less than 0.01 µV, and the supply transients, whose figure is a 10 µs average of a settled current, step at 50 ns as well.
 
 `.ci/run` on a clean clone of this revision, on 8 cores, took 26.8 minutes (1607 s), within the aim of 30 minutes. The filter's spec check took 24.4 minutes (1466 s), and the section's configuration ran beside it. Every bench finished within a third of its time-out: the slowest runs were the function bench at 7.7 minutes and the start-up corners at up to 4.6 minutes of their 30, and the IM3 and response corners at up to 6.6 and 6.4 minutes of their 20.
 

@@ -58,4 +58,4 @@ The banks keep their loss below the 0.02 budget, and the bias block its vcm, at 
 | ff_cold_slow_passives | 51.6 / 47.9° | 59.9 / 63.6° |
 | ff_hot_slow_passives | 52.3 / 54.3° | 61.4 / 66.3° |
 
-Every loop keeps at least 45° at every crossing: the differential loops 47.9° or more, the lowest being the 2 MHz mode at ff_cold_slow_passives, and the common-mode loops 49.9° or more, the lowest at ss_hot_fast_passives. Section 2's large banks leave its differential loop crossing at the OTA's own fu in the 2 MHz mode. With the default nulling resistor that loop kept 44.5° at code 7 at ff_cold_slow_passives, where it crossed at 82 MHz, so section 2 takes a shorter one, about 10 kΩ (`doc/failures/mismatch-integrator-cm.md`).
+Every loop keeps at least 45° at every crossing: the differential loops 47.9° or more, the lowest being the 2 MHz mode at ff_cold_slow_passives, and the common-mode loops 49.9° or more, the lowest at ss_hot_fast_passives. Section 2's large banks leave its differential loop crossing at the OTA's own fu in the 2 MHz mode. With the default nulling resistor that loop kept 44.5° at code 7 at ff_cold_slow_passives, where it crossed at 82 MHz, so section 2 takes a shorter one, about 10 kΩ (`doc/failures/section2-2m-margin.md`).

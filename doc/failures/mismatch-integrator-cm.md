@@ -29,16 +29,7 @@ The dummy became the diode of a current mirror, and the device on cmo2 its outpu
 - The tail runs at about 0.16 µA (0.6u/2.4u), so the loop crosses near 2 MHz as before.
 - The Miller plates from the outputs to the sink gates grow from 7 to 10 µm, which splits the loop's poles further.
 
-Section 2's differential loop in the 2 MHz mode loses about 0.7 deg to the larger plates, and at ff_cold_slow_passives it was already below 45 deg, because its large banks leave that loop crossing at the OTA's own fu, 82 MHz there. The 10 µm Miller step that section 1 uses brought it to 53.0 deg, but it also lowered section 2's fu in the band, and the clean-clone run of that revision missed mode_scale_bw at ss_hot with 1.8966 against 1.9 (bandwidth_2m -8.38 %). Section 2 therefore keeps the 7 µm step and takes a shorter nulling resistor (null_leg 18 µm, about 10 kohm), which lowers the loop's crossover above the band alone. These are the stability bench's replicas at that crossing, 2 MHz mode, code 7, and the response bench at ss_hot with section 1 extracted, all ad hoc:
-
-| Section 2 | Crossover | Margin | mode_scale_bw at ss_hot |
-|---|---|---|---|
-| 7 µm step, 22.365 µm legs | 82.2 MHz | 43.3 deg | 1.9449 |
-| 8 µm step | 75.7 MHz | 46.6 deg | 1.9303 |
-| 9 µm step | 69.5 MHz | 49.8 deg | 1.9138 |
-| 10 µm step | 63.5 MHz | 53.0 deg | 1.8966 |
-| 7 µm step, 27 µm legs | 87.9 MHz | 36.3 deg | |
-| 7 µm step, 18 µm legs | 74.0 MHz | 50.7 deg | 1.9437 |
+The larger plates cost section 2's differential loop in the 2 MHz mode about 0.7 deg, which `section2-2m-margin.md` takes up.
 
 ## Result
 
