@@ -111,7 +111,7 @@ def predict_code(measured):
 
         # Fit the reciprocal, or scale it by the design step
         if len(codes) == 1:
-            slope = reciprocal[0] * STEP_FRACTION / (1 + STEP_FRACTION * (codes[0] - NOMINAL_CODE))
+            slope = reciprocal[0] * STEP_FRACTION / _bank(codes[0])
             offset = reciprocal[0] - slope * codes[0]
         else:
             slope, offset = _line(codes, reciprocal)
@@ -129,12 +129,11 @@ def guard_pct(code):
     code 3. The guard is GUARD_SHARE of the smaller bound of the code's
     neighbours.
     """
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
-        raise TrimError(f"code must be an integer from 0 to {CODES - 1}, got {code!r}")
+    code = _code(code)
     bounds = []
     for neighbour in (code - 1, code + 1):
         if 0 <= neighbour < CODES:
-            ratio = (1 + STEP_FRACTION * (code - NOMINAL_CODE)) / (1 + STEP_FRACTION * (neighbour - NOMINAL_CODE))
+            ratio = _bank(code) / _bank(neighbour)
             bounds.append(100.0 * abs(1 - ratio) / (1 + ratio))
     return GUARD_SHARE * min(bounds)
 
@@ -226,13 +225,23 @@ def needed_code(measured):
     return needs
 
 
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise TrimError(f"code must be an integer from 0 to {CODES - 1}, got {code!r}")
+    return code
+
+
+def _bank(code):
+    # Bank capacitance at a code, relative to the nominal code's
+    return 1 + STEP_FRACTION * (code - NOMINAL_CODE)
+
+
 def _measured(measured):
     if not hasattr(measured, "items"):
         raise TrimError("measured must map codes to (centre_1m, centre_2m)")
     checked = {}
     for code, centres in measured.items():
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
-            raise TrimError(f"code must be an integer from 0 to {CODES - 1}, got {code!r}")
+        _code(code)
         try:
             centre_1m, centre_2m = centres
         except (TypeError, ValueError) as error:

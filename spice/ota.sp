@@ -28,7 +28,7 @@ xmnbias_diode nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ five tail units,
 xmcm2_tail cm2tail ibias vdd vdd sg13_lv_pmos w=0.6u l=2.4u $ about 0.16 uA, sets the CM loop's crossover near 2 MHz
 xmcm2_sense cm2mirror cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ wide and long for weak inversion near vdd/2
 xmcm2_ref cmo2 vcm cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ matched to the sense device
-xmcm2_diode cm2mirror cm2mirror vss vss sg13_lv_nmos w=1u l=2u $ one sink unit
+xmcm2_diode cm2mirror cm2mirror vss vss sg13_lv_nmos w=1u l=2u $ mirror load, long for a small offset at 0.08 uA
 xmcm2_mirror cmo2 cm2mirror vss vss sg13_lv_nmos w=1u l=2u $ matched to the diode
 
 * sense output common mode
@@ -164,12 +164,12 @@ xccm2_n cmg2 outn cap_cmim w=10u l=10u $ matched to the p side
 
 * Miller compensation with nulling resistor
 * Section 3 drives the 2 pF sampling load through 1 kohm and takes longer legs
-* (null_leg) for a lower zero. Section 2 takes shorter legs, about 10 kohm,
-* because its large banks leave its loop crossing at the OTA's own fu in the
-* 2 MHz mode, where a 12 kohm resistor left 43 deg at ff_cold_slow_passives, and a
-* larger Miller step would narrow the 2 MHz band at ss_hot. Section 1, whose 12.5 kohm input gives its
-* integrators the largest sigma G/(C wu), takes smaller plates (miller_side) for
-* a higher fu, so that its centre drifts less with the pair's gm over temperature.
+* (null_leg) for a lower zero. Section 2, whose large banks leave its loop
+* crossing at the OTA's own fu in the 2 MHz mode, takes shorter legs for a lower
+* crossover, because a larger Miller step would narrow its band at ss_hot.
+* Section 1, whose 12.5 kohm input gives its integrators the largest
+* sigma G/(C wu), takes smaller plates (miller_side) for a higher fu, so that its
+* centre drifts less with the pair's gm over temperature.
 xrnull_p outp millerp vss rppd w=1u l={null_leg} b=1 $ about 12 kohm in two legs, a left-half-plane zero near the second pole
 xrnull_n outn millern vss rppd w=1u l={null_leg} b=1 $ matched to the p side
 xcmiller_p firstp millerp cap_cmim w={miller_side} l={miller_side} $ 0.29 pF at 14 um sets fu near 25 MHz with the replica load

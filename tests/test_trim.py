@@ -121,8 +121,8 @@ def test_no_neighbour_beats_a_code_inside_its_guard(code):
     for step in (0.06, 0.045):
         for sign in (-1, 1):
             error = sign * 0.99 * trim.guard_pct(code) / 100
-            table = {k: (1e6 * (1 + error) * (1 + step * (code - 3)) / (1 + step * (k - 3)),
-                         2e6 * (1 + error) * (1 + step * (code - 3)) / (1 + step * (k - 3))) for k in range(8)}
+            scale = {k: (1 + error) * (1 + step * (code - 3)) / (1 + step * (k - 3)) for k in range(8)}
+            table = {k: (1e6 * scale[k], 2e6 * scale[k]) for k in range(8)}
             assert full_choice(table).code == code, f"step {step}, error {100 * error:+.2f} %"
 
 
