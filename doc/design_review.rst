@@ -212,8 +212,9 @@ row in this project that covers it.
        shorter IM3 record; no figure at tt moved by more than 0.007 dB.
        With section 1 extracted that left CI at 40 minutes, so the walk
        now stops at a code that no neighbour can beat, and the start-up
-       and supply transients step at 50 ns. CI takes 26.8 minutes, and
-       every bench finishes within a third of its time-out.
+       and supply transients step at 50 ns. CI takes 27 minutes. The IM3
+       bench took 6.6 and 7.0 minutes of its 20 in two clean-clone runs,
+       about a third, and every other bench stays within a third.
      - CI wall time in each closing note
    * - R12
      - medium

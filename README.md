@@ -214,7 +214,7 @@ The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps 
 
 An operating point of the whole filter takes about 900 Newton iterations at 15 ms each, and about 85 % of that time goes into evaluating the device models (ngspice's `rusage` after one operating point of the extracted filter at tt, in the trim search's deck of the revision before this one, run outside the benches), so the benches save analyses rather than sweep points: halving an AC sweep's 461 points saved about 5 % of that search run. The trim walk therefore settles a typical die, and each of its mismatch samples, on one code. The start-up transients step at 50 ns, which moved their figure at tt by less than 0.01 µV, and the supply transients, whose figure is a 10 µs average of a settled current, step at 50 ns as well.
 
-`.ci/run` on a clean clone of this revision, on 8 cores, took 26.8 minutes (1607 s), within the aim of 30 minutes. The filter's spec check took 24.4 minutes (1466 s), and the section's configuration ran beside it. Every bench finished within a third of its time-out: the slowest runs were the function bench at 7.7 minutes and the start-up corners at up to 4.6 minutes of their 30, and the IM3 and response corners at up to 6.6 and 6.4 minutes of their 20.
+`.ci/run` on a clean clone of this revision, on 8 cores, took 27.1 minutes (1624 s), within the aim of 30 minutes. The filter's spec check took 24.8 minutes (1488 s), and the section's configuration ran beside it. The slowest runs were the function bench at 9.6 minutes and the start-up corners at up to 5.8 minutes of their 30, and the response corners at up to 5.7 minutes of their 20. The slowest IM3 corner took 7.0 minutes of its 20, more than a third; in the clean-clone run of commit cbcb8e0, with the same circuits, it took 6.6 minutes, so that bench sits at about a third of its time-out.
 
 ## Repository
 
