@@ -3,6 +3,7 @@
 CORNER ?= tt
 CONFIG = signoff/licpoly.toml
 PYTHON = .venv/bin/python
+GDS = build/gds/pole1.gds
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 ROW_BENCHES = response noise im3 supply startup function stability
 CROSSED_CORNERS = ss_cold_high ss_hot_high ff_cold_low ff_hot_low ss_cold_fast_passives ss_hot_fast_passives \
@@ -56,15 +57,14 @@ signoff: $(PYTHON) layout
 check: test signoff
 
 # Run every row bench at one corner and print the table of its rows
-typical: $(PYTHON)
+# The benches run side by side, so the target takes about as long as its slowest bench.
+JOBS ?= $(shell nproc)
+typical: $(PYTHON) $(GDS)
 	@mkdir -p build
-	@for bench in $(ROW_BENCHES); do \
-		echo "running $$bench at $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 > build/typical_$$bench.log 2>&1 \
-			|| { cat build/typical_$$bench.log; exit 1; }; \
-	done
-	@head -2 build/signoff/licpoly.sim.response/spec/table.md
-	@for bench in $(ROW_BENCHES); do tail -n +3 build/signoff/licpoly.sim.$$bench/spec/table.md; done
+	@echo "running $(ROW_BENCHES) at $(CORNER) on $(JOBS) cores, log in build/typical.log"
+	signoff sim $(CONFIG) $(ROW_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/signoff/typical \
+		> build/typical.log 2>&1 || { cat build/typical.log; exit 1; }
+	@cat build/signoff/typical/spec/table.md
 
 # Run the block benches at one corner
 ota: $(PYTHON)
@@ -80,7 +80,7 @@ bias: $(PYTHON)
 # Each run's summary lands in build/crossed/BENCH.CORNER.log and its whole ngspice log,
 # with every figure, in BENCH.CORNER.run.log. Every run goes ahead, and the target fails
 # at the end if any run failed.
-crossed: $(PYTHON)
+crossed: $(PYTHON) $(GDS)
 	@mkdir -p build/crossed
 	@status=0; \
 	for corner in $(CROSSED_CORNERS); do \
@@ -95,18 +95,26 @@ crossed: $(PYTHON)
 	exit $$status
 
 # Draw section 1 and check it
-layout:
-	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/pole1.py build/gds/pole1.gds
+# The layout target always draws, as the layout fault's build needs. Targets that
+# simulate section 1 depend on the GDS itself, which is drawn when it is missing or
+# older than the script or a schematic that the script reads.
+DRAW = @test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }; \
+	echo "drawing section 1 into $(GDS)"; $(KLAYOUT_PYTHON) layout/pole1.py $(GDS)
 
-layout-plot: layout
+layout:
+	$(DRAW)
+
+$(GDS): layout/pole1.py spice/pole1.sp spice/ota.sp spice/capbank.sp
+	$(DRAW)
+
+layout-plot: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot_pole1.py
 
-layout-check: layout
+layout-check: $(GDS)
 	signoff run signoff/pole1.toml --only drc,lvs,pex
 
 # Run the section bench on the extracted section 1 at one corner
-section: layout $(PYTHON)
+section: $(PYTHON) $(GDS)
 	signoff sim signoff/pole1.toml section --corner $(CORNER)
 
 clean:
