@@ -10,12 +10,12 @@ CROSSED_CORNERS = ss_cold_high ss_hot_high ff_cold_low ff_hot_low ss_cold_fast_p
 	ff_cold_slow_passives ff_hot_slow_passives
 CROSSED_BENCHES = bias_block capbank_block ota_block stability
 
-# Add the mid-code die, whose rows hold at the typical corner alone
+# Add the mid-code die and the model, whose rows hold at the typical corner alone
 ifeq ($(CORNER),tt)
-ROW_BENCHES += midcode
+ROW_BENCHES += midcode model
 endif
 
-.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check section clean
+.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check section datasheet clean
 
 # Create the Python environment
 setup: $(PYTHON)
@@ -116,6 +116,11 @@ layout-check: $(GDS)
 # Run the section bench on the extracted section 1 at one corner
 section: $(PYTHON) $(GDS)
 	signoff sim signoff/pole1.toml section --corner $(CORNER)
+
+# Write doc/datasheet.md and its plots from the last sign-off runs
+# It reads build/signoff/licpoly and build/signoff/pole1, and fails when a part is missing.
+datasheet: $(PYTHON)
+	$(PYTHON) -m licpoly.datasheet
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ bdifferential differential 0 v=max(max(max(abs(v(xdut.x1ip)-v(xdut.x1in)), abs(v
 
 .control
 set num_threads=1
-save v(common) v(differential) v(vdd) v(temperature)
+save v(common) v(differential) v(vdd) v(temperature) i(vsupply)
 
 * Start each mode from rest (1), from 0 V (2) and from vdd (3)
 * The figure is the largest common-mode error over the last 5 us, so a
@@ -67,6 +67,19 @@ foreach m 0 1
       let score = 1000
     end
     echo "start case $case mode $m: common mode error $&common_end V, differential $&differential_end V"
+
+    * Report the settled supply current of the start from rest
+    * No row reads it. It gives the datasheet the current at every corner, which the
+    * supply bench measures at the typical corner alone.
+    if $case = 1
+      meas tran supply_end avg i(vsupply) from=35u to=40u
+      let idle_current = -1e6*supply_end
+      if $m = 0
+        echo "idle_current_1m_ua = $&idle_current"
+      else
+        echo "idle_current_2m_ua = $&idle_current"
+      end
+    end
     if score > $worst
       set worst = "$&score"
     end

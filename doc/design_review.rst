@@ -6,9 +6,11 @@ hand and numpy calculation with no circuit simulated (DR1 to DR11), and the
 cases found in a second reading of the plan and the specification (R1 to
 R4) and in a reading of the first transistor-level circuit, each shown by a
 single-corner simulation of the schematic (R5 to R11), and the case found
-in the mismatch samples of the drawn section's sign-off (R12). Each row names the
-failing case, its severity, the fix in the design and the test or sign-off
-row in this project that covers it.
+in the mismatch samples of the drawn section's sign-off (R12). R13 to R15
+were found by reading the landing that drew section 1 and running it from a
+clean clone, as a new user would. Each row names the failing case, its
+severity, the fix in the design and the test or sign-off row in this project
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +231,35 @@ row in this project that covers it.
        takes a shorter nulling resistor for its 2 MHz differential margin
        (``doc/failures/section2-2m-margin.md``).
      - image_rejection_mismatch and output_cm rows
+   * - R13
+     - high
+     - A fresh clone's ``make typical``, the README's main command, stopped
+       at the response bench with "layout of pole1: there is no file
+       build/gds/pole1.gds", because the target did not draw section 1
+       first.
+     - ``typical``, ``section``, ``crossed``, ``layout-check`` and
+       ``layout-plot`` depend on the file ``build/gds/pole1.gds``, which is
+       drawn when it is missing or older than ``layout/pole1.py`` or the
+       schematics that it reads. ``make typical`` runs its benches side by
+       side in one ``signoff sim -j``.
+     - ``tests/test_make.py`` dry-runs ``typical``, ``section``,
+       ``crossed`` and ``layout-check`` in a copy of the sources without
+       ``build/`` and checks that the draw comes before the first
+       simulation
+   * - R14
+     - low
+     - The README (27 kB) carried the trim walk's proof, the operating-point
+       costs, the stability method and the layout's track rules, so the
+       ports and the main commands were hard to find.
+     - The README became a short user guide with the ports, the results,
+       the tools and the commands. The rest moved, unchanged in substance, into
+       ``doc/design.md``, ``doc/trim.md``, ``doc/benches.md``,
+       ``doc/layout.md`` and ``doc/repository.md``.
+     - reading
+   * - R15
+     - medium, for later layout
+     - Devices fill about 10 % of section 1's area, because each row of
+       single-finger devices has its own Metal3 channel. Drawn the same way,
+       the whole filter would be near 0.6 mm² against the plan's 0.25 mm².
+     - None now. It binds when more of the filter is drawn.
+     - the cell size in the pole1 sign-off (``doc/layout.md``)

@@ -211,3 +211,28 @@ def _finite(value, name):
     if not math.isfinite(number):
         raise ValueError(f"{name} must be finite, got {value!r}")
     return number
+
+
+MISMATCH_SECTION = re.compile(r"^(\s*\.lib\s+\S*(cornerMOSlv|cornerRES|cornerCAP)\.lib\s+)([a-z]+_[a-z]+)(_mismatch)?(\s*)$",
+                              re.IGNORECASE)
+
+
+def switch_to_mismatch(source_text):
+    """Return a copy of a sign-off header whose low-voltage MOS, resistor and capacitor sections draw mismatch.
+
+    The seed line stays, so the draw repeats from run to run.
+    """
+    lines = source_text.splitlines(keepends=True)
+    found = set()
+    for index, line in enumerate(lines):
+        body = line.rstrip("\r\n")
+        match = MISMATCH_SECTION.match(body)
+        if match:
+            lines[index] = f"{match.group(1)}{match.group(3)}_mismatch{match.group(5)}{line[len(body):]}"
+            found.add(match.group(2).lower())
+    missing = {"cornermoslv", "cornerres", "cornercap"} - found
+    if missing:
+        raise SimulationError(f"header holds no section of {', '.join(sorted(missing))}")
+    if not re.search(r"^\s*\.option\b.*\bseed\s*=", source_text, re.MULTILINE | re.IGNORECASE):
+        raise SimulationError("header sets no seed, so its mismatch draw would not repeat")
+    return "".join(lines)

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from licpoly import measure, ngspice, rawfile, trim
+from licpoly import measure, model, ngspice, rawfile, trim
+from licpoly.model import Response
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -18,6 +19,7 @@ MODES = (0, 1)
 CODES = range(8)
 NOMINAL_CODE = trim.NOMINAL_CODE
 IF_HZ = {0: 1.0e6, 1: 2.0e6}
+NOISE_BAND_HZ = (0.5e6, 1.5e6)
 CM_LIMIT_V = 0.030
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -44,21 +46,9 @@ def run_bench(name, main):
     try:
         main()
     except (BenchError, ngspice.SimulationError, rawfile.RawFileError,
-            measure.MeasurementError, trim.TrimError) as error:
+            measure.MeasurementError, trim.TrimError, model.ModelError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-
-
-@dataclass
-class Response:
-    freq: np.ndarray
-    h_ii: np.ndarray
-    h_iq: np.ndarray
-    h_qi: np.ndarray
-    h_qq: np.ndarray
-
-    def passband(self):
-        return measure.passband(self.freq, measure.plus_if_gain(self.h_ii, self.h_iq))
 
 
 @dataclass
@@ -289,3 +279,25 @@ def measure_corner(corner, code, say=report):
     else:
         nominal = {mode: plus_if_passband(folder / f"response_m{mode}_nominal.raw") for mode in MODES}
     return responses, nominal
+
+
+def measure_noise(corner, code):
+    """Run .noise and the two gain sweeps at the corner in the 1 MHz mode.
+
+    Returns the input-referred noise per branch in Vrms over the noise band,
+    and the folder that holds the runs.
+    """
+    outputs = ("noise_i.raw", "noise_gain_i.raw", "noise_gain_q.raw")
+    folder = run_at_corner(corner, "noise.sp", "noise", code, outputs, modes=(0,))
+
+    # Refer the I output's noise to one input branch
+    density = single_plot(folder / "noise_i.raw")
+    from_i = single_plot(folder / "noise_gain_i.raw")
+    from_q = single_plot(folder / "noise_gain_q.raw")
+    freq = np.real(from_i.scale)
+    if not (np.allclose(freq, np.real(density.scale)) and np.allclose(freq, np.real(from_q.scale))):
+        raise BenchError("noise and gain sweeps differ")
+    h_ii = from_i["v(outip)"] - from_i["v(outin)"]
+    h_iq = from_q["v(outip)"] - from_q["v(outin)"]
+    noise = measure.referred_noise(freq, np.real(density["onoise_spectrum"]), h_ii, h_iq, *NOISE_BAND_HZ)
+    return noise, folder

@@ -155,6 +155,25 @@ def test_resistor_switch_rejects_bad_input(source, corner, message):
         ngspice.switch_resistor_corner(source, corner)
 
 
+def test_mismatch_switch_draws_mos_resistors_and_capacitors():
+    source = (CASES / "signoff_header.spi").read_text()
+    switched = ngspice.switch_to_mismatch(source)
+    changed = [(old, new) for old, new in zip(source.splitlines(), switched.splitlines()) if old != new]
+    print(changed)
+    assert changed == [(".lib cornerRES.lib res_wcs", ".lib cornerRES.lib res_wcs_mismatch"),
+                       (".lib cornerCAP.lib cap_wcs", ".lib cornerCAP.lib cap_wcs_mismatch")]
+    assert ngspice.switch_to_mismatch(switched) == switched
+
+
+@pytest.mark.parametrize("source, message", [
+    (".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.option seed=1\n", "cornercap"),
+    (".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n", "no seed"),
+])
+def test_mismatch_switch_rejects_bad_headers(source, message):
+    with pytest.raises(SimulationError, match=message):
+        ngspice.switch_to_mismatch(source)
+
+
 # Run conditions
 
 def run_at(tmp_path, temp, vdd):

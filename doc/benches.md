@@ -1,0 +1,43 @@
+# Benches
+
+Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behind 1 kΩ on each side, and loads each output with a 2 pF cap_cmim and 50 fF of wire. The bias current comes from a 10 µA source from vdd, and the mode and trim pins are driven through 1 kΩ from static levels.
+
+| Bench | Kind | What it measures |
+|---|---|---|
+| response | command, `benches/response.py` | trim search at 27 °C and 1.2 V, then both modes at the corner: image rejection, swapped image rejection, centre and bandwidth errors, mode ratios |
+| noise | command, `benches/noise.py` | input-referred noise per branch, 0.5 to 1.5 MHz, 1 MHz mode |
+| im3 | command, `benches/im3.py` | IM3 of two quadrature tones set to 200 mVpp at the output, 1 MHz mode |
+| midcode | command, `benches/midcode.py` | a die midway between two codes, typical corner with worst-case resistors: trim search at 27 °C and 1.2 V, then the largest centre error of each mode at -40 and 85 °C and 1.08 and 1.32 V |
+| supply | deck, `benches/supply.sp` | supply current in each mode from a transient, typical corner |
+| startup | deck, `benches/startup.sp` | worst common-mode error of all six integrators and the outputs after start from rest, from 0 V and from vdd, and beside it the settled supply current of the start from rest, which the datasheet gives for every corner |
+| function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
+| stability | command, `benches/stability.py` | lowest phase margin of the differential and common-mode loops in integrator replicas, section 1's built from its extracted OTA |
+| model | command, `benches/model.py` | trim search, the filter's response and noise on transistors, then the block runs that build the model, the model's figures beside the transistors' and its image-rejection yield over 1000 mismatch draws, typical corner |
+
+The trim search and the midcode die are described in [Trim](trim.md), the section bench of the drawn section 1 in [Layout of section 1](layout.md#section-bench), and the model bench in [Model](model.md).
+
+## Measurements
+
+Image rejection is computed at the I and at the Q output, and the lower value is reported. The swapped figure comes from the same four transfer functions with the inputs exchanged, so in this linear analysis it equals the image rejection by construction. Every command bench fails its run when its deck ran at another temperature or supply than its corner, or when any of the six integrators or the outputs sits more than 30 mV from vdd/2 after the operating point.
+
+The noise figure includes the rppd resistors' thermal noise, which `tests/test_kit_noise.py` checks against 4kTR for one resistor.
+
+## Stability
+
+The stability bench places each OTA in a replica of its integrator: the section's own two capacitor banks at codes 0 and 7 in both modes, the resistors at its virtual grounds and outputs, and the wire loads (for section 1 the extracted wiring between its blocks, 150 fF at each virtual ground and 350 fF at each output, for sections 2 and 3 the 20 fF and 40 fF estimates).
+
+Section 1's OTA in its replica is `ota_drawn`, which `licpoly/drawn.py` cuts out of the extracted pole1 that signoff hands over. The cut holds OTA I's devices and every wiring capacitor that touches one of its own nets, with a capacitor's far end on another block's net taken to vss. The drawn OTA joins each CMFB output to the gates it drives, so the cut moves the gate-side devices, which it knows from the schematic by their other nets, back onto cmg1 and cmg2. With `--schematic` the replica wraps the schematic OTA with section 1's parameters.
+
+Two real bias and mirror chains with their 10 µA references bias the nine OTAs and give vcm. Each differential loop is cut at the OTA's inputs and each CMFB loop between the CMFB output and the gates it drives, by a series voltage source and a shunt current source at the same point, and the loop gain follows from one sweep with each (Middlebrook's double injection), so the loading on both sides of the cut counts.
+
+## Run time
+
+Every analysis in ngspice takes its operating point afresh, and the benches take every operating point from a 10 µs transient, because Newton iteration fails on the whole filter. That transient costs much more than an AC sweep of 461 points. The run time of a command bench is therefore set by the number of analyses it runs, and the decks keep that number low.
+
+With `option keepopinfo` ngspice keeps the operating point of each AC sweep as a plot of its own, so each deck checks the common modes and reads the temperature and supply from the point of its first sweep in each mode, and runs no `op` of its own. When the response bench's corner runs at the search's own temperature, supply and header, as the typical corner and its mismatch samples do, its search sweeps the nominal code with I alone and Q alone, as the response deck does. If the search then chooses the nominal code, the bench takes its figures from those sweeps and runs no deck of its own. Elsewhere the response deck sweeps the nominal code again only when the search chose another code.
+
+The IM3 bench takes its tone gains from one AC sweep at the two tones and keeps one common period of 10 µs after 10 µs of settling, at a 5 ns step. A deck that calls `reset` sets `optran` again after it, because `reset` forgets it and the operating point would then first run through Newton iteration, gmin stepping and source stepping.
+
+An operating point of the whole filter takes about 900 Newton iterations at 15 ms each, and about 85 % of that time goes into evaluating the device models (ngspice's `rusage` after one operating point of the extracted filter at tt, in the trim search's deck of the revision before this one, run outside the benches). The benches therefore save analyses rather than sweep points, because halving an AC sweep's 461 points saved about 5 % of that search run. The trim walk settles a typical die, and each of its mismatch samples, on one code. The start-up transients step at 50 ns, which moved their figure at tt by less than 0.01 µV, and the supply transients, whose figure is a 10 µs average of a settled current, step at 50 ns as well.
+
+`.ci/run` on a clean clone of this revision, on 8 cores, took 27.1 minutes (1624 s), within the aim of 30 minutes. The filter's spec check took 24.8 minutes (1488 s), and the section's configuration ran beside it. The slowest runs were the function bench at 9.6 minutes and the start-up corners at up to 5.8 minutes of their 30, and the response corners at up to 5.7 minutes of their 20. The slowest IM3 corner took 7.0 minutes of its 20, more than a third. In the clean-clone run of commit cbcb8e0, with the same circuits, it took 6.6 minutes, so that bench sits at about a third of its time-out.

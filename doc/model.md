@@ -1,0 +1,80 @@
+# Filter model
+
+The model in `licpoly/model.py` describes licpoly's errors and noise with the filter's own equations, so that you can study what the transistor benches are too slow for: the image-rejection yield over 1000 mismatch draws, and the effect of any single element. It is numpy code, and it is built from block simulations at the corner under study, never from the whole filter's netlist or response.
+
+## Equations
+
+The model writes the nodal equations Y(s)·V = J of the whole differential filter at each frequency, with the p and n side of every path as nodes of their own, and solves them with numpy. The elements and their wiring follow `spice/licpoly.sp` and the three sections.
+
+| Element | In the equations |
+|---|---|
+| source, input, ladder, coupling and isolation resistors | a conductance each, with the design's value times the unit rppd's ratio at the corner (the 1 kΩ source resistors of the mixer-TIA stand-in stay 1 kΩ) |
+| capacitor bank | C in series with the lead and switch resistance between virtual ground and output, and the bank's own shunt capacitance at the virtual ground |
+| OTA | the rows of its two outputs become (Vop − Von)/A(s) − (Vip − Vin) = 0 and Vop + Von = 0, because the CMFB holds the output common mode at AC ground |
+| virtual ground | the OTA's input capacitance, the bank's shunt and the wiring (section 1 extracted, sections 2 and 3 the schematic's 20 fF estimate) |
+| output | the isolation resistor into 2 pF of sampling capacitance and 50 fF of wire |
+
+Each OTA is A(s) = A0/((1 + s/p1)(1 + s/p2)). A0 is the open-loop gain at 1 kHz, and 1/A is fitted by least squares as 1/A0 + b·s + c·s² over two octaves either side of the mode's IF, which gives p1 and p2. A fit at the unity-gain crossing missed the gain at the IF by up to a quarter, because the nulling zero and the output stage bend the response well above the band. The fitted unity-gain frequency is that of the fitted A(s), not the crossing of the simulated sweep.
+
+From the four transfer functions the model takes what the benches take: image rejection at the I and at the Q output, of which the lower counts, and the centre and bandwidth from the −3 dB edges of the +IF response. Noise is 4kT/R across every resistor plus each OTA's input noise density in series with its input. An adjoint solve gives every source's transfer to the I output, and the density is referred per branch, over |H_II|² + |H_IQ|², and integrated from 0.5 to 1.5 MHz, as the noise bench does.
+
+With ideal OTAs and the prototype's values (C_k = g_k/(ω_c·R), RIF_k = 1/(ω_IF·C_k)) the model gives the third-order Butterworth response centred at the IF, with a bandwidth equal to the IF and 36.1 dB of image rejection. `tests/test_model.py` checks this and the imbalance cases below.
+
+| Q path's input resistance 5 % high | Image rejection at I | Image rejection at Q |
+|---|---|---|
+| source and input resistor together | 33.3 dB | 29.2 dB |
+| input resistor alone | 33.9 dB | 29.6 dB |
+
+## Block simulations
+
+The command bench `model` (`benches/model.py`) runs at the typical corner. It finds the trim code with the same trim search as the response bench, and then simulates these blocks through the corner's header and netlist.
+
+| Deck | What it gives the model |
+|---|---|
+| `benches/model_blocks.sp` | each section's OTA in its integrator's load in both modes (its own banks at the trimmed code into its virtual-ground network, its output resistors and wire), from which A(s), the input capacitance and, in the 1 MHz mode, the input noise density are read; each section's bank alone at the trimmed code; one 100 kΩ ladder rppd |
+| `benches/model_mismatch.sp` | the same units with the kit's mismatch models (the header's MOS, resistor and capacitor sections switched to their mismatch variants, seed kept): 48 resistors of each geometry, 16 banks of each section in each mode, and 24 copies of section 2's OTA, each biased from its own output of the real mirror chain |
+
+Section 1's OTA is `ota_drawn`, cut from the extracted pole1 as the stability bench cuts it, and the wiring at section 1's virtual grounds is the sum of the extracted capacitors on each net. The OTAs run open loop with their inputs at vdd/2 and draw no mismatch, so their outputs stay balanced, and the bench fails if any sits more than 30 mV from vdd/2 at the operating point. The mismatch copies run as inverting stages of gain −1 through 1 MΩ, which holds them against their offsets, and their gain is read at their own pins.
+
+## Mismatch and yield
+
+Every resistor, bank and OTA of the filter takes its own draw, with the relative sigma that the mismatch run gives for its kind. The sigma of a bank is the largest of the six banks' (three sections, two modes), and an OTA's draw scales its whole A(s) by the larger of the gain's and the unity-gain frequency's sigma, which is pessimistic. The yield is the share of 1000 draws, from a fixed seed, whose lower image rejection of the two outputs at the IF reaches 30 dB. The code stays the one trimmed at typical.
+
+## Results
+
+These figures come from `signoff sim signoff/licpoly.toml model --corner tt` on this revision, with section 1 extracted. The transistor column is the filter simulated in the same run.
+
+| Figure | Model | Transistors |
+|---|---|---|
+| image rejection, 1 MHz mode | 35.85 dB | 36.05 dB |
+| image rejection, 2 MHz mode | 36.19 dB | 36.39 dB |
+| centre, 1 MHz mode | 0.9834 MHz | 0.9961 MHz |
+| centre, 2 MHz mode | 1.9822 MHz | 1.9918 MHz |
+| bandwidth, 1 MHz mode | 0.9818 MHz | 1.0015 MHz |
+| bandwidth, 2 MHz mode | 1.9903 MHz | 1.9976 MHz |
+| input-referred noise, 1 MHz mode | 67.7 µVrms | 67.0 µVrms |
+
+The row model_agreement, the model's image rejection against the transistors' in the 2 MHz mode, is 0.20 dB against its limit of 3 dB. The model's centre sits 1.3 % low in the 1 MHz mode and 0.5 % low in the 2 MHz mode.
+
+| Sigma of one element (mismatch run, tt) | Value |
+|---|---|
+| ladder rppd, 100 kΩ | 0.100 % |
+| input rppd, 11.5 kΩ | 0.250 % |
+| coupling rppd, 25 and 50 kΩ | 0.135 to 0.178 % |
+| isolation rppd, 1 kΩ | 0.997 % |
+| capacitor bank | 0.047 % |
+| OTA gain and unity-gain frequency | 6.3 % and 5.3 % |
+
+| Yield over 1000 draws | 1 MHz mode | 2 MHz mode |
+|---|---|---|
+| draws at or above 30 dB | 100 % | 100 % |
+| lowest image rejection | 33.02 dB | 31.03 dB |
+| median image rejection | 35.40 dB | 35.60 dB |
+
+## Planted fault
+
+`tests/faults/q_coupling_length.patch` gives section 2's Q-into-I coupling resistor xrifqn section 3's length, 50 kΩ in place of 25 kΩ, as if the line had been copied from `spice/pole3.sp`. The transistors see it and the model, which reads the design's own resistor table, does not, so model_agreement must fail. signoff/licpoly.toml lists it as a fault of that row.
+
+## What the model leaves out
+
+The OTAs are voltage sources with no output impedance, and their common mode is ideal. The resistor heads are not modelled apart from the unit rppd's ratio, and the coupling between nets in section 1's layout is taken to ground. The block noise run counts the load network's resistors into each OTA's input noise, a small overlap with the resistors that the model adds itself.

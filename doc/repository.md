@@ -1,0 +1,13 @@
+# Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file: `ota.sp`, `capbank.sp`, `bias.sp`, `modebias.sp`, the sections `pole1.sp` to `pole3.sp` and the top `licpoly.sp` |
+| `benches/` | ngspice decks and the scripts of the command benches |
+| `licpoly/` | raw-file reader, measurements, trim search, response sweep, the section bench's steps, the filter model and its block readers, and the datasheet generator |
+| `layout/` | `pole1.py`, which draws section 1, and `plot_pole1.py`, which draws its picture |
+| `signoff/` | `licpoly.toml`, `pole1.toml`, the locked `licpoly.limits.toml` and `pole1.limits.toml`, and `pending` |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the user documents, the review table, the notes on design failures and the layout picture |
+
+Everything under `build/` is made by the make targets and is not committed (the GDS, the run folders, the extracted netlists and the logs).

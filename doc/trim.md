@@ -1,0 +1,47 @@
+# Trim
+
+The chip holds a single static trim word (trim2 to trim0), so the trim search chooses the one code that minimises the larger centre-frequency error of the two modes, and every row of both modes uses that code. The search picks one code for each process corner at 27 °C and 1.2 V, and the code is held over supply and temperature. The response bench prints the untrimmed error, at the nominal code 3, beside the figures.
+
+## Codes at the sign-off corners
+
+The centre-frequency errors at the corner itself, with section 1 extracted, from the response bench's printout in the clean-clone `.ci/run` of this revision, are:
+
+| Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
+|---|---|---|---|
+| tt | 3 | -0.39 / -0.41 % | -0.39 / -0.41 % |
+| ss_cold | 0 | -17.89 / -17.74 % | +1.35 / +1.80 % |
+| ss_hot | 0 | -18.87 / -18.97 % | +0.09 / +0.39 % |
+| ff_cold | 7 | +24.04 / +24.25 % | -0.67 / -0.63 % |
+| ff_hot | 7 | +22.53 / +22.25 % | -1.93 / -2.20 % |
+
+The untrimmed error is that of the nominal code 3.
+
+## Trim search
+
+The search walks from the nominal code instead of sweeping all eight, and its first run sweeps the nominal code alone. A neighbouring code moves the centre by the ratio r of the two banks, so it can only do better when the larger error of the two modes exceeds |1 - r| / (1 + r), 2.9 % at code 3. When both errors of the best code swept lie within 70 % of that bound (2.04 % at code 3), the walk stops there, and a bank whose step is a quarter smaller than the design's still cannot hide a better code.
+
+Otherwise the reciprocal of the centre frequency is nearly linear in the code, so a straight line through the codes swept predicts the best one, and the next run sweeps the predicted code and its two neighbours where they are new. A line through one code takes its slope from the design step, 6 % of the bank at code 3. The walk then stops once the best code swept has both of its neighbours swept, or its one neighbour at code 0 or 7. As long as the centre falls with every code step, the larger error of the two modes falls to a single minimum and rises after it, so the walk picks the same code as a sweep of all eight. If the swept centres do not fall with the code, the search sweeps every code. A die near the typical corner settles in its first run, on one code, and a die at a process corner takes one or two more.
+
+Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +IF response that the I-alone and Q-alone sweeps of the response bench give together, and the search needs half the sweeps. The search keeps the 461 points of the response bench's sweeps, which cost little beside the operating point (see [Run time](benches.md#run-time)), because the choice for a die midway between two codes can turn on 0.01 %, as much as the interpolated edges of a 116-point sweep move.
+
+## Die between two codes
+
+A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. Its rows, midcode_centre_1m and midcode_centre_2m, are the project's own and hold at the typical corner alone. In the clean-clone `.ci/run` of this revision, with section 1 extracted, the bench's printout shows that the die needs code 1.44 in the 1 MHz mode and 1.47 in the 2 MHz mode:
+
+| Code | Centre, 1 MHz mode | Centre, 2 MHz mode |
+|---|---|---|
+| 0 | 1.1125 MHz | 2.2323 MHz |
+| 1 | 1.0325 MHz | 2.0689 MHz |
+| 2 | 0.9611 MHz | 1.9263 MHz |
+| 3 | 0.9030 MHz | 1.8084 MHz |
+
+The search picks code 1, whose larger error at 27 °C is +3.45 %. With code 1 held, the centre errors are:
+
+| Conditions | 1 MHz mode | 2 MHz mode |
+|---|---|---|
+| -40 °C, 1.08 V | +3.71 % | +4.22 % |
+| -40 °C, 1.32 V | +3.70 % | +4.18 % |
+| 85 °C, 1.08 V | +2.39 % | +2.43 % |
+| 85 °C, 1.32 V | +2.42 % | +2.41 % |
+
+Both rows are met, with 0.78 % left in the 2 MHz mode at -40 °C and 1.08 V.
