@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -157,17 +158,23 @@ def main():
     search = sweep.walk_search(corner, split_code=sweep.NOMINAL_CODE if reuse else None)
     code = search.choice.code
 
-    # Measure the filter on transistors
-    responses = transistor_responses(corner, search, reuse)
-    noise, _ = sweep.measure_noise(corner, code)
-
-    # Build the model from the blocks
+    # Run the transistors and the blocks side by side
+    # Each run has its own folder and one ngspice thread, and every one needs only the code.
     wiring = blocks.section1_wiring(corner.netlist.read_text())
     sweep.report("section 1 wiring: " + ", ".join(f"{net} {1e15 * farads:.0f} fF" for net, farads in wiring.items()))
-    folder, unit_ohms = run_blocks(corner, code, wiring)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        response_run = pool.submit(transistor_responses, corner, search, reuse)
+        noise_run = pool.submit(sweep.measure_noise, corner, code)
+        block_run = pool.submit(run_blocks, corner, code, wiring)
+        mismatch_run = pool.submit(run_mismatch, corner, code)
+    responses = response_run.result()
+    noise, _ = noise_run.result()
+    folder, unit_ohms = block_run.result()
+    sigmas = mismatch_run.result()
+
+    # Build the model from the blocks
     sweep.report(f"unit rppd {unit_ohms / 1e3:.3f} kohm against {model.UNIT_OHMS / 1e3:.0f} kohm designed")
     designs = build_designs(folder, unit_ohms, wiring, corner.temp)
-    sigmas = run_mismatch(corner, code)
 
     # Compare the model with the transistors
     figures = {}

@@ -32,6 +32,8 @@ MODES = {"1m": 0, "2m": 1}
 MODE_NAMES = {"1m": "1 MHz mode", "2m": "2 MHz mode"}
 IF_HZ = {"1m": 1.0e6, "2m": 2.0e6}
 TYPICAL = "tt"
+UNNAMED = "—"
+ABSENT = "not in this run"
 NOISE_BAND_HZ = (0.5e6, 1.5e6)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -48,7 +50,19 @@ MODEL_NAMES = ("trim_code", "agreement_2m_db",
                "model_fc_1m_mhz", "model_fc_2m_mhz", "transistor_fc_1m_mhz", "transistor_fc_2m_mhz",
                "model_bw_1m_mhz", "model_bw_2m_mhz", "transistor_bw_1m_mhz", "transistor_bw_2m_mhz",
                "model_noise_1m_uvrms", "transistor_noise_1m_uvrms",
-               "yield_draws", "yield_1m_pct", "yield_2m_pct", "yield_min_1m_db", "yield_min_2m_db")
+               "yield_draws", "yield_1m_pct", "yield_2m_pct", "yield_min_1m_db", "yield_min_2m_db",
+               "yield_median_1m_db", "yield_median_2m_db")
+
+# Sigma lines of the model bench's mismatch run
+SIGMA_LINES = {
+    "resistors": ("sigma of resistors", re.compile(r"sigma of resistors: (.+)")),
+    "others": ("sigma of banks", re.compile(rf"sigma of banks ({NUMBER.pattern}) %, OTA gain ({NUMBER.pattern}) %, "
+                                            rf"OTA unity-gain frequency ({NUMBER.pattern}) %")),
+}
+RESISTOR_NAMES = {"input": "input resistor Rin", "ladder": "ladder resistor", "cross1": "coupling resistor RIF1",
+                  "cross2": "coupling resistor RIF2", "cross3": "coupling resistor RIF3",
+                  "isolation": "isolation resistor Riso"}
+OTHER_SIGMA_NAMES = {"bank": "capacitor bank", "ota_gain": "OTA gain", "ota_unity": "OTA unity-gain frequency"}
 
 # Port levels, in the order of the licpoly subcircuit
 PORTS = (
@@ -493,10 +507,10 @@ def open_run(folder, configuration):
     return Run(folder, configuration, values, read_extraction(folder / "netlists"))
 
 
-def result_line(run, row, signoff_table, complete=True):
-    """Return the cells of one row of the results table, checked against signoff's table.
+def checked_row(run, row, signoff_table, complete=True):
+    """Return the row's values, worst value, status and view, after checking the worst against signoff's table.
 
-    An incomplete line takes the worst of the values that the run holds.
+    An incomplete row takes the worst of the values that the run holds.
     """
     values = run.row_values(row, complete)
     found = worst(row, values)
@@ -511,30 +525,93 @@ def result_line(run, row, signoff_table, complete=True):
             or theirs["status"].split()[0] != status:
         raise DatasheetError(f"row {row.name}: spec/table.md gives {theirs['worst']} at {theirs['where']}, "
                              f"{theirs['status']}, values.csv gives {found.value:.5g} at {found.where}, {status}")
+
+    # Name the view and the status
     view = run.view(row.bench, [value.where for value in values])
     if row.bench == "model":
         view = f"model and {view}"
-    label = row.name + " (stretch)" * row.stretch + " (project row)" * row.own
-    return [label, row.about, row.limit_text(), quantity(found.value, row.unit), where_text(found.where, row),
-            view, status if complete else "incomplete"]
+    if not complete:
+        status = "incomplete"
+    if row.stretch:
+        status += " (stretch)"
+    return values, found, status, view
+
+
+def row_label(row):
+    return row.name + " (project row)" * row.own
+
+
+def marked(row, value):
+    """Format a value, marked when it misses its limit."""
+    text = quantity(value, row.unit)
+    return f"{text} (missed)" if row.margin(value) < 0 else text
+
+
+def corner_cells(run, row, values):
+    """Return the row's cell under each sign-off corner."""
+    corners = [corner.name for corner in run.configuration.corners]
+    named = run.configuration.where_expected(row)
+    strange = [where for where in named if where not in corners]
+    if strange:
+        raise DatasheetError(f"row {row.name} names {listing(strange)}, which are no sign-off corners")
+    found = {value.where: value.value for value in values}
+    cells = []
+    for corner in corners:
+        if corner not in named:
+            cells.append(UNNAMED)
+        elif corner in found:
+            cells.append(marked(row, found[corner]))
+        else:
+            cells.append(ABSENT)
+    return cells
+
+
+def result_line(run, row, signoff_table, complete=True):
+    """Return the cells of one row of the results table, a value under each corner."""
+    values, _, status, view = checked_row(run, row, signoff_table, complete)
+    return [row_label(row), row.about, row.limit_text()] + corner_cells(run, row, values) + [view, status]
+
+
+def mismatch_line(run, row, signoff_table, complete=True):
+    """Return the cells of one mismatch row, with its lowest and median value over the samples."""
+    if row.maximum is not None:
+        raise DatasheetError(f"row {row.name} has an upper limit, so its lowest value is not its worst")
+    values, found, status, view = checked_row(run, row, signoff_table, complete)
+    median = float(np.median([value.value for value in values]))
+    return [row_label(row), row.about, row.limit_text(), marked(row, found.value), where_text(found.where, row),
+            marked(row, median), view, status]
 
 
 def row_lines(run, signoff_table, sheet):
-    lines = []
+    """Return the lines of the corner rows and of the mismatch rows."""
+    corners, samples = [], []
     for row in run.configuration.rows:
-        lines.append(sheet.attempt(lambda row=row: result_line(run, row, signoff_table),
-                                   [row.name, row.about, row.limit_text(), "not in this run", "", "", ""],
-                                   lambda row=row: result_line(run, row, signoff_table, complete=False)))
-    return lines
+        if row.samples:
+            fallback = [row_label(row), row.about, row.limit_text(), ABSENT, "", "", "", ""]
+            samples.append(sheet.attempt(lambda row=row: mismatch_line(run, row, signoff_table), fallback,
+                                         lambda row=row: mismatch_line(run, row, signoff_table, complete=False)))
+            continue
+        named = run.configuration.where_expected(row)
+        fallback = [row_label(row), row.about, row.limit_text()]
+        fallback += [ABSENT if corner.name in named else UNNAMED for corner in run.configuration.corners]
+        corners.append(sheet.attempt(lambda row=row: result_line(run, row, signoff_table), fallback + ["", ""],
+                                     lambda row=row: result_line(run, row, signoff_table, complete=False)))
+    return corners, samples
 
 
-def results_table(run, signoff_table, sheet):
-    return table(["Row", "Figure", "Limit", "Worst", "Where", "View", "Status"],
-                 row_lines(run, signoff_table, sheet))
+def results_tables(run, signoff_table, sheet):
+    """Return the table of the corner rows and the table of the mismatch rows, or None without any."""
+    corners, samples = row_lines(run, signoff_table, sheet)
+    names = [corner.name for corner in run.configuration.corners]
+    by_corner = table(["Row", "Figure", "Limit"] + names + ["View", "Status"], corners)
+    if not samples:
+        return by_corner, None
+    by_sample = table(["Row", "Figure", "Limit", "Lowest", "Where", "Median", "View", "Status"], samples)
+    return by_corner, by_sample
 
 
 def trim_table(run, sheet):
-    """Tabulate the code and the centre errors at each corner from the response bench's logs."""
+    """Tabulate the code and the untrimmed centre errors at each corner from the response bench's logs."""
     lines = []
     for corner in run.configuration.corners:
         def line(corner=corner):
@@ -549,10 +626,9 @@ def trim_table(run, sheet):
                         raise DatasheetError(f"{shown(path)} gives fc_err_{mode}_pct "
                                              f"{printed[f'fc_err_{mode}_pct']:g}, values.csv {listed[0]:g}")
             untrimmed = pair([printed[f"untrimmed_fc_err_{mode}_pct"] for mode in MODES], "%")
-            trimmed = pair([printed[f"fc_err_{mode}_pct"] for mode in MODES], "%")
-            return [corner.name, whole(printed["trim_code"], f"{shown(path)} trim_code"), untrimmed, trimmed]
-        lines.append(sheet.attempt(line, [corner.name, "not in this run", "", ""]))
-    return table(["Corner", "Code", "Untrimmed error, 1 MHz / 2 MHz", "Trimmed error, 1 MHz / 2 MHz"], lines)
+            return [corner.name, whole(printed["trim_code"], f"{shown(path)} trim_code"), untrimmed]
+        lines.append(sheet.attempt(line, [corner.name, ABSENT, ""]))
+    return table(["Corner", "Code", "Error at code 3, 1 MHz / 2 MHz"], lines)
 
 
 def supply_table(run, sheet):
@@ -562,44 +638,129 @@ def supply_table(run, sheet):
         def line(corner=corner):
             printed = read_printed(run.log("startup", corner.name, deck=True), STARTUP_NAMES)
             return [corner.name] + [quantity(printed[f"idle_current_{mode}_ua"], "uA") for mode in MODES]
-        lines.append(sheet.attempt(line, [corner.name, "not in this run", ""]))
+        lines.append(sheet.attempt(line, [corner.name, ABSENT, ""]))
     return table(["Corner", "1 MHz mode", "2 MHz mode"], lines)
 
 
+# Model
+
+def read_sigmas(path):
+    """Read the sigmas of the model bench's mismatch run, in percent, from its two lines in the log.
+
+    Both lines must be printed once, and every resistor kind of the model must
+    have a finite sigma of at least zero.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        for key, (start, pattern) in SIGMA_LINES.items():
+            if not text.startswith(start):
+                continue
+            match = pattern.fullmatch(text)
+            if match is None:
+                raise DatasheetError(f"{shown(path)} line {number}: '{text}' does not parse")
+            if key in found:
+                raise DatasheetError(f"{shown(path)} line {number}: the {key} sigmas are printed a second time")
+            found[key] = (number, match)
+    missing = [f"'{start}'" for key, (start, _) in SIGMA_LINES.items() if key not in found]
+    if missing:
+        raise DatasheetError(f"{shown(path)} prints no line {' or '.join(missing)}")
+
+    # Parse each resistor kind
+    number, match = found["resistors"]
+    resistors = {}
+    for item in match.group(1).split(", "):
+        parts = re.fullmatch(rf"(\w+) ({NUMBER.pattern}) %", item)
+        if parts is None:
+            raise DatasheetError(f"{shown(path)} line {number}: '{item}' is no resistor sigma")
+        if parts.group(1) in resistors:
+            raise DatasheetError(f"{shown(path)} line {number}: resistor {parts.group(1)} is given twice")
+        resistors[parts.group(1)] = float(parts.group(2))
+    kinds = list(model.DESIGN_OHMS)
+    if sorted(resistors) != sorted(kinds):
+        raise DatasheetError(f"{shown(path)} line {number} gives the resistors {', '.join(resistors)}, "
+                             f"the model draws {', '.join(kinds)}")
+
+    # Check every sigma
+    number, match = found["others"]
+    sigmas = {"resistors": resistors, "bank": float(match.group(1)), "ota_gain": float(match.group(2)),
+              "ota_unity": float(match.group(3))}
+    named = [(f"resistor {kind}", value) for kind, value in resistors.items()]
+    named += [(name, sigmas[key]) for key, name in OTHER_SIGMA_NAMES.items()]
+    for name, value in named:
+        if not math.isfinite(value) or value < 0:
+            raise DatasheetError(f"{shown(path)}: the sigma of the {name} is {value:g} %, expected at least zero")
+    return sigmas
+
+
+@dataclass(frozen=True)
+class ModelPart:
+    log: Path
+    code: int
+    comparison: str
+    agreement: str
+    sigmas: str
+    draws: int
+    yields: str
+
+
 def model_part(run):
-    """Compare the model with the transistors and give its yield, from the model bench's log."""
+    """Compare the model with the transistors and give its sigmas and yield, from the model bench's log."""
     path = run.log("model", TYPICAL)
     if not path.parent.is_dir():
         raise DatasheetError(f"{shown(path.parent)} is missing: the model bench did not run")
     printed = read_printed(path, MODEL_NAMES)
-    row = run.configuration.rows_of("model", "agreement_2m_db")
-    if row:
-        listed = [value.value for value in run.values.get(row[0].name, []) if value.where == TYPICAL]
-        if listed and not math.isclose(listed[0], printed["agreement_2m_db"], abs_tol=1e-9):
-            raise DatasheetError(f"{shown(path)} gives agreement_2m_db {printed['agreement_2m_db']:g}, "
-                                 f"values.csv {listed[0]:g}")
+    sigmas = read_sigmas(path)
     view = run.view("model", [TYPICAL])
+
+    # Check the agreement against its parts and the row value
+    agreement = printed["agreement_2m_db"]
+    difference = abs(printed["model_irr_2m_db"] - printed["transistor_irr_2m_db"])
+    if not math.isclose(agreement, difference, abs_tol=2e-4):
+        raise DatasheetError(f"{shown(path)} gives agreement_2m_db {agreement:g}, but the model and the transistors "
+                             f"differ by {difference:.4f} dB in the 2 MHz mode")
+    rows = run.configuration.rows_of("model", "agreement_2m_db")
+    for row in rows:
+        listed = [value.value for value in run.values.get(row.name, []) if value.where == TYPICAL]
+        if listed and not math.isclose(listed[0], agreement, abs_tol=1e-9):
+            raise DatasheetError(f"{shown(path)} gives agreement_2m_db {agreement:g}, values.csv {listed[0]:g}")
+    limit = f", and the row {rows[0].name} allows {rows[0].limit_text()}" if rows else ""
+    agreement_text = f"{quantity(agreement, 'dB')} from the transistors'{limit}"
 
     # Compare figure by figure
     figures = [("Image rejection", "irr", "db", "dB"), ("Centre", "fc", "mhz", "MHz"),
                ("Bandwidth", "bw", "mhz", "MHz")]
     lines = []
-    for label, stem, suffix, unit in figures:
+    for name, stem, suffix, unit in figures:
         for mode in MODES:
-            lines.append([f"{label}, {MODE_NAMES[mode]}",
+            lines.append([f"{name}, {MODE_NAMES[mode]}",
                           quantity(printed[f"model_{stem}_{mode}_{suffix}"], unit, signed=False),
                           quantity(printed[f"transistor_{stem}_{mode}_{suffix}"], unit, signed=False)])
-    lines.append([f"Noise, {MODE_NAMES['1m']}", quantity(printed["model_noise_1m_uvrms"], "uVrms"),
+    lines.append([f"Input-referred noise, {MODE_NAMES['1m']}", quantity(printed["model_noise_1m_uvrms"], "uVrms"),
                   quantity(printed["transistor_noise_1m_uvrms"], "uVrms")])
     comparison = table(["Figure at tt", "Model", f"Transistors, {view}"], lines)
 
+    # Tabulate the sigmas
+    lines = [[f"{RESISTOR_NAMES[kind]}, {model.DESIGN_OHMS[kind] / 1e3:g} kΩ", sigma_text(sigma)]
+             for kind, sigma in sigmas["resistors"].items()]
+    lines += [[name, sigma_text(sigmas[key])] for key, name in OTHER_SIGMA_NAMES.items()]
+    sigma_table = table(["Element", "Sigma"], lines)
+
     # Give the yield over the draws
     draws = whole(printed["yield_draws"], f"{shown(path)} yield_draws")
-    yields = table(["Mode", f"Yield over {draws} draws", "Lowest image rejection"],
+    yields = table(["Mode", "Yield", "Lowest image rejection", "Median image rejection"],
                    [[MODE_NAMES[mode], quantity(printed[f"yield_{mode}_pct"], "%", signed=False),
-                     quantity(printed[f"yield_min_{mode}_db"], "dB")] for mode in MODES])
+                     quantity(printed[f"yield_min_{mode}_db"], "dB"),
+                     quantity(printed[f"yield_median_{mode}_db"], "dB")] for mode in MODES])
     code = whole(printed["trim_code"], f"{shown(path)} trim_code")
-    return code, comparison, yields
+    return ModelPart(path, code, comparison, agreement_text, sigma_table, draws, yields)
+
+
+def sigma_text(percent):
+    return f"{percent:.3f} %"
 
 
 # Plots
@@ -681,7 +842,12 @@ def _png(pyplot, figure):
     return buffer.getvalue()
 
 
-def gain_plot(responses, view):
+def plot_source(run, view):
+    """Name the view and the run behind a plot."""
+    return f"{view}, run {shown(run.folder)}"
+
+
+def gain_plot(responses, source):
     pyplot = _figure()
     figure, axes = pyplot.subplots(1, 2, figsize=(6.4, 3.6), sharey=True)
     for axis, mode in zip(axes, MODES):
@@ -696,11 +862,11 @@ def gain_plot(responses, view):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("Gain at outI (dB)")
     axes[0].legend(fontsize=8)
-    figure.suptitle(f"Gain for a quadrature input at tt, {view}", fontsize=10)
+    figure.suptitle(f"Gain for a quadrature input at tt\n{source}", fontsize=10)
     return _png(pyplot, figure)
 
 
-def rejection_plot(responses, limit_db, view):
+def rejection_plot(responses, limit_db, source):
     pyplot = _figure()
     figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
     for mode in MODES:
@@ -715,19 +881,19 @@ def rejection_plot(responses, limit_db, view):
     axis.axvline(1.0, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("Frequency over IF")
     axis.set_ylabel("Image rejection (dB)")
-    axis.set_title(f"Image rejection at tt, lower of outI and outQ, {view}", fontsize=10)
+    axis.set_title(f"Image rejection at tt, lower of outI and outQ\n{source}", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     return _png(pyplot, figure)
 
 
-def noise_plot(freq, referred, view):
+def noise_plot(freq, referred, source):
     pyplot = _figure()
     figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
     axis.plot(freq / 1e6, referred * 1e9)
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("Input-referred density (nV/√Hz)")
-    axis.set_title(f"Noise per input branch at tt, 1 MHz mode, {view}", fontsize=10)
+    axis.set_title(f"Noise per input branch at tt, 1 MHz mode\n{source}", fontsize=10)
     axis.set_ylim(bottom=0)
     axis.grid(True, alpha=0.3)
     return _png(pyplot, figure)
@@ -744,7 +910,7 @@ class Section:
     area: float
     checks: dict
     shared: bool
-    lines: list
+    rows: str
 
 
 def read_section(folder, configuration, run_extraction, sheet):
@@ -780,9 +946,11 @@ def read_section(folder, configuration, run_extraction, sheet):
     # Give the section's rows
     run = open_run(folder, configuration)
     signoff_table = read_table(folder / "spec" / "table.md")
-    lines = row_lines(run, signoff_table, sheet)
+    rows, samples = results_tables(run, signoff_table, sheet)
+    if samples is not None:
+        raise DatasheetError(f"{shown(folder)} has mismatch rows, which the section's part does not give")
     return Section(folder, data.get("verdict", "unknown"), width, height, area, checks, run_extraction is not None,
-                   lines)
+                   rows)
 
 
 # Document
@@ -847,10 +1015,10 @@ def build(run_folder, section_folder, doc_folder):
 
     # Build the tables
     report("building the tables")
-    results = results_table(run, signoff_table, sheet)
+    results, samples = results_tables(run, signoff_table, sheet)
     trims = trim_table(run, sheet)
     supplies = supply_table(run, sheet)
-    model_tables = sheet.attempt(lambda: model_part(run), None)
+    model_figures = sheet.attempt(lambda: model_part(run), None)
 
     # Draw the plots
     report("drawing the plots")
@@ -858,11 +1026,11 @@ def build(run_folder, section_folder, doc_folder):
     responses = sheet.attempt(lambda: tt_response(run), None)
     if responses is not None:
         limit = configuration.row("image_rejection_1m").minimum
-        plots[PLOTS["gain"]] = gain_plot(responses, views["response"])
-        plots[PLOTS["rejection"]] = rejection_plot(responses, limit, views["response"])
+        plots[PLOTS["gain"]] = gain_plot(responses, plot_source(run, views["response"]))
+        plots[PLOTS["rejection"]] = rejection_plot(responses, limit, plot_source(run, views["response"]))
     noise = sheet.attempt(lambda: tt_noise(run), None)
     if noise is not None:
-        plots[PLOTS["noise"]] = noise_plot(*noise, views["noise"])
+        plots[PLOTS["noise"]] = noise_plot(*noise, plot_source(run, views["noise"]))
 
     # Read the drawn section
     report(f"reading {shown(section_folder)}")
@@ -873,8 +1041,8 @@ def build(run_folder, section_folder, doc_folder):
         sheet.missing.append(f"{shown(picture)} is missing: run make layout-plot")
         report(f"  missing: {sheet.missing[-1]}")
 
-    content = Content(run=run, verdict=verdict, views=views, ports=ports, results=results, trims=trims,
-                      supplies=supplies, model=model_tables, plots=plots, section=section,
+    content = Content(run=run, verdict=verdict, views=views, ports=ports, results=results, samples=samples,
+                      trims=trims, supplies=supplies, model=model_figures, plots=plots, section=section,
                       section_folder=Path(section_folder), missing=sheet.missing)
     return document(content), plots, sheet.missing
 
@@ -886,9 +1054,10 @@ class Content:
     views: dict
     ports: list
     results: str
+    samples: str | None
     trims: str
     supplies: str
-    model: tuple | None
+    model: ModelPart | None
     plots: dict
     section: Section | None
     section_folder: Path
@@ -954,11 +1123,9 @@ The sign-off corners span these ranges:
 
 The mode and trim pins drive the bank switches and the OTA halves directly. Set them before you use the outputs and then hold them, because no bench switches them while the filter runs.
 
-The trim word trim2 to trim0, LSB first, selects one of eight capacitor codes. Each step raises every integrating capacitance by about 7 %, which lowers the centre frequency, and code 3 is nominal. You choose the code for each die at 27 °C and 1.2 V, as the one that minimises the larger centre-frequency error of the two modes, and hold it over supply and temperature. The response bench chooses it in this way, with the trim search of `licpoly/trim.py`, for each process corner, and gives these centre errors at the corner itself ({views["trim"]}):
+The trim word trim2 to trim0, LSB first, selects one of eight capacitor codes. Each step raises every integrating capacitance by about 7 %, which lowers the centre frequency, and code 3 is nominal. You choose the code for each die at 27 °C and 1.2 V, as the one that minimises the larger centre-frequency error of the two modes, and hold it over supply and temperature. The response bench chooses it in this way, with the trim search of `licpoly/trim.py`, for each process corner. The table gives the code that it chooses at each sign-off corner and the centre error that the nominal code would leave at the corner itself ({views["trim"]}). The error after trim is in the rows centre_frequency_1m and centre_frequency_2m of the results.
 
 {content.trims}
-
-The untrimmed error is that of the nominal code 3.
 """)
 
     # Give the results
@@ -971,30 +1138,59 @@ The untrimmed error is that of the nominal code 3.
                    f"{PARASITICS.get(run.configuration.parasitics, run.configuration.parasitics)}, "
                    f"{extraction.devices} devices and {extraction.wiring} wiring capacitors. Sections 2 and 3, "
                    "with their estimated wire loads, and the bias blocks are schematics.")
-    mismatch = [row for row in run.configuration.rows if row.samples]
-    samples = mismatch[0].samples if mismatch else 0
     parts.append(f"""
 ## Results
 
-The table gives the worst value of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml`, over the corners that the row names, and for the mismatch rows over {samples} fixed-seed mismatch samples at tt. The worst value is the one nearest to a limit or furthest beyond it. {netlist} A stretch row gates nothing.
+The table gives each row of `signoff/licpoly.limits.toml` and the project's own rows of `signoff/licpoly.toml` at every sign-off corner, one column for each. A row meets its limit when every corner that it names does, and a value that misses its limit is marked "(missed)". A dash stands under a corner that the row does not name, because the row holds at tt alone, and "{ABSENT}" under a corner that the row names but the run lacks. A stretch row gates nothing. {netlist}
 
 {content.results}
+""")
 
+    # Give the mismatch samples
+    if content.samples is not None:
+        samples = next(row.samples for row in run.configuration.rows if row.samples)
+        parts.append(f"""
+### Mismatch samples
+
+The mismatch rows repeat the response bench at tt on {samples} fixed-seed mismatch samples, on transistors. The table gives the lowest image rejection, the sample that gave it, and the median over the samples.
+
+{content.samples}
+""")
+
+    # Give the supply current
+    parts.append(f"""
 ### Supply current
 
 The supply bench measures the supply rows at tt, with vdd held from the first instant. The start-up bench ramps vdd from 0 V in 10 µs at the nominal code 3, and its settled current from 35 to 40 µs gives the current at every corner ({views["supply"]}). Both benches count the 10 µA reference.
 
 {content.supplies}
-
-### Mismatch and the model
-
-The mismatch rows give the lowest image rejection over the {samples} samples on transistors. The model (`licpoly/model.py`) solves the nodal equations of the six integrators, with parameters from block simulations at the same corner. Its bench compares it with the transistors at tt and records the yield over mismatch draws, the share of draws whose image rejection, the lower of outI and outQ, meets {model.YIELD_LIMIT_DB:g} dB.
 """)
-    if content.model is None:
+
+    # Compare the model with the transistors
+    parts.append("""
+### Model
+
+The model in `licpoly/model.py` solves the nodal equations of the six integrators, with parameters from block simulations at the same corner, and [the model guide](model.md) describes it. Its bench, `benches/model.py`, runs at tt alone.
+""")
+    part = content.model
+    if part is None:
         parts.append("\nThe model bench's log is not in this run.\n")
     else:
-        code, comparison, yields = content.model
-        parts.append(f"\nBoth run at code {code}.\n\n{comparison}\n\n{yields}\n")
+        parts.append(f"""
+The bench finds the trim code as the response bench does, code {part.code}, and simulates the filter on transistors beside the model at that code. Its log is `{shown(part.log)}`.
+
+{part.comparison}
+
+The model's image rejection in the 2 MHz mode lies {part.agreement}.
+
+The model draws every resistor, bank and OTA of the filter with the relative sigma of its kind. These sigmas come from the model bench's mismatch run of unit devices with the kit's mismatch models, at tt. The bank's sigma is the largest of the six banks, three sections in two modes, and each OTA sigma is the larger of the two modes.
+
+{part.sigmas}
+
+The yield is the share of {part.draws} draws, from a fixed seed, whose image rejection, the lower of outI and outQ, reaches {model.YIELD_LIMIT_DB:g} dB. The lowest and the median image rejection are over the same draws.
+
+{part.yields}
+""")
 
     # Show the plots
     parts.append("\n### Response and noise at tt\n")
@@ -1027,7 +1223,6 @@ def section_text(section, section_folder):
     names = {"drc": "DRC", "lvs": "LVS", "pex": "Extraction"}
     checks = table(["Check", "Result"], [[names[name], f"{status}, {text}"]
                                          for name, (status, text) in section.checks.items()])
-    rows = table(["Row", "Figure", "Limit", "Worst", "Where", "View", "Status"], section.lines)
     flat = shown(section.folder / "cells" / "pole1" / "flat.gds")
     return heading + f"""Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py`, with the I half left of a vertical axis and the Q half its mirror image. The cell spans {section.width:.1f} um x {section.height:.1f} um ({section.area / 1e6:.4f} mm²), the bounding box of `{flat}`.{" The filter's run simulates the same extracted netlist." * section.shared}
 
@@ -1037,7 +1232,7 @@ def section_text(section, section_folder):
 
 The section bench simulates the extracted section alone, trimmed, in the surroundings that it has in the filter:
 
-{rows}
+{section.rows}
 """
 
 
@@ -1049,6 +1244,16 @@ def main(argv=None):
     parser.add_argument("--draft", action="store_true",
                         help="write what the runs hold, mark the rest, and still exit with status 1")
     arguments = parser.parse_args(argv)
+
+    # Check that both runs are there
+    absent = [(folder, config) for folder, config in ((arguments.run, CONFIG), (arguments.section, SECTION_CONFIG))
+              if not folder.is_dir()]
+    if absent:
+        print("datasheet failed, it needs these sign-off runs:", file=sys.stderr)
+        for folder, config in absent:
+            print(f"  {shown(folder)} is missing, the signoff run of {shown(config)}", file=sys.stderr)
+        print("make signoff writes them, or --run and --section name other runs", file=sys.stderr)
+        return 1
 
     # Build everything before writing anything
     try:

@@ -79,6 +79,14 @@ yield_1m_pct = 99.8
 yield_2m_pct = 99.6
 yield_min_1m_db = 29.1
 yield_min_2m_db = 28.7
+yield_median_1m_db = 35.41
+yield_median_2m_db = 35.6
+"""
+
+SIGMA_LOG = """mismatch run of the unit resistors, banks and OTA copies
+  model_mismatch.sp ran at 27 C and 1.2 V
+  sigma of resistors: input 0.250 %, ladder 0.100 %, cross1 0.135 %, cross2 0.178 %, cross3 0.150 %, isolation 0.997 %
+  sigma of banks 0.047 %, OTA gain 6.298 %, OTA unity-gain frequency 5.330 %
 """
 
 
@@ -167,18 +175,66 @@ def test_signed_error_worst_keeps_its_sign():
 
 # Results table
 
-def test_results_table_gives_limit_worst_where_and_view(run_folder):
+def results(run_folder):
     sheet = datasheet.Sheet()
     run = open_run(run_folder)
     signoff_table = datasheet.read_table(run_folder / "spec" / "table.md")
-    text = datasheet.results_table(run, signoff_table, sheet)
-    print(text)
+    by_corner, by_sample = datasheet.results_tables(run, signoff_table, sheet)
+    print(by_corner, by_sample, sep="\n")
+    return by_corner, by_sample, sheet
+
+
+def test_results_table_gives_a_column_per_corner(run_folder):
+    by_corner, _, sheet = results(run_folder)
     assert sheet.missing == []
-    lines = {cells[0]: cells for cells in table_cells(text)}
-    assert lines["image_rejection_1m"][2:] == ["at least 30 dB", "35.25 dB", "ss_cold", "section 1 extracted", "met"]
-    assert lines["centre_frequency_1m"][2:5] == ["-5 to 5 %", "+1.35 %", "ss_cold"]
-    assert lines["supply_1m"][2:5] == ["at most 350 uA", "309.3 uA", "tt"]
-    assert lines["image_rejection_mismatch_1m"][3:5] == ["34.75 dB", "tt, sample 2 of 3"]
+    assert by_corner.splitlines()[0] == "| Row | Figure | Limit | tt | ss_cold | View | Status |"
+    lines = {cells[0]: cells for cells in table_cells(by_corner)}
+    assert set(lines) == {"image_rejection_1m", "centre_frequency_1m", "supply_1m"}
+    assert lines["image_rejection_1m"][2:] == ["at least 30 dB", "36.05 dB", "35.25 dB", "section 1 extracted", "met"]
+    assert lines["centre_frequency_1m"][2:5] == ["-5 to 5 %", "-0.39 %", "+1.35 %"]
+
+
+def test_corner_that_a_row_does_not_name_shows_a_dash(run_folder):
+    by_corner, _, _ = results(run_folder)
+    lines = {cells[0]: cells for cells in table_cells(by_corner)}
+    assert lines["supply_1m"][2:] == ["at most 350 uA", "309.3 uA", datasheet.UNNAMED, "section 1 extracted", "met"]
+
+
+def test_value_that_misses_its_limit_is_marked(run_folder):
+    values = [line if line[:2] != ("image_rejection_1m", "ss_cold") else (*line[:2], "29.5", "dB") for line in VALUES]
+    write_values(run_folder, values)
+    write_table(run_folder, dict(SIGNOFF_WORST, image_rejection_1m=("29.5", "ss_cold", "missed")))
+    by_corner, _, sheet = results(run_folder)
+    assert sheet.missing == []
+    lines = {cells[0]: cells for cells in table_cells(by_corner)}
+    assert lines["image_rejection_1m"][3:5] == ["36.05 dB", "29.50 dB (missed)"]
+    assert lines["image_rejection_1m"][-1] == "missed"
+
+
+def test_mismatch_rows_give_lowest_sample_and_median(run_folder):
+    _, by_sample, sheet = results(run_folder)
+    assert sheet.missing == []
+    assert by_sample.splitlines()[0] == "| Row | Figure | Limit | Lowest | Where | Median | View | Status |"
+    assert table_cells(by_sample) == [["image_rejection_mismatch_1m", "About image_rejection_mismatch_1m",
+                                       "at least 28 dB", "34.75 dB", "tt, sample 2 of 3", "35.10 dB",
+                                       "section 1 extracted", "met"]]
+
+
+def test_missing_corner_is_marked_in_a_draft(run_folder):
+    write_values(run_folder, [line for line in VALUES if line[:2] != ("centre_frequency_1m", "ss_cold")])
+    write_table(run_folder, dict(SIGNOFF_WORST, centre_frequency_1m=("-0.39", "tt", "met")))
+    by_corner, _, sheet = results(run_folder)
+    assert len(sheet.missing) == 1 and "ss_cold" in sheet.missing[0]
+    lines = {cells[0]: cells for cells in table_cells(by_corner)}
+    assert lines["centre_frequency_1m"][3:] == ["-0.39 %", datasheet.ABSENT, "section 1 extracted", "incomplete"]
+
+
+def test_row_at_a_corner_outside_the_columns_fails(run_folder):
+    row = make_row("supply_1m", "supply.current_1m_ua", maximum=350, unit="uA", corners=("tt_crossed",))
+    configuration = Configuration(CORNERS, (row,))
+    run = datasheet.Run(run_folder, configuration, {}, None)
+    with pytest.raises(DatasheetError, match="tt_crossed"):
+        datasheet.corner_cells(run, row, [Value("tt_crossed", 309.3, "uA")])
 
 
 def test_view_follows_the_cells_of_each_run(run_folder):
@@ -193,13 +249,16 @@ def test_view_follows_the_cells_of_each_run(run_folder):
         run.view("response", ["tt"])
 
 
-def test_disagreement_with_signoff_table_fails(run_folder):
-    worst = dict(SIGNOFF_WORST, image_rejection_1m=("36.05", "tt", "met"))
+@pytest.mark.parametrize("line", [0, 3])
+def test_disagreement_with_signoff_table_fails(run_folder, line):
+    worst = dict(SIGNOFF_WORST, image_rejection_1m=("36.05", "tt", "met"),
+                 image_rejection_mismatch_1m=("35.1", "tt sample 3", "met"))
     write_table(run_folder, worst)
     run = open_run(run_folder)
     signoff_table = datasheet.read_table(run_folder / "spec" / "table.md")
-    with pytest.raises(DatasheetError, match="image_rejection_1m"):
-        datasheet.result_line(run, ROWS[0], signoff_table)
+    build = datasheet.mismatch_line if ROWS[line].samples else datasheet.result_line
+    with pytest.raises(DatasheetError, match=ROWS[line].name):
+        build(run, ROWS[line], signoff_table)
 
 
 def test_missing_corner_fails_naming_it(run_folder):
@@ -246,8 +305,8 @@ def test_trim_table_gives_code_and_errors_per_corner(run_folder):
     print(text)
     assert sheet.missing == []
     lines = table_cells(text)
-    assert lines[0] == ["tt", "3", "-0.39 / -0.41 %", "-0.39 / -0.41 %"]
-    assert lines[1] == ["ss_cold", "0", "-17.89 / -17.74 %", "+1.35 / +1.80 %"]
+    assert lines[0] == ["tt", "3", "-0.39 / -0.41 %"]
+    assert lines[1] == ["ss_cold", "0", "-17.89 / -17.74 %"]
 
 
 def test_log_that_disagrees_with_values_fails(run_folder):
@@ -299,18 +358,77 @@ def test_supply_table_from_startup_logs(run_folder):
 
 # Model
 
+def write_model_log(folder, text=MODEL_LOG + SIGMA_LOG):
+    write_cells(folder, "model", "tt")
+    return write_log(folder, "model", "tt", text)
+
+
 def test_model_tables_from_fake_log(run_folder):
-    write_cells(run_folder, "model", "tt")
-    write_log(run_folder, "model", "tt", MODEL_LOG)
-    code, comparison, yields = datasheet.model_part(open_run(run_folder))
-    print(comparison, yields, sep="\n")
-    assert code == 3
-    lines = {cells[0]: cells[1:] for cells in table_cells(comparison)}
+    write_model_log(run_folder)
+    part = datasheet.model_part(open_run(run_folder))
+    print(part.comparison, part.agreement, part.sigmas, part.yields, sep="\n")
+    assert part.code == 3 and part.draws == 1000
+    lines = {cells[0]: cells[1:] for cells in table_cells(part.comparison)}
     assert lines["Image rejection, 2 MHz mode"] == ["37.25 dB", "36.39 dB"]
     assert lines["Centre, 1 MHz mode"] == ["0.9900 MHz", "0.9961 MHz"]
-    assert lines["Noise, 1 MHz mode"] == ["70.2 uVrms", "75.4 uVrms"]
-    assert "Yield over 1000 draws" in yields
-    assert table_cells(yields) == [["1 MHz mode", "99.80 %", "29.10 dB"], ["2 MHz mode", "99.60 %", "28.70 dB"]]
+    assert lines["Input-referred noise, 1 MHz mode"] == ["70.2 uVrms", "75.4 uVrms"]
+    assert part.agreement == "0.86 dB from the transistors'"
+    assert table_cells(part.yields) == [["1 MHz mode", "99.80 %", "29.10 dB", "35.41 dB"],
+                                        ["2 MHz mode", "99.60 %", "28.70 dB", "35.60 dB"]]
+
+
+def test_model_sigmas_are_tabulated(run_folder):
+    write_model_log(run_folder)
+    part = datasheet.model_part(open_run(run_folder))
+    lines = dict(table_cells(part.sigmas))
+    assert lines["input resistor Rin, 11.5 kΩ"] == "0.250 %"
+    assert lines["coupling resistor RIF2, 25 kΩ"] == "0.178 %"
+    assert lines["isolation resistor Riso, 1 kΩ"] == "0.997 %"
+    assert lines["capacitor bank"] == "0.047 %"
+    assert lines["OTA gain"] == "6.298 %"
+    assert lines["OTA unity-gain frequency"] == "5.330 %"
+    assert len(lines) == 9
+
+
+def test_sigmas_parse(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(MODEL_LOG + SIGMA_LOG)
+    sigmas = datasheet.read_sigmas(path)
+    print(sigmas)
+    assert sigmas["resistors"] == {"input": 0.25, "ladder": 0.1, "cross1": 0.135, "cross2": 0.178, "cross3": 0.15,
+                                   "isolation": 0.997}
+    assert (sigmas["bank"], sigmas["ota_gain"], sigmas["ota_unity"]) == (0.047, 6.298, 5.33)
+
+
+@pytest.mark.parametrize("start", ["  sigma of resistors", "  sigma of banks"])
+def test_missing_sigma_line_fails(run_folder, start):
+    text = "".join(line for line in (MODEL_LOG + SIGMA_LOG).splitlines(True) if not line.startswith(start))
+    write_model_log(run_folder, text)
+    print(f"without '{start.strip()}'")
+    with pytest.raises(DatasheetError, match=f"prints no line '{start.strip()}'"):
+        datasheet.model_part(open_run(run_folder))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cross2 0.178 %", "cross2 0.1.78 %", "no resistor sigma"),
+    (", cross3 0.150 %", "", "the model draws"),
+    ("cross3 0.150 %", "cross2 0.150 %", "given twice"),
+    ("OTA gain 6.298 %", "OTA gain 6.298", "does not parse"),
+    ("sigma of banks 0.047 %", "sigma of banks -0.047 %", "at least zero"),
+])
+def test_garbled_sigma_line_fails(tmp_path, old, new, message):
+    path = tmp_path / "command.log"
+    path.write_text(SIGMA_LOG.replace(old, new))
+    print(f"'{old}' as '{new}'")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_sigmas(path)
+
+
+def test_repeated_sigma_line_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(SIGMA_LOG + SIGMA_LOG)
+    with pytest.raises(DatasheetError, match="second time"):
+        datasheet.read_sigmas(path)
 
 
 def test_missing_model_log_fails(run_folder):
@@ -321,10 +439,16 @@ def test_missing_model_log_fails(run_folder):
         datasheet.model_part(open_run(run_folder))
 
 
-def test_model_log_without_yield_fails(run_folder):
-    write_cells(run_folder, "model", "tt")
-    write_log(run_folder, "model", "tt", MODEL_LOG.replace("yield_2m_pct = 99.6\n", ""))
-    with pytest.raises(DatasheetError, match="yield_2m_pct"):
+@pytest.mark.parametrize("line", ["yield_2m_pct = 99.6\n", "yield_median_1m_db = 35.41\n"])
+def test_model_log_without_yield_fails(run_folder, line):
+    write_model_log(run_folder, (MODEL_LOG + SIGMA_LOG).replace(line, ""))
+    with pytest.raises(DatasheetError, match=line.split()[0]):
+        datasheet.model_part(open_run(run_folder))
+
+
+def test_agreement_that_disagrees_with_its_parts_fails(run_folder):
+    write_model_log(run_folder, (MODEL_LOG + SIGMA_LOG).replace("agreement_2m_db = 0.86", "agreement_2m_db = 0.68"))
+    with pytest.raises(DatasheetError, match="differ by 0.8600 dB"):
         datasheet.model_part(open_run(run_folder))
 
 
@@ -388,24 +512,42 @@ def test_schematic_section_is_seen(tmp_path):
 
 # Command line
 
-def test_missing_run_writes_nothing(tmp_path, capsys):
+def test_missing_runs_are_listed_and_nothing_is_written(tmp_path, capsys):
     doc = tmp_path / "doc"
-    status = datasheet.main(["--run", str(tmp_path / "none"), "--section", str(tmp_path / "none"),
+    status = datasheet.main(["--run", str(tmp_path / "licpoly"), "--section", str(tmp_path / "pole1"),
                              "--doc", str(doc)])
+    error = capsys.readouterr().err
+    print(error)
     assert status == 1
-    assert "none is missing" in capsys.readouterr().err
+    assert f"{tmp_path / 'licpoly'} is missing, the signoff run of signoff/licpoly.toml" in error
+    assert f"{tmp_path / 'pole1'} is missing, the signoff run of signoff/pole1.toml" in error
     assert not doc.exists()
+
+
+def test_make_datasheet_reads_the_last_signoff_runs(tmp_path, monkeypatch, capsys):
+    assert datasheet.DEFAULT_RUN == datasheet.ROOT / "build" / "signoff" / "licpoly"
+    assert datasheet.DEFAULT_SECTION == datasheet.ROOT / "build" / "signoff" / "pole1"
+    recipe = (datasheet.ROOT / "Makefile").read_text().split("\ndatasheet:", 1)[1].splitlines()[1]
+    assert recipe.strip() == "$(PYTHON) -m licpoly.datasheet"
+
+    # Point the defaults at absent runs
+    monkeypatch.setattr(datasheet, "DEFAULT_RUN", tmp_path / "licpoly")
+    monkeypatch.setattr(datasheet, "DEFAULT_SECTION", tmp_path / "pole1")
+    status = datasheet.main(["--doc", str(tmp_path / "doc")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "licpoly is missing" in error and "pole1 is missing" in error
 
 
 # Document
 
 def content(run_folder, missing):
-    write_cells(run_folder, "model", "tt")
-    write_log(run_folder, "model", "tt", MODEL_LOG)
+    write_model_log(run_folder)
     run = open_run(run_folder)
     views = dict.fromkeys(("trim", "supply", "response", "noise"), "section 1 extracted")
     return datasheet.Content(run=run, verdict="PASS", views=views, ports=["inip"], results="RESULTS",
-                             trims="TRIMS", supplies="SUPPLIES", model=datasheet.model_part(run),
+                             samples="SAMPLES", trims="TRIMS", supplies="SUPPLIES", model=datasheet.model_part(run),
                              plots={name: b"" for name in datasheet.PLOTS.values()}, section=None,
                              section_folder=run_folder.parent / "pole1", missing=missing)
 
@@ -415,7 +557,9 @@ def test_document_names_its_runs_and_the_model(run_folder):
     print(text[:400])
     assert "generated by `make datasheet`" in text and str(run_folder) in text
     assert "Draft" not in text
-    assert "Yield over 1000 draws" in text and "Both run at code 3" in text
+    assert "RESULTS" in text and "SAMPLES" in text
+    assert "share of 1000 draws" in text and "code 3" in text and "](model.md)" in text
+    assert "mismatch run of unit devices with the kit's mismatch models" in text
     for name in datasheet.PLOTS.values():
         assert f"]({name})" in text
 

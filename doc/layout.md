@@ -32,14 +32,13 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 
 | Figure | Value |
 |---|---|
-| cell size | 612.6 um x 298.8 um |
-| devices in `build/signoff/pole1/netlists/pole1.spice` | 960 (610 NMOS and 220 PMOS fingers, 80 of them shorted dummies, 102 MIM plates, 28 resistors) and 2127 wiring capacitors |
+| devices in `build/signoff/pole1/netlists/pole1.spice` | 610 NMOS and 220 PMOS fingers, 80 of them shorted dummies, 102 MIM plates and 28 resistors |
 | wiring at the section's nets | 123 to 154 fF at each virtual ground, 363 to 416 fF at each integrator output |
 | DRC | no errors, 42 s |
 | LVS | match, 7 s |
 | extraction, capacitance only | 6 s |
 
-The times come from the clean-clone `.ci/run` of this revision, in which the filter's configuration ran beside the section's. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
+The datasheet gives the cell's size and its count of wiring capacitors. The times come from the clean-clone `.ci/run` of this revision, in which the filter's configuration ran beside the section's. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
 
 The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it.
 

@@ -14,7 +14,7 @@ The model writes the nodal equations Y(s)·V = J of the whole differential filte
 | virtual ground | the OTA's input capacitance, the bank's shunt and the wiring (section 1 extracted, sections 2 and 3 the schematic's 20 fF estimate) |
 | output | the isolation resistor into 2 pF of sampling capacitance and 50 fF of wire |
 
-Each OTA is A(s) = A0/((1 + s/p1)(1 + s/p2)). A0 is the open-loop gain at 1 kHz, and 1/A is fitted by least squares as 1/A0 + b·s + c·s² over two octaves either side of the mode's IF, which gives p1 and p2. A fit at the unity-gain crossing missed the gain at the IF by up to a quarter, because the nulling zero and the output stage bend the response well above the band. The fitted unity-gain frequency is that of the fitted A(s), not the crossing of the simulated sweep.
+Each OTA is A(s) = A0/((1 + s/p1)(1 + s/p2)). A0 is the open-loop gain at 1 kHz, and 1/A is fitted by least squares as 1/A0 + b·s + c·s² over two octaves either side of the mode's IF, which gives p1 and p2. A fit at the unity-gain crossing did not hold at the IF (`doc/failures/model-ota-fit.md`). The fitted unity-gain frequency is that of the fitted A(s), not the crossing of the simulated sweep.
 
 From the four transfer functions the model takes what the benches take: image rejection at the I and at the Q output, of which the lower counts, and the centre and bandwidth from the −3 dB edges of the +IF response. Noise is 4kT/R across every resistor plus each OTA's input noise density in series with its input. An adjoint solve gives every source's transfer to the I output, and the density is referred per branch, over |H_II|² + |H_IQ|², and integrated from 0.5 to 1.5 MHz, as the noise bench does.
 
@@ -42,38 +42,11 @@ Every resistor, bank and OTA of the filter takes its own draw, with the relative
 
 ## Results
 
-These figures come from `signoff sim signoff/licpoly.toml model --corner tt` on this revision, with section 1 extracted. The transistor column is the filter simulated in the same run.
-
-| Figure | Model | Transistors |
-|---|---|---|
-| image rejection, 1 MHz mode | 35.85 dB | 36.05 dB |
-| image rejection, 2 MHz mode | 36.19 dB | 36.39 dB |
-| centre, 1 MHz mode | 0.9834 MHz | 0.9961 MHz |
-| centre, 2 MHz mode | 1.9822 MHz | 1.9918 MHz |
-| bandwidth, 1 MHz mode | 0.9818 MHz | 1.0015 MHz |
-| bandwidth, 2 MHz mode | 1.9903 MHz | 1.9976 MHz |
-| input-referred noise, 1 MHz mode | 67.7 µVrms | 67.0 µVrms |
-
-The row model_agreement, the model's image rejection against the transistors' in the 2 MHz mode, is 0.20 dB against its limit of 3 dB. The model's centre sits 1.3 % low in the 1 MHz mode and 0.5 % low in the 2 MHz mode.
-
-| Sigma of one element (mismatch run, tt) | Value |
-|---|---|
-| ladder rppd, 100 kΩ | 0.100 % |
-| input rppd, 11.5 kΩ | 0.250 % |
-| coupling rppd, 25 and 50 kΩ | 0.135 to 0.178 % |
-| isolation rppd, 1 kΩ | 0.997 % |
-| capacitor bank | 0.047 % |
-| OTA gain and unity-gain frequency | 6.3 % and 5.3 % |
-
-| Yield over 1000 draws | 1 MHz mode | 2 MHz mode |
-|---|---|---|
-| draws at or above 30 dB | 100 % | 100 % |
-| lowest image rejection | 33.02 dB | 31.03 dB |
-| median image rejection | 35.40 dB | 35.60 dB |
+The datasheet (`doc/datasheet.md`) gives the model's figures beside the transistors' at typical, the row model_agreement, the sigmas of the mismatch run and the yield, all from the model bench of the last clean-clone sign-off run, with section 1 extracted. You can run the bench alone with `signoff sim signoff/licpoly.toml model --corner tt`, which takes about six minutes on one core.
 
 ## Planted fault
 
-`tests/faults/q_coupling_length.patch` gives section 2's Q-into-I coupling resistor xrifqn section 3's length, 50 kΩ in place of 25 kΩ, as if the line had been copied from `spice/pole3.sp`. The transistors see it and the model, which reads the design's own resistor table, does not, so model_agreement must fail. signoff/licpoly.toml lists it as a fault of that row.
+`tests/faults/q_coupling_length.patch` gives section 2's Q-into-I coupling resistor xrifqn section 3's length, 50 kΩ in place of 25 kΩ, as if the line had been copied from `spice/pole3.sp`. The transistors see it and the model, which reads the design's own resistor table, does not, so model_agreement must fail. signoff/licpoly.toml lists it as a fault of that row. In `signoff sim signoff/licpoly.toml model --corner tt` on a copy of this revision with the patch applied, the slip moved the typical die from code 3 to code 1, and the model missed the transistors' image rejection in the 2 MHz mode by 7.70 dB.
 
 ## What the model leaves out
 

@@ -4,17 +4,7 @@ The chip holds a single static trim word (trim2 to trim0), so the trim search ch
 
 ## Codes at the sign-off corners
 
-The centre-frequency errors at the corner itself, with section 1 extracted, from the response bench's printout in the clean-clone `.ci/run` of this revision, are:
-
-| Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
-|---|---|---|---|
-| tt | 3 | -0.39 / -0.41 % | -0.39 / -0.41 % |
-| ss_cold | 0 | -17.89 / -17.74 % | +1.35 / +1.80 % |
-| ss_hot | 0 | -18.87 / -18.97 % | +0.09 / +0.39 % |
-| ff_cold | 7 | +24.04 / +24.25 % | -0.67 / -0.63 % |
-| ff_hot | 7 | +22.53 / +22.25 % | -1.93 / -2.20 % |
-
-The untrimmed error is that of the nominal code 3.
+The datasheet (`doc/datasheet.md`) lists the code that the search chooses at each sign-off corner, with the centre errors at the corner itself at that code and at the nominal code 3, from the response bench's printout in the last clean-clone sign-off run.
 
 ## Trim search
 
