@@ -1,5 +1,8 @@
 """Datasheet generator tests on small run folders"""
 
+import hashlib
+import json
+import re
 import struct
 
 import pytest
@@ -552,6 +555,12 @@ def content(run_folder, missing):
                              section_folder=run_folder.parent / "pole1", missing=missing)
 
 
+def test_source_names_a_commit():
+    source = datasheet.source_revision()
+    print(source)
+    assert re.match(r"commit [0-9a-f]{7,}", source)
+
+
 def test_document_names_its_runs_and_the_model(run_folder):
     text = datasheet.document(content(run_folder, []))
     print(text[:400])
@@ -567,3 +576,28 @@ def test_document_names_its_runs_and_the_model(run_folder):
 def test_document_lists_what_a_draft_lacks(run_folder):
     text = datasheet.document(content(run_folder, ["model: the model bench did not run"]))
     assert "**Draft.**" in text and "- model: the model bench did not run" in text
+
+
+# Run inputs
+
+def write_inputs(folder, inputs):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": inputs}))
+
+
+def test_inputs_that_match_the_tree_pass(tmp_path):
+    source = datasheet.ROOT / "spice" / "ota.sp"
+    digest = hashlib.sha256(source.read_bytes()).hexdigest()
+    write_inputs(tmp_path, {"spice/ota.sp": digest, "build/gds/pole1.gds": "0" * 64})
+    datasheet.check_inputs(tmp_path)
+
+
+@pytest.mark.parametrize("inputs, message", [
+    ({"spice/ota.sp": "0" * 64}, "spice/ota.sp"),
+    ({"spice/missing.sp": "0" * 64}, "spice/missing.sp"),
+    ({}, "lists no inputs"),
+])
+def test_inputs_that_differ_fail(tmp_path, inputs, message):
+    write_inputs(tmp_path, inputs)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.check_inputs(tmp_path)

@@ -87,7 +87,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 | `make section` | Draws section 1 if needed and runs the section bench on its extracted netlist at `CORNER` |
 | `make layout-plot` | Draws section 1 if needed and writes `doc/pole1_layout.png` |
 
-Section 1 is drawn again when `build/gds/pole1.gds` is missing or older than `layout/pole1.py` or a schematic that it reads. `make typical` takes about as long as its slowest bench, and at the typical corner it also runs the midcode bench. The whole sign-off runs every bench at the five sign-off corners, and the response bench also over 20 fixed-seed mismatch samples. The model bench `model` runs at the typical corner alone and gives the row model_agreement and the image-rejection yield over 1000 mismatch draws ([Model](doc/model.md)).
+Section 1 is drawn again when `build/gds/pole1.gds` is missing or older than `layout/pole1.py` or a schematic that it reads. `make typical` takes about as long as its slowest bench, and at the typical corner it also runs the midcode and model benches. The whole sign-off runs every bench at the five sign-off corners, and the response bench also over 20 fixed-seed mismatch samples. The model bench `model` runs at the typical corner alone and gives the row model_agreement and the image-rejection yield over 1000 mismatch draws ([Model](doc/model.md)).
 
 ## Documents
 

@@ -42,7 +42,7 @@ Every resistor, bank and OTA of the filter takes its own draw, with the relative
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the model's figures beside the transistors' at typical, the row model_agreement, the sigmas of the mismatch run and the yield, all from the model bench of the last clean-clone sign-off run, with section 1 extracted. You can run the bench alone with `signoff sim signoff/licpoly.toml model --corner tt`, which takes about six minutes on one core.
+The datasheet (`doc/datasheet.md`) gives the model's figures beside the transistors' at typical, the row model_agreement, the sigmas of the mismatch run and the yield, all from the model bench of the last clean-clone sign-off run, with section 1 extracted. You can run the bench alone with `signoff sim signoff/licpoly.toml model --corner tt`. After the trim search it runs the transistor response, the transistor noise, the block deck and the mismatch deck side by side, each in its own folder with one ngspice thread, and `signoff sim` of it at tt on this revision took 2 minutes 19 seconds.
 
 ## Planted fault
 
