@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -58,12 +57,14 @@ def run_blocks(corner, code, wiring):
     sweep.report(summary)
 
     # Load section 1's replica with its own wiring
-    # Take the mean of the four nets, which the load replica has one of.
+    # The replica takes one value for its two virtual grounds and one for its two outputs,
+    # so it gets the mean over the four nets of each kind.
     parameters = {"wire_vg1": max(np.mean([wiring[net] for net in blocks.VIRTUAL_GROUNDS]), 1e-18),
                   "wire_out1": max(np.mean([wiring[net] for net in blocks.OUTPUTS]), 1e-18)}
     folder = prepare_blocks(corner, "blocks", corner.header, code, parameters, {"bench_drawn.spice": replica})
     sweep.report(f"block run at code {code}: OTAs in their loads, banks and the unit rppd")
-    log_text = sweep_deck(folder, "model_blocks.sp", BLOCK_OUTPUTS, corner.temp, corner.vdd)
+    sweep.run_deck(folder, "model_blocks.sp", BLOCK_OUTPUTS, corner.temp, corner.vdd)
+    log_text = (folder / "model_blocks.sp.log").read_text()
 
     # Check the OTAs' output common mode
     point = sweep.single_plot(folder / "model_op.raw")
@@ -86,15 +87,6 @@ def run_blocks(corner, code, wiring):
     except ValueError as error:
         raise ModelBenchError(f"unreadable unit resistor value {matches[0]!r}") from error
     return folder, unit_ohms
-
-
-def sweep_deck(folder, deck, outputs, temp, vdd):
-    """Run a deck of this bench in its folder and check its conditions."""
-    shutil.copy(sweep.BENCHES / deck, folder / deck)
-    log_text = ngspice.run(deck, folder, outputs=outputs)
-    conditions = ngspice.check_conditions(log_text, temp, vdd)
-    sweep.report(f"  {deck} ran at {conditions.temp:g} C and {conditions.vdd:g} V")
-    return log_text
 
 
 def build_designs(folder, unit_ohms, wiring, temperature):
@@ -139,7 +131,7 @@ def run_mismatch(corner, code):
     header = ngspice.switch_to_mismatch(corner.header)
     folder = prepare_blocks(corner, "mismatch", header, code, {}, {"bench_units.spice": blocks.mismatch_units()})
     sweep.report("mismatch run of the unit resistors, banks and OTA copies")
-    sweep_deck(folder, "model_mismatch.sp", ("mismatch_op.raw", "mismatch_ac.raw"), corner.temp, corner.vdd)
+    sweep.run_deck(folder, "model_mismatch.sp", ("mismatch_op.raw", "mismatch_ac.raw"), corner.temp, corner.vdd)
     sigmas = blocks.mismatch_sigmas(sweep.single_plot(folder / "mismatch_op.raw"),
                                     sweep.single_plot(folder / "mismatch_ac.raw"))
     resistors = ", ".join(f"{kind} {100 * sigma:.3f} %" for kind, sigma in sigmas.resistors.items())
