@@ -36,7 +36,6 @@ IF_HZ = {"1m": 1.0e6, "2m": 2.0e6}
 TYPICAL = "tt"
 UNNAMED = "—"
 ABSENT = "not in this run"
-NOISE_BAND_HZ = (0.5e6, 1.5e6)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -826,16 +825,8 @@ def tt_noise(run):
     folder = run.folder / "spec" / "noise" / TYPICAL
     printed = read_printed(folder / "command.log", NOISE_NAMES)
     try:
-        density = sweep.single_plot(folder / "noise" / "noise_i.raw")
-        from_i = sweep.single_plot(folder / "noise" / "noise_gain_i.raw")
-        from_q = sweep.single_plot(folder / "noise" / "noise_gain_q.raw")
-        freq = np.real(from_i.scale)
-        if not (np.allclose(freq, np.real(density.scale)) and np.allclose(freq, np.real(from_q.scale))):
-            raise DatasheetError(f"{shown(folder)}/noise: the noise and gain sweeps differ")
-        spectrum = np.real(density["onoise_spectrum"])
-        h_ii = from_i["v(outip)"] - from_i["v(outin)"]
-        h_iq = from_q["v(outip)"] - from_q["v(outin)"]
-        total = measure.referred_noise(freq, spectrum, h_ii, h_iq, *NOISE_BAND_HZ)
+        noise = sweep.read_noise(folder / "noise")
+        total = noise.integrated()
     except (sweep.BenchError, rawfile.RawFileError, measure.MeasurementError) as error:
         raise DatasheetError(f"{shown(folder)}/noise: {error}") from error
 
@@ -843,8 +834,7 @@ def tt_noise(run):
     if abs(1e6 * total - printed["noise_1m_uvrms"]) > 0.01:
         raise DatasheetError(f"{shown(folder)}/noise integrates to {1e6 * total:.3f} uVrms, "
                              f"the log gives {printed['noise_1m_uvrms']:.3f} uVrms")
-    referred = spectrum / np.sqrt(np.abs(h_ii) ** 2 + np.abs(h_iq) ** 2)
-    return freq, referred
+    return noise.freq, noise.referred()
 
 
 def _figure():

@@ -19,7 +19,7 @@ MODES = (0, 1)
 CODES = range(8)
 NOMINAL_CODE = trim.NOMINAL_CODE
 IF_HZ = {0: 1.0e6, 1: 2.0e6}
-NOISE_BAND_HZ = (0.5e6, 1.5e6)
+NOISE_BAND_HZ = model.NOISE_BAND_HZ
 CM_LIMIT_V = 0.030
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -281,6 +281,34 @@ def measure_corner(corner, code, say=report):
     return responses, nominal
 
 
+@dataclass
+class Noise:
+    freq: np.ndarray
+    density: np.ndarray
+    h_ii: np.ndarray
+    h_iq: np.ndarray
+
+    def referred(self):
+        """Return the input-referred density per branch, over sqrt(|h_ii|^2 + |h_iq|^2)."""
+        return self.density / np.sqrt(np.abs(self.h_ii) ** 2 + np.abs(self.h_iq) ** 2)
+
+    def integrated(self):
+        """Return the input-referred noise per branch in Vrms over the noise band."""
+        return measure.referred_noise(self.freq, self.density, self.h_ii, self.h_iq, *NOISE_BAND_HZ)
+
+
+def read_noise(folder):
+    """Read the I output's noise and the gains from the I and the Q input that noise.sp wrote."""
+    density = single_plot(Path(folder) / "noise_i.raw")
+    from_i = single_plot(Path(folder) / "noise_gain_i.raw")
+    from_q = single_plot(Path(folder) / "noise_gain_q.raw")
+    freq = np.real(from_i.scale)
+    if not (np.allclose(freq, np.real(density.scale)) and np.allclose(freq, np.real(from_q.scale))):
+        raise BenchError("noise and gain sweeps differ")
+    return Noise(freq=freq, density=np.real(density["onoise_spectrum"]),
+                 h_ii=from_i["v(outip)"] - from_i["v(outin)"], h_iq=from_q["v(outip)"] - from_q["v(outin)"])
+
+
 def measure_noise(corner, code):
     """Run .noise and the two gain sweeps at the corner in the 1 MHz mode.
 
@@ -289,15 +317,4 @@ def measure_noise(corner, code):
     """
     outputs = ("noise_i.raw", "noise_gain_i.raw", "noise_gain_q.raw")
     folder = run_at_corner(corner, "noise.sp", "noise", code, outputs, modes=(0,))
-
-    # Refer the I output's noise to one input branch
-    density = single_plot(folder / "noise_i.raw")
-    from_i = single_plot(folder / "noise_gain_i.raw")
-    from_q = single_plot(folder / "noise_gain_q.raw")
-    freq = np.real(from_i.scale)
-    if not (np.allclose(freq, np.real(density.scale)) and np.allclose(freq, np.real(from_q.scale))):
-        raise BenchError("noise and gain sweeps differ")
-    h_ii = from_i["v(outip)"] - from_i["v(outin)"]
-    h_iq = from_q["v(outip)"] - from_q["v(outin)"]
-    noise = measure.referred_noise(freq, np.real(density["onoise_spectrum"]), h_ii, h_iq, *NOISE_BAND_HZ)
-    return noise, folder
+    return read_noise(folder).integrated(), folder
