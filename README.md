@@ -31,7 +31,7 @@ The 2 MHz mode halves every integrating capacitor and doubles every OTA's curren
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of commit 1cb8d12, whose circuits, benches and rows this revision keeps, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice`) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". Both configurations ended SIGNOFF PASS in that run. The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on commit e1f034b, whose circuits are those of this revision, with every section a schematic. The mismatch rows and the model were not run that way. The model's row compares the model, built from block simulations, with the transistors at tt. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of commit 4d2a9fa, whose circuits, benches and rows this revision keeps, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice`) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". Both configurations ended SIGNOFF PASS in that run. The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on commit e1f034b, whose circuits are those of this revision, with every section a schematic. The mismatch rows and the model were not run that way. The model's row compares the model, built from block simulations, with the transistors at tt. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second.
 
 | Row | Limit | Section 1 extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
