@@ -11,8 +11,12 @@ vmode mode_level 0 pwl 0 0 10u 0 10.01u {vdd}
 rmode mode_level mode 1k
 
 * Place the blocks
-xbias ibias nbias vcm mode modeb vdd 0 bias
+xbias ibias nbias vcm mode modeb itune vdd 0 bias
 xmirror nbias mode b1i b1q b2i b2q b3i b3q 0 modebias
+
+* Load the tuning loop's leg
+* Its own supply reads the leg's current apart from the blocks.
+vloadtune itune 0 dc {vdd}
 
 * Load each output with an OTA bias diode
 * Give every load its own supply so its current reads apart from the blocks.
@@ -59,6 +63,11 @@ echo "modeb_1m_v = $&modeb_1m"
 echo "modeb_2m_v = $&modeb_2m"
 echo "idd_bias_1m_ua = $&idd_bias_1m_ua"
 echo "idd_bias_2m_ua = $&idd_bias_2m_ua"
+
+* Report the tuning loop's leg
+meas tran loadtune_1m avg i(vloadtune) from=8u to=10u
+let i_tune_ua = -1e6 * loadtune_1m
+echo "i_tune_ua = $&i_tune_ua"
 
 * Report mirror headroom
 meas tran pin_b1i_2m_v avg v(b1i) from=18u to=20u

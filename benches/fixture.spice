@@ -15,6 +15,11 @@ rtrim2 trim2_level trim2 1k
 * Sink the bias reference
 ireference vdd ibias 10u
 
+* Feed the tuning loop's bias leg
+* The leg draws from a supply of its own, as the loop does, so the filter's
+* supply current leaves it out.
+vloop itune 0 {vdd}
+
 * Drive from the mixer-TIA stand-in
 * The sources sip, sin, sqp and sqn are the deck's own; each side has 1 kohm.
 rsourceip sip inip 1k
@@ -23,7 +28,7 @@ rsourceqp sqp inqp 1k
 rsourceqn sqn inqn 1k
 
 * Place the filter
-xdut inip inin inqp inqn outip outin outqp outqn ibias mode trim0 trim1 trim2 vdd 0 licpoly
+xdut inip inin inqp inqn outip outin outqp outqn ibias mode trim0 trim1 trim2 itune vdd 0 licpoly
 
 * Load each output
 * A 2 pF cap_cmim sampling capacitor (36.5 um square) and 50 fF of wire.

@@ -25,10 +25,10 @@ rtrim2 trim2_level trim2 1k
 * Bias the OTAs from the real chain
 * The Q outputs of each mirror block sink into vdd.
 ireference_1m vdd ibias_1m 10u
-xbias_1m ibias_1m nbias_1m vcm_1m mode_1m modeb_1m vdd 0 bias
+xbias_1m ibias_1m nbias_1m vcm_1m mode_1m modeb_1m itune_1m vdd 0 bias
 xmirror_1m nbias_1m mode_1m b1_1m spare1q_1m b2_1m spare2q_1m b3_1m spare3q_1m 0 modebias
 ireference_2m vdd ibias_2m 10u
-xbias_2m ibias_2m nbias_2m vcm_2m mode_2m modeb_2m vdd 0 bias
+xbias_2m ibias_2m nbias_2m vcm_2m mode_2m modeb_2m itune_2m vdd 0 bias
 xmirror_2m nbias_2m mode_2m b1_2m spare1q_2m b2_2m spare2q_2m b3_2m spare3q_2m 0 modebias
 vspare1q_1m spare1q_1m vdd 0
 vspare2q_1m spare2q_1m vdd 0
@@ -36,6 +36,8 @@ vspare3q_1m spare3q_1m vdd 0
 vspare1q_2m spare1q_2m vdd 0
 vspare2q_2m spare2q_2m vdd 0
 vspare3q_2m spare3q_2m vdd 0
+vtune_1m itune_1m vdd 0
+vtune_2m itune_2m vdd 0
 
 * Section 1 integrator load
 * The banks of section 1 into its virtual-ground network (12.5k, 50k and 100k, the

@@ -21,12 +21,13 @@ rtrim2 trim2_level trim2 1k
 * Bias from the real chain
 * The four mirror outputs of sections 2 and 3 sink into vdd.
 ireference vdd ibias 10u
-xbias ibias nbias vcm mode modeb vdd 0 bias
+xbias ibias nbias vcm mode modeb itune vdd 0 bias
 xmirror nbias mode b1i b1q spare_2i spare_2q spare_3i spare_3q 0 modebias
 vspare_2i spare_2i vdd 0
 vspare_2q spare_2q vdd 0
 vspare_3i spare_3i vdd 0
 vspare_3q spare_3q vdd 0
+vtune itune vdd 0
 
 * Drive in quadrature from the mixer-TIA stand-in
 * Q lags I by 90 degrees, so the AC response is the +IF response. Each side

@@ -21,12 +21,14 @@ rtrim trim_level trim 1k
 * Two bias and mirror blocks, each with its 10 uA reference, feed the nine
 * OTAs. The three spare mirror outputs sink into vdd.
 ireference_a vdd ibias_a 10u
-xbias_a ibias_a nbias_a vcm_a mode modeb_a vdd 0 bias
+xbias_a ibias_a nbias_a vcm_a mode modeb_a itune_a vdd 0 bias
 xmirror_a nbias_a mode b_dif_s1 b_cm1_s1 b_cm2_s1 b_dif_s2 b_cm1_s2 b_cm2_s2 0 modebias
 ireference_b vdd ibias_b 10u
-xbias_b ibias_b nbias_b vcm_b mode modeb_b vdd 0 bias
+xbias_b ibias_b nbias_b vcm_b mode modeb_b itune_b vdd 0 bias
 xmirror_b nbias_b mode b_dif_s3 b_cm1_s3 b_cm2_s3 spare_1 spare_2 spare_3 0 modebias
 vspare_1 spare_1 vdd 0
+vtune_a itune_a vdd 0
+vtune_b itune_b vdd 0
 vspare_2 spare_2 vdd 0
 vspare_3 spare_3 vdd 0
 

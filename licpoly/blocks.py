@@ -206,7 +206,8 @@ def mismatch_units():
         for chain in range(OTA_CHAINS):
             tag = f"{suffix}_{chain}"
             lines.append(f"ireference_{tag} vdd ibias_{tag} 10u")
-            lines.append(f"xbias_{tag} ibias_{tag} nbias_{tag} vcm_{tag} mode_{suffix} modeb_{tag} vdd 0 bias")
+            lines.append(f"xbias_{tag} ibias_{tag} nbias_{tag} vcm_{tag} mode_{suffix} modeb_{tag} itune_{tag} vdd 0 bias")
+            lines.append(f"vtune_{tag} itune_{tag} vdd 0")
             outputs = " ".join(f"b_{tag}_{number}" for number in range(OTAS_PER_CHAIN))
             lines.append(f"xmirror_{tag} nbias_{tag} mode_{suffix} {outputs} 0 modebias")
             for number in range(OTAS_PER_CHAIN):

@@ -1,6 +1,6 @@
 * Bias distribution
 
-.subckt bias ibias nbias vcm mode modeb vdd vss
+.subckt bias ibias nbias vcm mode modeb itune vdd vss
 
 * Join pin and diode
 * Tie the pin to the diode through 1 kohm of rppd, because two ports can't share one net.
@@ -28,6 +28,11 @@ xrbottom4 bottom3 vss vss rppd w=1u l=233.3u
 * so vcm stays at vdd/2 for supply steps too. The 120 kohm source gives a 330 kHz corner.
 xcvcmtop vcm vdd cap_cmim w=36.4u l=36.4u
 xcvcmbottom vcm vss cap_cmim w=36.4u l=36.4u
+
+* Sink the tuning loop's reference
+* A 0.8u/8u copy of the 8u/8u diode pair sinks 1 uA from itune. The tuning
+* loop supplies it and switches it off, so it never draws from the filter.
+xmtune itune nbias vss vss sg13_lv_nmos w=0.8u l=8u
 
 * Invert the mode pin
 xinvn modeb mode vss vss sg13_lv_nmos w=1u l=0.13u

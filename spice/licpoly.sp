@@ -1,9 +1,9 @@
 * licpoly top level
 
-.subckt licpoly inip inin inqp inqn outip outin outqp outqn ibias mode trim0 trim1 trim2 vdd vss
+.subckt licpoly inip inin inqp inqn outip outin outqp outqn ibias mode trim0 trim1 trim2 itune vdd vss
 
 * Bias and mode mirrors
-xbias ibias nbias vcm mode modeb vdd vss bias
+xbias ibias nbias vcm mode modeb itune vdd vss bias
 xmirror nbias mode b1i b1q b2i b2q b3i b3q vss modebias
 
 * Input resistors

@@ -1,0 +1,50 @@
+"""Tuning loop bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from licpoly import logic, sweep, trim, tuning  # noqa: E402
+
+SUFFIX = {0: "1m", 1: "2m"}
+
+
+def main():
+    corner = sweep.corner_from_environment()
+    print(f"tune bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
+
+    # Run the whole loop on transistors
+    print("loop run with the logic in d_cosim", flush=True)
+    run = tuning.run(corner.folder / "loop", corner.header, corner.netlist, corner.temp, corner.vdd)
+    print(f"  code {run.code} after {run.time_us:.3f} us, {run.active_ua:.2f} uA while tuning, "
+          f"{run.idle_analog_na:.2f} nA of the analog part after done", flush=True)
+
+    # Add the logic's leakage from the slow, hot Liberty
+    # d_cosim draws no supply current, so the idle figure takes the synthesised
+    # cells' leakage from the kit's slow, hot Liberty instead of from the run.
+    synthesis = logic.leakage(corner.folder / "synthesis")
+    print(f"  logic: {synthesis.cell_count} cells, {synthesis.leakage_na:.2f} nA of leakage "
+          f"(slow, hot Liberty, not simulated)", flush=True)
+
+    # Measure the filter at the loop's code
+    responses, _ = sweep.measure_corner(corner, run.code)
+    figures = {}
+    for mode in sweep.MODES:
+        band = responses[mode].passband()
+        figures[f"fc_err_{SUFFIX[mode]}_pct"] = trim.errors_pct(band.centre, sweep.IF_HZ[mode])
+        print(f"  mode {SUFFIX[mode]}: centre {band.centre / 1e6:.4f} MHz at code {run.code}", flush=True)
+
+    # Print the figures
+    print(f"code = {run.code}")
+    print(f"time_us = {run.time_us:.4f}")
+    print(f"active_ua = {run.active_ua:.4f}")
+    print(f"idle_analog_na = {run.idle_analog_na:.4f}")
+    print(f"idle_logic_na = {synthesis.leakage_na:.4f}")
+    print(f"idle_na = {run.idle_analog_na + synthesis.leakage_na:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    sweep.run_bench("tune", main)

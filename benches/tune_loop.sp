@@ -1,0 +1,97 @@
+licpoly tuning loop
+
+.include bench_header.spice
+.include bench_cells.spice
+.include bench_loop.spice
+.include bench_setup.spice
+
+* Supply the filter's bias block and the loop apart
+* The loop's supply carries the analog part and the standard-cell buffers,
+* so its current is the loop's own. The logic in d_cosim draws none.
+vsupply vdd 0 {vdd}
+vloop vloop 0 {vdd}
+btemperature temperature 0 v=temper
+
+* Bias from the filter's bias block
+ireference vdd ibias 10u
+xbias ibias nbias vcm 0 modeb itune vdd 0 bias
+
+* Clock from the crystal oscillator
+* A square wave with 0.5 ns edges through 50 ohm into 20 fF of wire. It stays
+* low until shortly before the reset's release, as the system holds it.
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 0.5n 0.5n {0.5 / clock_hz - 0.5n} {1 / clock_hz})
+rclock clock_source clk 50
+cclock clk 0 20f
+
+* Release the reset
+vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release + 0.5n} {vdd})
+rreset reset_source rst_n 1k
+creset rst_n 0 10f
+
+* Sense the logic's inputs
+* The thresholds and the short delay are those of a kit cell's input. The
+* decision passes a kit buffer first, as it would into a flip-flop.
+xbufdecision decision_cell decision vloop 0 sg13g2_buf_1
+abridgein [clk rst_n decision_cell] [clk_digital rst_n_digital decision_digital] logic_input
+.model logic_input adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=20p fall_delay=20p)
+
+* Run the logic
+alogic [clk_digital rst_n_digital decision_digital]
++ [code0_digital code1_digital code2_digital done_digital enable_digital discharge_digital integrate_digital strobe_digital]
++ tune_logic
+.model tune_logic d_cosim simulation="ivlng" sim_args=["tune.vvp"]
+
+* Drive the analog part through kit buffers
+* The bridge stands in for the flip-flop's output stage with a 50 ps edge, and
+* each net then passes a real sg13g2_buf_2 on the loop's supply.
+abridgeout [code0_digital code1_digital code2_digital done_digital enable_digital discharge_digital integrate_digital strobe_digital]
++ [code0_logic code1_logic code2_logic done_logic enable_logic discharge_logic integrate_logic strobe_logic] logic_output
+.model logic_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+xbufcode0 code0 code0_logic vloop 0 sg13g2_buf_2
+xbufcode1 code1 code1_logic vloop 0 sg13g2_buf_2
+xbufcode2 code2 code2_logic vloop 0 sg13g2_buf_2
+xbufdone done done_logic vloop 0 sg13g2_buf_2
+xbufenable enable enable_logic vloop 0 sg13g2_buf_2
+xbufdischarge discharge discharge_logic vloop 0 sg13g2_buf_2
+xbufintegrate integrate integrate_logic vloop 0 sg13g2_buf_2
+xbufstrobe strobe strobe_logic vloop 0 sg13g2_buf_2
+
+* Place the loop
+xloop code0 code1 code2 discharge integrate strobe enable decision itune vloop 0 tune
+
+.control
+set num_threads=1
+save v(code0) v(code1) v(code2) v(done) v(enable) v(rst_n) i(vloop) v(vdd) v(temperature)
+tran 2n $&stop_time
+
+* Time the run from the reset's release to done
+let level = v(vdd)[0] / 2
+meas tran reset_time when v(rst_n) = level rise=1
+meas tran done_time when v(done) = level rise=1
+let time_us = 1e6 * (done_time - reset_time)
+echo "time_us = $&time_us"
+
+* Read the code
+meas tran code0_end find v(code0) at=$&stop_time
+meas tran code1_end find v(code1) at=$&stop_time
+meas tran code2_end find v(code2) at=$&stop_time
+let code = (code0_end gt level) + 2 * (code1_end gt level) + 4 * (code2_end gt level)
+echo "code = $&code"
+
+* Average the loop's current while tuning and after done
+* The idle window starts 1 us after done, once the powered-down nodes settle.
+let idle_start = done_time + 1u
+meas tran active_current avg i(vloop) from=$&reset_time to=$&done_time
+meas tran idle_current avg i(vloop) from=$&idle_start to=$&stop_time
+let active_ua = -1e6 * active_current
+let idle_analog_na = -1e9 * idle_current
+echo "active_ua = $&active_ua"
+echo "idle_analog_na = $&idle_analog_na"
+
+* Report the run's conditions
+let temperature_now = v(temperature)[0]
+let supply_now = v(vdd)[0]
+echo "bench_temp = $&temperature_now"
+echo "bench_vdd = $&supply_now"
+.endc
+.end
