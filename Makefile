@@ -15,7 +15,7 @@ ifeq ($(CORNER),tt)
 ROW_BENCHES += midcode model
 endif
 
-.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check section datasheet clean
+.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check section datasheet rtl-test clean
 
 # Create the Python environment
 setup: $(PYTHON)
@@ -75,6 +75,10 @@ capbank: $(PYTHON)
 
 bias: $(PYTHON)
 	signoff sim $(CONFIG) bias_block --corner $(CORNER)
+
+# Run the tuning loop's logic bench in Icarus, outside signoff
+rtl-test: $(PYTHON)
+	$(PYTHON) benches/tune_logic.py --require-pass
 
 # Run the block benches at the crossed corners, one after another
 # Each run's summary lands in build/crossed/BENCH.CORNER.log and its whole ngspice log,

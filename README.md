@@ -81,6 +81,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 | `make check` | Runs the tests, draws section 1, then runs `signoff run` on every configuration in `signoff/`, as CI does |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the last sign-off run, which `make check` leaves in `build/signoff/` |
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
+| `make rtl-test` | Runs the tuning loop's logic bench in Icarus on its own, outside signoff, and fails on any failed check |
 | `make crossed` | Runs every block bench and the stability bench at eight crossed corners (`benches/crossed.toml`), outside CI |
 | `make layout` | Draws section 1 into `build/gds/pole1.gds` |
 | `make layout-check` | Draws section 1 if needed, then runs its DRC, LVS and extraction |
