@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "tune.sv"
 BENCH = ROOT / "rtl" / "tune_tb.sv"
+COSIM = ROOT / "rtl" / "tune_cosim.sv"
 TOP = "tune"
 
 STDCELL = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
@@ -51,15 +52,18 @@ def kit_file(relative):
 # Icarus bench
 
 
-def compile_bench(folder, sources=(RTL, BENCH)):
-    """Compile the bench with iverilog in folder and return the vvp program."""
+def compile_verilog(folder, top, sources, program_name):
+    """Compile sources with the kit's cell model into folder/program_name, rooted at top."""
     folder = Path(folder)
-    program = folder / "tune_tb.vvp"
+    program = folder / program_name
     if program.exists():
         program.unlink()
+
+    # Root the design at top, because every cell of the kit's model is a root otherwise
+    # d_cosim under Icarus then takes a kit cell for the design and only warns.
     model = kit_file(CELL_MODEL)
-    command = ["iverilog", "-g2012", "-o", str(program), *map(str, sources), str(model),
-               str(kit_file(PRIMITIVES))]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(program), *map(str, sources),
+               str(model), str(kit_file(PRIMITIVES))]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
 
     # Print every message but the cell model's ignored timing paths
@@ -74,6 +78,16 @@ def compile_bench(folder, sources=(RTL, BENCH)):
     if result.returncode != 0 or not program.is_file():
         raise LogicError(f"iverilog failed with exit code {result.returncode}")
     return program
+
+
+def compile_bench(folder):
+    """Compile the logic bench in folder and return its vvp program."""
+    return compile_verilog(folder, "tune_tb", (RTL, BENCH), "tune_tb.vvp")
+
+
+def compile_cosim(folder):
+    """Compile the d_cosim wrapper in folder and return its vvp program."""
+    return compile_verilog(folder, "tune_cosim", (COSIM, RTL), "tune_cosim.vvp")
 
 
 def failures_from_lines(lines):

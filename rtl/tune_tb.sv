@@ -11,8 +11,12 @@ module tune_tb;
   localparam int DischargeCycles = 16;
   localparam int IntegrateCycles = 32;
   localparam int Trials = 3;
+
+  // Rising edges from the release of rst_n to enable, two in the synchroniser and
+  // the core's first
+  localparam int ReleaseEdges = 3;
   localparam real DoneLimit = 20000.0;
-  localparam int DoneLimitCycles = 640;
+  localparam int DoneLimitCycles = int'(DoneLimit / ClockPeriod);
 
   // Trim grid of section 1 (spice/pole1.sp), in pF
   localparam real BaseCapacitance = 2.143;
@@ -49,8 +53,10 @@ module tune_tb;
   int failures = 0;
   real need = 1.0;
   real release_time = 0.0;
+  real done_time = 0.0;
   real integrate_start = 0.0;
   real integrate_time = 0.0;
+  int release_edges = 0;
   bit armed = 1'b0;
 
   tune dut (
@@ -107,6 +113,21 @@ module tune_tb;
 
   // Lose the comparator's state when the analog part powers down
   always @(negedge enable) decision = 1'bx;
+
+  // Time the end of each run
+  always @(posedge done) done_time = $realtime;
+
+  // Count the clock edges from the release to enable
+  always @(posedge clk) begin
+    if (rst_n === 1'b1 && $realtime > release_time) release_edges++;
+  end
+
+  always @(posedge enable) begin
+    if (release_edges != ReleaseEdges) begin
+      fail($sformatf("enable rises at clock edge %0d after the release, not %0d", release_edges,
+                     ReleaseEdges));
+    end
+  end
 
   // Check that the gated clocks stop in reset and after done
   always @(posedge dut.core_clock) begin
@@ -198,12 +219,15 @@ module tune_tb;
     end
   end
 
+  // Return the real-valued code of a need
+  function automatic real code_position(input real relative_need);
+    return (relative_need * NominalCapacitance - BaseCapacitance) / StepCapacitance;
+  endfunction
+
   // Return the nearest code to a need, clamped to the trim range
   function automatic int nearest_code(input real relative_need);
-    real position;
     int rounded;
-    position = (relative_need * NominalCapacitance - BaseCapacitance) / StepCapacitance;
-    rounded = int'($floor(position + 0.5));
+    rounded = int'($floor(code_position(relative_need) + 0.5));
     if (rounded < 0) rounded = 0;
     if (rounded > 7) rounded = 7;
     return rounded;
@@ -230,6 +254,7 @@ module tune_tb;
     @(posedge clk);
     #(phase) rst_n = 1'b1;
     release_time = $realtime;
+    release_edges = 0;
   endtask
 
   // Wait for done and check the run that led to it
@@ -246,8 +271,8 @@ module tune_tb;
       fail($sformatf("%s: no done within %0d cycles", label, DoneLimitCycles));
       return;
     end
-    if ($realtime - release_time > DoneLimit) begin
-      fail($sformatf("%s: done %0.1f ns after rst_n rose", label, $realtime - release_time));
+    if (done_time - release_time > DoneLimit) begin
+      fail($sformatf("%s: done %0.1f ns after rst_n rose", label, done_time - release_time));
     end
     if (trials != Trials) fail($sformatf("%s: %0d trials", label, trials));
 
@@ -259,8 +284,8 @@ module tune_tb;
         break;
       end
     end
-    $display("  %s: need %0.3f, code %0d, expected %0d, done after %0.1f ns", label, need, code,
-             expected, $realtime - release_time);
+    $display("  %s: need %0.3f (code %0.3f), code %0d, expected %0d, done %0.1f ns after release",
+             label, need, code_position(need), code, expected, done_time - release_time);
   endtask
 
   // Start a run from reset and check it

@@ -105,3 +105,8 @@ def test_logic_maps_to_the_kit_within_budget(tmp_path):
     assert synthesis.cells.get("sg13g2_slgcp_1") == 2
     assert synthesis.count < 100
     assert synthesis.leakage_na > 0
+
+
+def test_cosim_wrapper_compiles(tmp_path):
+    program = logic.compile_cosim(tmp_path)
+    assert program.stat().st_size > 0
