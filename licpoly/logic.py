@@ -38,6 +38,14 @@ class LogicError(Exception):
     """A logic run or a Liberty file that cannot give its result."""
 
 
+def run_tool(command, folder):
+    """Run a tool in folder and return its result, with its output captured."""
+    try:
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LogicError(f"{command[0]} is not on PATH") from None
+
+
 def kit_file(relative):
     """Return a file of the kit under $PDK_ROOT, which must exist."""
     root = os.environ.get("PDK_ROOT")
@@ -64,7 +72,7 @@ def compile_verilog(folder, top, sources, program_name):
     model = kit_file(CELL_MODEL)
     command = ["iverilog", "-g2012", "-s", top, "-o", str(program), *map(str, sources),
                str(model), str(kit_file(PRIMITIVES))]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = run_tool(command, folder)
 
     # Print every message but the cell model's ignored timing paths
     ignored = 0
@@ -111,9 +119,12 @@ def run_bench(program, folder):
     folder = Path(folder)
     log_path = folder / "tune_tb.log"
     lines = []
-    with open(log_path, "w") as log, subprocess.Popen(
-            ["vvp", "-n", str(program)], cwd=folder, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True) as process:
+    try:
+        process = subprocess.Popen(["vvp", "-n", str(program)], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise LogicError("vvp is not on PATH") from None
+    with open(log_path, "w") as log, process:
         for line in process.stdout:
             log.write(line)
             lines.append(line)
@@ -258,8 +269,7 @@ def synthesise(folder, source=RTL, liberty=None):
     # Run Yosys
     script = folder / "synthesis.ys"
     script.write_text(synthesis_script(Path(source).resolve(), liberty, netlist.name))
-    result = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", script.name], cwd=folder,
-                            capture_output=True, text=True)
+    result = run_tool(["yosys", "-q", "-l", "yosys.log", "-s", script.name], folder)
     if result.returncode != 0 or not netlist.is_file():
         message = (result.stderr or result.stdout).strip().splitlines()[-5:]
         raise LogicError("yosys failed: " + " ".join(message))
