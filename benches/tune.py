@@ -23,8 +23,8 @@ def main():
     # Add the logic's leakage from the slow, hot Liberty
     # d_cosim draws no supply current, so the idle figure takes the synthesised
     # cells' leakage from the kit's slow, hot Liberty instead of from the run.
-    synthesis = logic.leakage(corner.folder / "synthesis")
-    print(f"  logic: {synthesis.cell_count} cells, {synthesis.leakage_na:.2f} nA of leakage "
+    synthesis = logic.synthesise(corner.folder / "synthesis")
+    print(f"  logic: {synthesis.count} cells, {synthesis.leakage_na:.2f} nA of leakage "
           f"(slow, hot Liberty, not simulated)", flush=True)
 
     # Measure the filter at the loop's code

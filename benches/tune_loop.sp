@@ -29,17 +29,20 @@ rreset reset_source rst_n 1k
 creset rst_n 0 10f
 
 * Sense the logic's inputs
-* The thresholds and the short delay are those of a kit cell's input. The
+* One threshold at vdd/2, as a kit cell's input switches. Two thresholds would
+* pass an unknown state between them, and Verilog counts both 0 to x and x to 1
+* as rising edges, so the logic would see some clock edges twice. The
 * decision passes a kit buffer first, as it would into a flip-flop.
 xbufdecision decision_cell decision vloop 0 sg13g2_buf_1
-abridgein [clk rst_n decision_cell] [clk_digital rst_n_digital decision_digital] logic_input
-.model logic_input adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=20p fall_delay=20p)
+abridgein [decision_cell rst_n clk] [decision_digital rst_n_digital clk_digital] logic_input
+.model logic_input adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)
 
 * Run the logic
-alogic [clk_digital rst_n_digital decision_digital]
-+ [code0_digital code1_digital code2_digital done_digital enable_digital discharge_digital integrate_digital strobe_digital]
+* The first node of each list is the wrapper vector's most significant bit.
+alogic [decision_digital rst_n_digital clk_digital]
++ [strobe_digital integrate_digital discharge_digital enable_digital done_digital code2_digital code1_digital code0_digital]
 + tune_logic
-.model tune_logic d_cosim simulation="ivlng" sim_args=["tune.vvp"]
+.model tune_logic d_cosim simulation="ivlng" sim_args=["tune_cosim.vvp"]
 
 * Drive the analog part through kit buffers
 * The bridge stands in for the flip-flop's output stage with a 50 ps edge, and

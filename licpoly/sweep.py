@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from licpoly import measure, model, ngspice, rawfile, trim, tuning
+from licpoly import logic, measure, model, ngspice, rawfile, trim, tuning
 from licpoly.model import Response
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +46,8 @@ def run_bench(name, main):
     try:
         main()
     except (BenchError, ngspice.SimulationError, rawfile.RawFileError,
-            measure.MeasurementError, trim.TrimError, model.ModelError, tuning.LoopError) as error:
+            measure.MeasurementError, trim.TrimError, model.ModelError, tuning.LoopError,
+            logic.LogicError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

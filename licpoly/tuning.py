@@ -3,17 +3,15 @@
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from licpoly import ngspice
+from licpoly import logic, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECK = "tune_loop.sp"
 UPPER_LEVEL = ROOT / "spice" / "tune.sp"
-RTL = (ROOT / "rtl" / "tune_cosim.sv", ROOT / "rtl" / "tune.sv")
 BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2")
 CLOCK_HZ = 32e6
 CLOCK_START_S = 0.4e-6
@@ -68,19 +66,6 @@ def standard_cells(names, source=None):
     return "\n\n".join(parts) + "\n"
 
 
-def compile_logic(folder):
-    """Compile the logic with the kit's cell models into folder/tune.vvp for d_cosim."""
-    cells = kit_path("libs.ref", "sg13g2_stdcell", "verilog")
-    command = ["iverilog", "-g2012", "-s", "tune_cosim", "-o", "tune.vvp", *map(str, RTL),
-               str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v")]
-    try:
-        result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError as error:
-        raise LoopError("iverilog is not on PATH") from error
-    if result.returncode != 0 or not (Path(folder) / "tune.vvp").is_file():
-        raise LoopError(f"iverilog failed:\n{result.stdout}")
-
-
 def ideal_transition_hz(code):
     """Return the clock at which an exact loop moves between code - 1 and code.
 
@@ -108,7 +93,7 @@ def prepare(folder, header_text, netlist, clock_hz=CLOCK_HZ, run_time=RUN_TIME_S
              f".param clock_start={CLOCK_START_S:.9g} reset_release={RESET_RELEASE_S:.9g}",
              f".param stop_time={stop:.9g}", f".csparam stop_time={stop:.9g}"]
     (folder / "bench_setup.spice").write_text("\n".join(lines) + "\n")
-    compile_logic(folder)
+    logic.compile_cosim(folder)
     return folder
 
 

@@ -16,13 +16,14 @@ module tune (
 
   // Phase lengths in cycles of the 32 MHz clock
   // The integration is the plan's N = 32 cycles, 1 us, for which the threshold a is set.
-  // The settle phase gives the analog part 1 us to power up, and each discharge 0.5 us.
-  localparam int unsigned SettleCycles = 32;
+  // The settle phase gives the analog part 3 us to power up, which the V-to-I converter's
+  // loop needs to settle within 0.1%, and each discharge 0.5 us.
+  localparam int unsigned SettleCycles = 96;
   localparam int unsigned DischargeCycles = 16;
   localparam int unsigned IntegrateCycles = 32;
 
   // Widths of the phase count and the trim word
-  localparam int unsigned CountWidth = 5;
+  localparam int unsigned CountWidth = 7;
   localparam int unsigned CodeWidth = 3;
 
   localparam logic [CountWidth-1:0] SettleLast = CountWidth'(SettleCycles - 1);

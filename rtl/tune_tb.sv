@@ -7,7 +7,7 @@ module tune_tb;
   // Clock, phases and limits of the plan
   localparam real ClockPeriod = 31.25;
   localparam real NominalIntegration = 1000.0;
-  localparam int SettleCycles = 32;
+  localparam int SettleCycles = 96;
   localparam int DischargeCycles = 16;
   localparam int IntegrateCycles = 32;
   localparam int Trials = 3;
