@@ -8,9 +8,10 @@ R4) and in a reading of the first transistor-level circuit, each shown by a
 single-corner simulation of the schematic (R5 to R11), and the case found
 in the mismatch samples of the drawn section's sign-off (R12). R13 to R15
 were found by reading the landing that drew section 1 and running it from a
-clean clone, as a new user would. Each row names the failing case, its
-severity, the fix in the design and the test or sign-off row in this project
-that covers it.
+clean clone, as a new user would, and R16 in the same way in the landing
+that built the model and the datasheet. Each row names the failing case,
+its severity, the fix in the design and the test or sign-off row in this
+project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +264,22 @@ that covers it.
        the whole filter would be near 0.6 mm² against the plan's 0.25 mm².
      - None now. It binds when more of the filter is drawn.
      - the cell size in the pole1 sign-off (``doc/layout.md``)
+   * - R16
+     - medium
+     - The datasheet generator, at 1314 lines the largest file, loaded
+       signoff's configuration and limits, worked out each row's worst value
+       and whether it was met, failed when signoff's table disagreed, and
+       parsed the GDS itself for the cell's size. That made it a second judge
+       of what signoff checks.
+     - The generator formats signoff's own output. It pairs each line of
+       ``spec/table.md`` with the row's values in ``spec/values.csv`` and
+       gives signoff's worst value, place and status as they stand. The
+       cell's area is the LVS figure pole1.area_um2, and its width and
+       height come from the rows pole1_width and pole1_height of
+       ``signoff/pole1.toml``, stretch rows without a limit that gate
+       nothing. It reads the configuration only for the corners' names and
+       conditions. A missing or garbled run folder, table, values file,
+       log or figure still makes it fail with a message that names the
+       file.
+     - ``tests/test_datasheet.py`` on small run folders in signoff's
+       format; reading

@@ -5,9 +5,7 @@ import csv
 import hashlib
 import io
 import json
-import math
 import re
-import struct
 import subprocess
 import sys
 import tomllib
@@ -36,16 +34,25 @@ IF_HZ = {"1m": 1.0e6, "2m": 2.0e6}
 TYPICAL = "tt"
 UNNAMED = "—"
 ABSENT = "not in this run"
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SAMPLE = re.compile(r"(\S+) sample (\d+)")
+
+# Figures of the drawn section in its report.json
+AREA_FIGURE = "pole1.area_um2"
+SIZE_ROWS = {"width": "pole1_width", "height": "pole1_height"}
+
+# Bench logs, as signoff names them
+COMMAND_LOG = "command.log"
+DECK_LOG = "run.log"
+LOOP_BENCH = "tune"
 
 # Decimals of each unit in the tables
 DECIMALS = {"dB": 2, "dBc": 1, "%": 2, "uVrms": 1, "uA": 1, "mV": 1, "deg": 1, "MHz": 4, "": 3}
 
-RESPONSE_NAMES = ("trim_code", "untrimmed_fc_err_1m_pct", "untrimmed_fc_err_2m_pct",
-                  "fc_err_1m_pct", "fc_err_2m_pct", "irr_1m_db", "irr_2m_db")
+RESPONSE_NAMES = ("trim_code", "untrimmed_fc_err_1m_pct", "untrimmed_fc_err_2m_pct")
 STARTUP_NAMES = ("idle_current_1m_ua", "idle_current_2m_ua")
-NOISE_NAMES = ("trim_code", "noise_1m_uvrms")
 MODEL_NAMES = ("trim_code", "agreement_2m_db",
                "model_irr_1m_db", "model_irr_2m_db", "transistor_irr_1m_db", "transistor_irr_2m_db",
                "model_fc_1m_mhz", "model_fc_2m_mhz", "transistor_fc_1m_mhz", "transistor_fc_2m_mhz",
@@ -105,7 +112,7 @@ def shown(path):
         return str(path)
 
 
-# Configuration
+# Corners
 
 @dataclass(frozen=True)
 class Corner:
@@ -116,75 +123,12 @@ class Corner:
     passives: str
 
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    about: str
-    unit: str
-    minimum: float | None
-    maximum: float | None
-    corners: tuple
-    samples: int
-    stretch: bool
-    own: bool
-
-    @property
-    def bench(self):
-        return self.figure.split(".", 1)[0]
-
-    def margin(self, value):
-        """Return the distance inside the nearer limit, negative outside, as signoff ranks rows."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        if not margins:
-            raise DatasheetError(f"row {self.name} has no limit")
-        return min(margins)
-
-    def limit_text(self):
-        unit = f" {self.unit}" if self.unit else ""
-        if self.minimum is not None and self.maximum is not None:
-            return f"{self.minimum:g} to {self.maximum:g}{unit}"
-        if self.minimum is not None:
-            return f"at least {self.minimum:g}{unit}"
-        if self.maximum is not None:
-            return f"at most {self.maximum:g}{unit}"
-        raise DatasheetError(f"row {self.name} has no limit")
-
-
-@dataclass(frozen=True)
-class Configuration:
-    corners: tuple
-    rows: tuple
-    parasitics: str = ""
-
-    def row(self, name):
-        for row in self.rows:
-            if row.name == name:
-                return row
-        raise DatasheetError(f"the configuration has no row {name}")
-
-    def rows_of(self, bench, quantity):
-        return [row for row in self.rows if row.figure == f"{bench}.{quantity}"]
-
-    def where_expected(self, row):
-        """Return the run labels at which signoff measures the row."""
-        names = [corner.name for corner in self.corners]
-        if row.samples:
-            typical = row.corners[0] if row.corners else TYPICAL
-            return [f"{typical} sample {seed}" for seed in range(1, row.samples + 1)]
-        return list(row.corners) if row.corners else names
-
-
-def load_configuration(path):
-    """Read a signoff configuration and the files that it includes."""
-    files = []
+def read_corners(path):
+    """Read the corners of a signoff configuration and the files that it includes, for the tables' columns."""
+    corners = []
 
     # Follow the includes
-    def read(file, own):
+    def read(file):
         try:
             data = tomllib.loads(Path(file).read_text())
         except FileNotFoundError as error:
@@ -193,30 +137,15 @@ def load_configuration(path):
             raise DatasheetError(f"{shown(file)} does not parse: {error}") from error
         included = data.get("include", [])
         for name in [included] if isinstance(included, str) else included:
-            read(ROOT / name, False)
-        files.append((data, own))
-    read(path, True)
-
-    # Collect corners, rows and the drawn section's extraction
-    corners = []
-    rows = []
-    parasitics = ""
-    for data, own in files:
-        for entry in [data.get("library", {})] + data.get("cell", []):
-            if "pole1" in [entry.get("name")] + entry.get("cells", []):
-                parasitics = entry.get("parasitics", parasitics)
+            read(ROOT / name)
         for entry in data.get("corner", []):
             passives = "/".join(entry[key] for key in ("res", "cap") if key in entry) or "typical"
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                  float(entry["temp"]), passives))
-        for entry in data.get("spec", []):
-            rows.append(Row(name=entry["name"], figure=entry["figure"], about=entry.get("about", ""),
-                            unit=entry.get("unit", ""), minimum=entry.get("min"), maximum=entry.get("max"),
-                            corners=tuple(entry.get("corners", ())), samples=int(entry.get("samples", 0)),
-                            stretch=bool(entry.get("stretch", False)), own=own))
-    if not corners or not rows:
-        raise DatasheetError(f"{shown(path)} gives no corners or no rows")
-    return Configuration(tuple(corners), tuple(rows), parasitics)
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  passives))
+    read(path)
+    if not corners:
+        raise DatasheetError(f"{shown(path)} gives no corners")
+    return tuple(corners)
 
 
 # Run files
@@ -228,26 +157,121 @@ class Value:
     unit: str
 
 
+@dataclass(frozen=True)
+class Row:
+    """One line of signoff's spec/table.md, with its values from spec/values.csv."""
+
+    name: str
+    about: str
+    limit: str
+    unit: str
+    worst: Value | None
+    status: str
+    values: tuple
+
+    @property
+    def samples(self):
+        return bool(self.values) and all(SAMPLE.fullmatch(value.where) for value in self.values)
+
+    def limit_text(self):
+        """Give signoff's limit with the unit, and a window as 'a to b'."""
+        if self.limit == "no limit":
+            return self.limit
+        window = re.fullmatch(r"at least (\S+), at most (\S+)", self.limit)
+        text = f"{window.group(1)} to {window.group(2)}" if window else self.limit
+        return f"{text} {self.unit}".rstrip()
+
+    def lower_limit(self):
+        match = re.fullmatch(rf"at least ({NUMBER.pattern})(?:, .*)?", self.limit)
+        if match is None:
+            raise DatasheetError(f"row {self.name} has no lower limit in spec/table.md")
+        return float(match.group(1))
+
+
 def read_values(path):
-    """Read spec/values.csv into each row's list of values, in file order."""
+    """Read spec/values.csv into each row's values, rows and values in file order."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{shown(path)} is missing")
-    values = {}
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{shown(path)} does not start with the header {','.join(VALUES_HEADER)}")
+    values = {}
+    last = None
     for number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(VALUES_HEADER):
             raise DatasheetError(f"{shown(path)} line {number} has {len(fields)} fields, expected 5")
         name, where, text, unit, _ = fields
         if not NUMBER.fullmatch(text.strip()):
             raise DatasheetError(f"{shown(path)} line {number}: value '{text}' of {name} is not a number")
+        if name in values and name != last:
+            raise DatasheetError(f"{shown(path)} line {number}: the values of {name} are split")
         values.setdefault(name, []).append(Value(where, float(text), unit))
-    if not values:
-        raise DatasheetError(f"{shown(path)} holds no values")
+        last = name
     return values
+
+
+def read_table(path):
+    """Read the lines of signoff's spec/table.md, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or table_cells(lines[0]) != TABLE_HEADER:
+        raise DatasheetError(f"{shown(path)} does not start with signoff's table header")
+    found = []
+    for number, line in enumerate(lines[2:], 3):
+        cells = table_cells(line)
+        if len(cells) != len(TABLE_HEADER):
+            raise DatasheetError(f"{shown(path)} line {number} has {len(cells)} cells, expected 8")
+        found.append(dict(zip(TABLE_HEADER, cells)))
+    if not found:
+        raise DatasheetError(f"{shown(path)} holds no row")
+    return found
+
+
+def table_cells(line):
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+
+
+def read_rows(folder):
+    """Pair each line of spec/table.md with its values in spec/values.csv.
+
+    signoff writes both files from one list of rows, and a row has values at
+    every run it names or at none, so the measured lines of the table and the
+    rows of values.csv come in the same order. The pairing must give the
+    table's worst value at its place, or the files are not of one run.
+    """
+    folder = Path(folder)
+    lines = read_table(folder / "spec" / "table.md")
+    values = read_values(folder / "spec" / "values.csv")
+    groups = iter(values.items())
+    rows = []
+    for line in lines:
+        label = f"{shown(folder)}/spec/table.md row '{line['Row']}'"
+
+        # Keep a row without values
+        if not line["Worst"]:
+            rows.append(Row("", line["Row"], line["Limit"], line["Unit"], None, line["Status"], ()))
+            continue
+
+        # Take the next row of values
+        name, found = next(groups, (None, None))
+        if name is None:
+            raise DatasheetError(f"{label} has a worst value, and values.csv has no more rows")
+        units = {value.unit for value in found}
+        if units != {line["Unit"]}:
+            raise DatasheetError(f"{label} is in '{line['Unit']}', values.csv gives {name} in {', '.join(units)}")
+        worst = [value for value in found if value.where == line["Where"]]
+        if len(worst) != 1 or f"{worst[0].value:.5g}" != line["Worst"]:
+            raise DatasheetError(f"{label} gives {line['Worst']} at {line['Where']}, "
+                                 f"which values.csv does not give for {name}")
+        rows.append(Row(name, line["Row"], line["Limit"], line["Unit"], worst[0], line["Status"], tuple(found)))
+    left = [name for name, _ in groups]
+    if left:
+        raise DatasheetError(f"{shown(folder)}/spec/values.csv has rows that table.md lacks: {', '.join(left)}")
+    return rows
 
 
 def read_printed(path, names):
@@ -279,23 +303,6 @@ def whole(value, name):
     if value != int(value):
         raise DatasheetError(f"{name} is {value:g}, expected a whole number")
     return int(value)
-
-
-def read_table(path):
-    """Read signoff's spec/table.md into its lines, keyed by the row's description."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{shown(path)} is missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2 or not lines[0].startswith("| Row | Limit | Worst |"):
-        raise DatasheetError(f"{shown(path)} does not start with signoff's table header")
-    found = {}
-    for number, line in enumerate(lines[2:], 3):
-        cells = [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
-        if len(cells) != 8:
-            raise DatasheetError(f"{shown(path)} line {number} has {len(cells)} cells, expected 8")
-        found[cells[0]] = {"worst": cells[2], "where": cells[4], "status": cells[7]}
-    return found
 
 
 @dataclass(frozen=True)
@@ -332,9 +339,12 @@ def read_report(folder):
     if not path.is_file():
         raise DatasheetError(f"{shown(path)} is missing, so {shown(folder)} is no signoff run")
     try:
-        return json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{shown(path)} does not parse: {error}") from error
+    if not isinstance(data, dict) or not isinstance(data.get("figures"), dict) or "verdict" not in data:
+        raise DatasheetError(f"{shown(path)} gives no verdict or no figures")
+    return data
 
 
 def check_inputs(folder):
@@ -354,61 +364,6 @@ def check_inputs(folder):
             changed.append(str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else name)
     if changed:
         raise DatasheetError(f"{shown(folder)} ran on other sources than this tree holds: {', '.join(sorted(changed))}")
-
-
-# GDS record types
-GDS_ENDLIB, GDS_UNITS, GDS_BOUNDARY, GDS_PATH, GDS_SREF, GDS_AREF = 0x04, 0x03, 0x08, 0x09, 0x0A, 0x0B
-GDS_XY, GDS_ENDEL, GDS_BOX = 0x10, 0x11, 0x2D
-
-
-def _gds_real(data):
-    # Decode the excess-64 base-16 real of GDSII
-    sign = -1.0 if data[0] & 0x80 else 1.0
-    mantissa = int.from_bytes(data[1:8], "big") / 2 ** 56
-    return sign * mantissa * 16.0 ** ((data[0] & 0x7F) - 64)
-
-
-def gds_extent(path):
-    """Return the width and height in um of the shapes of a flat GDS file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{shown(path)} is missing")
-    data = path.read_bytes()
-    offset = 0
-    metre = None
-    element = None
-    low = [math.inf, math.inf]
-    high = [-math.inf, -math.inf]
-    ended = False
-
-    # Walk the records
-    while offset + 4 <= len(data):
-        length, kind = struct.unpack(">HB", data[offset:offset + 3])
-        if length < 4 or offset + length > len(data):
-            break
-        body = data[offset + 4:offset + length]
-        offset += length
-        if kind == GDS_UNITS:
-            metre = _gds_real(body[8:16])
-        elif kind in (GDS_SREF, GDS_AREF, GDS_PATH):
-            raise DatasheetError(f"{shown(path)} holds references or paths, expected flat boundaries")
-        elif kind in (GDS_BOUNDARY, GDS_BOX):
-            element = kind
-        elif kind == GDS_XY and element is not None:
-            points = np.array(struct.unpack(f">{len(body) // 4}i", body), dtype=float).reshape(-1, 2)
-            low = np.minimum(low, points.min(axis=0))
-            high = np.maximum(high, points.max(axis=0))
-        elif kind == GDS_ENDEL:
-            element = None
-        elif kind == GDS_ENDLIB:
-            ended = True
-            break
-    if not ended:
-        raise DatasheetError(f"{shown(path)} is truncated, it has no end of library")
-    if metre is None or not np.all(np.isfinite(low)):
-        raise DatasheetError(f"{shown(path)} gives no units or no shapes")
-    width, height = (np.array(high) - np.array(low)) * metre * 1e6
-    return float(width), float(height)
 
 
 # Formatting
@@ -433,60 +388,43 @@ def table(header, lines):
     return "\n".join(rows)
 
 
-def listing(names, shown_at_most=4):
-    """Join names, cutting a long list short."""
-    if len(names) <= shown_at_most:
-        return ", ".join(names)
-    return ", ".join(names[:shown_at_most - 1]) + f" and {len(names) - shown_at_most + 1} more"
-
-
-def where_text(where, row):
-    match = re.fullmatch(r"(\S+) sample (\d+)", where)
-    if match and row.samples:
-        return f"{match.group(1)}, sample {match.group(2)} of {row.samples}"
-    return where
-
-
 # Results
-
-def worst(row, values):
-    """Return the value of least margin, the first one on a tie."""
-    if not values:
-        raise DatasheetError(f"row {row.name} has no values")
-    return min(values, key=lambda value: row.margin(value.value))
-
 
 @dataclass(frozen=True)
 class Run:
     """A signoff run folder of the filter's configuration."""
 
     folder: Path
-    configuration: Configuration
-    values: dict
+    corners: tuple
+    rows: tuple
     extraction: Extraction | None
 
     def run_folder(self, bench, where):
         return self.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
 
     def log(self, bench, where, deck=False):
-        return self.run_folder(bench, where) / ("run.log" if deck else "command.log")
+        return self.run_folder(bench, where) / (DECK_LOG if deck else COMMAND_LOG)
 
-    def view(self, bench, wheres, complete=True):
+    def row(self, name):
+        for row in self.rows:
+            if row.name == name:
+                return row
+        raise DatasheetError(f"{shown(self.folder)}/spec/values.csv has no row {name}")
+
+    def view(self, bench):
         """Say how the runs of a bench simulated section 1, from the cells that signoff handed them.
 
         signoff's own table says "on the schematic" whenever a cell of the
-        bench has no layout, so its netlist column cannot tell. A run whose
-        cells hold no pole1 takes it from spice/pole1.sp, as the benches add
-        each level that the cells lack. An incomplete view reads only the runs
-        that are there.
+        bench has no layout, so its status cannot tell. A run whose cells hold
+        no pole1 takes it from spice/pole1.sp, as the benches add each level
+        that the cells lack.
         """
-        if not complete:
-            wheres = [where for where in wheres if self.run_folder(bench, where).is_dir()]
-            if not wheres:
-                raise DatasheetError(f"{shown(self.folder)}/spec/{bench} holds no run")
+        folders = sorted(path for path in (self.folder / "spec" / bench).glob("*") if path.is_dir())
+        if not folders:
+            raise DatasheetError(f"{shown(self.folder)}/spec/{bench} holds no run")
         views = set()
-        for where in wheres:
-            path = self.run_folder(bench, where) / "cells.spice"
+        for folder in folders:
+            path = folder / "cells.spice"
             if not path.is_file():
                 raise DatasheetError(f"{shown(path)} is missing")
             text = path.read_text()
@@ -495,166 +433,95 @@ class Run:
             views.add("section 1 extracted" if defined and extracted else "schematic")
         return " and ".join(sorted(views))
 
-    def row_values(self, row, complete=True):
-        """Return the row's values, after checking that every run it needs gave one."""
-        values = self.values.get(row.name)
-        if not values:
-            raise DatasheetError(f"{shown(self.folder)}/spec/values.csv has no row {row.name}")
-        expected = self.configuration.where_expected(row)
-        found = [value.where for value in values]
-        missing = [where for where in expected if where not in found]
-        extra = [where for where in found if where not in expected]
-        if missing and complete:
-            raise DatasheetError(f"row {row.name} has no value at {listing(missing)}")
-        if extra:
-            raise DatasheetError(f"row {row.name} has values at {listing(extra)}, which it does not name")
-        units = {value.unit for value in values}
-        if units != {row.unit}:
-            raise DatasheetError(f"row {row.name} is in {', '.join(sorted(units))}, expected '{row.unit}'")
-        return values
 
-
-def open_run(folder, configuration):
+def open_run(folder, corners):
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{shown(folder)} is missing")
-    values = read_values(folder / "spec" / "values.csv")
-    known = {row.name for row in configuration.rows}
-    unknown = [name for name in values if name not in known]
-    if unknown:
-        raise DatasheetError(f"{shown(folder)}/spec/values.csv has rows that the configuration lacks: "
-                             + ", ".join(unknown))
-    return Run(folder, configuration, values, read_extraction(folder / "netlists"))
+    return Run(folder, tuple(corners), tuple(read_rows(folder)), read_extraction(folder / "netlists"))
 
 
-def checked_row(run, row, signoff_table, complete=True):
-    """Return the row's values, worst value, status and view, after checking the worst against signoff's table.
-
-    An incomplete row takes the worst of the values that the run holds.
-    """
-    values = run.row_values(row, complete)
-    found = worst(row, values)
-    status = "met" if row.margin(found.value) >= 0 else "missed"
-
-    # Check the worst against signoff's own table
-    key = row.about or row.name
-    if key not in signoff_table:
-        raise DatasheetError(f"spec/table.md of {shown(run.folder)} has no line for row {row.name}")
-    theirs = signoff_table[key]
-    if theirs["worst"] != f"{found.value:.5g}" or theirs["where"] != found.where \
-            or theirs["status"].split()[0] != status:
-        raise DatasheetError(f"row {row.name}: spec/table.md gives {theirs['worst']} at {theirs['where']}, "
-                             f"{theirs['status']}, values.csv gives {found.value:.5g} at {found.where}, {status}")
-
-    # Name the view and the status
-    view = run.view(row.bench, [value.where for value in values])
-    if row.bench == "model":
-        view = f"model and {view}"
-    if not complete:
-        status = "incomplete"
-    if row.stretch:
-        status += " (stretch)"
-    return values, found, status, view
-
-
-def row_label(row):
-    return row.name + " (project row)" * row.own
-
-
-def marked(row, value):
-    """Format a value, marked when it misses its limit."""
-    text = quantity(value, row.unit)
-    return f"{text} (missed)" if row.margin(value) < 0 else text
-
-
-def corner_cells(run, row, values):
-    """Return the row's cell under each sign-off corner."""
-    corners = [corner.name for corner in run.configuration.corners]
-    named = run.configuration.where_expected(row)
-    strange = [where for where in named if where not in corners]
+def corner_cells(row, corners):
+    """Return the row's value under each corner, signoff's worst in bold."""
+    names = [corner.name for corner in corners]
+    strange = [value.where for value in row.values if value.where not in names]
     if strange:
-        raise DatasheetError(f"row {row.name} names {listing(strange)}, which are no sign-off corners")
-    found = {value.where: value.value for value in values}
+        raise DatasheetError(f"row {row.name} has values at {', '.join(strange)}, which are no sign-off corners")
+    if row.worst is None:
+        return [ABSENT] * len(names)
+    found = {value.where: value.value for value in row.values}
     cells = []
-    for corner in corners:
-        if corner not in named:
+    for name in names:
+        if name not in found:
             cells.append(UNNAMED)
-        elif corner in found:
-            cells.append(marked(row, found[corner]))
+        elif name == row.worst.where:
+            cells.append(f"**{quantity(found[name], row.unit)}**")
         else:
-            cells.append(ABSENT)
+            cells.append(quantity(found[name], row.unit))
     return cells
 
 
-def result_line(run, row, signoff_table, complete=True):
-    """Return the cells of one row of the results table, a value under each corner."""
-    values, _, status, view = checked_row(run, row, signoff_table, complete)
-    return [row_label(row), row.about, row.limit_text()] + corner_cells(run, row, values) + [view, status]
+def sample_line(row):
+    """Return one mismatch row, with signoff's worst sample and the median over the samples."""
+    count = len(row.values)
+    where = SAMPLE.fullmatch(row.worst.where)
+    median = float(np.median([value.value for value in row.values]))
+    return [row.name, row.about, row.limit_text(), quantity(row.worst.value, row.unit),
+            f"{where.group(1)}, sample {where.group(2)} of {count}", quantity(median, row.unit), row.status]
 
 
-def mismatch_line(run, row, signoff_table, complete=True):
-    """Return the cells of one mismatch row, with its lowest and median value over the samples."""
-    if row.maximum is not None:
-        raise DatasheetError(f"row {row.name} has an upper limit, so its lowest value is not its worst")
-    values, found, status, view = checked_row(run, row, signoff_table, complete)
-    median = float(np.median([value.value for value in values]))
-    return [row_label(row), row.about, row.limit_text(), marked(row, found.value), where_text(found.where, row),
-            marked(row, median), view, status]
-
-
-def row_lines(run, signoff_table, sheet):
-    """Return the lines of the corner rows and of the mismatch rows."""
-    corners, samples = [], []
-    for row in run.configuration.rows:
-        if row.samples:
-            fallback = [row_label(row), row.about, row.limit_text(), ABSENT, "", "", "", ""]
-            samples.append(sheet.attempt(lambda row=row: mismatch_line(run, row, signoff_table), fallback,
-                                         lambda row=row: mismatch_line(run, row, signoff_table, complete=False)))
-            continue
-        named = run.configuration.where_expected(row)
-        fallback = [row_label(row), row.about, row.limit_text()]
-        fallback += [ABSENT if corner.name in named else UNNAMED for corner in run.configuration.corners]
-        corners.append(sheet.attempt(lambda row=row: result_line(run, row, signoff_table), fallback + ["", ""],
-                                     lambda row=row: result_line(run, row, signoff_table, complete=False)))
-    return corners, samples
-
-
-def results_tables(run, signoff_table, sheet):
+def results_tables(rows, corners, sheet):
     """Return the table of the corner rows and the table of the mismatch rows, or None without any."""
-    corners, samples = row_lines(run, signoff_table, sheet)
-    names = [corner.name for corner in run.configuration.corners]
-    by_corner = table(["Row", "Figure", "Limit"] + names + ["View", "Status"], corners)
-    if not samples:
-        return by_corner, None
-    by_sample = table(["Row", "Figure", "Limit", "Lowest", "Where", "Median", "View", "Status"], samples)
-    return by_corner, by_sample
+    by_corner, by_sample = [], []
+    for row in rows:
+        if row.worst is None:
+            sheet.note(f"row '{row.about}' has no value in this run, signoff says {row.status}")
+        if row.samples:
+            by_sample.append(sample_line(row))
+            continue
+        cells = sheet.attempt(lambda row=row: corner_cells(row, corners), [ABSENT] * len(corners))
+        by_corner.append([row.name or UNNAMED, row.about, row.limit_text()] + cells + [row.status])
+    header = ["Row", "Figure", "Limit"] + [corner.name for corner in corners] + ["Status"]
+    if not by_sample:
+        return table(header, by_corner), None
+    samples = table(["Row", "Figure", "Limit", "Worst", "Where", "Median", "Status"], by_sample)
+    return table(header, by_corner), samples
+
+
+def view_table(run, sheet):
+    """Tabulate how each bench of the run simulated section 1."""
+    benches = sorted(path.name for path in (run.folder / "spec").glob("*") if path.is_dir())
+    return table(["Bench", "Section 1"], [[bench, sheet.attempt(lambda bench=bench: run.view(bench), ABSENT)]
+                                          for bench in benches])
 
 
 def trim_table(run, sheet):
-    """Tabulate the code and the untrimmed centre errors at each corner from the response bench's logs."""
+    """Tabulate the search's code, the tuning loop's code and the untrimmed centre errors at each corner."""
+    looped = (run.folder / "spec" / LOOP_BENCH).is_dir()
     lines = []
-    for corner in run.configuration.corners:
-        def line(corner=corner):
+    for corner in run.corners:
+
+        # Read the response bench's search
+        def search(corner=corner):
             path = run.log("response", corner.name)
             printed = read_printed(path, RESPONSE_NAMES)
-
-            # Check the log against the row values
-            for mode in MODES:
-                for row in run.configuration.rows_of("response", f"fc_err_{mode}_pct"):
-                    listed = [value.value for value in run.values.get(row.name, []) if value.where == corner.name]
-                    if listed and not math.isclose(listed[0], printed[f"fc_err_{mode}_pct"], abs_tol=1e-9):
-                        raise DatasheetError(f"{shown(path)} gives fc_err_{mode}_pct "
-                                             f"{printed[f'fc_err_{mode}_pct']:g}, values.csv {listed[0]:g}")
             untrimmed = pair([printed[f"untrimmed_fc_err_{mode}_pct"] for mode in MODES], "%")
-            return [corner.name, whole(printed["trim_code"], f"{shown(path)} trim_code"), untrimmed]
-        lines.append(sheet.attempt(line, [corner.name, ABSENT, ""]))
-    return table(["Corner", "Code", "Error at code 3, 1 MHz / 2 MHz"], lines)
+            return [whole(printed["trim_code"], f"{shown(path)} trim_code"), untrimmed]
+        code, untrimmed = sheet.attempt(search, [ABSENT, ""])
+
+        # Read the tuning loop's code
+        def loop(corner=corner):
+            path = run.log(LOOP_BENCH, corner.name)
+            return whole(read_printed(path, ("code",))["code"], f"{shown(path)} code")
+        tuned = sheet.attempt(loop, ABSENT) if looped else ABSENT
+        lines.append([corner.name, code, tuned, untrimmed])
+    return table(["Corner", "Search code", "Loop code", "Error at code 3, 1 MHz / 2 MHz"], lines)
 
 
 def supply_table(run, sheet):
     """Tabulate the settled current after a start from rest at each corner."""
     lines = []
-    for corner in run.configuration.corners:
+    for corner in run.corners:
         def line(corner=corner):
             printed = read_printed(run.log("startup", corner.name, deck=True), STARTUP_NAMES)
             return [corner.name] + [quantity(printed[f"idle_current_{mode}_ua"], "uA") for mode in MODES]
@@ -711,7 +578,7 @@ def read_sigmas(path):
     named = [(f"resistor {kind}", value) for kind, value in resistors.items()]
     named += [(name, sigmas[key]) for key, name in OTHER_SIGMA_NAMES.items()]
     for name, value in named:
-        if not math.isfinite(value) or value < 0:
+        if not np.isfinite(value) or value < 0:
             raise DatasheetError(f"{shown(path)}: the sigma of the {name} is {value:g} %, expected at least zero")
     return sigmas
 
@@ -734,21 +601,12 @@ def model_part(run):
         raise DatasheetError(f"{shown(path.parent)} is missing: the model bench did not run")
     printed = read_printed(path, MODEL_NAMES)
     sigmas = read_sigmas(path)
-    view = run.view("model", [TYPICAL])
+    view = run.view("model")
 
-    # Check the agreement against its parts and the row value
-    agreement = printed["agreement_2m_db"]
-    difference = abs(printed["model_irr_2m_db"] - printed["transistor_irr_2m_db"])
-    if not math.isclose(agreement, difference, abs_tol=2e-4):
-        raise DatasheetError(f"{shown(path)} gives agreement_2m_db {agreement:g}, but the model and the transistors "
-                             f"differ by {difference:.4f} dB in the 2 MHz mode")
-    rows = run.configuration.rows_of("model", "agreement_2m_db")
-    for row in rows:
-        listed = [value.value for value in run.values.get(row.name, []) if value.where == TYPICAL]
-        if listed and not math.isclose(listed[0], agreement, abs_tol=1e-9):
-            raise DatasheetError(f"{shown(path)} gives agreement_2m_db {agreement:g}, values.csv {listed[0]:g}")
-    limit = f", and the row {rows[0].name} allows {rows[0].limit_text()}" if rows else ""
-    agreement_text = f"{quantity(agreement, 'dB')} from the transistors'{limit}"
+    # Give the agreement with signoff's limit
+    rows = [row for row in run.rows if row.name == "model_agreement"]
+    limit = f", and signoff's row model_agreement allows {rows[0].limit_text()}" if rows else ""
+    agreement = f"{quantity(printed['agreement_2m_db'], 'dB')} from the transistors'{limit}"
 
     # Compare figure by figure
     figures = [("Image rejection", "irr", "db", "dB"), ("Centre", "fc", "mhz", "MHz"),
@@ -764,9 +622,9 @@ def model_part(run):
     comparison = table(["Figure at tt", "Model", f"Transistors, {view}"], lines)
 
     # Tabulate the sigmas
-    lines = [[f"{RESISTOR_NAMES[kind]}, {model.DESIGN_OHMS[kind] / 1e3:g} kΩ", sigma_text(sigma)]
+    lines = [[f"{RESISTOR_NAMES[kind]}, {model.DESIGN_OHMS[kind] / 1e3:g} kΩ", f"{sigma:.3f} %"]
              for kind, sigma in sigmas["resistors"].items()]
-    lines += [[name, sigma_text(sigmas[key])] for key, name in OTHER_SIGMA_NAMES.items()]
+    lines += [[name, f"{sigmas[key]:.3f} %"] for key, name in OTHER_SIGMA_NAMES.items()]
     sigma_table = table(["Element", "Sigma"], lines)
 
     # Give the yield over the draws
@@ -776,21 +634,16 @@ def model_part(run):
                      quantity(printed[f"yield_min_{mode}_db"], "dB"),
                      quantity(printed[f"yield_median_{mode}_db"], "dB")] for mode in MODES])
     code = whole(printed["trim_code"], f"{shown(path)} trim_code")
-    return ModelPart(path, code, comparison, agreement_text, sigma_table, draws, yields)
-
-
-def sigma_text(percent):
-    return f"{percent:.3f} %"
+    return ModelPart(path, code, comparison, agreement, sigma_table, draws, yields)
 
 
 # Plots
 
 def tt_response(run):
-    """Return the four transfer functions of each mode at tt, as the response bench measured them."""
-    folder = run.folder / "spec" / "response" / TYPICAL
-    path = folder / "command.log"
-    printed = read_printed(path, RESPONSE_NAMES)
-    code = whole(printed["trim_code"], f"{shown(path)} trim_code")
+    """Return the four transfer functions of each mode at tt, from the sweeps that the response bench measured."""
+    folder = run.run_folder("response", TYPICAL)
+    path = folder / COMMAND_LOG
+    code = whole(read_printed(path, ("trim_code",))["trim_code"], f"{shown(path)} trim_code")
 
     # Find the sweeps that the bench took its figures from
     if "taken from the search" in path.read_text():
@@ -804,37 +657,24 @@ def tt_response(run):
     else:
         stems = {mode: (folder / "corner", f"response_m{index}") for mode, index in MODES.items()}
 
-    # Read each pair and check it against the printed figure
+    # Read each pair of sweeps
     responses = {}
     for mode, (parent, stem) in stems.items():
         try:
-            response = sweep.read_response(parent, stem)
-            rejection = measure.image_rejection(response.freq, response.h_ii, response.h_iq, response.h_qi,
-                                                response.h_qq, IF_HZ[mode])
+            responses[mode] = sweep.read_response(parent, stem)
         except (sweep.BenchError, rawfile.RawFileError, measure.MeasurementError) as error:
             raise DatasheetError(f"{shown(parent)}/{stem}: {error}") from error
-        if abs(rejection.worst_db - printed[f"irr_{mode}_db"]) > 1e-3:
-            raise DatasheetError(f"{shown(parent)}/{stem} gives {rejection.worst_db:.4f} dB of image rejection, "
-                                 f"the log {printed[f'irr_{mode}_db']:.4f} dB")
-        responses[mode] = response
     return responses
 
 
 def tt_noise(run):
     """Return the frequency and the input-referred density of the noise bench at tt."""
-    folder = run.folder / "spec" / "noise" / TYPICAL
-    printed = read_printed(folder / "command.log", NOISE_NAMES)
+    folder = run.run_folder("noise", TYPICAL)
     try:
         noise = sweep.read_noise(folder / "noise")
-        total = noise.integrated()
+        return noise.freq, noise.referred()
     except (sweep.BenchError, rawfile.RawFileError, measure.MeasurementError) as error:
         raise DatasheetError(f"{shown(folder)}/noise: {error}") from error
-
-    # Check the integral against the printed figure
-    if abs(1e6 * total - printed["noise_1m_uvrms"]) > 0.01:
-        raise DatasheetError(f"{shown(folder)}/noise integrates to {1e6 * total:.3f} uVrms, "
-                             f"the log gives {printed['noise_1m_uvrms']:.3f} uVrms")
-    return noise.freq, noise.referred()
 
 
 def _figure():
@@ -924,20 +764,23 @@ class Section:
     rows: str
 
 
-def read_section(folder, configuration, run_extraction, sheet):
-    """Read the drawn section's size, checks and row from its signoff run."""
+def figure(data, name, folder):
+    value = data["figures"].get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise DatasheetError(f"{shown(folder)}/report.json gives no number for the figure {name}")
+    return float(value)
+
+
+def read_section(folder, corners, run_extraction, sheet):
+    """Read the drawn section's size, checks and rows from its signoff run."""
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{shown(folder)} is missing")
     data = read_report(folder)
 
-    # Take the size from the flat GDS that signoff checked
-    width, height = gds_extent(folder / "cells" / "pole1" / "flat.gds")
-    area = data.get("figures", {}).get("pole1.area_um2")
-    if area is None:
-        raise DatasheetError(f"{shown(folder)}/report.json gives no pole1.area_um2")
-    if not math.isclose(width * height, area, rel_tol=1e-4):
-        raise DatasheetError(f"flat.gds spans {width:.2f} um x {height:.2f} um, report.json gives {area:.1f} um2")
+    # Take the size from signoff's figures
+    area = figure(data, AREA_FIGURE, folder)
+    width, height = (figure(data, f"spec.{name}", folder) for name in SIZE_ROWS.values())
 
     # Read each check's verdict
     checks = {}
@@ -954,14 +797,12 @@ def read_section(folder, configuration, run_extraction, sheet):
     if run_extraction is not None and extraction.path.read_bytes() != run_extraction.path.read_bytes():
         raise DatasheetError(f"{shown(extraction.path)} differs from {shown(run_extraction.path)}")
 
-    # Give the section's rows
-    run = open_run(folder, configuration)
-    signoff_table = read_table(folder / "spec" / "table.md")
-    rows, samples = results_tables(run, signoff_table, sheet)
+    # Give the section's rows without the size rows
+    rows = [row for row in read_rows(folder) if row.name not in SIZE_ROWS.values()]
+    by_corner, samples = results_tables(rows, corners, sheet)
     if samples is not None:
         raise DatasheetError(f"{shown(folder)} has mismatch rows, which the section's part does not give")
-    return Section(folder, data.get("verdict", "unknown"), width, height, area, checks, run_extraction is not None,
-                   rows)
+    return Section(folder, data["verdict"], width, height, area, checks, run_extraction is not None, by_corner)
 
 
 # Document
@@ -972,18 +813,17 @@ class Sheet:
     def __init__(self):
         self.missing = []
 
-    def attempt(self, build, fallback, partial=None):
-        """Return build(), or else note the problem and return what partial() or fallback gives."""
+    def note(self, text):
+        if text not in self.missing:
+            self.missing.append(text)
+            report(f"  missing: {text}")
+
+    def attempt(self, build, fallback):
+        """Return build(), or else note the problem and return the fallback."""
         try:
             return build()
         except DatasheetError as error:
-            self.missing.append(str(error))
-            report(f"  missing: {error}")
-        if partial is not None:
-            try:
-                return partial()
-            except DatasheetError:
-                pass
+            self.note(str(error))
         return fallback
 
 
@@ -999,65 +839,10 @@ def check_ports():
     return ports
 
 
-def corner_table(configuration):
+def corner_table(corners):
     return table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"],
                  [[corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temp:g} °C", corner.passives]
-                  for corner in configuration.corners])
-
-
-def build(run_folder, section_folder, doc_folder):
-    """Return the datasheet's text, its plots and the list of what was missing."""
-    sheet = Sheet()
-    configuration = load_configuration(CONFIG)
-    section_configuration = load_configuration(SECTION_CONFIG)
-    ports = check_ports()
-    report(f"reading {shown(run_folder)}")
-    run = open_run(run_folder, configuration)
-    verdict = sheet.attempt(lambda: read_report(run.folder).get("verdict", "unknown"), "unknown")
-    sheet.attempt(lambda: check_inputs(run.folder), None)
-    sheet.attempt(lambda: check_inputs(section_folder), None)
-    signoff_table = sheet.attempt(lambda: read_table(run.folder / "spec" / "table.md"), {})
-
-    # Find how each part simulated section 1
-    corners = [corner.name for corner in configuration.corners]
-    parts = {"trim": ("response", corners), "supply": ("startup", corners), "response": ("response", [TYPICAL]),
-             "noise": ("noise", [TYPICAL])}
-    views = {name: sheet.attempt(lambda bench=bench, wheres=wheres: run.view(bench, wheres), "view unknown",
-                                 lambda bench=bench, wheres=wheres: run.view(bench, wheres, complete=False))
-             for name, (bench, wheres) in parts.items()}
-
-    # Build the tables
-    report("building the tables")
-    results, samples = results_tables(run, signoff_table, sheet)
-    trims = trim_table(run, sheet)
-    supplies = supply_table(run, sheet)
-    model_figures = sheet.attempt(lambda: model_part(run), None)
-
-    # Draw the plots
-    report("drawing the plots")
-    plots = {}
-    responses = sheet.attempt(lambda: tt_response(run), None)
-    if responses is not None:
-        limit = configuration.row("image_rejection_1m").minimum
-        plots[PLOTS["gain"]] = gain_plot(responses, plot_source(run, views["response"]))
-        plots[PLOTS["rejection"]] = rejection_plot(responses, limit, plot_source(run, views["response"]))
-    noise = sheet.attempt(lambda: tt_noise(run), None)
-    if noise is not None:
-        plots[PLOTS["noise"]] = noise_plot(*noise, plot_source(run, views["noise"]))
-
-    # Read the drawn section
-    report(f"reading {shown(section_folder)}")
-    section = sheet.attempt(lambda: read_section(section_folder, section_configuration, run.extraction, sheet),
-                            None)
-    picture = Path(doc_folder) / LAYOUT_PICTURE
-    if not picture.is_file():
-        sheet.missing.append(f"{shown(picture)} is missing: run make layout-plot")
-        report(f"  missing: {sheet.missing[-1]}")
-
-    content = Content(run=run, verdict=verdict, views=views, ports=ports, results=results, samples=samples,
-                      trims=trims, supplies=supplies, model=model_figures, plots=plots, section=section,
-                      section_folder=Path(section_folder), missing=sheet.missing, source=source_revision())
-    return document(content), plots, sheet.missing
+                  for corner in corners])
 
 
 @dataclass
@@ -1068,6 +853,7 @@ class Content:
     ports: list
     results: str
     samples: str | None
+    bench_views: str
     trims: str
     supplies: str
     model: ModelPart | None
@@ -1078,7 +864,53 @@ class Content:
     source: str = ""
 
 
-PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
+def build(run_folder, section_folder, doc_folder):
+    """Return the datasheet's text, its plots and the list of what was missing."""
+    sheet = Sheet()
+    corners = read_corners(CONFIG)
+    ports = check_ports()
+
+    # Read the filter's run
+    report(f"reading {shown(run_folder)}")
+    run = open_run(run_folder, corners)
+    verdict = sheet.attempt(lambda: read_report(run.folder)["verdict"], "unknown")
+    sheet.attempt(lambda: check_inputs(run.folder), None)
+    sheet.attempt(lambda: check_inputs(section_folder), None)
+    views = {name: sheet.attempt(lambda bench=bench: run.view(bench), "view unknown")
+             for name, bench in (("trim", "response"), ("supply", "startup"), ("noise", "noise"))}
+
+    # Build the tables
+    report("building the tables")
+    results, samples = results_tables(run.rows, corners, sheet)
+    bench_views = view_table(run, sheet)
+    trims = trim_table(run, sheet)
+    supplies = supply_table(run, sheet)
+    model_figures = sheet.attempt(lambda: model_part(run), None)
+
+    # Draw the plots
+    report("drawing the plots")
+    plots = {}
+    responses = sheet.attempt(lambda: tt_response(run), None)
+    limit = sheet.attempt(lambda: run.row("image_rejection_1m").lower_limit(), None)
+    if responses is not None and limit is not None:
+        plots[PLOTS["gain"]] = gain_plot(responses, plot_source(run, views["trim"]))
+        plots[PLOTS["rejection"]] = rejection_plot(responses, limit, plot_source(run, views["trim"]))
+    noise = sheet.attempt(lambda: tt_noise(run), None)
+    if noise is not None:
+        plots[PLOTS["noise"]] = noise_plot(*noise, plot_source(run, views["noise"]))
+
+    # Read the drawn section
+    report(f"reading {shown(section_folder)}")
+    section = sheet.attempt(lambda: read_section(section_folder, corners, run.extraction, sheet), None)
+    picture = Path(doc_folder) / LAYOUT_PICTURE
+    if not picture.is_file():
+        sheet.note(f"{shown(picture)} is missing: run make layout-plot")
+
+    content = Content(run=run, verdict=verdict, views=views, ports=ports, results=results, samples=samples,
+                      bench_views=bench_views, trims=trims, supplies=supplies, model=model_figures, plots=plots,
+                      section=section, section_folder=Path(section_folder), missing=sheet.missing,
+                      source=source_revision())
+    return document(content), plots, sheet.missing
 
 
 def source_revision():
@@ -1142,7 +974,7 @@ The ports of the `licpoly` subcircuit in `spice/licpoly.sp` are, in order, {", "
 
 The sign-off corners span these ranges:
 
-{corner_table(run.configuration)}
+{corner_table(run.corners)}
 
 ## Operation
 
@@ -1153,7 +985,7 @@ The sign-off corners span these ranges:
 
 The mode and trim pins drive the bank switches and the OTA halves directly. Set them before you use the outputs and then hold them, because no bench switches them while the filter runs.
 
-The trim word trim2 to trim0, LSB first, selects one of eight capacitor codes. Each step raises every integrating capacitance by about 7 %, which lowers the centre frequency, and code 3 is nominal. You choose the code for each die at 27 °C and 1.2 V, as the one that minimises the larger centre-frequency error of the two modes, and hold it over supply and temperature. The response bench chooses it in this way, with the trim search of `licpoly/trim.py`, for each process corner. The table gives the code that it chooses at each sign-off corner and the centre error that the nominal code would leave at the corner itself ({views["trim"]}). The error after trim is in the rows centre_frequency_1m and centre_frequency_2m of the results.
+The trim word trim2 to trim0, LSB first, selects one of eight capacitor codes. Each step raises every integrating capacitance by about 7 %, which lowers the centre frequency, and code 3 is nominal. You choose the code for each die at 27 °C and 1.2 V, as the one that minimises the larger centre-frequency error of the two modes, and hold it over supply and temperature. The response bench chooses it in this way, with the trim search of `licpoly/trim.py`, for each process corner. The table gives the code that the search chooses at each sign-off corner, the code that the tuning loop's bench `{LOOP_BENCH}` ends on where the run holds that bench, and the centre error that the nominal code would leave at the corner itself ({views["trim"]}). The error after trim is in the rows centre_frequency_1m and centre_frequency_2m of the results.
 
 {content.trims}
 """)
@@ -1163,26 +995,28 @@ The trim word trim2 to trim0, LSB first, selects one of eight capacitor codes. E
     if extraction is None:
         netlist = "The run simulated section 1 from its schematic."
     else:
-        netlist = (f"In the view \"section 1 extracted\" the whole filter runs on transistors, with section 1 "
-                   f"taken from its layout: the run extracted `{shown(extraction.path)}` with "
-                   f"{PARASITICS.get(run.configuration.parasitics, run.configuration.parasitics)}, "
-                   f"{extraction.devices} devices and {extraction.wiring} wiring capacitors. Sections 2 and 3, "
-                   "with their estimated wire loads, and the bias blocks are schematics.")
+        netlist = (f"Where section 1 is extracted, the whole filter runs on transistors with section 1 taken from "
+                   f"its layout: the run extracted `{shown(extraction.path)}`, with {extraction.devices} devices "
+                   f"and {extraction.wiring} wiring capacitors. Sections 2 and 3, with their estimated wire loads, "
+                   "and the bias blocks are schematics.")
     parts.append(f"""
 ## Results
 
-The table gives each row of `signoff/licpoly.limits.toml` and the project's own rows of `signoff/licpoly.toml` at every sign-off corner, one column for each. A row meets its limit when every corner that it names does, and a value that misses its limit is marked "(missed)". A dash stands under a corner that the row does not name, because the row holds at tt alone, and "{ABSENT}" under a corner that the row names but the run lacks. A stretch row gates nothing. {netlist}
+The table gives each line of signoff's own table `spec/table.md` with the row's values from `spec/values.csv`, one column for each sign-off corner. signoff ranks the values, and the one that it gives as the row's worst is in bold. The status is signoff's, word for word. A dash stands under a corner that the row does not name, because the row holds at tt alone, and "{ABSENT}" under every corner of a row that has no value in the run. A stretch row gates nothing.
+
+signoff's status says "on the schematic" for every row of this configuration, because ota, capbank, bias and modebias have no layout of their own. The cells that signoff handed each bench show how it took section 1. {netlist}
+
+{content.bench_views}
 
 {content.results}
 """)
 
     # Give the mismatch samples
     if content.samples is not None:
-        samples = next(row.samples for row in run.configuration.rows if row.samples)
         parts.append(f"""
 ### Mismatch samples
 
-The mismatch rows repeat the response bench at tt on {samples} fixed-seed mismatch samples, on transistors. The table gives the lowest image rejection, the sample that gave it, and the median over the samples.
+The mismatch rows repeat the response bench at tt on fixed-seed mismatch samples, on transistors. The table gives the sample that signoff ranks worst, which has the lowest image rejection, and the median over the samples.
 
 {content.samples}
 """)
@@ -1226,7 +1060,7 @@ The yield is the share of {part.draws} draws, from a fixed seed, whose image rej
     parts.append("\n### Response and noise at tt\n")
     if PLOTS["gain"] in content.plots:
         parts.append(f"""
-The response bench's sweeps at tt give the gain at outI for a quadrature input at +IF and at -IF, and the image rejection at each frequency, the lower of outI and outQ ({views["response"]}).
+The response bench's sweeps at tt give the gain at outI for a quadrature input at +IF and at -IF, and the image rejection at each frequency, the lower of outI and outQ ({views["trim"]}).
 
 ![Gain at +IF and -IF at tt]({PLOTS["gain"]})
 
@@ -1253,8 +1087,7 @@ def section_text(section, section_folder):
     names = {"drc": "DRC", "lvs": "LVS", "pex": "Extraction"}
     checks = table(["Check", "Result"], [[names[name], f"{status}, {text}"]
                                          for name, (status, text) in section.checks.items()])
-    flat = shown(section.folder / "cells" / "pole1" / "flat.gds")
-    return heading + f"""Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py`, with the I half left of a vertical axis and the Q half its mirror image. The cell spans {section.width:.1f} um x {section.height:.1f} um ({section.area / 1e6:.4f} mm²), the bounding box of `{flat}`.{" The filter's run simulates the same extracted netlist." * section.shared}
+    return heading + f"""Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py`, with the I half left of a vertical axis and the Q half its mirror image. The cell spans {section.width:.1f} um x {section.height:.1f} um ({section.area / 1e6:.4f} mm²). signoff gives the area with LVS, and the width and height in the rows {SIZE_ROWS["width"]} and {SIZE_ROWS["height"]} of `signoff/pole1.toml`, which record the bounding box of the layout and gate nothing.{" The filter's run simulates the same extracted netlist." * section.shared}
 
 ![Section 1 layout]({LAYOUT_PICTURE})
 

@@ -3,47 +3,27 @@
 import hashlib
 import json
 import re
-import struct
 
 import pytest
 
 from licpoly import datasheet
-from licpoly.datasheet import Configuration, Corner, DatasheetError, Row, Value
+from licpoly.datasheet import Corner, DatasheetError
 
 CORNERS = (Corner("tt", "tt", 1.2, 27, "typical"), Corner("ss_cold", "ss", 1.08, -40, "wcs/wcs"))
+MET = "met on the schematic"
 
-
-def make_row(name, figure, minimum=None, maximum=None, unit="dB", samples=0, corners=(), own=False):
-    return Row(name=name, figure=figure, about=f"About {name}", unit=unit, minimum=minimum, maximum=maximum,
-               corners=corners, samples=samples, stretch=False, own=own)
-
-
+# Rows as signoff writes them: name, about, limit, unit, values, worst place, status
 ROWS = (
-    make_row("image_rejection_1m", "response.irr_1m_db", minimum=30),
-    make_row("centre_frequency_1m", "response.fc_err_1m_pct", minimum=-5, maximum=5, unit="%"),
-    make_row("supply_1m", "supply.current_1m_ua", maximum=350, unit="uA", corners=("tt",)),
-    make_row("image_rejection_mismatch_1m", "response.irr_1m_db", minimum=28, samples=3),
+    ("image_rejection_1m", "Image rejection, 1 MHz mode", "at least 30", "dB",
+     [("tt", 36.05), ("ss_cold", 35.25)], "ss_cold", MET),
+    ("centre_frequency_1m", "Centre error, 1 MHz mode", "at least -5, at most 5", "%",
+     [("tt", -0.39), ("ss_cold", 1.35)], "ss_cold", MET),
+    ("supply_1m", "Supply current, 1 MHz mode", "at most 350", "uA", [("tt", 309.3)], "tt", MET),
+    ("image_rejection_stretch_1m", "Stretch: image rejection, 1 MHz mode", "at least 33", "dB",
+     [("tt", 36.05), ("ss_cold", 35.25)], "ss_cold", MET + " (stretch)"),
+    ("image_rejection_mismatch_1m", "Lowest image rejection over the samples, 1 MHz mode", "at least 28", "dB",
+     [("tt sample 1", 35.9), ("tt sample 2", 34.75), ("tt sample 3", 35.1)], "tt sample 2", MET),
 )
-CONFIGURATION = Configuration(CORNERS, ROWS)
-
-VALUES = [
-    ("image_rejection_1m", "tt", "36.05", "dB"),
-    ("image_rejection_1m", "ss_cold", "35.25", "dB"),
-    ("centre_frequency_1m", "tt", "-0.39", "%"),
-    ("centre_frequency_1m", "ss_cold", "1.35", "%"),
-    ("supply_1m", "tt", "309.3", "uA"),
-    ("image_rejection_mismatch_1m", "tt sample 1", "35.9", "dB"),
-    ("image_rejection_mismatch_1m", "tt sample 2", "34.75", "dB"),
-    ("image_rejection_mismatch_1m", "tt sample 3", "35.1", "dB"),
-]
-
-# Worst of each row as signoff's table gives it
-SIGNOFF_WORST = {
-    "image_rejection_1m": ("35.25", "ss_cold", "met"),
-    "centre_frequency_1m": ("1.35", "ss_cold", "met"),
-    "supply_1m": ("309.3", "tt", "met"),
-    "image_rejection_mismatch_1m": ("34.75", "tt sample 2", "met"),
-}
 
 RESPONSE_LOG = """response bench at {temp} C and {vdd} V
 trim search at 27 C and 1.2 V
@@ -55,9 +35,16 @@ untrimmed_fc_err_2m_pct = {untrimmed_2m}
 trim_code = {code}
 nominal_code = 3
 irr_1m_db = 35.2500
-fc_err_1m_pct = {trimmed_1m}
-irr_2m_db = 35.4000
-fc_err_2m_pct = {trimmed_2m}
+fc_err_1m_pct = 1.3500
+"""
+
+TUNE_LOG = """tune bench at {temp} C and {vdd} V
+code = {code}
+time_us = 4.52
+active_ua = 21.3
+idle_na = 38.0
+fc_err_1m_pct = 1.41
+fc_err_2m_pct = 1.77
 """
 
 MODEL_LOG = """model bench at 27 C and 1.2 V
@@ -93,20 +80,28 @@ SIGMA_LOG = """mismatch run of the unit resistors, banks and OTA copies
 """
 
 
-def write_values(folder, values=VALUES):
+def write_spec(folder, rows=ROWS):
+    """Write spec/table.md and spec/values.csv as signoff does, from one list of rows."""
     spec = folder / "spec"
     spec.mkdir(parents=True, exist_ok=True)
-    lines = ["row,where,value,unit,netlist"]
-    lines += [f"{name},{where},{value},{unit},configured" for name, where, value, unit in values]
-    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---" * 8 + "|"]
+    values = ["row,where,value,unit,netlist"]
+    for name, about, limit, unit, found, where, status in rows:
+        numbers = [number for _, number in found]
+        worst = dict(found).get(where)
+        cells = [f"{worst:.5g}", unit, where, f"{min(numbers):.5g}", f"{max(numbers):.5g}"] if found else \
+            ["", unit, "", "", ""]
+        table.append("| " + " | ".join([about, limit, *cells, status]) + " |")
+        values += [f"{name},{place},{number},{unit},schematic" for place, number in found]
+    (spec / "table.md").write_text("\n".join(table) + "\n")
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
 
 
-def write_table(folder, worst=SIGNOFF_WORST):
-    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---" * 8 + "|"]
-    for row in ROWS:
-        value, where, status = worst[row.name]
-        lines.append(f"| {row.about} | limits | {value} | {row.unit} | {where} | 0 | 0 | {status} |")
-    (folder / "spec" / "table.md").write_text("\n".join(lines) + "\n")
+def replaced(name, **fields):
+    """Return the rows with one row's fields changed."""
+    keys = ("name", "about", "limit", "unit", "values", "where", "status")
+    return tuple(tuple(fields.get(key, value) for key, value in zip(keys, row)) if row[0] == name else row
+                 for row in ROWS)
 
 
 def write_log(folder, bench, corner, text, name="command.log"):
@@ -136,16 +131,16 @@ def write_extraction(folder):
 @pytest.fixture
 def run_folder(tmp_path):
     folder = tmp_path / "licpoly"
-    write_values(folder)
-    write_table(folder)
+    write_spec(folder)
     write_extraction(folder)
-    for name, where, _, _ in VALUES:
-        write_cells(folder, CONFIGURATION.row(name).bench, where)
+    for bench in ("response", "supply"):
+        for where in ("tt", "ss_cold", "tt sample 1"):
+            write_cells(folder, bench, where)
     return folder
 
 
 def open_run(folder):
-    return datasheet.open_run(folder, CONFIGURATION)
+    return datasheet.open_run(folder, CORNERS)
 
 
 def table_cells(text):
@@ -153,183 +148,216 @@ def table_cells(text):
     return [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in text.splitlines()[2:]]
 
 
-# Worst value
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_is_picked_in_both_orders(order):
-    lower = make_row("lower", "b.x", minimum=30)
-    upper = make_row("upper", "b.x", maximum=350)
-    window = make_row("window", "b.x", minimum=1.9, maximum=2.1, unit="")
-    cases = [(lower, [36.0, 34.7, 35.1], 34.7), (upper, [309.3, 311.2, 305.0], 311.2),
-             (window, [2.05, 1.93, 2.01], 1.93)]
-    for row, numbers, expected in cases:
-        values = [Value(f"c{index}", number, row.unit) for index, number in enumerate(numbers)]
-        found = datasheet.worst(row, values[::order])
-        print(f"{row.name}: worst {found.value} at {found.where}")
-        assert found.value == expected
-
-
-def test_signed_error_worst_keeps_its_sign():
-    row = make_row("centre", "b.x", minimum=-5, maximum=5, unit="%")
-    values = [Value("tt", 1.2, "%"), Value("ff_hot", -2.2, "%")]
-    for ordered in (values, values[::-1]):
-        assert datasheet.worst(row, ordered).value == -2.2
-
-
-# Results table
-
-def results(run_folder):
+def results(rows):
     sheet = datasheet.Sheet()
-    run = open_run(run_folder)
-    signoff_table = datasheet.read_table(run_folder / "spec" / "table.md")
-    by_corner, by_sample = datasheet.results_tables(run, signoff_table, sheet)
+    by_corner, by_sample = datasheet.results_tables(rows, CORNERS, sheet)
     print(by_corner, by_sample, sep="\n")
     return by_corner, by_sample, sheet
 
 
+# Rows from signoff's tables
+
+def test_rows_pair_the_table_with_the_values(run_folder):
+    rows = datasheet.read_rows(run_folder)
+    for row in rows:
+        print(f"{row.name}: worst {row.worst.value} at {row.worst.where}, {row.status}")
+    assert [row.name for row in rows] == [row[0] for row in ROWS]
+    assert (rows[1].worst.value, rows[1].worst.where) == (1.35, "ss_cold")
+    assert rows[4].samples and not rows[0].samples
+
+
 def test_results_table_gives_a_column_per_corner(run_folder):
-    by_corner, _, sheet = results(run_folder)
+    by_corner, _, sheet = results(open_run(run_folder).rows)
     assert sheet.missing == []
-    assert by_corner.splitlines()[0] == "| Row | Figure | Limit | tt | ss_cold | View | Status |"
+    assert by_corner.splitlines()[0] == "| Row | Figure | Limit | tt | ss_cold | Status |"
     lines = {cells[0]: cells for cells in table_cells(by_corner)}
-    assert set(lines) == {"image_rejection_1m", "centre_frequency_1m", "supply_1m"}
-    assert lines["image_rejection_1m"][2:] == ["at least 30 dB", "36.05 dB", "35.25 dB", "section 1 extracted", "met"]
-    assert lines["centre_frequency_1m"][2:5] == ["-5 to 5 %", "-0.39 %", "+1.35 %"]
+    assert set(lines) == {"image_rejection_1m", "centre_frequency_1m", "supply_1m", "image_rejection_stretch_1m"}
+    assert lines["image_rejection_1m"][2:] == ["at least 30 dB", "36.05 dB", "**35.25 dB**", MET]
+    assert lines["centre_frequency_1m"][2:5] == ["-5 to 5 %", "-0.39 %", "**+1.35 %**"]
+    assert lines["image_rejection_stretch_1m"][-1] == MET + " (stretch)"
+
+
+def test_worst_and_status_are_signoffs_own(run_folder):
+    write_spec(run_folder, replaced("image_rejection_1m", where="tt", status="missed on the schematic"))
+    by_corner, _, sheet = results(open_run(run_folder).rows)
+    assert sheet.missing == []
+    lines = {cells[0]: cells for cells in table_cells(by_corner)}
+    assert lines["image_rejection_1m"][3:] == ["**36.05 dB**", "35.25 dB", "missed on the schematic"]
 
 
 def test_corner_that_a_row_does_not_name_shows_a_dash(run_folder):
-    by_corner, _, _ = results(run_folder)
+    by_corner, _, _ = results(open_run(run_folder).rows)
     lines = {cells[0]: cells for cells in table_cells(by_corner)}
-    assert lines["supply_1m"][2:] == ["at most 350 uA", "309.3 uA", datasheet.UNNAMED, "section 1 extracted", "met"]
+    assert lines["supply_1m"][2:] == ["at most 350 uA", "**309.3 uA**", datasheet.UNNAMED, MET]
 
 
-def test_value_that_misses_its_limit_is_marked(run_folder):
-    values = [line if line[:2] != ("image_rejection_1m", "ss_cold") else (*line[:2], "29.5", "dB") for line in VALUES]
-    write_values(run_folder, values)
-    write_table(run_folder, dict(SIGNOFF_WORST, image_rejection_1m=("29.5", "ss_cold", "missed")))
-    by_corner, _, sheet = results(run_folder)
+def test_mismatch_rows_give_signoffs_worst_sample_and_median(run_folder):
+    _, by_sample, sheet = results(open_run(run_folder).rows)
     assert sheet.missing == []
-    lines = {cells[0]: cells for cells in table_cells(by_corner)}
-    assert lines["image_rejection_1m"][3:5] == ["36.05 dB", "29.50 dB (missed)"]
-    assert lines["image_rejection_1m"][-1] == "missed"
+    assert by_sample.splitlines()[0] == "| Row | Figure | Limit | Worst | Where | Median | Status |"
+    assert table_cells(by_sample) == [["image_rejection_mismatch_1m",
+                                       "Lowest image rejection over the samples, 1 MHz mode", "at least 28 dB",
+                                       "34.75 dB", "tt, sample 2 of 3", "35.10 dB", MET]]
 
 
-def test_mismatch_rows_give_lowest_sample_and_median(run_folder):
-    _, by_sample, sheet = results(run_folder)
-    assert sheet.missing == []
-    assert by_sample.splitlines()[0] == "| Row | Figure | Limit | Lowest | Where | Median | View | Status |"
-    assert table_cells(by_sample) == [["image_rejection_mismatch_1m", "About image_rejection_mismatch_1m",
-                                       "at least 28 dB", "34.75 dB", "tt, sample 2 of 3", "35.10 dB",
-                                       "section 1 extracted", "met"]]
+def test_row_without_values_is_marked_in_a_draft(run_folder):
+    write_spec(run_folder, replaced("centre_frequency_1m", values=[], where="", status="not measured"))
+    by_corner, _, sheet = results(open_run(run_folder).rows)
+    print(sheet.missing)
+    assert len(sheet.missing) == 1 and "not measured" in sheet.missing[0]
+    lines = {cells[1]: cells for cells in table_cells(by_corner)}
+    assert lines["Centre error, 1 MHz mode"][3:] == [datasheet.ABSENT, datasheet.ABSENT, "not measured"]
 
 
-def test_missing_corner_is_marked_in_a_draft(run_folder):
-    write_values(run_folder, [line for line in VALUES if line[:2] != ("centre_frequency_1m", "ss_cold")])
-    write_table(run_folder, dict(SIGNOFF_WORST, centre_frequency_1m=("-0.39", "tt", "met")))
-    by_corner, _, sheet = results(run_folder)
-    assert len(sheet.missing) == 1 and "ss_cold" in sheet.missing[0]
-    lines = {cells[0]: cells for cells in table_cells(by_corner)}
-    assert lines["centre_frequency_1m"][3:] == ["-0.39 %", datasheet.ABSENT, "section 1 extracted", "incomplete"]
-
-
-def test_row_at_a_corner_outside_the_columns_fails(run_folder):
-    row = make_row("supply_1m", "supply.current_1m_ua", maximum=350, unit="uA", corners=("tt_crossed",))
-    configuration = Configuration(CORNERS, (row,))
-    run = datasheet.Run(run_folder, configuration, {}, None)
+def test_value_at_an_unknown_corner_fails(run_folder):
+    write_spec(run_folder, replaced("supply_1m", values=[("tt_crossed", 309.3)], where="tt_crossed"))
+    row = open_run(run_folder).row("supply_1m")
     with pytest.raises(DatasheetError, match="tt_crossed"):
-        datasheet.corner_cells(run, row, [Value("tt_crossed", 309.3, "uA")])
+        datasheet.corner_cells(row, CORNERS)
+
+
+# Missing or garbled tables
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| 35.25 | dB | ss_cold |", "| 35.52 | dB | ss_cold |", "35.52 at ss_cold"),
+    ("| 35.25 | dB | ss_cold |", "| 35.25 | dB | tt |", "35.25 at tt"),
+    ("| 309.3 | uA |", "| 309.3 | mA |", "'mA'"),
+])
+def test_table_that_disagrees_with_values_fails(run_folder, old, new, message):
+    path = run_folder / "spec" / "table.md"
+    path.write_text(path.read_text().replace(old, new, 1))
+    print(f"'{old}' as '{new}'")
+    with pytest.raises(DatasheetError, match=message):
+        open_run(run_folder)
+
+
+def test_values_without_a_table_line_fail(run_folder):
+    path = run_folder / "spec" / "values.csv"
+    path.write_text(path.read_text() + "midcode_centre_1m,tt,3.71,%,schematic\n")
+    with pytest.raises(DatasheetError, match="table.md lacks: midcode_centre_1m"):
+        open_run(run_folder)
+
+
+def test_table_line_without_values_fails(run_folder):
+    path = run_folder / "spec" / "table.md"
+    path.write_text(path.read_text() + "| Mid-code die | at least -5, at most 5 | 3.71 | % | tt | 3.71 | 3.71 | met |\n")
+    with pytest.raises(DatasheetError, match="values.csv has no more rows"):
+        open_run(run_folder)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("| Where |", "| Place |"), "signoff's table header"),
+    (lambda text: text.replace("| 309.3 | uA |", "| 309.3 |"), "line 5 has 7 cells"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "holds no row"),
+])
+def test_garbled_table_fails(run_folder, change, message):
+    path = run_folder / "spec" / "table.md"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        open_run(run_folder)
+
+
+def test_missing_table_fails(run_folder):
+    (run_folder / "spec" / "table.md").unlink()
+    with pytest.raises(DatasheetError, match="table.md is missing"):
+        open_run(run_folder)
+
+
+def test_garbled_values_line_fails(run_folder):
+    path = run_folder / "spec" / "values.csv"
+    path.write_text(path.read_text() + "supply_2m,tt,3o9.3,uA,schematic\n")
+    with pytest.raises(DatasheetError, match="line 12"):
+        open_run(run_folder)
+
+
+def test_split_values_fail(run_folder):
+    path = run_folder / "spec" / "values.csv"
+    path.write_text(path.read_text() + "supply_1m,ss_cold,311.0,uA,schematic\n")
+    with pytest.raises(DatasheetError, match="values of supply_1m are split"):
+        open_run(run_folder)
+
+
+def test_missing_values_file_fails(run_folder):
+    (run_folder / "spec" / "values.csv").unlink()
+    with pytest.raises(DatasheetError, match="values.csv is missing"):
+        open_run(run_folder)
 
 
 def test_view_follows_the_cells_of_each_run(run_folder):
     run = open_run(run_folder)
-    assert run.view("response", ["tt", "ss_cold"]) == "section 1 extracted"
+    assert run.view("response") == "section 1 extracted"
     write_cells(run_folder, "response", "ss_cold", extracted=False)
-    assert run.view("response", ["tt", "ss_cold"]) == "schematic and section 1 extracted"
-    (run_folder / "spec" / "supply" / "tt" / "cells.spice").write_text("* The cells of bench supply\n")
-    assert run.view("supply", ["tt"]) == "schematic"
+    assert run.view("response") == "schematic and section 1 extracted"
     (run_folder / "spec" / "response" / "tt" / "cells.spice").unlink()
     with pytest.raises(DatasheetError, match="cells.spice is missing"):
-        run.view("response", ["tt"])
+        run.view("response")
+    with pytest.raises(DatasheetError, match="holds no run"):
+        run.view("noise")
 
 
-@pytest.mark.parametrize("line", [0, 3])
-def test_disagreement_with_signoff_table_fails(run_folder, line):
-    worst = dict(SIGNOFF_WORST, image_rejection_1m=("36.05", "tt", "met"),
-                 image_rejection_mismatch_1m=("35.1", "tt sample 3", "met"))
-    write_table(run_folder, worst)
-    run = open_run(run_folder)
-    signoff_table = datasheet.read_table(run_folder / "spec" / "table.md")
-    build = datasheet.mismatch_line if ROWS[line].samples else datasheet.result_line
-    with pytest.raises(DatasheetError, match=ROWS[line].name):
-        build(run, ROWS[line], signoff_table)
+def test_corners_of_the_filter_configuration():
+    corners = datasheet.read_corners(datasheet.CONFIG)
+    print([corner.name for corner in corners])
+    assert [corner.name for corner in corners][:1] == ["tt"]
+    assert {"ss_cold", "ff_hot"} <= {corner.name for corner in corners}
 
 
-def test_missing_corner_fails_naming_it(run_folder):
-    write_values(run_folder, [line for line in VALUES if line[:2] != ("image_rejection_1m", "ss_cold")])
-    run = open_run(run_folder)
-    with pytest.raises(DatasheetError, match="ss_cold"):
-        run.row_values(ROWS[0])
-
-
-def test_missing_sample_fails(run_folder):
-    write_values(run_folder, [line for line in VALUES if line[1] != "tt sample 3"])
-    run = open_run(run_folder)
-    with pytest.raises(DatasheetError, match="tt sample 3"):
-        run.row_values(ROWS[3])
-
-
-def test_garbled_values_line_fails(run_folder):
-    write_values(run_folder, VALUES + [("supply_1m", "ss_cold", "3o9.3", "uA")])
-    with pytest.raises(DatasheetError, match="line 10"):
-        open_run(run_folder)
-
-
-def test_missing_values_file_fails(tmp_path):
-    (tmp_path / "licpoly").mkdir()
-    with pytest.raises(DatasheetError, match="values.csv is missing"):
-        open_run(tmp_path / "licpoly")
-
-
-# Bench logs
+# Trim codes
 
 def write_response_logs(folder):
-    numbers = {"tt": dict(code=3, untrimmed_1m=-0.391, untrimmed_2m=-0.408, trimmed_1m=-0.39,
-                          trimmed_2m=-0.408, temp=27, vdd=1.2),
-               "ss_cold": dict(code=0, untrimmed_1m=-17.89, untrimmed_2m=-17.74, trimmed_1m=1.35,
-                               trimmed_2m=1.8, temp=-40, vdd=1.08)}
+    numbers = {"tt": dict(code=3, untrimmed_1m=-0.391, untrimmed_2m=-0.408, temp=27, vdd=1.2),
+               "ss_cold": dict(code=0, untrimmed_1m=-17.89, untrimmed_2m=-17.74, temp=-40, vdd=1.08)}
     for corner, fields in numbers.items():
         write_log(folder, "response", corner, RESPONSE_LOG.format(**fields))
 
 
-def test_trim_table_gives_code_and_errors_per_corner(run_folder):
-    write_response_logs(run_folder)
+def write_tune_logs(folder, codes=(("tt", 3), ("ss_cold", 0))):
+    for corner, code in codes:
+        write_log(folder, "tune", corner, TUNE_LOG.format(temp=27, vdd=1.2, code=code))
+
+
+def trims(run_folder):
     sheet = datasheet.Sheet()
     text = datasheet.trim_table(open_run(run_folder), sheet)
     print(text)
-    assert sheet.missing == []
-    lines = table_cells(text)
-    assert lines[0] == ["tt", "3", "-0.39 / -0.41 %"]
-    assert lines[1] == ["ss_cold", "0", "-17.89 / -17.74 %"]
+    return table_cells(text), sheet
 
 
-def test_log_that_disagrees_with_values_fails(run_folder):
+def test_trim_table_without_the_loop_bench(run_folder):
     write_response_logs(run_folder)
-    path = run_folder / "spec" / "response" / "ss_cold" / "command.log"
-    path.write_text(path.read_text().replace("fc_err_1m_pct = 1.35", "fc_err_1m_pct = 1.53"))
-    sheet = datasheet.Sheet()
-    datasheet.trim_table(open_run(run_folder), sheet)
+    lines, sheet = trims(run_folder)
+    assert sheet.missing == []
+    assert lines[0] == ["tt", "3", datasheet.ABSENT, "-0.39 / -0.41 %"]
+    assert lines[1] == ["ss_cold", "0", datasheet.ABSENT, "-17.89 / -17.74 %"]
+
+
+def test_trim_table_gives_the_loop_code_beside_the_search_code(run_folder):
+    write_response_logs(run_folder)
+    write_tune_logs(run_folder, (("tt", 3), ("ss_cold", 1)))
+    lines, sheet = trims(run_folder)
+    assert sheet.missing == []
+    assert [line[:3] for line in lines] == [["tt", "3", "3"], ["ss_cold", "0", "1"]]
+
+
+def test_loop_log_without_a_code_is_reported(run_folder):
+    write_response_logs(run_folder)
+    write_tune_logs(run_folder, (("tt", 3),))
+    write_log(run_folder, "tune", "ss_cold", "tune bench failed: the comparator never flipped\n")
+    lines, sheet = trims(run_folder)
     print(sheet.missing)
-    assert len(sheet.missing) == 1 and "ss_cold" in sheet.missing[0]
+    assert lines[1][2] == datasheet.ABSENT
+    assert len(sheet.missing) == 1 and "tune/ss_cold/command.log prints no code" in sheet.missing[0]
 
 
 def test_missing_corner_log_is_reported(run_folder):
     write_response_logs(run_folder)
     (run_folder / "spec" / "response" / "ss_cold" / "command.log").unlink()
-    sheet = datasheet.Sheet()
-    text = datasheet.trim_table(open_run(run_folder), sheet)
-    assert "not in this run" in text
+    lines, sheet = trims(run_folder)
+    assert lines[1][1] == datasheet.ABSENT
     assert len(sheet.missing) == 1 and "ss_cold/command.log is missing" in sheet.missing[0]
 
+
+# Bench logs
 
 @pytest.mark.parametrize("line", ["trim_code = three", "trim_code = nan", "trim_code = 3 3"])
 def test_garbled_printed_line_fails(tmp_path, line):
@@ -378,6 +406,16 @@ def test_model_tables_from_fake_log(run_folder):
     assert part.agreement == "0.86 dB from the transistors'"
     assert table_cells(part.yields) == [["1 MHz mode", "99.80 %", "29.10 dB", "35.41 dB"],
                                         ["2 MHz mode", "99.60 %", "28.70 dB", "35.60 dB"]]
+
+
+def test_model_agreement_names_signoffs_limit(run_folder):
+    rows = ROWS + (("model_agreement", "Model against transistors, 2 MHz mode", "at most 3", "dB",
+                    [("tt", 0.86)], "tt", MET),)
+    write_spec(run_folder, rows)
+    write_model_log(run_folder)
+    part = datasheet.model_part(open_run(run_folder))
+    print(part.agreement)
+    assert part.agreement == "0.86 dB from the transistors', and signoff's row model_agreement allows at most 3 dB"
 
 
 def test_model_sigmas_are_tabulated(run_folder):
@@ -449,55 +487,60 @@ def test_model_log_without_yield_fails(run_folder, line):
         datasheet.model_part(open_run(run_folder))
 
 
-def test_agreement_that_disagrees_with_its_parts_fails(run_folder):
-    write_model_log(run_folder, (MODEL_LOG + SIGMA_LOG).replace("agreement_2m_db = 0.86", "agreement_2m_db = 0.68"))
-    with pytest.raises(DatasheetError, match="differ by 0.8600 dB"):
-        datasheet.model_part(open_run(run_folder))
-
-
 # Drawn section
 
-def gds_record(kind, data_type, body=b""):
-    return struct.pack(">HBB", 4 + len(body), kind, data_type) + body
+SECTION_ROWS = (
+    ("section_shift", "Section 1 alone, complex-pole shift after trim", "at least -5, at most 5", "%",
+     [("tt", -0.6484), ("ss_cold", 3.4235)], "ss_cold", "met"),
+    ("pole1_width", "Section 1's width", "no limit", "um", [("the bounding box of pole1", 612.63)],
+     "the bounding box of pole1", "measured (stretch)"),
+    ("pole1_height", "Section 1's height", "no limit", "um", [("the bounding box of pole1", 298.77)],
+     "the bounding box of pole1", "measured (stretch)"),
+)
+SECTION_FIGURES = {"pole1.area_um2": 183035.4651, "pole1.wiring_fF": 8857.15, "spec.section_shift": 3.4235,
+                   "spec.pole1_width": 612.63, "spec.pole1_height": 298.77}
 
 
-def gds_real(value):
-    """Encode a positive number as an excess-64 base-16 GDSII real."""
-    exponent = 64
-    while value >= 1:
-        value /= 16
-        exponent += 1
-    while value < 1 / 16:
-        value *= 16
-        exponent -= 1
-    return bytes([exponent]) + int(value * 2 ** 56).to_bytes(7, "big")
+def write_section(folder, figures=SECTION_FIGURES):
+    """Write a run of the section's configuration as signoff leaves it."""
+    write_spec(folder, SECTION_ROWS)
+    write_extraction(folder)
+    checks = {name: {"status": "pass", "items": [{"name": "pole1", "status": "pass", "text": text}]}
+              for name, text in (("drc", "no violation"), ("lvs", "320 devices and 18 ports match"),
+                                 ("pex", "8857 fF and 0 resistors of wiring"))}
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures, "checks": checks}))
 
 
-def write_gds(path, complete=True):
-    """Write a flat GDS with two rectangles, 1 nm units, spanning 12 um x 5 um."""
-    units = gds_real(1e-3) + gds_real(1e-9)
-    records = [gds_record(0x00, 2, b"\x00\x05"), gds_record(0x01, 2, bytes(24)), gds_record(0x02, 6, b"lib\x00"),
-               gds_record(0x03, 5, units), gds_record(0x05, 2, bytes(24)), gds_record(0x06, 6, b"flat")]
-    for x0, y0, x1, y1 in ((-2000, 0, 4000, 3000), (0, 1000, 10000, 5000)):
-        points = [x0, y0, x1, y0, x1, y1, x0, y1, x0, y0]
-        records += [gds_record(0x08, 0), gds_record(0x0D, 2, b"\x00\x01"), gds_record(0x0E, 2, b"\x00\x00"),
-                    gds_record(0x10, 3, struct.pack(">10i", *points)), gds_record(0x11, 0)]
-    records += [gds_record(0x07, 0), gds_record(0x04, 0)]
-    data = b"".join(records)
-    path.write_bytes(data if complete else data[:-20])
+def test_section_size_and_rows_from_signoff(run_folder):
+    folder = run_folder.parent / "pole1"
+    write_section(folder)
+    sheet = datasheet.Sheet()
+    section = datasheet.read_section(folder, CORNERS, open_run(run_folder).extraction, sheet)
+    print(section.rows)
+    assert sheet.missing == []
+    assert (section.width, section.height, section.area) == (612.63, 298.77, 183035.4651)
+    assert section.shared and section.checks["lvs"] == ("pass", "320 devices and 18 ports match")
+    assert [cells[0] for cells in table_cells(section.rows)] == ["section_shift"]
+    text = datasheet.section_text(section, folder)
+    assert "612.6 um x 298.8 um (0.1830 mm²)" in text and "pole1_width and pole1_height" in text
 
 
-def test_gds_extent(tmp_path):
-    write_gds(tmp_path / "flat.gds")
-    width, height = datasheet.gds_extent(tmp_path / "flat.gds")
-    print(f"{width} um x {height} um")
-    assert width == pytest.approx(12.0) and height == pytest.approx(5.0)
+@pytest.mark.parametrize("name", ["pole1.area_um2", "spec.pole1_width", "spec.pole1_height"])
+def test_section_without_a_size_figure_fails(run_folder, name):
+    folder = run_folder.parent / "pole1"
+    write_section(folder, {key: value for key, value in SECTION_FIGURES.items() if key != name})
+    print(f"without {name}")
+    with pytest.raises(DatasheetError, match=f"no number for the figure {name}"):
+        datasheet.read_section(folder, CORNERS, None, datasheet.Sheet())
 
 
-def test_truncated_gds_fails(tmp_path):
-    write_gds(tmp_path / "flat.gds", complete=False)
-    with pytest.raises(DatasheetError, match="truncated"):
-        datasheet.gds_extent(tmp_path / "flat.gds")
+def test_garbled_report_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"verdict": "PASS", "figures": {"pole1.area_um2": 1830')
+    with pytest.raises(DatasheetError, match="report.json does not parse"):
+        datasheet.read_report(tmp_path)
+    (tmp_path / "report.json").write_text('{"verdict": "PASS"}')
+    with pytest.raises(DatasheetError, match="no verdict or no figures"):
+        datasheet.read_report(tmp_path)
 
 
 def test_extraction_is_counted(run_folder):
@@ -527,6 +570,34 @@ def test_missing_runs_are_listed_and_nothing_is_written(tmp_path, capsys):
     assert not doc.exists()
 
 
+def test_garbled_run_writes_nothing(run_folder, capsys):
+    write_section(run_folder.parent / "pole1")
+    path = run_folder / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("36.05", "36,05", 1))
+    doc = run_folder.parent / "doc"
+    status = datasheet.main(["--run", str(run_folder), "--section", str(run_folder.parent / "pole1"),
+                             "--doc", str(doc), "--draft"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "datasheet failed" in error and "values.csv line 2 has 6 fields" in error
+    assert not doc.exists()
+
+
+def test_draft_marks_what_a_partial_run_lacks(run_folder, capsys):
+    write_section(run_folder.parent / "pole1")
+    write_response_logs(run_folder)
+    doc = run_folder.parent / "doc"
+    status = datasheet.main(["--run", str(run_folder), "--section", str(run_folder.parent / "pole1"),
+                             "--doc", str(doc), "--draft"])
+    error = capsys.readouterr().err
+    print(error)
+    text = (doc / "datasheet.md").read_text()
+    assert status == 1 and "draft written" in error
+    assert "**Draft.**" in text and "report.json is missing" in text
+    assert "| tt | 3 | not in this run | -0.39 / -0.41 % |" in text
+    assert "The cell spans 612.6 um x 298.8 um" in text
+
+
 def test_make_datasheet_reads_the_last_signoff_runs(tmp_path, monkeypatch, capsys):
     assert datasheet.DEFAULT_RUN == datasheet.ROOT / "build" / "signoff" / "licpoly"
     assert datasheet.DEFAULT_SECTION == datasheet.ROOT / "build" / "signoff" / "pole1"
@@ -548,11 +619,11 @@ def test_make_datasheet_reads_the_last_signoff_runs(tmp_path, monkeypatch, capsy
 def content(run_folder, missing):
     write_model_log(run_folder)
     run = open_run(run_folder)
-    views = dict.fromkeys(("trim", "supply", "response", "noise"), "section 1 extracted")
+    views = dict.fromkeys(("trim", "supply", "noise"), "section 1 extracted")
     return datasheet.Content(run=run, verdict="PASS", views=views, ports=["inip"], results="RESULTS",
-                             samples="SAMPLES", trims="TRIMS", supplies="SUPPLIES", model=datasheet.model_part(run),
-                             plots={name: b"" for name in datasheet.PLOTS.values()}, section=None,
-                             section_folder=run_folder.parent / "pole1", missing=missing)
+                             samples="SAMPLES", bench_views="BENCHES", trims="TRIMS", supplies="SUPPLIES",
+                             model=datasheet.model_part(run), plots={name: b"" for name in datasheet.PLOTS.values()},
+                             section=None, section_folder=run_folder.parent / "pole1", missing=missing)
 
 
 def test_source_names_a_commit():
@@ -566,7 +637,7 @@ def test_document_names_its_runs_and_the_model(run_folder):
     print(text[:400])
     assert "generated by `make datasheet`" in text and str(run_folder) in text
     assert "Draft" not in text
-    assert "RESULTS" in text and "SAMPLES" in text
+    assert "RESULTS" in text and "SAMPLES" in text and "BENCHES" in text and "TRIMS" in text
     assert "share of 1000 draws" in text and "code 3" in text and "](model.md)" in text
     assert "mismatch run of unit devices with the kit's mismatch models" in text
     for name in datasheet.PLOTS.values():
@@ -582,7 +653,7 @@ def test_document_lists_what_a_draft_lacks(run_folder):
 
 def write_inputs(folder, inputs):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": inputs}))
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {}, "inputs": inputs}))
 
 
 def test_inputs_that_match_the_tree_pass(tmp_path):

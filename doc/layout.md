@@ -38,7 +38,7 @@ The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pol
 | LVS | match, 7 s |
 | extraction, capacitance only | 6 s |
 
-The datasheet gives the cell's size and its count of wiring capacitors. The times come from the clean-clone `.ci/run` of this revision, in which the filter's configuration ran beside the section's. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
+The datasheet gives the cell's size and its count of wiring capacitors. It takes the size from signoff's figures: LVS records the area as pole1.area_um2, and the rows pole1_width and pole1_height of `signoff/pole1.toml` record the width and height of the layout's bounding box. Those two rows are stretch rows without a limit, so they gate nothing and cannot be missed. The times come from the clean-clone `.ci/run` of this revision, in which the filter's configuration ran beside the section's. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
 
 The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it.
 

@@ -4,7 +4,7 @@ The chip holds a single static trim word (trim2 to trim0), so the trim search ch
 
 ## Codes at the sign-off corners
 
-The datasheet (`doc/datasheet.md`) lists the code that the search chooses at each sign-off corner, with the centre errors at the corner itself at that code and at the nominal code 3, from the response bench's printout in the last clean-clone sign-off run.
+The datasheet (`doc/datasheet.md`) lists the code that the search chooses at each sign-off corner and the centre error that the nominal code 3 leaves at the corner itself, from the response bench's printout in the last clean-clone sign-off run. Beside the search's code it gives the code that the tuning loop's bench `tune` prints as `code = N` in its log at the same corner, or "not in this run" where the run holds no such bench.
 
 ## Trim search
 
