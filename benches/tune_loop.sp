@@ -46,31 +46,33 @@ alogic [decision_digital rst_n_digital clk_digital]
 
 * Drive the analog part through kit buffers
 * The bridge stands in for the flip-flop's output stage with a 50 ps edge, and
-* each net then passes a real sg13g2_buf_2 on the loop's supply.
+* each net into the analog part then passes a real sg13g2_buf_1 on the loop's
+* supply, the smallest buffer, whose leakage counts in the loop's idle current.
+* done leaves the loop for the system and drives no analog net here.
 abridgeout [code0_digital code1_digital code2_digital done_digital enable_digital discharge_digital integrate_digital strobe_digital]
 + [code0_logic code1_logic code2_logic done_logic enable_logic discharge_logic integrate_logic strobe_logic] logic_output
 .model logic_output dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-xbufcode0 code0 code0_logic vloop 0 sg13g2_buf_2
-xbufcode1 code1 code1_logic vloop 0 sg13g2_buf_2
-xbufcode2 code2 code2_logic vloop 0 sg13g2_buf_2
-xbufdone done done_logic vloop 0 sg13g2_buf_2
-xbufenable enable enable_logic vloop 0 sg13g2_buf_2
-xbufdischarge discharge discharge_logic vloop 0 sg13g2_buf_2
-xbufintegrate integrate integrate_logic vloop 0 sg13g2_buf_2
-xbufstrobe strobe strobe_logic vloop 0 sg13g2_buf_2
+xbufcode0 code0 code0_logic vloop 0 sg13g2_buf_1
+xbufcode1 code1 code1_logic vloop 0 sg13g2_buf_1
+xbufcode2 code2 code2_logic vloop 0 sg13g2_buf_1
+xbufenable enable enable_logic vloop 0 sg13g2_buf_1
+xbufdischarge discharge discharge_logic vloop 0 sg13g2_buf_1
+xbufintegrate integrate integrate_logic vloop 0 sg13g2_buf_1
+xbufstrobe strobe strobe_logic vloop 0 sg13g2_buf_1
 
 * Place the loop
 xloop code0 code1 code2 discharge integrate strobe enable decision itune vloop 0 tune
 
 .control
 set num_threads=1
-save v(code0) v(code1) v(code2) v(done) v(enable) v(rst_n) i(vloop) v(vdd) v(temperature)
+
+save v(code0) v(code1) v(code2) v(done_logic) v(enable) v(rst_n) i(vloop) v(vdd) v(temperature)
 tran 2n $&stop_time
 
 * Time the run from the reset's release to done
 let level = v(vdd)[0] / 2
 meas tran reset_time when v(rst_n) = level rise=1
-meas tran done_time when v(done) = level rise=1
+meas tran done_time when v(done_logic) = level rise=1
 let time_us = 1e6 * (done_time - reset_time)
 echo "time_us = $&time_us"
 

@@ -9,7 +9,9 @@ single-corner simulation of the schematic (R5 to R11), and the case found
 in the mismatch samples of the drawn section's sign-off (R12). R13 to R15
 were found by reading the landing that drew section 1 and running it from a
 clean clone, as a new user would, and R16 in the same way in the landing
-that built the model and the datasheet. Each row names the failing case,
+that built the model and the datasheet. T1 to T7 were found in the plan of
+the RC tuning loop before its design, by hand and numpy calculation with no
+circuit simulated. Each row names the failing case,
 its severity, the fix in the design and the test or sign-off row in this
 project that covers it.
 
@@ -283,3 +285,73 @@ project that covers it.
        file.
      - ``tests/test_datasheet.py`` on small run folders in signoff's
        format; reading
+   * - T1
+     - high
+     - The SAR keeps a bit while the replica's RC lies below target, so on
+       its own it floors: the typical die, which needs code 2.94, ends on
+       code 2 (+6 %) and a die needing 1.44 on code 0 (+11 %).
+     - The replica bank carries half a trim step less capacitance than a
+       filter bank at the same code (``cbase`` less half of ``cstep`` in
+       ``spice/tune.sp``), which turns the floor into rounding. The
+       divider's threshold ratio is set from the filter's need at tt, not
+       from the replica at code 3.
+     - locked row tune_logic (every need from 0.78 to 1.24 against the
+       nearest code); rows tune_centre_1m and tune_centre_2m at every
+       corner
+   * - T2
+     - high
+     - The measurement's offsets were 1σ figures: at 3σ the comparator's
+       2 mV and the amplifier's 1 mV are 2.2 % and 1.1 % of the 0.27 V
+       threshold, and a die near a code boundary ends a code off.
+     - A measurement budget of 0.5 % at 3σ. The comparator stores the
+       offset of its two preamplifier stages during each discharge, and the
+       V-to-I converter uses a large input pair and source-degenerated
+       mirror legs.
+     - row tune_boundary_shift at tt; its mismatch samples are listed in
+       ``signoff/pending``
+   * - T3
+     - high
+     - A code held from 85 °C drifts 1.75 % in the 2 MHz mode down to
+       -40 °C, and a mid-code die then reaches +5.45 % with a perfect
+       measurement.
+     - The loop runs at every receiver enable, in about 8 µs, so its code
+       is chosen at the temperature it works at.
+     - rows tune_centre_1m and tune_centre_2m at both temperature ends; the
+       mid-code die is listed in ``signoff/pending``
+   * - T4
+     - high
+     - After done the logic still clocks at 32 MHz, about 8 to 11 µA
+       against the 100 nA idle budget, and logic in d_cosim draws no current,
+       so no bench would see it.
+     - The kit's clock gate sg13g2_slgcp_1 stops the core clock at done, and
+       the idle figure adds the synthesised logic's leakage from the slow,
+       hot Liberty.
+     - tune_logic (no core clock edge after done); row tune_idle_current
+   * - T5
+     - medium
+     - The corner dies sit 1.8 to 2.7 % from a code boundary, so every
+       corner row passes with a measurement error of 1.8 %.
+     - A boundary bench sweeps the clock in 0.1 % steps across each code
+       transition and reports the largest shift from its ideal.
+     - row tune_boundary_shift at tt; its mismatch samples and the mid-code
+       die are listed in ``signoff/pending``
+   * - T6
+     - high
+     - A clock gate that closes only at done is open while rst_n holds the
+       logic in reset, and a free clock then costs about 8 µA.
+     - The core's gate opens only from the synchronised release of rst_n
+       until done, the synchroniser's own gate closes after the release, the
+       analog part is powered down in reset and after done, and clk is held
+       static by the system while rst_n is low.
+     - tune_logic (no core clock edge in reset or after done, enable low in
+       both); row tune_idle_current
+   * - T7
+     - medium
+     - rst_n released the flip-flops directly, so about 0.3 % of releases
+       leave reset on different edges, and a run whose MSB trial starts
+       before code[2] leaves reset ends on code 4.
+     - rst_n asserts asynchronously and is released through two flip-flops
+       on clk.
+     - tune_logic reset test (releases at 64 phases of the clock, resets in
+       26 places of a run, no unknown output); the flow's recovery and
+       removal checks are listed in ``signoff/pending``

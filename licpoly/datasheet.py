@@ -80,6 +80,7 @@ PORTS = (
     ("ibias", "input", "bias reference, a current sunk by the IP"),
     ("mode", "input", "static CMOS level, low for the 1 MHz mode and high for the 2 MHz mode"),
     ("trim0, trim1, trim2", "input", "capacitor trim word, LSB first, static CMOS levels"),
+    ("itune", "output", "1 uA bias current sunk from the tuning loop's tune pin of the same name"),
     ("vdd, vss", "supply", "supply and ground"),
 )
 

@@ -9,9 +9,10 @@ xinvp enableb enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Take the bias from the filter's bias block
 * The bias block sinks 1 uA from itune while enable is high. The diode feeds
-* the amplifier's tail and the comparator, and is pulled to vdd when off.
+* the amplifier's tail and the comparator, and is pulled to vdd when off. The
+* switch is 4 um long because the whole supply sits across it after done.
 xbiasdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u
-xbiasswitch pbias enable itune vss sg13_lv_nmos w=1u l=0.5u
+xbiasswitch pbias enable itune vss sg13_lv_nmos w=1u l=4u
 xbiasoff pbias enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Divide the supply

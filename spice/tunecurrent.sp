@@ -43,8 +43,9 @@ xcompensation vdd gate cap_cmim w=50u l=50u
 * Power down
 * Open both legs at the supply. Pulling the gate to vdd instead leaves a path
 * from the gate through the input pair, whose gates sit at 0 V when off, into
-* the mirror load. Each switch's 3 kohm adds 1.5% to its leg, the same in both.
-xswitchforce supplyforce enableb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xswitchcopy supplycopy enableb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* the mirror load. Each switch adds about 2% to its leg, the same in both, and
+* its 0.5 um length holds its leakage after done well below a minimum device's.
+xswitchforce supplyforce enableb vdd vdd sg13_lv_pmos w=2u l=0.5u
+xswitchcopy supplycopy enableb vdd vdd sg13_lv_pmos w=2u l=0.5u
 
 .ends tunecurrent

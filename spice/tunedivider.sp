@@ -12,8 +12,9 @@
 .param length_rest = {((1 - (ratio - 1) * 4) * 62.5k - 70) * 1.012e-6 / 260}
 
 * Switch the string off
-* The switch sits on the top, so its Ron moves vref but not the threshold's ratio.
-xswitch top enableb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* The switch sits on the top, so its Ron moves vref but not the threshold's ratio,
+* and a 1 um length keeps its leakage low once the loop is done.
+xswitch top enableb vdd vdd sg13_lv_pmos w=1u l=1u
 
 * Drop from the top to the threshold
 xrtop1 top top1 vss rppd w=1u l={length_unit}
