@@ -55,101 +55,192 @@ xcomparator inp inn autozero strobe decision pbias vdd_block 0 tunecomparator
 
 .control
 set num_threads=1
-let period = 31.25e-9
-let sample_margin = 1e-9
-let errors = 0
+set wrong_decisions = 0
+
+* Each analysis starts a new plot, so values that must outlive one are kept in
+* variables rather than vectors.
 
 * search the threshold at both timings
 * Hold 0 is the loop's timing, with the strobe at the end of the ramp. Hold 1
-* strobes one period later and leaves out the preamplifiers' lag. The bracket
+* strobes one period later, which leaves out the preamplifiers' lag. The bracket
 * widens until its ends decide 0 and 1, then halves ten times, and the threshold
 * is inp - inn at the strobe, midway between the last runs on either side.
 foreach hold_periods 0 1
   echo "tunecomparator_block: threshold search, strobe $hold_periods periods after the ramp"
   alterparam hold = $hold_periods
-  let strobe_time = (58 + $hold_periods) * period
-  let sample_time = strobe_time + period - sample_margin
-  let stop_time = strobe_time + 2 * period
-  let low = -0.004
-  let high = 0.004
-  let low_difference = 0
-  let high_difference = 0
-  let phase = 0
-  let runs = 0
-  let halvings = 0
-  while halvings < 10
+  let strobe_time = (58 + $hold_periods) * 31.25e-9
+  let sample_time = strobe_time + 31.25e-9 - 1e-9
+  let stop_time = strobe_time + 2 * 31.25e-9
+  set strobe_time = "$&strobe_time"
+  set sample_time = "$&sample_time"
+  set stop_time = "$&stop_time"
+  set low = -0.004
+  set high = 0.004
+  set low_difference = 0
+  set high_difference = 0
+  set phase = 0
+  set runs = 0
+  set halvings = 0
+  while $halvings < 10
     * pick the trial
-    if phase = 0
-      let trial = low
+    if $phase = 0
+      set trial = $low
     end
-    if phase = 1
-      let trial = high
+    if $phase = 1
+      set trial = $high
     end
-    if phase = 2
-      let trial = (low + high) / 2
+    if $phase = 2
+      let trial = ($low + $high) / 2
+      set trial = "$&trial"
     end
 
     * run one sequence
-    alterparam delta = $&trial
+    * Preset each result, so that a failed measure reads as an error.
+    alterparam delta = $trial
     reset
-    tran 0.1n $&stop_time 0 1n
+    tran 0.1n $stop_time 0 1n
     let difference_vector = v(inp) - v(inn)
     let supply = v(vdd_block)
     let result = -1
     let difference = 1
-    meas tran result find v(decision) at=$&sample_time
-    meas tran difference find difference_vector at=$&strobe_time
-    let decided = 0
+    meas tran result find v(decision) at=$sample_time
+    meas tran difference find difference_vector at=$strobe_time
+    set decided = 0
     if result > supply[0] / 2
-      let decided = 1
+      set decided = 1
     end
     let difference_mv = 1e3 * difference
-    echo "delta $&trial: inp - inn $&difference_mv mV, decision $&decided"
-    let runs = runs + 1
+    echo "delta $trial: inp - inn $&difference_mv mV, decision $decided"
+    let runs = $runs + 1
+    set runs = "$&runs"
 
     * move the bracket
-    if phase = 2
-      if decided = 1
-        let high = trial
-        let high_difference = difference
+    if $phase = 2
+      if $decided = 1
+        set high = $trial
+        set high_difference = "$&difference"
       else
-        let low = trial
-        let low_difference = difference
+        set low = $trial
+        set low_difference = "$&difference"
       end
-      let halvings = halvings + 1
+      let halvings = $halvings + 1
+      set halvings = "$&halvings"
     end
-    if phase = 1
-      if decided = 1
-        let high_difference = difference
-        let phase = 2
+    if $phase = 1
+      if $decided = 1
+        set high_difference = "$&difference"
+        set phase = 2
       else
-        let high = 2 * high
+        let high = 2 * $high
+        set high = "$&high"
       end
     end
-    if phase = 0
-      if decided = 0
-        let low_difference = difference
-        let phase = 1
+    if $phase = 0
+      if $decided = 0
+        set low_difference = "$&difference"
+        set phase = 1
       else
-        let low = 2 * low
+        let low = 2 * $low
+        set low = "$&low"
       end
     end
 
     * give up on a runaway bracket
-    if runs > 20
+    if $runs > 20
       echo "tunecomparator_block: no bracket within 20 runs"
-      let errors = errors + 1
+      let wrong_decisions = $wrong_decisions + 1
+      set wrong_decisions = "$&wrong_decisions"
       break
     end
   end
-  let threshold_mv = 500 * (low_difference + high_difference)
+  let threshold_mv = 500 * ($low_difference + $high_difference)
   if $hold_periods = 0
     echo "threshold_mv = $&threshold_mv"
-    let threshold_delta = (low + high) / 2
   else
     echo "threshold_hold_mv = $&threshold_mv"
   end
+
+  * check 1 mV either side
+  * The run above the threshold at the loop's timing gives the delay, the
+  * kickback on inp and the active current.
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  foreach side -1 1
+    let trial = $middle + $side * 1e-3
+    set trial = "$&trial"
+    alterparam delta = $trial
+    reset
+    tran 0.1n $stop_time 0 1n
+    let supply = v(vdd_block)
+    let difference_vector = v(inp) - v(inn)
+    let result = -1
+    let difference = 1
+    meas tran result find v(decision) at=$sample_time
+    meas tran difference find difference_vector at=$strobe_time
+    let difference_mv = 1e3 * difference
+    set decided = 0
+    if result > supply[0] / 2
+      set decided = 1
+    end
+    let expected = ($side + 1) / 2
+    echo "tunecomparator_block: threshold $side mV, inp - inn $&difference_mv mV, decision $decided"
+    if $decided <> expected
+      let wrong_decisions = $wrong_decisions + 1
+      set wrong_decisions = "$&wrong_decisions"
+    end
+    if $hold_periods = 0
+      if $side = 1
+        * measure delay, kickback and current
+        let half_supply = supply[0] / 2
+        let delay = 1
+        meas tran delay trig v(strobe) val=$&half_supply rise=2 targ v(decision) val=$&half_supply rise=1
+        let delay_ns = 1e9 * delay
+        echo "delay_ns = $&delay_ns"
+        let settled = $strobe_time + 0.3e-9
+        let held = 0
+        let highest = 1
+        let lowest = -1
+        meas tran held find v(inp) at=$&settled
+        meas tran highest max v(inp) from=$&settled to=$stop_time
+        meas tran lowest min v(inp) from=$&settled to=$stop_time
+        let kickback_uv = 1e6 * max(highest - held, held - lowest)
+        echo "kickback_uv = $&kickback_uv"
+        let active = 1
+        meas tran active avg i(vblock) from=1.25u to=1.75u
+        let active_ua = -1e6 * active
+        echo "active_ua = $&active_ua"
+
+        * range of the floating nodes during the ramp
+        let floating_low = 1
+        let floating_high = 0
+        foreach node second_gate_plus second_gate_minus third_gate_plus third_gate_minus latch_gate_plus latch_gate_minus
+          let node_low = 1
+          let node_high = 0
+          meas tran node_low min v(xcomparator.$node) from=0.82u to=$strobe_time
+          meas tran node_high max v(xcomparator.$node) from=0.82u to=$strobe_time
+          let floating_low = min(floating_low, node_low)
+          let floating_high = max(floating_high, node_high)
+        end
+        let floating_low_mv = 1e3 * floating_low
+        let floating_high_mv = 1e3 * floating_high
+        echo "floating_low_mv = $&floating_low_mv"
+        echo "floating_high_mv = $&floating_high_mv"
+      end
+    end
+  end
 end
+echo "wrong_decisions = $wrong_decisions"
+
+* power down
+* pbias goes to vdd and every control line stays low.
+echo "tunecomparator_block: powered down"
+alterparam enabled = 0
+reset
+tran 1n 1u
+let idle = 1
+meas tran idle avg i(vblock) from=0.5u to=1u
+let idle_na = -1e9 * idle
+echo "idle_na = $&idle_na"
 .endc
 
 .end

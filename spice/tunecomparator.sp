@@ -37,8 +37,8 @@ xsclamp_second_plus second_gate_plus autozero inn vss sg13_lv_nmos w=0.15u l=0.1
 xsclamp_second_minus second_gate_minus autozero inn vss sg13_lv_nmos w=0.15u l=0.13u $ matched to xsclamp_second_plus
 
 * second stage
-xmsecond_minus second_plus second_gate_minus second_tail second_tail sg13_lv_pmos w=4u l=0.25u $ weak inversion, its offset is stored
-xmsecond_plus second_minus second_gate_plus second_tail second_tail sg13_lv_pmos w=4u l=0.25u $ matched to xmsecond_minus
+xmsecond_minus second_plus second_gate_minus second_tail second_tail sg13_lv_pmos w=2u l=0.25u $ weak inversion, its offset is stored
+xmsecond_plus second_minus second_gate_plus second_tail second_tail sg13_lv_pmos w=2u l=0.25u $ matched to xmsecond_minus
 xrsecond_plus second_plus vss vss rhigh w=0.5u l=68u $ about 200 kohm, 0.2 V drop and a gain near 5
 xrsecond_minus second_minus vss vss rhigh w=0.5u l=68u $ matched to xrsecond_plus
 
@@ -49,8 +49,8 @@ xsclamp_third_plus third_gate_plus autozero inn vss sg13_lv_nmos w=0.15u l=0.13u
 xsclamp_third_minus third_gate_minus autozero inn vss sg13_lv_nmos w=0.15u l=0.13u $ matched to xsclamp_second_plus
 
 * third stage
-xmthird_minus third_plus third_gate_minus third_tail third_tail sg13_lv_pmos w=4u l=0.25u $ matched to xmsecond_minus
-xmthird_plus third_minus third_gate_plus third_tail third_tail sg13_lv_pmos w=4u l=0.25u $ matched to xmsecond_minus
+xmthird_minus third_plus third_gate_minus third_tail third_tail sg13_lv_pmos w=2u l=0.25u $ matched to xmsecond_minus
+xmthird_plus third_minus third_gate_plus third_tail third_tail sg13_lv_pmos w=2u l=0.25u $ matched to xmsecond_minus
 xrthird_plus third_plus vss vss rhigh w=0.5u l=68u $ matched to xrsecond_plus
 xrthird_minus third_minus vss vss rhigh w=0.5u l=68u $ matched to xrsecond_plus
 
@@ -64,8 +64,8 @@ xsclamp_latch_minus latch_gate_minus autozero inn vss sg13_lv_nmos w=0.15u l=0.1
 * The PMOS inputs take the low input level. The outputs rest at vss and the side
 * whose gate is lower rises, so the minus gate drives the set side.
 xmlatch_tail latch_tail strobe_bar vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocked tail
-xmlatch_minus latch_drain_set latch_gate_minus latch_tail vdd sg13_lv_pmos w=4u l=0.5u $ 1 um2 input pair
-xmlatch_plus latch_drain_reset latch_gate_plus latch_tail vdd sg13_lv_pmos w=4u l=0.5u $ matched to xmlatch_minus
+xmlatch_minus latch_drain_set latch_gate_minus latch_tail vdd sg13_lv_pmos w=2u l=0.25u $ 1 um2 input pair
+xmlatch_plus latch_drain_reset latch_gate_plus latch_tail vdd sg13_lv_pmos w=2u l=0.25u $ matched to xmlatch_minus
 xmcross_set_p latch_set latch_reset latch_drain_set vdd sg13_lv_pmos w=4u l=1u $ cross-coupled pair
 xmcross_reset_p latch_reset latch_set latch_drain_reset vdd sg13_lv_pmos w=4u l=1u $ matched to xmcross_set_p
 xmcross_set_n latch_set latch_reset vss vss sg13_lv_nmos w=2u l=1u $ cross-coupled pair
