@@ -5,17 +5,17 @@ CONFIG = signoff/licpoly.toml
 PYTHON = .venv/bin/python
 GDS = build/gds/pole1.gds
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-ROW_BENCHES = response noise im3 supply startup function stability
+ROW_BENCHES = response noise im3 supply startup function stability tune tune_logic
 CROSSED_CORNERS = ss_cold_high ss_hot_high ff_cold_low ff_hot_low ss_cold_fast_passives ss_hot_fast_passives \
 	ff_cold_slow_passives ff_hot_slow_passives
 CROSSED_BENCHES = bias_block capbank_block ota_block stability
 
-# Add the mid-code die and the model, whose rows hold at the typical corner alone
+# Add the benches whose rows hold at the typical corner alone
 ifeq ($(CORNER),tt)
-ROW_BENCHES += midcode model
+ROW_BENCHES += midcode model tune_boundary
 endif
 
-.PHONY: setup test signoff check typical ota capbank bias crossed layout layout-plot layout-check section datasheet rtl-test clean
+.PHONY: setup test signoff check typical ota capbank bias tune crossed layout layout-plot layout-check section datasheet rtl-test clean
 
 # Create the Python environment
 setup: $(PYTHON)
@@ -75,6 +75,10 @@ capbank: $(PYTHON)
 
 bias: $(PYTHON)
 	signoff sim $(CONFIG) bias_block --corner $(CORNER)
+
+# Run the whole tuning loop and the filter at its code at one corner
+tune: $(PYTHON) $(GDS)
+	signoff sim $(CONFIG) tune --corner $(CORNER)
 
 # Run the tuning loop's logic bench in Icarus, outside signoff
 rtl-test: $(PYTHON)

@@ -27,13 +27,16 @@ def main():
     print(f"  logic: {synthesis.count} cells, {synthesis.leakage_na:.2f} nA of leakage "
           f"(slow, hot Liberty, not simulated)", flush=True)
 
-    # Measure the filter at the loop's code
-    responses, _ = sweep.measure_corner(corner, run.code)
+    # Measure the filter's centre at the loop's code
+    # One quadrature sweep a mode gives the +IF passband at the I output, as
+    # the trim search takes it, at the corner's own temperature and supply.
+    print(f"filter at code {run.code}, {corner.temp:g} C and {corner.vdd:g} V", flush=True)
+    folder = sweep.prepare(corner.folder / "filter", corner.header, corner.netlist)
+    centres = sweep.sweep_codes(folder, [run.code], corner.temp, corner.vdd)[run.code]
     figures = {}
     for mode in sweep.MODES:
-        band = responses[mode].passband()
-        figures[f"fc_err_{SUFFIX[mode]}_pct"] = trim.errors_pct(band.centre, sweep.IF_HZ[mode])
-        print(f"  mode {SUFFIX[mode]}: centre {band.centre / 1e6:.4f} MHz at code {run.code}", flush=True)
+        figures[f"fc_err_{SUFFIX[mode]}_pct"] = trim.errors_pct(centres[mode], sweep.IF_HZ[mode])
+        print(f"  mode {SUFFIX[mode]}: centre {centres[mode] / 1e6:.4f} MHz", flush=True)
 
     # Print the figures
     print(f"code = {run.code}")

@@ -29,7 +29,7 @@ def find_transition(corner, code, say):
             clock = ideal * (1 + STEP * step)
             folder = corner.folder / f"code{code}" / f"step{step:+d}"
             run = tuning.run(folder, corner.header, corner.netlist, corner.temp, corner.vdd, clock_hz=clock,
-                             run_time=tuning.SEARCH_TIME_S)
+                             run_time=tuning.SEARCH_TIME_S, idle_delay=tuning.SEARCH_IDLE_DELAY_S)
             results[step] = run.code
             say(f"  transition {code - 1}/{code}: clock {clock / 1e6:.4f} MHz ({step:+d} steps) gives code {run.code}")
         return results[step]

@@ -67,7 +67,7 @@ xloop code0 code1 code2 discharge integrate strobe enable decision itune vloop 0
 set num_threads=1
 
 save v(code0) v(code1) v(code2) v(done_logic) v(enable) v(rst_n) i(vloop) v(vdd) v(temperature)
-tran 2n $&stop_time
+tran 5n $&stop_time
 
 * Time the run from the reset's release to done
 let level = v(vdd)[0] / 2
@@ -77,17 +77,19 @@ let time_us = 1e6 * (done_time - reset_time)
 echo "time_us = $&time_us"
 
 * Read the code
-meas tran code0_end find v(code0) at=$&stop_time
-meas tran code1_end find v(code1) at=$&stop_time
-meas tran code2_end find v(code2) at=$&stop_time
+let read_time = stop_time - 10n
+meas tran code0_end find v(code0) at=$&read_time
+meas tran code1_end find v(code1) at=$&read_time
+meas tran code2_end find v(code2) at=$&read_time
 let code = (code0_end gt level) + 2 * (code1_end gt level) + 4 * (code2_end gt level)
 echo "code = $&code"
 
 * Average the loop's current while tuning and after done
-* The idle window starts 1 us after done, once the powered-down nodes settle.
-let idle_start = done_time + 1u
+* The idle window starts idle_delay after done, once the powered-down nodes
+* have settled.
+let idle_start = done_time + idle_delay
 meas tran active_current avg i(vloop) from=$&reset_time to=$&done_time
-meas tran idle_current avg i(vloop) from=$&idle_start to=$&stop_time
+meas tran idle_current avg i(vloop) from=$&idle_start to=$&read_time
 let active_ua = -1e6 * active_current
 let idle_analog_na = -1e9 * idle_current
 echo "active_ua = $&active_ua"

@@ -16,8 +16,10 @@ BUFFERS = ("sg13g2_buf_1",)
 CLOCK_HZ = 32e6
 CLOCK_START_S = 0.4e-6
 RESET_RELEASE_S = 0.5e-6
-RUN_TIME_S = 14e-6
-SEARCH_TIME_S = 10e-6
+RUN_TIME_S = 13e-6
+SEARCH_TIME_S = 9.5e-6
+IDLE_DELAY_S = 3e-6
+SEARCH_IDLE_DELAY_S = 0.5e-6
 
 # Trim grid of section 1 and the filter's need at tt
 # The threshold ratio of the divider is set so that the loop rounds at the
@@ -79,7 +81,7 @@ def ideal_transition_hz(code):
     return CLOCK_HZ * typical / (BASE_CAPACITANCE + (code - 0.5) * STEP_CAPACITANCE)
 
 
-def prepare(folder, header_text, netlist, clock_hz=CLOCK_HZ, run_time=RUN_TIME_S):
+def prepare(folder, header_text, netlist, clock_hz=CLOCK_HZ, run_time=RUN_TIME_S, idle_delay=IDLE_DELAY_S):
     """Lay out a loop run: header, cells, the loop's top, kit buffers, timing and logic."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -91,7 +93,8 @@ def prepare(folder, header_text, netlist, clock_hz=CLOCK_HZ, run_time=RUN_TIME_S
     stop = RESET_RELEASE_S + run_time
     lines = ["* timing of this loop run", f".param clock_hz={clock_hz:.9g}",
              f".param clock_start={CLOCK_START_S:.9g} reset_release={RESET_RELEASE_S:.9g}",
-             f".param stop_time={stop:.9g}", f".csparam stop_time={stop:.9g}"]
+             f".param stop_time={stop:.9g}", f".csparam stop_time={stop:.9g}",
+             f".csparam idle_delay={idle_delay:.9g}"]
     (folder / "bench_setup.spice").write_text("\n".join(lines) + "\n")
     logic.compile_cosim(folder)
     return folder
@@ -118,9 +121,10 @@ def read_figures(log_text):
                    idle_analog_na=found["idle_analog_na"])
 
 
-def run(folder, header_text, netlist, temp, vdd, clock_hz=CLOCK_HZ, run_time=RUN_TIME_S):
+def run(folder, header_text, netlist, temp, vdd, clock_hz=CLOCK_HZ, run_time=RUN_TIME_S,
+        idle_delay=IDLE_DELAY_S):
     """Run the whole loop once and return its figures."""
-    prepare(folder, header_text, netlist, clock_hz, run_time)
+    prepare(folder, header_text, netlist, clock_hz, run_time, idle_delay)
     shutil.copy(BENCHES / DECK, Path(folder) / DECK)
     log_text = ngspice.run(DECK, folder)
     ngspice.check_conditions(log_text, temp, vdd)

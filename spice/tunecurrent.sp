@@ -41,11 +41,21 @@ xcopy icopy gate scopy vdd sg13_lv_pmos w=4u l=20u
 xcompensation vdd gate cap_cmim w=50u l=50u
 
 * Power down
-* Open both legs at the supply. Pulling the gate to vdd instead leaves a path
-* from the gate through the input pair, whose gates sit at 0 V when off, into
-* the mirror load. Each switch adds about 2% to its leg, the same in both, and
-* its 0.5 um length holds its leakage after done well below a minimum device's.
+* Open both legs at the supply and pull the gate to vss. Pulling the gate to
+* vdd instead leaves a path from the gate through the input pair, whose gates
+* sit at 0 V when off, into the mirror load. With the gate left floating, the
+* legs and the compensation capacitor decay for several microseconds and draw
+* tens of nA from vdd meanwhile. Each supply switch adds about 2% to its leg,
+* the same in both, and its 0.5 um length holds its leakage after done well
+* below a minimum device's.
 xswitchforce supplyforce enableb vdd vdd sg13_lv_pmos w=2u l=0.5u
 xswitchcopy supplycopy enableb vdd vdd sg13_lv_pmos w=2u l=0.5u
+xgateoff gate enableb vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* Empty both legs
+* The legs' source nodes otherwise fall through the PMOS in weak inversion for
+* microseconds, and their junctions draw from vdd while they fall.
+xforceoff supplyforce enableb vss vss sg13_lv_nmos w=0.5u l=0.5u
+xcopyoff supplycopy enableb vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 .ends tunecurrent

@@ -1,0 +1,82 @@
+# RC tuning loop
+
+The tuning loop picks the filter's trim word on the chip, referenced to the 32 MHz crystal clock, so that a die needs no trim search on a tester. It measures the RC product of a replica of section 1's rppd and capacitor bank against 32 clock periods, and a 3-bit successive-approximation register (SAR) steps the replica's trim pins from the most significant bit down. The code it ends on drives the filter's trim0 to trim2. The loop then powers its analog part down, stops its clock and holds the code.
+
+## Principle
+
+A current Iref = Vref/Rrep, set by forcing Vref across the replica resistor Rrep, charges the replica bank Crep from 0 V for exactly 32 periods, T = 1 µs. A clocked comparator then compares the bank voltage Vc(T) = Vref·T/(Rrep·Crep) with a threshold a·Vref taken from the same rppd string as Vref. The decision
+
+  Vc(T) > a·Vref, that is Rrep·Crep < T/a,
+
+depends on neither Vref nor the supply, only on the replica's RC against the crystal. Rrep is rppd of the filter's 1 µm width and Crep is a capbank with section 1's unit plates and switches, so Rrep·Crep tracks the filter's RIF·C over process and temperature.
+
+The SAR keeps a bit while Vc > a·Vref, so on its own it would end on the floor of the code that the die needs. The replica bank therefore carries half a trim step less capacitance than a filter bank at the same code (cbase less cstep/2), which turns the floor into rounding. The threshold ratio a is set so that the loop's 2/3 and 3/4 edges lie half a step on either side of the filter's need at tt, 2.94 codes in the 1 MHz mode.
+
+The loop runs at every receiver enable, so the code it holds is chosen at the temperature that the filter then works at.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| Reference divider | `spice/tunedivider.sp` | rppd string of 62.5 kΩ units from vdd, vref near vdd/4 and the threshold tap above it, 1.2 µA, a PMOS power-down switch on the top |
+| V-to-I converter | `spice/tunecurrent.sp` | PMOS-input amplifier forcing vref across Rrep (370 kΩ of rppd) through a source-degenerated PMOS, and an equal copy that charges the bank; a 3.75 pF capacitor on the mirror gate sets the loop's dominant pole |
+| Charge and reset switches | `spice/tuneswitch.sp` | the copy's current steered onto the bank while integrate is high and into a dump diode otherwise, and an NMOS that discharges the bank |
+| Comparator | `spice/tunecomparator.sp` | auto-zeroed PMOS-input preamplifier with output offset storage, StrongARM latch and NOR latch |
+| Replica bank | `spice/capbank.sp` | section 1's bank in the 1 MHz mode, half a step smaller, its trim pins from the SAR |
+| Top | `spice/tune.sp` | the analog blocks, the power-down of the bias diode, with the logic's nets as ports |
+| Sequencer and SAR | `rtl/tune.sv` | reset synchroniser, settle, discharge, integrate and strobe phases, the SAR, done, and two kit clock gates (sg13g2_slgcp_1) |
+
+The loop's bias comes from the filter's bias block, whose leg `itune` sinks 1 µA from the loop. The loop draws that current from its own supply and switches it off with the rest of its analog part, so the filter's supply current is unchanged.
+
+```
+          ┌──────────── rtl/tune.sv ────────────┐
+ clk ────►│ sync ─► SAR, phases ─► clock gates  │──► code[2:0] ─► trim0..2 of the filter
+ rst_n ──►│                                     │──► done
+          └──┬──────┬──────────┬──────────┬─────┘
+      enable │ discharge   integrate    strobe        ▲ decision
+             ▼      ▼          ▼          ▼           │
+  itune ◄─ bias ─► V-to-I ─► switches ─► Crep (vc) ─► comparator ◄─ a·Vref ◄─ divider
+  (filter's bias)   ▲ Vref ◄────────────────────────────────────────────────┘
+```
+
+## Operation
+
+After rst_n rises, the logic releases its reset through two flip-flops on clk, raises enable and holds discharge high for a settle phase of 96 cycles (3 µs), in which the V-to-I converter settles within 0.1 %. Each bit then takes three phases:
+
+| Phase | Cycles | Time | What happens |
+|---|---|---|---|
+| discharge | 16 | 0.5 µs | the trial bit is set, the bank is held at 0 V and the comparator stores its offset |
+| integrate | 32 | 1 µs | the copy's current charges the bank |
+| strobe | 1 | 31.25 ns | the comparator latches, and the logic samples the decision on the next edge |
+
+After bit 0, done rises, enable falls, the core clock gate closes and the code is held. The logic is clocked neither in reset nor after done. You must hold clk static while rst_n is low, because even a closed clock gate draws about 0.6 µA on its own clock pin. A new rising edge of rst_n starts a new run.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz from the crystal oscillator, CMOS levels, static while rst_n is low |
+| rst_n | input | asynchronous reset, active low; a rising edge starts a run |
+| code[2:0] | output | the chosen trim word, held after done; wire it to trim0 to trim2 |
+| done | output | high once the code is chosen |
+| itune | bias | wire it to the filter's itune pin |
+| vdd, vss | supply | 1.2 V nominal, shared with the filter |
+
+## Benches
+
+| Bench | Kind | What it measures |
+|---|---|---|
+| tune | command, `benches/tune.py`, every corner | the whole loop on transistors with the logic in ngspice's d_cosim (Icarus): the code, the time from rst_n's release to done, the loop's supply current while tuning and after done, then the filter's centre in both modes at the loop's code |
+| tune_boundary | command, `benches/tune_boundary.py`, tt | the clock stepped in 0.1 % steps across each of the seven code transitions, and the largest shift of a transition from its ideal, in percent of RC |
+| tune_logic | command, `benches/tune_logic.py`, no corners | the self-checking SystemVerilog bench `rtl/tune_tb.sv` in Icarus around a behavioural replica and comparator, every RC need from 0.78 to 1.24 of nominal in 0.5 % steps, and a reset test that fails on any unknown output |
+| tunecomparator_block | deck, `benches/tunecomparator_block.sp` | the comparator alone: decision threshold, current, delay and kickback |
+
+In the tune bench the clock comes from a 32 MHz square wave with 0.5 ns edges through 50 Ω, and rst_n through 1 kΩ. The logic's inputs reach d_cosim through bridges with one threshold at vdd/2, because two thresholds pass an unknown state between them and Verilog counts 0 to x and x to 1 as two rising edges. Every logic output that drives the analog part passes a kit sg13g2_buf_1, simulated from its transistor netlist on the loop's supply. The logic in d_cosim draws no supply current, so the idle figure adds the leakage of rtl/tune.sv synthesised by Yosys to the kit's cells, summed from the slow, hot Liberty (1.08 V, 125 °C), which is no simulation.
+
+The ideal transition between codes k - 1 and k lies where the filter's need, which scales with the integration time, equals k - 0.5: at the clock 32 MHz · C(2.94)/C(k - 0.5), with C(n) = 2.143 pF + n · 0.157 pF, section 1's bank.
+
+`make rtl-test` runs the logic bench on its own. `signoff sim signoff/licpoly.toml tune --corner tt` runs the tune bench at one corner.
+
+## Results
+
+RESULTS
