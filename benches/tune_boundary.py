@@ -12,7 +12,7 @@ from licpoly import sweep, tuning  # noqa: E402
 CORNER = "tt"
 STEP = 1e-3
 MOST_STEPS = 12
-WORKERS = 2
+WORKERS = 3
 
 
 def find_transition(corner, code, say):
@@ -55,7 +55,7 @@ def main():
         raise sweep.BenchError(f"the boundary bench runs at the {CORNER} corner, got corner {name!r}")
     print(f"tune_boundary bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
 
-    # Find each transition, two at a time
+    # Find each transition, three at a time
     codes = range(1, 8)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         edges = dict(zip(codes, pool.map(lambda code: find_transition(corner, code, sweep.report), codes)))

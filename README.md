@@ -1,6 +1,6 @@
 # licpoly
 
-licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex bandpass filter in IHP SG13G2 at 1.2 V. Its lowpass prototype is a third-order Butterworth ladder in leapfrog form, and resistors between each I integrator and its Q partner shift every pole to the IF. The mode pin selects a 1 MHz IF with a 1 MHz bandwidth for 1 Mb/s, or a 2 MHz IF with a 2 MHz bandwidth for 2 Mb/s. Its main figure is image rejection, the gain at +IF over the gain at -IF.
+licpoly is the channel filter of a BLE low-IF receiver: an active-RC complex bandpass filter in IHP SG13G2 at 1.2 V. Its lowpass prototype is a third-order Butterworth ladder in leapfrog form, and resistors between each I integrator and its Q partner shift every pole to the IF. The mode pin selects a 1 MHz IF with a 1 MHz bandwidth for 1 Mb/s, or a 2 MHz IF with a 2 MHz bandwidth for 2 Mb/s. Its main figure is image rejection, the gain at +IF over the gain at -IF. An RC tuning loop referenced to the crystal clock picks the filter's trim word on the chip.
 
 ```
  I path  inI ─Rsrc─Rin─►[ I1 ]──R12──►[ I2 ]──R23──►[ I3 ]──Riso──► outI  2 pF + wire
@@ -25,9 +25,35 @@ The top cell is `licpoly` in `spice/licpoly.sp`.
 | ibias | input | 10 µA sunk by the IP from the bench |
 | mode | input | 0 selects the 1 MHz mode, 1 the 2 MHz mode (static CMOS level) |
 | trim0, trim1, trim2 | input | Capacitor trim word, LSB first (static CMOS levels) |
+| itune | output | 1 µA bias current for the tuning loop, sunk from the loop's itune pin |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
 The 2 MHz mode halves every integrating capacitor and doubles every OTA's current at the same current density, so one trim word centres both modes ([Design](doc/design.md)).
+
+## Tuning loop
+
+The tuning loop (`tune` in `spice/tune.sp` with its logic `rtl/tune.sv`) measures the RC product of a replica of section 1's rppd and capacitor bank against 32 periods of the 32 MHz crystal clock, and a 3-bit SAR picks the code from the most significant bit down. The replica bank is half a trim step smaller than the filter's, so the SAR rounds to the nearest code. You wire its code to the filter's trim pins and its itune pin to the filter's, and raise rst_n at every receiver enable. About 7.7 µs later done rises, the loop powers its analog part down, stops its clock and holds the code. [RC tuning loop](doc/tuning.md) describes its blocks, timing and benches.
+
+```
+ clk ──►┌ rtl/tune.sv: reset synchroniser, SAR, phases, clock gates ┐──► code[2:0] ──► trim0..2 of licpoly
+ rst_n ►└──────┬ enable ──── discharge ──── integrate ──── strobe ───┘──► done
+               ▼                ▼               ▼            ▼     ▲ decision
+ licpoly itune ◄─ bias leg   V-to-I (Vref/Rrep) ─► switches ─► Crep ─► comparator ◄─ a·Vref
+                             divider (Vref, a·Vref) ──────────────────────┘
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz from the crystal oscillator, CMOS levels, held static while rst_n is low |
+| rst_n | input | asynchronous reset, active low; a rising edge starts a run |
+| code[2:0] | output | the chosen trim word, held after done |
+| done | output | high once the code is chosen |
+| itune | input | the loop's bias current, sunk by the filter's itune pin |
+| vdd, vss | supply | shared with the filter |
+
+The analog part (`tune`) takes the logic's nets code0 to code2, discharge, integrate, strobe, enable and decision as ports, and the benches join the two through d_cosim.
+
+TUNE_RESULTS
 
 ## Results
 
@@ -69,7 +95,7 @@ Open items are listed in `signoff/pending`, which CI prints, and none is open in
 
 ## Tools
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, a Python with the klayout module named by `$PYTHON_EXE` (to draw section 1), and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with its d_cosim code model for Icarus (`ivlng.so`), Icarus Verilog 13 (`iverilog`, `vvp`) and Yosys for the tuning loop's logic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, a Python with the klayout module named by `$PYTHON_EXE` (to draw section 1), and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Running it
 
@@ -81,6 +107,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`,
 | `make check` | Runs the tests, draws section 1, then runs `signoff run` on every configuration in `signoff/`, as CI does |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the last sign-off run, which `make check` leaves in `build/signoff/` |
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
+| `make tune` | Draws section 1 if needed and runs the tuning loop's bench at `CORNER`: the whole loop on transistors with its logic, then the filter at the loop's code |
 | `make rtl-test` | Runs the tuning loop's logic bench in Icarus on its own, outside signoff, and fails on any failed check |
 | `make crossed` | Runs every block bench and the stability bench at eight crossed corners (`benches/crossed.toml`), outside CI |
 | `make layout` | Draws section 1 into `build/gds/pole1.gds` |
@@ -97,6 +124,7 @@ Section 1 is drawn again when `build/gds/pole1.gds` is missing or older than `la
 | [Design](doc/design.md) | constant-shape mode scaling and the integrators' common mode under mismatch |
 | [Trim](doc/trim.md) | trim codes per corner, the trim search and the die between two codes |
 | [Benches](doc/benches.md) | the benches, their measurements, the stability replicas and the run time |
+| [RC tuning loop](doc/tuning.md) | the tuning loop's principle, blocks, timing, ports, benches and figures |
 | [Layout of section 1](doc/layout.md) | the drawn section, its matching, its checks and the section bench |
 | [Crossed corners](doc/crossed-corners.md) | block and stability figures at the eight crossed corners |
 | [Model](doc/model.md) | the model bench and the image-rejection yield |

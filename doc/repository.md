@@ -2,9 +2,10 @@
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: `ota.sp`, `capbank.sp`, `bias.sp`, `modebias.sp`, the sections `pole1.sp` to `pole3.sp` and the top `licpoly.sp` |
+| `spice/` | one block a file: `ota.sp`, `capbank.sp`, `bias.sp`, `modebias.sp`, the sections `pole1.sp` to `pole3.sp` and the top `licpoly.sp`, and the tuning loop's `tunedivider.sp`, `tunecurrent.sp`, `tuneswitch.sp`, `tunecomparator.sp` and its top `tune.sp` |
+| `rtl/` | the tuning loop's logic `tune.sv`, its d_cosim wrapper `tune_cosim.sv` and its self-checking testbench `tune_tb.sv` |
 | `benches/` | ngspice decks and the scripts of the command benches |
-| `licpoly/` | raw-file reader, measurements, trim search, response sweep, the section bench's steps, the filter model and its block readers, and the datasheet generator |
+| `licpoly/` | raw-file reader, measurements, trim search, response sweep, the section bench's steps, the filter model and its block readers, the tuning loop's runs (`tuning.py`) and its logic's build and leakage (`logic.py`), and the datasheet generator |
 | `layout/` | `pole1.py`, which draws section 1, and `plot_pole1.py`, which draws its picture |
 | `signoff/` | `licpoly.toml`, `pole1.toml`, the locked `licpoly.limits.toml` and `pole1.limits.toml`, and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
