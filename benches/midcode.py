@@ -1,6 +1,5 @@
 """Mid-code die bench"""
 
-import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -17,10 +16,7 @@ SUFFIX = ("1m", "2m")
 
 
 def main():
-    corner = sweep.corner_from_environment()
-    name = os.environ.get("SIGNOFF_CORNER")
-    if name != CORNER:
-        raise sweep.BenchError(f"the mid-code die is built from the {CORNER} corner, got corner {name!r}")
+    corner = sweep.corner_from_environment(required=CORNER)
     print(f"midcode bench: {CORNER} corner with res_{RESISTOR_CORNER} resistors", flush=True)
 
     # Build the die from the typical corner with the kit's worst-case resistors

@@ -1,6 +1,5 @@
 """Tuning loop boundary bench"""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,10 +48,7 @@ def find_transition(corner, code, say):
 
 
 def main():
-    corner = sweep.corner_from_environment()
-    name = os.environ.get("SIGNOFF_CORNER")
-    if name != CORNER:
-        raise sweep.BenchError(f"the boundary bench runs at the {CORNER} corner, got corner {name!r}")
+    corner = sweep.corner_from_environment(required=CORNER)
     print(f"tune_boundary bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
 
     # Find each transition, three at a time

@@ -61,8 +61,11 @@ class Corner:
     folder: Path
 
 
-def corner_from_environment():
-    """Read the corner that signoff hands to a command bench."""
+def corner_from_environment(required=None):
+    """Read the corner that signoff hands to a command bench, which must be required where it is given."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if required is not None and name != required:
+        raise BenchError(f"the bench runs at the {required} corner alone, got corner {name!r}")
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:

@@ -62,6 +62,18 @@ def test_missing_environment_fails(monkeypatch):
         sweep.corner_from_environment()
 
 
+def test_other_corner_than_required_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n")
+    settings = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": header, "SIGNOFF_DIR": tmp_path,
+                "SIGNOFF_TEMP": "85", "SIGNOFF_VDD": "1.08", "SIGNOFF_CORNER": "ss_hot"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+    assert sweep.corner_from_environment(required="ss_hot").temp == 85
+    with pytest.raises(sweep.BenchError, match="tt corner alone, got corner 'ss_hot'"):
+        sweep.corner_from_environment(required="tt")
+
+
 # Walk steps
 
 def test_sweep_codes_marks_the_codes(tmp_path, monkeypatch):
