@@ -11,7 +11,7 @@ from licpoly import sweep, tuning  # noqa: E402
 CORNER = "tt"
 STEP = 1e-3
 MOST_STEPS = 12
-WORKERS = 3
+WORKERS = 7
 
 
 def find_transition(corner, code, say):
@@ -51,7 +51,7 @@ def main():
     corner = sweep.corner_from_environment(required=CORNER)
     print(f"tune_boundary bench at {corner.temp:g} C and {corner.vdd:g} V", flush=True)
 
-    # Find each transition, three at a time
+    # Find the seven transitions side by side
     codes = range(1, 8)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         edges = dict(zip(codes, pool.map(lambda code: find_transition(corner, code, sweep.report), codes)))

@@ -63,6 +63,11 @@ xbufstrobe strobe strobe_logic vloop 0 sg13g2_buf_1
 * Place the loop
 xloop code0 code1 code2 discharge integrate strobe enable decision itune vloop 0 tune
 
+* Loosen the relative tolerance
+* The header's 1e-4 costs 40% more iterations here and moves the bank's
+* voltage at the strobes by at most 0.03%, against the 0.5% budget.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 

@@ -17,9 +17,9 @@ CLOCK_HZ = 32e6
 CLOCK_START_S = 0.4e-6
 RESET_RELEASE_S = 0.5e-6
 RUN_TIME_S = 13e-6
-SEARCH_TIME_S = 9.5e-6
+SEARCH_TIME_S = 8.3e-6
 IDLE_DELAY_S = 3e-6
-SEARCH_IDLE_DELAY_S = 0.5e-6
+SEARCH_IDLE_DELAY_S = 0.05e-6
 
 # Trim grid of section 1 and the filter's need at tt
 # The threshold ratio of the divider is set so that the loop rounds at the
