@@ -50,6 +50,11 @@ ibank 0 inp pwl(0 0 {ramp_start} 0 {ramp_start + edge} {charge_current}
 * standard-cell input load
 cload decision 0 5f
 
+* start the decision latch in a definite state
+* A symmetric operating point can leave the NOR latch balanced at mid-supply,
+* drawing a crowbar current that no real latch holds.
+.nodeset v(xcomparator.held)=0
+
 * comparator under test
 xcomparator inp inn autozero strobe decision pbias vdd_block 0 tunecomparator
 
@@ -205,6 +210,13 @@ foreach hold_periods 0 1
         meas tran lowest min v(inp) from=$&settled to=$stop_time
         let kickback_uv = 1e6 * max(highest - held, held - lowest)
         echo "kickback_uv = $&kickback_uv"
+        * The stage-1 tail follows the ramp and drives a current through the inn
+        * device's gate into inn, so the divider's tap moves by that current times
+        * its 100 kohm.
+        let shifted = 1
+        meas tran shifted find v(inn) at=$strobe_time
+        let inn_shift_uv = 1e6 * (shifted - 0.3)
+        echo "inn_shift_uv = $&inn_shift_uv"
         let active = 1
         meas tran active avg i(vblock) from=1.25u to=1.75u
         let active_ua = -1e6 * active
