@@ -51,9 +51,9 @@ ibank 0 inp pwl(0 0 {ramp_start} 0 {ramp_start + edge} {charge_current}
 cload decision 0 5f
 
 * start the decision latch in a definite state
-* A symmetric operating point can leave the NOR latch balanced at mid-supply,
-* drawing a crowbar current that no real latch holds.
-.nodeset v(xcomparator.held)=0
+* The operating point can leave the NAND latch balanced at mid-supply, drawing a
+* crowbar current that no real latch holds, and a nodeset did not prevent it.
+.ic v(xcomparator.held)=0 v(xcomparator.held_bar)={vdd}
 
 * comparator under test
 xcomparator inp inn autozero strobe decision pbias vdd_block 0 tunecomparator
