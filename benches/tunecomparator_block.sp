@@ -1,8 +1,8 @@
 Tuning comparator block bench
 
 * The sequence follows the loop at 32 MHz. A first strobe after a short auto-zero
-* clears the decision with inp at 0 V, then auto-zero runs for 16 periods, the bank
-* integrates for 32 and the strobe comes at the end of the ramp, after hold periods.
+* clears the decision with inp at 0 V. Then auto-zero runs for 16 periods, the bank
+* integrates for 32, and the strobe comes hold periods after the end of the ramp.
 .param period = 31.25n
 .param edge = 0.3n
 .param hold = 0
@@ -16,46 +16,47 @@ Tuning comparator block bench
 .param strobe_start = {(58 + hold) * period}
 .param charge_current = {bank_cap * (threshold_level + delta) / (32 * period)}
 
-* supplies
+* Supply the block apart from the bench
 vblock vdd_block 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* threshold behind the divider's impedance
+* Drive inn behind the divider's 100 kohm
 vthreshold threshold_source 0 {threshold_level}
 rthreshold threshold_source inn 100k
 
-* bias diode, pulled to vdd when powered down
+* Bias the block from a diode
+* The diode's gate goes to vdd when the block is powered down.
 ibias pbias 0 {1u * enabled}
 xmdiode pbias pbias vdd_bench vdd_bench sg13_lv_pmos w=2u l=4u
 xmpullup pbias enable_line vdd_bench vdd_bench sg13_lv_pmos w=1u l=0.13u
 venable enable_line 0 {vdd * enabled}
 
-* auto-zero, also the bank's discharge
+* Drive auto-zero and the bank's discharge
 vzero zero_source 0 pwl(0 {vdd * enabled} {8 * period} {vdd * enabled} {8 * period + edge} 0
 + {zero_start} 0 {zero_start + edge} {vdd * enabled} {ramp_start} {vdd * enabled} {ramp_start + edge} 0)
 rzero zero_source autozero 1k
 
-* strobe, once to clear and once to decide
+* Strobe once to clear and once to decide
 vstrobe strobe_source 0 pwl(0 0 {9 * period} 0 {9 * period + edge} {vdd * enabled}
 + {10 * period} {vdd * enabled} {10 * period + edge} 0 {strobe_start} 0 {strobe_start + edge} {vdd * enabled}
 + {strobe_start + period} {vdd * enabled} {strobe_start + period + edge} 0)
 rstrobe strobe_source strobe 1k
 
-* replica bank, its reset switch and its charging current
+* Charge the replica bank
 cbank inp 0 {bank_cap}
 xmreset inp autozero 0 0 sg13_lv_nmos w=1u l=0.13u
 ibank 0 inp pwl(0 0 {ramp_start} 0 {ramp_start + edge} {charge_current}
 + {ramp_stop} {charge_current} {ramp_stop + edge} 0)
 
-* standard-cell input load
+* Load the decision like a cell input
 cload decision 0 5f
 
-* start the decision latch in a definite state
+* Start the decision latch in a set state
 * The operating point can leave the NAND latch balanced at mid-supply, drawing a
 * crowbar current that no real latch holds, and a nodeset did not prevent it.
 .ic v(xcomparator.held)=0 v(xcomparator.held_bar)={vdd}
 
-* comparator under test
+* Place the comparator
 xcomparator inp inn autozero strobe decision pbias vdd_block 0 tunecomparator
 
 .control
@@ -65,11 +66,12 @@ set wrong_decisions = 0
 * Each analysis starts a new plot, so values that must outlive one are kept in
 * variables rather than vectors.
 
-* search the threshold at both timings
+* Search the threshold at both timings
 * Hold 0 is the loop's timing, with the strobe at the end of the ramp. Hold 1
-* strobes one period later, which leaves out the preamplifiers' lag. The bracket
-* widens until its ends decide 0 and 1, then halves ten times, and the threshold
-* is inp - inn at the strobe, midway between the last runs on either side.
+* strobes one period later and gives the preamplifiers that period to settle.
+* The bracket widens until its ends decide 0 and 1, then halves ten times, and
+* the threshold is inp - inn at the strobe, midway between the last runs on
+* either side.
 foreach hold_periods 0 1
   echo "tunecomparator_block: threshold search, strobe $hold_periods periods after the ramp"
   alterparam hold = $hold_periods
@@ -87,7 +89,7 @@ foreach hold_periods 0 1
   set runs = 0
   set halvings = 0
   while $halvings < 10
-    * pick the trial
+    * Pick the trial
     if $phase = 0
       set trial = $low
     end
@@ -99,8 +101,8 @@ foreach hold_periods 0 1
       set trial = "$&trial"
     end
 
-    * run one sequence
-    * Preset each result, so that a failed measure reads as an error.
+    * Run one sequence
+    * Preset each result, so that a failed measure counts as a wrong decision.
     alterparam delta = $trial
     reset
     tran 0.1n $stop_time 0 1n
@@ -114,12 +116,17 @@ foreach hold_periods 0 1
     if result > supply[0] / 2
       set decided = 1
     end
+    if result < -0.5
+      echo "tunecomparator_block: no decision at delta $trial"
+      let wrong_decisions = $wrong_decisions + 1
+      set wrong_decisions = "$&wrong_decisions"
+    end
     let difference_mv = 1e3 * difference
     echo "delta $trial: inp - inn $&difference_mv mV, decision $decided"
     let runs = $runs + 1
     set runs = "$&runs"
 
-    * move the bracket
+    * Move the bracket
     if $phase = 2
       if $decided = 1
         set high = $trial
@@ -150,7 +157,7 @@ foreach hold_periods 0 1
       end
     end
 
-    * give up on a runaway bracket
+    * Give up on a runaway bracket
     if $runs > 20
       echo "tunecomparator_block: no bracket within 20 runs"
       let wrong_decisions = $wrong_decisions + 1
@@ -165,7 +172,7 @@ foreach hold_periods 0 1
     echo "threshold_hold_mv = $&threshold_mv"
   end
 
-  * check 1 mV either side
+  * Check 1 mV either side
   * The run above the threshold at the loop's timing gives the delay, the
   * kickback on inp and the active current.
   let middle = ($low + $high) / 2
@@ -195,7 +202,7 @@ foreach hold_periods 0 1
     end
     if $hold_periods = 0
       if $side = 1
-        * measure delay, kickback and current
+        * Measure the delay and the kickback on inp
         let half_supply = supply[0] / 2
         let delay = 1
         meas tran delay trig v(strobe) val=$&half_supply rise=2 targ v(decision) val=$&half_supply rise=1
@@ -210,6 +217,8 @@ foreach hold_periods 0 1
         meas tran lowest min v(inp) from=$&settled to=$stop_time
         let kickback_uv = 1e6 * max(highest - held, held - lowest)
         echo "kickback_uv = $&kickback_uv"
+
+        * Read the shift of inn
         * The stage-1 tail follows the ramp and drives a current through the inn
         * device's gate into inn, so the divider's tap moves by that current times
         * its 100 kohm.
@@ -217,12 +226,14 @@ foreach hold_periods 0 1
         meas tran shifted find v(inn) at=$strobe_time
         let inn_shift_uv = 1e6 * (shifted - 0.3)
         echo "inn_shift_uv = $&inn_shift_uv"
+
+        * Read the supply current during the ramp
         let active = 1
         meas tran active avg i(vblock) from=1.25u to=1.75u
         let active_ua = -1e6 * active
         echo "active_ua = $&active_ua"
 
-        * range of the floating nodes during the ramp
+        * Find the floating nodes' range during the ramp
         let floating_low = 1
         let floating_high = 0
         foreach node second_gate_plus second_gate_minus third_gate_plus third_gate_minus latch_gate_plus latch_gate_minus
@@ -243,7 +254,7 @@ foreach hold_periods 0 1
 end
 echo "wrong_decisions = $wrong_decisions"
 
-* power down
+* Power down
 * pbias goes to vdd and every control line stays low.
 echo "tunecomparator_block: powered down"
 alterparam enabled = 0
