@@ -90,7 +90,8 @@ def prepare(folder, header_text, netlist, clock_hz=CLOCK_HZ, run_time=RUN_TIME_S
     (folder / "bench_loop.spice").write_text(UPPER_LEVEL.read_text() + "\n" + standard_cells(BUFFERS))
 
     # Time the run
-    stop = RESET_RELEASE_S + run_time
+    # Stretch the run with a slower clock, whose phases last longer
+    stop = RESET_RELEASE_S + run_time * max(1.0, CLOCK_HZ / clock_hz)
     lines = ["* timing of this loop run", f".param clock_hz={clock_hz:.9g}",
              f".param clock_start={CLOCK_START_S:.9g} reset_release={RESET_RELEASE_S:.9g}",
              f".param stop_time={stop:.9g}", f".csparam stop_time={stop:.9g}",

@@ -1,6 +1,6 @@
 * Tuning reference divider
 
-.subckt tunedivider vref vthreshold enableb vdd vss ratio=1.0114
+.subckt tunedivider vref vthreshold enableb vdd vss ratio=1.0060
 
 * Size the string
 * One 62.5 kohm unit is the string's step: four units set vref near vdd/4

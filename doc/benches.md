@@ -13,6 +13,7 @@ Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behin
 | function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
 | stability | command, `benches/stability.py` | lowest phase margin of the differential and common-mode loops in integrator replicas, section 1's built from its extracted OTA |
 | model | command, `benches/model.py` | trim search, the filter's response and noise on transistors, then the block runs that build the model, the model's figures beside the transistors' and its image-rejection yield over 1000 mismatch draws, typical corner |
+| tune, tune_boundary, tune_logic | command | the tuning loop, described in [RC tuning loop](tuning.md#benches) |
 
 The trim search and the midcode die are described in [Trim](trim.md), the section bench of the drawn section 1 in [Layout of section 1](layout.md#section-bench), and the model bench in [Model](model.md).
 

@@ -21,7 +21,7 @@ The loop runs at every receiver enable, so the code it holds is chosen at the te
 | Reference divider | `spice/tunedivider.sp` | rppd string of 62.5 kΩ units from vdd, vref near vdd/4 and the threshold tap above it, 1.2 µA, a PMOS power-down switch on the top |
 | V-to-I converter | `spice/tunecurrent.sp` | PMOS-input amplifier forcing vref across Rrep (370 kΩ of rppd) through a source-degenerated PMOS, and an equal copy that charges the bank; a 3.75 pF capacitor on the mirror gate sets the loop's dominant pole |
 | Charge and reset switches | `spice/tuneswitch.sp` | the copy's current steered onto the bank while integrate is high and into a dump diode otherwise, and an NMOS that discharges the bank |
-| Comparator | `spice/tunecomparator.sp` | auto-zeroed PMOS-input preamplifier with output offset storage, StrongARM latch and NOR latch |
+| Comparator | `spice/tunecomparator.sp` | three resistor-loaded PMOS preamplifier stages, each with its output offset stored on the capacitors behind it during discharge, a flipped StrongARM latch and a NAND latch that holds the decision |
 | Replica bank | `spice/capbank.sp` | section 1's bank in the 1 MHz mode, half a step smaller, its trim pins from the SAR |
 | Top | `spice/tune.sp` | the analog blocks, the power-down of the bias diode, with the logic's nets as ports |
 | Sequencer and SAR | `rtl/tune.sv` | reset synchroniser, settle, discharge, integrate and strobe phases, the SAR, done, and two kit clock gates (sg13g2_slgcp_1) |
