@@ -49,7 +49,7 @@ DECK_LOG = "run.log"
 LOOP_BENCH = "tune"
 
 # Decimals of each unit in the tables
-DECIMALS = {"dB": 2, "dBc": 1, "%": 2, "uVrms": 1, "uA": 1, "mV": 1, "deg": 1, "MHz": 4, "": 3}
+DECIMALS = {"dB": 2, "dBc": 1, "%": 2, "uVrms": 1, "uA": 1, "nA": 1, "us": 2, "mV": 1, "deg": 1, "MHz": 4, "": 3}
 
 RESPONSE_NAMES = ("trim_code", "untrimmed_fc_err_1m_pct", "untrimmed_fc_err_2m_pct")
 STARTUP_NAMES = ("idle_current_1m_ua", "idle_current_2m_ua")
