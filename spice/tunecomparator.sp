@@ -40,9 +40,9 @@ xsclamp_second_plus second_gate_plus autozero inn vss sg13_lv_nmos w=0.15u l=0.1
 xsclamp_second_minus second_gate_minus autozero inn vss sg13_lv_nmos w=0.15u l=0.13u $ matched to xsclamp_second_plus
 
 * Amplify in the second stage
-* rppd loads keep the gain at ff_hot, where rhigh loses 45% a stage, and keep the
-* chain's delay within about 10% over the corners. Their 0.2 V drop bounds the swing of the
-* next storage nodes, which stay above vss at ss_cold.
+* rppd loads keep the gain at ff_hot, where rhigh loses 45% a stage, and keep
+* the chain's delay within about 10% over the corners. Their 0.2 V drop bounds
+* the swing of the next storage nodes, which stay above vss at ss_cold.
 xmsecond_minus second_plus second_gate_minus second_tail second_tail sg13_lv_pmos w=2u l=0.25u $ weak inversion, its offset is stored
 xmsecond_plus second_minus second_gate_plus second_tail second_tail sg13_lv_pmos w=2u l=0.25u $ matched to xmsecond_minus
 xrsecond_plus second_plus vss vss rppd w=0.5u l=389u $ about 200 kohm, gain 3.9
