@@ -63,10 +63,14 @@ xbufstrobe strobe strobe_logic vloop 0 sg13g2_buf_1
 * Place the loop
 xloop code0 code1 code2 discharge integrate strobe enable decision itune vloop 0 tune
 
-* Loosen the relative tolerance
+* Loosen the relative tolerance and tie floating nodes
 * The header's 1e-4 costs 40% more iterations here and moves the bank's
-* voltage at the strobes by at most 0.03%, against the 0.5% budget.
-.option reltol=1e-3
+* voltage at the strobes by at most 0.03%, against the 0.5% budget. The
+* comparator's storage nodes and the bank's plates float while the loop is
+* off, and at ss_cold the transient operating point then stopped on a time
+* step too small. A 1 Tohm shunt on every node lets it converge and moves
+* the idle current by well under 1 nA.
+.option reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1

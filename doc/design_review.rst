@@ -304,7 +304,7 @@ project that covers it.
        2 mV and the amplifier's 1 mV are 2.2 % and 1.1 % of the 0.27 V
        threshold, and a die near a code boundary ends a code off.
      - A measurement budget of 0.5 % at 3σ. The comparator stores the
-       offset of its two preamplifier stages during each discharge, and the
+       offset of its three preamplifier stages during each discharge, and the
        V-to-I converter uses a large input pair and source-degenerated
        mirror legs.
      - row tune_boundary_shift at tt; its mismatch samples are listed in

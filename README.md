@@ -53,18 +53,18 @@ The tuning loop (`tune` in `spice/tune.sp` with its logic `rtl/tune.sv`) measure
 
 The analog part (`tune`) takes the logic's nets code0 to code2, discharge, integrate, strobe, enable and decision as ports, and the benches join the two through d_cosim.
 
-TUNE_RESULTS
+At every sign-off corner the loop ends on the code that the response bench's trim search picks (3 at tt, 0 at ss_cold and ss_hot, 7 at ff_cold and ff_hot), and its rows are in the results below. [RC tuning loop](doc/tuning.md#results) gives them at every corner.
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of commit 4d2a9fa, whose circuits, benches and rows this revision keeps, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice`) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". Both configurations ended SIGNOFF PASS in that run. The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on commit e1f034b, whose circuits are those of this revision, with every section a schematic. The mismatch rows and the model were not run that way. The model's row compares the model, built from block simulations, with the transistors at tt. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of commit 79e873c, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice`) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". In that run pole1 ended SIGNOFF PASS and the filter's configuration failed only because the tune bench found no operating point at ss_cold. The tuning loop's rows come from `signoff sim signoff/licpoly.toml tune tune_boundary` at the five corners on this revision, whose loop deck ties every node to ground through 1 TΩ for that operating point. The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on commit e1f034b, whose filter circuits are those of this revision except for the tuning loop's bias leg, with every section a schematic. The mismatch rows, the model and the tuning loop were not run that way. The tuning loop's bias leg adds a device to the bias block, which moves every later mismatch draw, so the mismatch rows changed from the earlier run. The model's row compares the model, built from block simulations, with the transistors at tt. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second.
 
 | Row | Limit | Section 1 extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
 | image_rejection_1m | at least 30 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
 | image_rejection_2m | at least 30 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
-| image_rejection_mismatch_1m | at least 28 dB | 34.75 dB | tt sample 16, 20 samples | not run | |
-| image_rejection_mismatch_2m | at least 28 dB | 34.44 dB | tt sample 16, 20 samples | not run | |
+| image_rejection_mismatch_1m | at least 28 dB | 34.98 dB | tt sample 9, 20 samples | not run | |
+| image_rejection_mismatch_2m | at least 28 dB | 35.33 dB | tt sample 16, 20 samples | not run | |
 | centre_frequency_1m | -5 to 5 % | -1.93 % | ff_hot | -1.98 % | ff_hot |
 | centre_frequency_2m | -5 to 5 % | -2.20 % | ff_hot | -1.96 % | ff_hot |
 | noise_1m | at most 150 uVrms | 79.8 uVrms | ss_hot | 80.6 uVrms | ss_hot |
@@ -90,8 +90,15 @@ The table gives the worst figure of each row of `signoff/licpoly.limits.toml` an
 | model_agreement | at most 3 dB | 0.20 dB | tt | not run | |
 | midcode_centre_1m (own row) | -5 to 5 % | +3.71 % | tt, worst-case resistors | +3.68 % | tt |
 | midcode_centre_2m (own row) | -5 to 5 % | +4.22 % | tt, worst-case resistors | +4.34 % | tt |
+| tune_logic | at most 0 | 0 | no corner (Icarus) | not run | |
+| tune_centre_1m (own row) | -5 to 5 % | -1.93 % | ff_hot | not run | |
+| tune_centre_2m (own row) | -5 to 5 % | -2.20 % | ff_hot | not run | |
+| tune_time (own row) | at most 20 us | 7.68 us | every corner | not run | |
+| tune_active_current (own row) | at most 30 uA | 11.8 uA | ff_hot | not run | |
+| tune_idle_current (own row) | at most 100 nA | 158.6 nA, missed | ff_hot | not run | |
+| tune_boundary_shift (own row) | at most 0.5 % | 0.25 % | tt | not run | |
 
-Open items are listed in `signoff/pending`, which CI prints, and none is open in this revision. The [datasheet](doc/datasheet.md) gives every row at every corner, the trim codes, the supply current at every corner, the model's figures and yield, and the drawn section's size, generated by `make datasheet` from the same clean-clone run. The drawn section's own checks are in [Layout of section 1](doc/layout.md).
+Open items are listed in `signoff/pending`, which CI prints: the tuning loop's idle current at ff_hot, its boundary bench's mismatch samples, its rows on the mid-code die, its logic's OpenROAD flow, and CI's run time. The [datasheet](doc/datasheet.md) gives every row at every corner, the trim codes of the search and of the loop, the supply current at every corner, the model's figures and yield, and the drawn section's size. It was generated by `make datasheet` from the clean-clone run of commit 79e873c as a draft, because that run gave no figure of the tune bench at ss_cold. The drawn section's own checks are in [Layout of section 1](doc/layout.md).
 
 ## Tools
 
