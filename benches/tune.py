@@ -50,4 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sweep.run_bench("tune", main)
+    sweep.run_bench("tune", main, errors=(tuning.LoopError, logic.LogicError))

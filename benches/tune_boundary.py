@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from licpoly import sweep, tuning  # noqa: E402
+from licpoly import logic, sweep, tuning  # noqa: E402
 
 CORNER = "tt"
 STEP = 1e-3
@@ -69,4 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sweep.run_bench("tune_boundary", main)
+    sweep.run_bench("tune_boundary", main, errors=(tuning.LoopError, logic.LogicError))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from licpoly import logic, measure, model, ngspice, rawfile, trim, tuning
+from licpoly import measure, model, ngspice, rawfile, trim
 from licpoly.model import Response
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,13 +41,12 @@ def report(text):
     print(text, flush=True)
 
 
-def run_bench(name, main):
-    """Run a command bench's main and turn any failure into a message and exit 1."""
+def run_bench(name, main, errors=()):
+    """Run a command bench's main and turn any failure, or one of errors, into a message and exit 1."""
     try:
         main()
     except (BenchError, ngspice.SimulationError, rawfile.RawFileError,
-            measure.MeasurementError, trim.TrimError, model.ModelError, tuning.LoopError,
-            logic.LogicError) as error:
+            measure.MeasurementError, trim.TrimError, model.ModelError, *errors) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -1,6 +1,5 @@
 """Tuning loop runs"""
 
-import os
 import re
 import shutil
 from dataclasses import dataclass
@@ -43,20 +42,9 @@ class LoopRun:
     idle_analog_na: float
 
 
-def kit_path(*parts):
-    """Return a path inside the IHP kit, which must exist."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LoopError("PDK_ROOT is not set")
-    path = Path(root, "ihp-sg13g2", *parts)
-    if not path.exists():
-        raise LoopError(f"{path} does not exist")
-    return path
-
-
 def standard_cells(names, source=None):
     """Return the transistor netlists of the named kit cells."""
-    source = Path(source) if source else kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    source = Path(source) if source else logic.kit_file(logic.STDCELL / "spice" / "sg13g2_stdcell.spice")
     text = source.read_text()
     parts = []
     for name in names:

@@ -218,41 +218,35 @@ def test_value_at_an_unknown_corner_fails(run_folder):
 
 # Missing or garbled tables
 
-@pytest.mark.parametrize("old, new, message", [
-    ("| 35.25 | dB | ss_cold |", "| 35.52 | dB | ss_cold |", "35.52 at ss_cold"),
-    ("| 35.25 | dB | ss_cold |", "| 35.25 | dB | tt |", "35.25 at tt"),
-    ("| 309.3 | uA |", "| 309.3 | mA |", "'mA'"),
-])
-def test_table_that_disagrees_with_values_fails(run_folder, old, new, message):
-    path = run_folder / "spec" / "table.md"
-    path.write_text(path.read_text().replace(old, new, 1))
-    print(f"'{old}' as '{new}'")
-    with pytest.raises(DatasheetError, match=message):
-        open_run(run_folder)
+def append(text):
+    return lambda old: old + text
 
 
-def test_values_without_a_table_line_fail(run_folder):
-    path = run_folder / "spec" / "values.csv"
-    path.write_text(path.read_text() + "midcode_centre_1m,tt,3.71,%,schematic\n")
-    with pytest.raises(DatasheetError, match="table.md lacks: midcode_centre_1m"):
-        open_run(run_folder)
+def replace(old, new):
+    return lambda text: text.replace(old, new, 1)
 
 
-def test_table_line_without_values_fails(run_folder):
-    path = run_folder / "spec" / "table.md"
-    path.write_text(path.read_text() + "| Mid-code die | at least -5, at most 5 | 3.71 | % | tt | 3.71 | 3.71 | met |\n")
-    with pytest.raises(DatasheetError, match="values.csv has no more rows"):
-        open_run(run_folder)
+# Damage one file of the run, and expect the message
+DAMAGED_FILES = [
+    ("table.md", replace("| 35.25 | dB | ss_cold |", "| 35.52 | dB | ss_cold |"), "35.52 at ss_cold"),
+    ("table.md", replace("| 35.25 | dB | ss_cold |", "| 35.25 | dB | tt |"), "35.25 at tt"),
+    ("table.md", replace("| 309.3 | uA |", "| 309.3 | mA |"), "'mA'"),
+    ("values.csv", append("midcode_centre_1m,tt,3.71,%,schematic\n"), "table.md lacks: midcode_centre_1m"),
+    ("table.md", append("| Mid-code die | at least -5, at most 5 | 3.71 | % | tt | 3.71 | 3.71 | met |\n"),
+     "values.csv has no more rows"),
+    ("table.md", replace("| Where |", "| Place |"), "signoff's table header"),
+    ("table.md", replace("| 309.3 | uA |", "| 309.3 |"), "line 5 has 7 cells"),
+    ("table.md", lambda text: "\n".join(text.splitlines()[:2]) + "\n", "holds no row"),
+    ("values.csv", append("supply_2m,tt,3o9.3,uA,schematic\n"), "line 12"),
+    ("values.csv", append("supply_1m,ss_cold,311.0,uA,schematic\n"), "values of supply_1m are split"),
+]
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("| Where |", "| Place |"), "signoff's table header"),
-    (lambda text: text.replace("| 309.3 | uA |", "| 309.3 |"), "line 5 has 7 cells"),
-    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "holds no row"),
-])
-def test_garbled_table_fails(run_folder, change, message):
-    path = run_folder / "spec" / "table.md"
+@pytest.mark.parametrize("name, change, message", DAMAGED_FILES)
+def test_damaged_table_or_values_fail(run_folder, name, change, message):
+    path = run_folder / "spec" / name
     path.write_text(change(path.read_text()))
+    print(f"{name} damaged, expecting '{message}'")
     with pytest.raises(DatasheetError, match=message):
         open_run(run_folder)
 
@@ -260,20 +254,6 @@ def test_garbled_table_fails(run_folder, change, message):
 def test_missing_table_fails(run_folder):
     (run_folder / "spec" / "table.md").unlink()
     with pytest.raises(DatasheetError, match="table.md is missing"):
-        open_run(run_folder)
-
-
-def test_garbled_values_line_fails(run_folder):
-    path = run_folder / "spec" / "values.csv"
-    path.write_text(path.read_text() + "supply_2m,tt,3o9.3,uA,schematic\n")
-    with pytest.raises(DatasheetError, match="line 12"):
-        open_run(run_folder)
-
-
-def test_split_values_fail(run_folder):
-    path = run_folder / "spec" / "values.csv"
-    path.write_text(path.read_text() + "supply_1m,ss_cold,311.0,uA,schematic\n")
-    with pytest.raises(DatasheetError, match="values of supply_1m are split"):
         open_run(run_folder)
 
 
