@@ -32,7 +32,7 @@ The 2 MHz mode halves every integrating capacitor and doubles every OTA's curren
 
 ## Tuning loop
 
-The tuning loop (`tune` in `spice/tune.sp` with its logic `rtl/tune.sv`) measures the RC product of a replica of section 1's rppd and capacitor bank against 32 periods of the 32 MHz crystal clock, and a 3-bit SAR picks the code from the most significant bit down. The replica bank is half a trim step smaller than the filter's, so the SAR rounds to the nearest code. You wire its code to the filter's trim pins and its itune pin to the filter's, and raise rst_n at every receiver enable. About 7.7 µs later done rises, the loop powers its analog part down, stops its clock and holds the code. [RC tuning loop](doc/tuning.md) describes its blocks, timing and benches.
+The tuning loop (`tune` in `spice/tune.sp` with its logic `rtl/tune.sv`) measures the RC product of a replica of section 1's rppd and capacitor bank against 32 periods of the 32 MHz crystal clock, and a 3-bit SAR picks the code from the most significant bit down. The replica bank is half a trim step smaller than the filter's, so the SAR rounds to the nearest code. You wire its code to the filter's trim pins and its itune pin to the filter's, and raise rst_n at every receiver enable. When done rises, the loop powers its analog part down, stops its clock and holds the code, and the row tune_time below gives how long that takes. [RC tuning loop](doc/tuning.md) describes its blocks, timing and benches.
 
 ```
  clk ──►┌ rtl/tune.sv: reset synchroniser, SAR, phases, clock gates ┐──► code[2:0] ──► trim0..2 of licpoly
@@ -53,11 +53,11 @@ The tuning loop (`tune` in `spice/tune.sp` with its logic `rtl/tune.sv`) measure
 
 The analog part (`tune`) takes the logic's nets code0 to code2, discharge, integrate, strobe, enable and decision as ports, and the benches join the two through d_cosim.
 
-At every sign-off corner the loop ends on the code that the response bench's trim search picks (3 at tt, 0 at ss_cold and ss_hot, 7 at ff_cold and ff_hot), and its rows are in the results below. [RC tuning loop](doc/tuning.md#results) gives them at every corner.
+In `signoff sim` of the tune bench at the five sign-off corners on this revision, with the loop's blocks as schematics, the loop ends at every corner on the code that the response bench's trim search picked in the clean-clone run of commit 79e873c: 3 at tt, 0 at ss_cold and ss_hot, 7 at ff_cold and ff_hot. Its rows are in the results below. [RC tuning loop](doc/tuning.md#results) gives them at every corner.
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of commit 79e873c, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice`) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". In that run pole1 ended SIGNOFF PASS and the filter's configuration failed only because the tune bench found no operating point at ss_cold. The tuning loop's rows come from `signoff sim signoff/licpoly.toml tune tune_boundary` at the five corners on this revision, whose loop deck ties every node to ground through 1 TΩ for that operating point. The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on commit e1f034b, whose filter circuits are those of this revision except for the tuning loop's bias leg, with every section a schematic. The mismatch rows, the model and the tuning loop were not run that way. The tuning loop's bias leg adds a device to the bias block, which moves every later mismatch draw, so the mismatch rows changed from the earlier run. The model's row compares the model, built from block simulations, with the transistors at tt. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of commit 79e873c, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice`) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". In that run pole1 ended SIGNOFF PASS and the filter's configuration failed only because the tune bench found no operating point at ss_cold. The tuning loop's rows come from `signoff sim signoff/licpoly.toml tune tune_boundary` at the five corners on this revision, whose loop deck ties every node to ground through 1 TΩ for that operating point. In them the loop's own blocks are schematics and section 1 is extracted in the filter that the tune bench measures at the loop's code. tune_logic is the RTL in Icarus, from the run of commit 79e873c. The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on commit e1f034b, whose filter circuits are those of this revision except for the tuning loop's bias leg, with every section a schematic. The mismatch rows, the model and the tuning loop were not run that way. The tuning loop's bias leg adds a device to the bias block, which moves every later mismatch draw, so the mismatch rows changed from the earlier run. The model's row compares the model, built from block simulations, with the transistors at tt. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second.
 
 | Row | Limit | Section 1 extracted | Where | Schematic | Where |
 |---|---|---|---|---|---|
