@@ -3,7 +3,9 @@
 CORNER ?= tt
 CONFIG = signoff/licpoly.toml
 PYTHON = .venv/bin/python
-GDS = build/gds/pole1.gds
+SECTIONS = pole1 pole2 pole3
+GDS = $(SECTIONS:%=build/gds/%.gds)
+SECTION ?= pole1
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 ROW_BENCHES = response noise im3 supply startup function stability tune tune_logic
 CROSSED_CORNERS = ss_cold_high ss_hot_high ff_cold_low ff_hot_low ss_cold_fast_passives ss_hot_fast_passives \
@@ -102,31 +104,40 @@ crossed: $(PYTHON) $(GDS)
 	done; \
 	exit $$status
 
-# Draw section 1 and check it
+# Draw the three sections and check them
 # The layout target always draws, as the layout fault's build needs. Targets that
-# simulate section 1 depend on the GDS itself, which is drawn when it is missing or
-# older than the script or a schematic that the script reads.
-DRAW = @test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }; \
-	echo "drawing section 1 into $(GDS)"; $(KLAYOUT_PYTHON) layout/pole1.py $(GDS)
+# simulate a section depend on its GDS, which is drawn when it is missing or older
+# than the script or a schematic that the script reads.
+KLAYOUT_CHECK = @test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 
 layout:
-	$(DRAW)
+	$(KLAYOUT_CHECK)
+	@for section in $(SECTIONS); do \
+		echo "drawing $$section into build/gds/$$section.gds"; \
+		$(KLAYOUT_PYTHON) layout/pole.py $$section build/gds/$$section.gds || exit 1; \
+	done
 
-$(GDS): layout/pole1.py spice/pole1.sp spice/ota.sp spice/capbank.sp
-	$(DRAW)
+build/gds/%.gds: layout/pole.py spice/%.sp spice/ota.sp spice/capbank.sp
+	$(KLAYOUT_CHECK)
+	@echo "drawing $* into $@"
+	$(KLAYOUT_PYTHON) layout/pole.py $* $@
 
 layout-plot: $(GDS)
-	$(KLAYOUT_PYTHON) layout/plot_pole1.py
+	$(KLAYOUT_PYTHON) layout/plot_pole.py
 
 layout-check: $(GDS)
-	signoff run signoff/pole1.toml --only drc,lvs,pex
+	@status=0; \
+	for section in $(SECTIONS); do \
+		signoff run signoff/$$section.toml --only drc,lvs,pex || status=1; \
+	done; \
+	exit $$status
 
-# Run the section bench on the extracted section 1 at one corner
-section: $(PYTHON) $(GDS)
-	signoff sim signoff/pole1.toml section --corner $(CORNER)
+# Run the section bench on one extracted section at one corner
+section: $(PYTHON) build/gds/$(SECTION).gds
+	signoff sim signoff/$(SECTION).toml section --corner $(CORNER)
 
 # Write doc/datasheet.md and its plots from the last sign-off runs
-# It reads build/signoff/licpoly and build/signoff/pole1, and fails when a part is missing.
+# It reads build/signoff/licpoly and each section's build/signoff/poleN, and fails when a part is missing.
 datasheet: $(PYTHON)
 	$(PYTHON) -m licpoly.datasheet
 

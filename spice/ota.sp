@@ -26,8 +26,8 @@ xmnbias_diode nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ five tail units,
 * holds within a few millivolts however far mismatch moves the drivers' current.
 * A diode load gave 16 dB, and one sample in 20 left an integrator 33 mV off.
 xmcm2_tail cm2tail ibias vdd vdd sg13_lv_pmos w=0.6u l=2.4u $ about 0.16 uA, sets the CM loop's crossover near 2 MHz
-xmcm2_sense cm2mirror cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ wide and long for weak inversion near vdd/2
-xmcm2_ref cmo2 vcm cm2tail cm2tail sg13_lv_pmos w=10u l=1u $ matched to the sense device
+xmcm2_sense cm2mirror cmsense2 cm2tail cm2tail sg13_lv_pmos w=10u l=1u ng=2 $ wide and long for weak inversion near vdd/2
+xmcm2_ref cmo2 vcm cm2tail cm2tail sg13_lv_pmos w=10u l=1u ng=2 $ matched to the sense device
 xmcm2_diode cm2mirror cm2mirror vss vss sg13_lv_nmos w=1u l=2u $ mirror load, long for a small offset at 0.08 uA
 xmcm2_mirror cmo2 cm2mirror vss vss sg13_lv_nmos w=1u l=2u $ matched to the diode
 
@@ -147,10 +147,10 @@ xsdrive_p outp modeb drain_bp vdd sg13_lv_pmos w=4u l=0.13u $ series switch, wid
 xsdrive_n outn modeb drain_bn vdd sg13_lv_pmos w=4u l=0.13u $ matched to xsdrive_p
 
 * output sinks, two matched halves
-xmsink_ap outp cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ 40 units, L=2u for output resistance
-xmsink_an outn cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=40 $ matched to xmsink_ap
-xmsink_bp outp sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
-xmsink_bn outn sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=40 $ copy of half A for the 2 MHz mode
+xmsink_ap outp cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=8 $ 8 units of 5 um, L=2u for output resistance
+xmsink_an outn cmg2 vss vss sg13_lv_nmos w=40u l=2u ng=8 $ matched to xmsink_ap
+xmsink_bp outp sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=8 $ copy of half A for the 2 MHz mode
+xmsink_bn outn sinkgate_b vss vss sg13_lv_nmos w=40u l=2u ng=8 $ copy of half A for the 2 MHz mode
 xssink_n cmg2 mode sinkgate_b vss sg13_lv_nmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xssink_p cmg2 modeb sinkgate_b vdd sg13_lv_pmos w=0.3u l=0.13u $ gate switch, carries no DC current
 xssink_off sinkgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B off in the 1 MHz mode

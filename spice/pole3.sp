@@ -20,10 +20,16 @@ xbankqn vgqp xqn modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep}
 
 * Couple Q into I, straight
 * RIF3 = 1/(wIF*C3) = 50 kohm, the same in both modes because C halves as wIF doubles.
-xrifqp xqp vgin vss rppd w=1e-6 l=194.34e-6
-xrifqn xqn vgip vss rppd w=1e-6 l=194.34e-6
+* Each resistor is two straight segments in series, as drawn, and keeps the value of
+* one 194.34 um resistor, since the two extra heads add what 0.27 um of body did.
+xrifqp_a xqp rifqp_mid vss rppd w=1e-6 l=97.035e-6
+xrifqp_b rifqp_mid vgin vss rppd w=1e-6 l=97.035e-6
+xrifqn_a xqn rifqn_mid vss rppd w=1e-6 l=97.035e-6
+xrifqn_b rifqn_mid vgip vss rppd w=1e-6 l=97.035e-6
 
 * Couple I into Q, crossed
-xrifip xip vgqp vss rppd w=1e-6 l=194.34e-6
-xrifin xin vgqn vss rppd w=1e-6 l=194.34e-6
+xrifip_a xip rifip_mid vss rppd w=1e-6 l=97.035e-6
+xrifip_b rifip_mid vgqp vss rppd w=1e-6 l=97.035e-6
+xrifin_a xin rifin_mid vss rppd w=1e-6 l=97.035e-6
+xrifin_b rifin_mid vgqn vss rppd w=1e-6 l=97.035e-6
 .ends pole3

@@ -38,7 +38,7 @@ def first_line(lines, text):
 @pytest.mark.parametrize("target", ["typical", "section", "crossed", "layout-check"])
 def test_target_draws_section_before_simulating(fresh_tree, target):
     lines = dry_run(fresh_tree, target)
-    draw = first_line(lines, "layout/pole1.py build/gds/pole1.gds")
+    draw = first_line(lines, "layout/pole.py pole1 build/gds/pole1.gds")
     simulate = first_line(lines, "signoff ")
     assert draw < simulate
 
@@ -57,4 +57,4 @@ def test_drawn_section_is_not_drawn_again(fresh_tree):
     gds.parent.mkdir(parents=True)
     gds.write_text("placeholder newer than every source")
     lines = dry_run(fresh_tree, "section")
-    assert not any("layout/pole1.py" in line for line in lines)
+    assert not any("layout/pole.py" in line for line in lines)

@@ -1,164 +1,19 @@
-"""Section 1 layout"""
+"""Complex pole section layout"""
 
+import math
 import os
 import re
 import sys
 
 import klayout.db as db
 
-# Size every device
-# MOS lines give w over all fingers and l in um, and the number of drawn fingers.
-# Resistor lines give w, l of one leg and the bends b, capacitor lines the plate side.
-# Bank lines hold capbank.sp's formulas at pole1's cbase, cstep and split. Change a size
-# here and in the schematic together: LVS compares them within 1%.
-SIZES = {
-    # OTA bias
-    "xmbias_a": (4.8, 0.3, 2),
-    "xmbias_b": (4.8, 0.3, 2),
-    "xsbias_n": (0.3, 0.13, 1),
-    "xsbias_p": (0.3, 0.13, 1),
-    "xsbias_off": (0.3, 0.13, 1),
-    "xmnbias_source": (2.05, 0.3, 1),
-    "xmnbias_diode": (5.0, 2.0, 5),
-
-    # OTA stage-2 CMFB
-    "xmcm2_tail": (0.6, 2.4, 1),
-    "xmcm2_sense": (10.0, 1.0, 2),
-    "xmcm2_ref": (10.0, 1.0, 2),
-    "xmcm2_diode": (1.0, 2.0, 1),
-    "xmcm2_mirror": (1.0, 2.0, 1),
-    "xrsense2_p": (0.5, 22.405, 7),
-    "xrsense2_n": (0.5, 22.405, 7),
-    "xcsense2_p": (7.0,),
-    "xcsense2_n": (7.0,),
-
-    # OTA stage-1 CMFB
-    "xmcm1_tail_top_a": (3.4, 2.0, 4),
-    "xmcm1_tail_bot_a": (3.4, 2.0, 4),
-    "xmcm1_tail_top_b": (3.4, 2.0, 4),
-    "xmcm1_tail_bot_b": (3.4, 2.0, 4),
-    "xmcm1_sense_a": (1.0, 4.0, 1),
-    "xmcm1_ref_a": (1.0, 4.0, 1),
-    "xmcm1_sense_b": (1.0, 4.0, 1),
-    "xmcm1_ref_b": (1.0, 4.0, 1),
-    "xmcm1_diode_a1": (1.0, 1.0, 2),
-    "xmcm1_diode_a2": (1.0, 1.0, 2),
-    "xmcm1_diode_a3": (1.0, 1.0, 2),
-    "xmcm1_diode_a4": (1.0, 1.0, 2),
-    "xmcm1_diode_b1": (1.0, 1.0, 2),
-    "xmcm1_diode_b2": (1.0, 1.0, 2),
-    "xmcm1_diode_b3": (1.0, 1.0, 2),
-    "xmcm1_diode_b4": (1.0, 1.0, 2),
-    "xsstack_n": (0.3, 0.13, 1),
-    "xsstack_p": (0.3, 0.13, 1),
-    "xsstack_off": (0.3, 0.13, 1),
-    "xmcm1_dummy_a1": (1.0, 1.0, 2),
-    "xmcm1_dummy_a2": (1.0, 1.0, 2),
-    "xmcm1_dummy_a3": (1.0, 1.0, 2),
-    "xmcm1_dummy_a4": (1.0, 1.0, 2),
-    "xmcm1_dummy_b1": (1.0, 1.0, 2),
-    "xmcm1_dummy_b2": (1.0, 1.0, 2),
-    "xmcm1_dummy_b3": (1.0, 1.0, 2),
-    "xmcm1_dummy_b4": (1.0, 1.0, 2),
-    "xsdummy_n": (0.3, 0.13, 1),
-    "xsdummy_p": (0.3, 0.13, 1),
-    "xsdummy_off": (0.3, 0.13, 1),
-    "xrsense1_p": (0.5, 24.34, 39),
-    "xrsense1_n": (0.5, 24.34, 39),
-    "xcsense1_p": (10.0,),
-    "xcsense1_n": (10.0,),
-    "xcsense1_shunt": (7.0,),
-
-    # OTA tail
-    "xmtail_a": (17.0, 2.0, 17),
-    "xmtail_b": (17.0, 2.0, 17),
-    "xstail_n": (0.3, 0.13, 1),
-    "xstail_p": (0.3, 0.13, 1),
-    "xstail_off": (0.3, 0.13, 1),
-
-    # OTA input pair, cascodes and start-up
-    "xmin_ap": (8.0, 1.0, 2),
-    "xmin_an": (8.0, 1.0, 2),
-    "xmin_bp": (8.0, 1.0, 2),
-    "xmin_bn": (8.0, 1.0, 2),
-    "xmcasbias_source": (0.2, 0.3, 1),
-    "xmcasbias_follower": (0.5, 2.0, 1),
-    "xmcas_ap": (8.0, 1.0, 2),
-    "xmcas_an": (8.0, 1.0, 2),
-    "xmcas_bp": (8.0, 1.0, 2),
-    "xmcas_bn": (8.0, 1.0, 2),
-    "xmstart_ap": (16.0, 1.0, 4),
-    "xmstart_an": (16.0, 1.0, 4),
-    "xmstart_bp": (16.0, 1.0, 4),
-    "xmstart_bn": (16.0, 1.0, 4),
-
-    # OTA stage-1 loads
-    "xmload_ap": (2.5, 1.0, 5),
-    "xmload_an": (2.5, 1.0, 5),
-    "xmload_bp": (2.5, 1.0, 5),
-    "xmload_bn": (2.5, 1.0, 5),
-    "xsload_n": (0.3, 0.13, 1),
-    "xsload_p": (0.3, 0.13, 1),
-    "xsload_off": (0.3, 0.13, 1),
-
-    # OTA drivers and sinks
-    "xmdrive_ap": (13.89, 0.3, 6),
-    "xmdrive_an": (13.89, 0.3, 6),
-    "xmdrive_bp": (13.89, 0.3, 6),
-    "xmdrive_bn": (13.89, 0.3, 6),
-    "xsdrive_p": (4.0, 0.13, 1),
-    "xsdrive_n": (4.0, 0.13, 1),
-    "xmsink_ap": (40.0, 2.0, 40),
-    "xmsink_an": (40.0, 2.0, 40),
-    "xmsink_bp": (40.0, 2.0, 40),
-    "xmsink_bn": (40.0, 2.0, 40),
-    "xssink_n": (0.3, 0.13, 1),
-    "xssink_p": (0.3, 0.13, 1),
-    "xssink_off": (0.3, 0.13, 1),
-
-    # OTA compensation
-    "xrnull_p": (1.0, 22.365, 1),
-    "xrnull_n": (1.0, 22.365, 1),
-    "xccm2_p": (10.0,),
-    "xccm2_n": (10.0,),
-    "xcmiller_p": (11.0,),
-    "xcmiller_n": (11.0,),
-    "xscomp_np": (6.0, 0.13, 1),
-    "xscomp_pp": (6.0, 0.13, 1),
-    "xscomp_nn": (6.0, 0.13, 1),
-    "xscomp_pn": (6.0, 0.13, 1),
-    "xsshort_np": (0.3, 0.13, 1),
-    "xsshort_pp": (0.3, 0.13, 1),
-    "xsshort_nn": (0.3, 0.13, 1),
-    "xsshort_pn": (0.3, 0.13, 1),
-    "xcstep_p": (10.0,),
-    "xcstep_n": (10.0,),
-    "xrstep_p": (1.0, 1.0, 0),
-    "xrstep_n": (1.0, 1.0, 0),
-
-    # Bank switches at pole1's cstep and cbase
-    "xswa0": (0.5417, 0.5, 1),
-    "xswa1": (0.9577, 0.5, 1),
-    "xswa2": (1.727, 0.5, 1),
-    "xswb0": (0.5495, 0.5, 1),
-    "xswb1": (1.0048, 0.5, 1),
-    "xswb2": (1.7584, 0.5, 1),
-    "xswmode": (7.3918, 0.5, 1),
-
-    # Bank plates, the unit for xca0 to xcb2d
-    "xcmaina": (25.720,),
-    "xcmainb": (27.595,),
-    "unit": (7.180,),
-
-    # Bank lead resistor, straight
-    "xrlead": (1.0, 10.625, 0),
-
-    # Cross-coupling resistors, two straight segments each
-    "xrifqp": (1.0, 97.035, 0),
-    "xrifqn": (1.0, 97.035, 0),
-    "xrifip": (1.0, 97.035, 0),
-    "xrifin": (1.0, 97.035, 0),
-}
+# Take every size from the schematic
+# MOS devices take w, l and ng, resistors w, l and b, and MIM plates w and l from
+# the section's own netlist, with its parameters evaluated, so one script draws
+# pole1, pole2 and pole3. A MOS is drawn with as many single-finger devices as its
+# ng, and LVS compares w and l within 1%.
+SECTIONS = ("pole1", "pole2", "pole3")
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
 UNIT_KEY = "unit"
 
@@ -189,25 +44,63 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-# Read schematic connectivity
-def read_subckts(path):
-    """Return {subckt: {instance: (nodes, model)}} for the X lines of a SPICE file."""
+# Read schematic values
+def spice_number(word):
+    """Return the value of a SPICE number such as 4.8u or 2.143p."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if match is None:
+        raise SystemExit(f"pole.py: {word} is no number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def evaluate(word, scope):
+    """Return a parameter's value, a number or a braced expression over the scope."""
+    if word.startswith("{") and word.endswith("}"):
+        try:
+            return float(eval(word[1:-1], {"__builtins__": {}, "sqrt": math.sqrt}, dict(scope)))
+        except (NameError, SyntaxError, ZeroDivisionError) as error:
+            raise SystemExit(f"pole.py: cannot evaluate {word}: {error}")
+    return spice_number(word)
+
+
+def split_parameters(words):
+    """Split name=value words into a dictionary."""
+    return dict(word.lower().split("=", 1) for word in words if "=" in word)
+
+
+def read_subckt(path, name, given=None):
+    """Return the ports of one subcircuit and {instance: (nodes, model, values)}.
+
+    The values are the instance's parameters, evaluated with the subcircuit's defaults,
+    the parameters given by the level above, and the .param lines of its body.
+    """
     with open(path) as handle:
         text = handle.read().replace("\n+", " ")
-    subckts = {}
-    current = None
+    ports, scope, instances, inside = None, {}, {}, False
     for line in text.splitlines():
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            current = subckts.setdefault(words[1], {})
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0].lower().startswith("x"):
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1] == name:
+            inside = True
+            ports = [word for word in words[2:] if "=" not in word]
+            scope = {key: evaluate(value, {}) for key, value in split_parameters(words[2:]).items()}
+            scope.update(given or {})
+        elif not inside:
+            continue
+        elif keyword == ".ends":
+            break
+        elif keyword == ".param":
+            key, value = " ".join(words[1:]).replace(" ", "").split("=", 1)
+            scope[key.lower()] = evaluate(value, scope)
+        elif keyword.startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
-            current[words[0].lower()] = (nodes[:-1], nodes[-1])
-    return subckts
+            values = {key: evaluate(value, scope) for key, value in split_parameters(words[1:]).items()}
+            instances[keyword] = (nodes[:-1], nodes[-1], values)
+    if ports is None:
+        raise SystemExit(f"pole.py: {path} holds no subcircuit {name}")
+    return ports, instances
 
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh",
@@ -234,7 +127,7 @@ class Drawing:
     def pcell(self, name, params, trans):
         device = self.layout.create_cell(name, "SG13_dev", params)
         if device is None:
-            raise SystemExit(f"pole1.py: PCell {name} is missing from SG13_dev")
+            raise SystemExit(f"pole.py: PCell {name} is missing from SG13_dev")
         self.cell.insert(db.DCellInstArray(device.cell_index(), trans))
         return device
 
@@ -291,7 +184,7 @@ def draw_tap(drawing, kind, x, y, net):
 def draw_resistor(drawing, kind, width, length, bends, x, y, nets):
     """Draw an rppd or rhigh with both heads on top: a straight one lies on its side."""
     if bends % 2 == 0 and bends:
-        raise SystemExit("pole1.py: give a bent resistor an odd number of bends")
+        raise SystemExit("pole.py: give a bent resistor an odd number of bends")
     params = {"w": um(width), "l": um(length), "b": bends, "ps": "0.18u"}
     device = drawing.layout.create_cell(kind, "SG13_dev", params)
     rotation = 90 if bends == 0 else 180
@@ -323,7 +216,10 @@ def draw_stub(drawing, kind, x, y, track_y):
     if kind == "m1":
         drawing.square("Metal1", x, y, 0.29, 0.37)
         drawing.square("Via1", x, y, 0.19)
-        drawing.box("Metal2", x - STUB_WIDTH / 2, y - 0.145, x + STUB_WIDTH / 2, track_y + 0.145)
+        low, high = min(y, track_y) - 0.145, max(y, track_y) + 0.145
+        if high - low < 0.6:
+            low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
+        drawing.box("Metal2", x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
         drawing.square("Via2", x, track_y, 0.19)
     elif kind == "tm1":
         drawing.box("TopMetal1", x - 0.82, y, x + 0.82, track_y + 0.82)
@@ -367,8 +263,20 @@ class Block:
         self.check_fingers()
 
     def nets_of(self, instance):
-        nodes, model = self.schematic[instance]
+        nodes, model, _ = self.schematic[instance]
         return [self.joined.get(node, node) for node in nodes], MODELS[model]
+
+    def size_of(self, instance):
+        """Return a device's drawn sizes in um: w, l and ng, w, l and b, or the plate's side."""
+        _, model, values = self.schematic[instance]
+        kind = MODELS[model]
+        if kind in ("nmos", "pmos"):
+            return 1e6 * values["w"], 1e6 * values["l"], int(values.get("ng", 1))
+        if kind in ("rppd", "rhigh"):
+            return 1e6 * values["w"], 1e6 * values["l"], int(values.get("b", 0))
+        if abs(values["w"] - values["l"]) > 1e-9:
+            raise SystemExit(f"pole.py: {instance} is no square plate")
+        return (1e6 * values["w"],)
 
     def draw_row(self, row, base):
         name, kind, items, tracks = row
@@ -378,6 +286,7 @@ class Block:
         islands = []
         x = 0.0
         top = base + 1.0
+        lowest = math.inf
         self.sheet_tapped = False
 
         # Place the items left to right
@@ -397,47 +306,59 @@ class Block:
                 if islands and islands[-1][0] == body:
                     islands[-1][2] = extent.right
                 elif islands and islands[-1][2] > extent.left - 2.4:
-                    raise SystemExit(f"pole1.py: row {name} changes well at {item} without a gap")
+                    raise SystemExit(f"pole.py: row {name} changes well at {item} without a gap")
                 else:
                     islands.append([body, extent.left, extent.right])
-            x = extent.right + (0.0 if kind == "s" else 1.0 if kind == "c" else 0.45)
+            lowest = min(lowest, extent.top)
+            x = extent.right + (1.0 if kind == "c" else 0.45)
 
-        # Draw the well and the shared bottom plate
+        # Draw the wells
         for island in islands:
             drawing.box("NWell", island[1] - 0.5, base - 0.5, island[2] + 0.5, top - 0.25)
+
+        # Join the plates' bottom plates
+        # A strip as tall as the lowest plate joins the Metal5 of a kind s row. A sheet over
+        # the whole row would leave Metal5 wider than 30 um outside the MIM, which the kit's
+        # slit rule forbids beside section 2's large main plates, and the plates stand 0.45 um
+        # apart so that their top plates keep TopMetal1's 1.64 um spacing.
         if kind == "s":
-            drawing.box("Metal5", 0, base, x, top)
+            drawing.box("Metal5", 0, base, x - 0.45, lowest)
+
+        # Run the channel over a MOS row
+        # Metal3 clears all that a MOS row draws, so its tracks start at the row's base and
+        # a stub runs up or down to its track. A passive row keeps its channel above it,
+        # where no plate's Metal5 meets a stub's via pad.
+        first = base + 0.2 if kind in ("n", "p") else top + 0.75
 
         # Drop every terminal onto its track
-        first = top + 0.75
         ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks) if net != SHIELD}
         shields = [(first + index * TRACK_PITCH, supply) for index, net in enumerate(tracks) if net == SHIELD]
         used = {}
         for net, stub, terminal_x, terminal_y in terminals:
             if net not in ys:
-                raise SystemExit(f"pole1.py: row {name} has no track for net {net}")
+                raise SystemExit(f"pole.py: row {name} has no track for net {net}")
             draw_stub(drawing, stub, terminal_x, terminal_y, ys[net])
             used.setdefault(net, []).append(terminal_x)
         unused = [net for net in tracks if net not in used and net != SHIELD]
         if unused:
-            raise SystemExit(f"pole1.py: row {name} lists unused tracks {unused}")
+            raise SystemExit(f"pole.py: row {name} lists unused tracks {unused}")
         print(f"  row {name}: {len(items)} items, {x:.1f} um wide, {len(tracks)} tracks")
         return {"name": name, "ys": ys, "used": used, "shields": shields, "right": x,
-                "top": first + len(tracks) * TRACK_PITCH}
+                "top": max(top, first + len(tracks) * TRACK_PITCH)}
 
     def draw_item(self, instance, kind, x, y, dummy_net):
         drawing = self.drawing
         if instance == UNIT_KEY:
-            _, extent = draw_cmim(drawing, SIZES[UNIT_KEY][0], x, y, None, None)
+            _, extent = draw_cmim(drawing, self.size_of("xca0")[0], x, y, None, None)
             self.short_dummy_plate(extent)
             return [], extent, None
         nets, model = self.nets_of(instance)
-        size = SIZES[UNIT_KEY if re.fullmatch(r"xc[ab]\d[a-d]?", instance) else instance]
+        size = self.size_of(instance)
         if dummy_net is None:
             self.fingers[instance] = self.fingers.get(instance, 0) + 1
         if model in ("nmos", "pmos"):
             if (model == "pmos") != (kind == "p"):
-                raise SystemExit(f"pole1.py: {instance} sits in a row of the wrong kind")
+                raise SystemExit(f"pole.py: {instance} sits in a row of the wrong kind")
             width, length, fingers = size
             terminals = nets[:3] if dummy_net is None else [dummy_net] * 3
             body = nets[3] if dummy_net is None else dummy_net
@@ -471,7 +392,7 @@ class Block:
         needed = {net for net, found in where.items() if len(found) > 1} | set(ports)
         missing = needed - set(spines)
         if missing:
-            raise SystemExit(f"pole1.py: {self.drawing.cell.name} needs spines for {sorted(missing)}")
+            raise SystemExit(f"pole.py: {self.drawing.cell.name} needs spines for {sorted(missing)}")
 
         # Run each spine along its tracks and shields
         spine_x = {}
@@ -481,7 +402,7 @@ class Block:
             ys = [channel["ys"][net] for channel in where.get(net, [])]
             ys += [y for channel in channels for y, supply in channel["shields"] if supply == net]
             if not ys:
-                raise SystemExit(f"pole1.py: spine {net} meets no track")
+                raise SystemExit(f"pole.py: spine {net} meets no track")
             bottom = -2.0 if net in ports else min(ys) - 0.2
             drawing.box("Metal4", x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, max(ys) + 0.2)
             for y in ys:
@@ -498,7 +419,7 @@ class Block:
         for channel in channels:
             for y, supply in channel["shields"]:
                 if supply not in spine_x:
-                    raise SystemExit(f"pole1.py: row {channel['name']} has a shield but no {supply} spine")
+                    raise SystemExit(f"pole.py: row {channel['name']} has a shield but no {supply} spine")
                 drawing.box("Metal3", spine_x[supply] - 0.2, y - TRACK_WIDTH / 2, channel["right"],
                             y + TRACK_WIDTH / 2)
         return spine_x
@@ -506,13 +427,13 @@ class Block:
     def check_fingers(self):
         missing = sorted(set(self.schematic) - set(self.fingers))
         if missing:
-            raise SystemExit(f"pole1.py: {self.drawing.cell.name} leaves out {missing}")
+            raise SystemExit(f"pole.py: {self.drawing.cell.name} leaves out {missing}")
         for instance, count in self.fingers.items():
             wanted = 1
             if MODELS[self.schematic[instance][1]] in ("nmos", "pmos"):
-                wanted = SIZES[instance][2]
+                wanted = self.size_of(instance)[2]
             if count != wanted:
-                raise SystemExit(f"pole1.py: {instance} has {count} fingers drawn, {wanted} in the table")
+                raise SystemExit(f"pole.py: {instance} has {count} fingers drawn, {wanted} in the table")
 
 
 # Spell rows
@@ -566,14 +487,8 @@ SINK_TRACKS = ["outp", "vss", "cmo2", "sinkgate_b", SHIELD, "outn"]
 SINK_TRACKS_FLIPPED = ["outp", SHIELD, "sinkgate_b", "cmo2", "vss", "outn"]
 TAIL_TRACKS = ["vss", "tailgate_b", "nbias", "tail_b", "tail_a"]
 OTA_ROWS = [
-    ("sinks1", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS),
-    ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS_FLIPPED),
-    ("sinks3", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS),
-    ("sinks4", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS_FLIPPED),
-    ("sinks5", "n", pattern("BADC CDAB BADC CDAB BADC", SINKS, "B"), SINK_TRACKS),
-    ("sinks6", "n", pattern("CDAB BADC CDAB BADC CDAB", SINKS, "C"), SINK_TRACKS_FLIPPED),
-    ("sinks7", "n", pattern("DCBA ABCD DCBA ABCD DCBA", SINKS, "D"), SINK_TRACKS),
-    ("sinks8", "n", pattern("ABCD DCBA ABCD DCBA ABCD", SINKS, "A"), SINK_TRACKS_FLIPPED),
+    ("sinks1", "n", pattern("ABCD DCBA ABCD DCBA", SINKS, "A", ties=4), SINK_TRACKS),
+    ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD", SINKS, "D", ties=4), SINK_TRACKS_FLIPPED),
     ("tails1", "n", pattern("ABBA ABBA ABBA ABBA A", TAILS, "A"), TAIL_TRACKS),
     ("tails2", "n", pattern("BAAB BAAB BAAB BAAB B", TAILS, "B"), TAIL_TRACKS),
     ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
@@ -674,9 +589,9 @@ COUPLING_PITCH = 2.4
 class Section:
     """The top cell: blocks on both sides of the axis, the coupling resistors on it."""
 
-    def __init__(self, layout, pole1):
-        self.drawing = Drawing(layout, "pole1")
-        self.pole1 = pole1
+    def __init__(self, layout, name, instances):
+        self.drawing = Drawing(layout, name)
+        self.instances = instances
         self.track_y = {net: 1.0 + index * GLOBAL_PITCH
                         for index, pair in enumerate(GLOBAL_TRACKS) for net in pair.split()}
         self.track_x = {net: [] for net in self.track_y}
@@ -702,11 +617,13 @@ class Section:
         mids = {}
         y = self.base
         for index, (name, segment) in enumerate(COUPLING_ORDER):
-            width, length, bends = SIZES[name]
+            nodes, model, values = self.instances[f"{name}_{segment}"]
+            if model != "rppd" or values.get("b", 0):
+                raise SystemExit(f"pole.py: {name}_{segment} must be a straight rppd")
+            width, length = 1e6 * values["w"], 1e6 * values["l"]
             x = (index - (len(COUPLING_ORDER) - 1) / 2) * COUPLING_PITCH - width / 2
             drawing.pcell("rppd", {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u"}, shift(x, y))
             head_x = x + width / 2
-            nodes = self.pole1[f"{name}_{segment}"][0]
 
             # Drop the lower head onto its section net
             low = nodes[0] if segment == "a" else nodes[1]
@@ -738,40 +655,43 @@ class Section:
             for net in nets:
                 xs = self.track_x[net]
                 if not xs:
-                    raise SystemExit(f"pole1.py: section net {net} meets nothing")
+                    raise SystemExit(f"pole.py: section net {net} meets nothing")
                 y = self.track_y[net]
                 drawing.box("Metal3", min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
                 drawing.cell.shapes(label).insert(db.DText(net, db.DTrans(snap(xs[0]), snap(y))))
 
             # Keep the I half of a shared track clear of the Q half
             if len(nets) == 2 and max(self.track_x[nets[0]]) + 1.0 > min(self.track_x[nets[1]]):
-                raise SystemExit(f"pole1.py: {nets[0]} and {nets[1]} meet on their shared track")
+                raise SystemExit(f"pole.py: {nets[0]} and {nets[1]} meet on their shared track")
 
 
-def build(output):
+def build(name, output):
     sys.path += [os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"),
                  os.path.join(os.environ["PDK_ROOT"],
                               "ihp-sg13g2/libs.tech/klayout/python/pycell4klayout-api/source/python")]
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    ota = read_subckts(os.path.join(ROOT, "spice/ota.sp"))["ota"]
-    bank = read_subckts(os.path.join(ROOT, "spice/capbank.sp"))["capbank"]
-    pole1 = read_subckts(os.path.join(ROOT, "spice/pole1.sp"))["pole1"]
+    # Read the section and its blocks at the section's own parameters
+    _, section_instances = read_subckt(os.path.join(ROOT, f"spice/{name}.sp"), name)
+    ota_values = same_values(section_instances, ("xotai", "xotaq"))
+    bank_values = same_values(section_instances, ("xbankip", "xbankin", "xbankqp", "xbankqn"))
+    _, ota = read_subckt(os.path.join(ROOT, "spice/ota.sp"), "ota", ota_values)
+    _, bank = read_subckt(os.path.join(ROOT, "spice/capbank.sp"), "capbank", bank_values)
 
     # Draw the blocks
-    print("drawing the capacitor banks")
-    inner = Block(layout, "pole1_bank_inner", bank, BANK_ROWS, BANK_SPINES, BANK_PORTS)
-    outer = Block(layout, "pole1_bank_outer", bank, BANK_ROWS, BANK_SPINES, BANK_PORTS,
+    layout = db.Layout()
+    layout.dbu = 0.001
+    print(f"drawing the capacitor banks of {name}")
+    inner = Block(layout, f"{name}_bank_inner", bank, BANK_ROWS, BANK_SPINES, BANK_PORTS)
+    outer = Block(layout, f"{name}_bank_outer", bank, BANK_ROWS, BANK_SPINES, BANK_PORTS,
                   spine_offset=len(inner.spine_x) * SPINE_PITCH + 1.0)
-    print("drawing the OTA")
-    ota_block = Block(layout, "pole1_ota", ota, OTA_ROWS, OTA_SPINES, OTA_PORTS,
+    print(f"drawing the OTA of {name}")
+    ota_block = Block(layout, f"{name}_ota", ota, OTA_ROWS, OTA_SPINES, OTA_PORTS,
                       joined={"cmg1": "cmo1", "cmg2": "cmo2"})
 
     # Place I on the left and Q as its mirror image
-    print("placing the section")
-    section = Section(layout, pole1)
+    print(f"placing {name}")
+    section = Section(layout, name, section_instances)
     half = section.draw_coupling()
     ota_box = ota_block.drawing.cell.dbbox()
     ota_x = -half - 4.0 - ota_box.right
@@ -792,5 +712,15 @@ def build(output):
     print(f"wrote {output}: {box.width():.1f} x {box.height():.1f} um")
 
 
+def same_values(instances, names):
+    """Return the parameters that every named instance shares, and fail if they differ."""
+    values = [instances[name][2] for name in names]
+    if any(other != values[0] for other in values[1:]):
+        raise SystemExit(f"pole.py: {', '.join(names)} differ in their parameters")
+    return values[0]
+
+
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pole1.gds")
+    if len(sys.argv) != 3 or sys.argv[1] not in SECTIONS:
+        raise SystemExit(f"usage: pole.py {{{','.join(SECTIONS)}}} OUTPUT.gds")
+    build(sys.argv[1], sys.argv[2])
