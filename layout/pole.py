@@ -29,6 +29,13 @@ LAYERS = {
     "Via4": 66, "TopVia1": 125, "NWell": 31,
 }
 
+# Space the bank's plates
+# Plates stand 0.45 um apart, which keeps their top plates 1.64 um apart whatever the
+# PCell's TopMetal1 inset, and a main plate's TopMetal1 rises through a 5 um gap in
+# the top row.
+PLATE_GAP = 0.45
+MAIN_GAP = 5.0
+
 # Set routing pitches in um
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
@@ -228,6 +235,13 @@ def draw_stub(drawing, kind, x, y, track_y):
         drawing.square("Via4", x, track_y, 0.19)
         drawing.square("Metal4", x, track_y, 0.4)
         drawing.square("Via3", x, track_y, 0.19)
+    elif kind == "tm1down":
+        drawing.box("TopMetal1", x - 0.82, track_y - 0.82, x + 0.82, y)
+        drawing.square("TopVia1", x, track_y, 0.42)
+        drawing.square("Metal5", x, track_y, 0.62)
+        drawing.square("Via4", x, track_y, 0.19)
+        drawing.square("Metal4", x, track_y, 0.4)
+        drawing.square("Via3", x, track_y, 0.19)
     elif kind == "m5":
         drawing.box("Metal5", x - 0.31, y, x + 0.31, track_y + 0.31)
         drawing.square("Via4", x, track_y, 0.19)
@@ -255,7 +269,10 @@ class Block:
         channels = []
         base = 0.0
         for row in rows:
-            channel = self.draw_row(row, base)
+            if row[1] == "f":
+                channel = self.draw_field(row, base, channels[-1])
+            else:
+                channel = self.draw_row(row, base)
             channels.append(channel)
             base = channel["top"] + 1.6
         self.top = base
@@ -372,6 +389,102 @@ class Block:
         found, extent = draw_cmim(drawing, size[0], x, y, nets[0], bottom)
         self.sheet_tapped = True
         return found, extent, None
+
+    def draw_field(self, row, base, below):
+        """Draw a bank's plates as a field on one Metal5 sheet, with a channel above it.
+
+        The main plates stand side by side between a top and a bottom row of unit plates.
+        Top units and the main plates rise to the channel above, each main through a gap in
+        the top row, and bottom units drop to the tracks of the row below. The dummies at the
+        bottom row's ends tie their top plates to the sheet, which the bottom row's offset
+        leaves bare at both ends.
+        """
+        name, _, items, tracks = row
+        drawing = self.drawing
+        unit = self.size_of("xca0")[0]
+        pitch = unit + 1.2 + PLATE_GAP
+        mains = [item for item in items["top"] if self.size_of(item)[0] > unit]
+        height = max(self.size_of(main)[0] for main in mains) + 1.2
+        middle = base + unit + 1.2 + PLATE_GAP
+        upper = middle + height + PLATE_GAP
+        terminals = []
+        below_terminals = []
+
+        # Place the top row and the main plates under their gaps
+        x = 0.0
+        for item in items["top"]:
+            if item in mains:
+                side = self.size_of(item)[0]
+                centre = x + MAIN_GAP / 2
+                found, _ = draw_cmim(drawing, side, centre - side / 2 - 0.6, middle, None, None)
+                nets, _ = self.nets_of(item)
+                terminals.append((nets[0], "tm1", centre, middle + side - 0.4))
+                self.fingers[item] = 1
+                x += MAIN_GAP
+                continue
+            found, extent = self.draw_plate(item, x, upper)
+            terminals += [(net, "tm1", px, upper + unit - 0.4) for net, px in found]
+            x = extent.right + PLATE_GAP
+        width = x - PLATE_GAP
+
+        # Place the bottom row, centred under the top row
+        x = (width - len(items["bottom"]) * pitch + PLATE_GAP) / 2
+        for index, item in enumerate(items["bottom"]):
+            found, extent = self.draw_plate(item, x, base)
+            below_terminals += [(net, "tm1down", px, base + 1.6) for net, px in found]
+            if item.startswith("~"):
+                outward = -1 if index == 0 else 1
+                self.short_field_dummy(extent, outward)
+            x = extent.right + PLATE_GAP
+
+        # Draw the sheet and tie it to the lead track
+        field_top = upper + unit + 1.2
+        drawing.box("Metal5", 0, base, width, field_top)
+        bottom_net = self.nets_of(mains[0])[0][1]
+        terminals.append((bottom_net, "m5", width - 0.31, field_top - 0.3))
+
+        # Drop the bottom units onto the tracks below
+        for net, stub, terminal_x, terminal_y in below_terminals:
+            if net not in below["ys"]:
+                raise SystemExit(f"pole.py: row {below['name']} has no track for net {net}")
+            draw_stub(drawing, stub, terminal_x, terminal_y, below["ys"][net])
+            below["used"].setdefault(net, []).append(terminal_x)
+
+        # Raise the rest onto the channel above
+        first = field_top + 0.75
+        ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks)}
+        used = {}
+        for net, stub, terminal_x, terminal_y in terminals:
+            if net not in ys:
+                raise SystemExit(f"pole.py: row {name} has no track for net {net}")
+            draw_stub(drawing, stub, terminal_x, terminal_y, ys[net])
+            used.setdefault(net, []).append(terminal_x)
+        unused = [net for net in tracks if net not in used]
+        if unused:
+            raise SystemExit(f"pole.py: row {name} lists unused tracks {unused}")
+        print(f"  field {name}: {width:.1f} um wide, {field_top - base:.1f} um tall, {len(tracks)} tracks")
+        return {"name": name, "ys": ys, "used": used, "shields": [], "right": width,
+                "top": first + len(tracks) * TRACK_PITCH}
+
+    def draw_plate(self, item, x, y):
+        """Draw one unit plate, or a dummy unit for ~unit, and return its top-plate terminal."""
+        unit = self.size_of("xca0")[0]
+        if item.startswith("~"):
+            _, extent = draw_cmim(self.drawing, unit, x, y, None, None)
+            return [], extent
+        nets, _ = self.nets_of(item)
+        _, extent = draw_cmim(self.drawing, unit, x, y, None, None)
+        self.fingers[item] = 1
+        return [(nets[0], x + 0.6 + unit / 2)], extent
+
+    def short_field_dummy(self, extent, outward):
+        """Tie a field dummy's top plate to the sheet beyond the field's edge."""
+        drawing = self.drawing
+        centre = extent.center()
+        edge = extent.left + 0.6 if outward < 0 else extent.right - 0.6
+        via_x = edge + outward * 1.6
+        drawing.box("TopMetal1", edge - outward * 1.2, centre.y - 0.82, via_x + outward * 0.82, centre.y + 0.82)
+        drawing.square("TopVia1", via_x, centre.y, 0.42)
 
     def short_dummy_plate(self, extent):
         """Tie a dummy plate's top to the shared bottom plate above it, so LVS drops it as shorted."""
@@ -542,15 +655,17 @@ OTA_SPINES = ["outp", "vss", "outn", "vdd", "inp", "mode", "inn", "ibias", "firs
 OTA_PORTS = ["inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb", "vdd", "vss"]
 
 # Floor-plan the bank: switches, then half A's plates, then half B's
+# Half A's units surround main plate A on the left and half B's main plate B on the
+# right, the bits of each half placed about its main, and the dummies close the bottom row.
 BANK_ROWS = [
     ("switches", "n", ["t", "xswmode", "t", "xswa0", "xswa1", "xswa2", "t", "xswb0", "xswb1", "xswb2", "t",
                        "xrlead"],
      ["vss", "modeb", "trim0", "trim1", "trim2", "vg", "halfb", "platea0", "platea1", "platea2",
       "plateb0", "plateb1", "plateb2", "lead", "out"]),
-    ("halfa", "s", ["unit", "xca2a", "xca1a", "xca2b", "xca0", "xcmaina", "xca2c", "xca1b", "xca2d", "unit"],
-     ["lead", "vg", "platea0", "platea1", "platea2"]),
-    ("halfb", "s", ["unit", "xcb2a", "xcb1a", "xcb2b", "xcb0", "xcmainb", "xcb2c", "xcb1b", "xcb2d", "unit"],
-     ["lead", "halfb", "plateb0", "plateb1", "plateb2"]),
+    ("plates", "f", {"top": ["xca2a", "xca1a", "xcmaina", "xca0", "xca2b", "xcb2b", "xcb0", "xcmainb", "xcb1a",
+                             "xcb2a"],
+                     "bottom": ["~unit", "xca2c", "xca1b", "xca2d", "xcb2d", "xcb1b", "xcb2c", "~unit"]},
+     ["lead", "vg", "platea0", "platea1", "platea2", "plateb2", "plateb1", "plateb0", "halfb"]),
 ]
 BANK_SPINES = ["vg", "vss", "out", "modeb", "trim0", "trim1", "trim2", "halfb", "platea0", "platea1",
                "platea2", "plateb0", "plateb1", "plateb2", "lead"]
