@@ -1,12 +1,11 @@
-"""Section 1 layout picture"""
+"""Section layout pictures"""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/gds/pole1.gds"
-PNG = "doc/pole1_layout.png"
+SECTIONS = ("pole1", "pole2", "pole3")
 WIDTH, HEIGHT = 1600, 640
 
 # Layers shown, drawing datatype, bottom up
@@ -14,13 +13,15 @@ SHOWN = {"NWell": 31, "Activ": 1, "GatPoly": 5, "PolyRes": 128, "Metal1": 8, "Me
          "Metal4": 50, "Metal5": 67, "MIM": 36, "TopMetal1": 126}
 
 
-def main():
-    if not os.path.exists(GDS):
-        raise SystemExit(f"plot_pole1.py: {GDS} is missing; run make layout first")
+def plot(section):
+    gds = f"build/gds/{section}.gds"
+    picture = f"doc/{section}_layout.png"
+    if not os.path.exists(gds):
+        raise SystemExit(f"plot_pole.py: {gds} is missing; run make layout first")
 
     # Load the drawing with the kit's colours
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(properties)
     view.max_hier()
@@ -35,12 +36,17 @@ def main():
 
     # Write the picture
     view.zoom_fit()
-    os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, WIDTH, HEIGHT)
-    size = os.path.getsize(PNG)
-    print(f"wrote {PNG}: {size // 1024} kB")
+    os.makedirs(os.path.dirname(picture), exist_ok=True)
+    view.save_image(picture, WIDTH, HEIGHT)
+    size = os.path.getsize(picture)
+    print(f"wrote {picture}: {size // 1024} kB")
     if size > 200 * 1024:
-        sys.exit("plot_pole1.py: the picture is over 200 kB")
+        sys.exit(f"plot_pole.py: {picture} is over 200 kB")
+
+
+def main():
+    for section in SECTIONS:
+        plot(section)
 
 
 if __name__ == "__main__":

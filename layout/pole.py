@@ -36,6 +36,9 @@ LAYERS = {
 PLATE_GAP = 0.45
 MAIN_GAP = 5.0
 
+# Name the layers that count as device area
+DEVICE_LAYERS = {"mim_um2": 36, "active_um2": 1, "poly_resistor_um2": 128}
+
 # Set routing pitches in um
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
@@ -825,6 +828,23 @@ def build(name, output):
     layout.write(output)
     box = top.dbbox()
     print(f"wrote {output}: {box.width():.1f} x {box.height():.1f} um")
+
+    # Report the device area beside the GDS
+    # MIM, Activ and PolyRes are merged over the whole hierarchy, so a plate or a
+    # diffusion counts once however many shapes draw it.
+    areas = {}
+    for key, number in DEVICE_LAYERS.items():
+        region = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        areas[key] = region.merged().area() * layout.dbu ** 2
+    areas["box_um2"] = box.width() * box.height()
+    areas["device_fraction"] = sum(areas[key] for key in DEVICE_LAYERS) / areas["box_um2"]
+    summary = os.path.splitext(output)[0] + ".areas"
+    with open(summary, "w") as handle:
+        handle.write(f"# device areas of {name}, written by layout/pole.py\n")
+        handle.writelines(f"{key} = {value:.4f}\n" for key, value in areas.items())
+    print(f"device area: MIM {areas['mim_um2']:.0f} um2, active {areas['active_um2']:.0f} um2, "
+          f"poly resistor {areas['poly_resistor_um2']:.0f} um2, {100 * areas['device_fraction']:.1f} % "
+          f"of the box, in {summary}")
 
 
 def same_values(instances, names):
