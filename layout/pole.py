@@ -255,12 +255,14 @@ def draw_stub(drawing, kind, x, y, track_y):
 class Block:
     """Rows of devices, each with a channel of Metal3 tracks above it, and Metal4 spines on the left.
 
-    A row is (name, kind, items, tracks). Kind n and p rows hold MOS fingers and ties, kind c rows
-    passives, and kind s rows MIM plates on one shared Metal5 sheet. Items name schematic
-    instances, one finger each; ~NAME is a dummy of NAME's size, t a tie to the row's supply,
-    t:NET a well tie to NET and | a gap before a new well. The tracks list the channel's nets from
-    the bottom up, with - for a shield on the row's supply (vss in c rows); each terminal drops
-    straight onto its net's track. Spines list the nets that leave their channel, left to right.
+    A row is (name, kind, items, tracks). Kind n and p rows hold MOS fingers and ties, kind np rows
+    both with a gap between them, kind c rows passives, kind s rows MIM plates on one Metal5 strip
+    and kind f a bank's plate field (see draw_field). Items name schematic instances, one finger
+    each; ~NAME is a dummy of NAME's size, t a tie to the row's supply, t:NET a tie to NET and | a
+    gap before a new well. The tracks list the channel's nets from the bottom up, with - for a
+    shield on the row's supply (vss in c and np rows); each terminal drops straight onto its net's
+    track, which runs over the devices in MOS rows and above the row otherwise. Spines list the
+    nets that leave their channel, left to right.
     """
 
     def __init__(self, layout, name, schematic, rows, spines, ports, joined=None, spine_offset=0.0):
@@ -316,13 +318,15 @@ class Block:
                 continue
             if item == "t" or item.startswith("t:"):
                 body = item[2:] or supply
-                found, extent = draw_tap(drawing, "ntap1" if kind == "p" else "ptap1", x, base, body)
+                well = kind == "p" or (kind == "np" and body == "vdd")
+                found, extent = draw_tap(drawing, "ntap1" if well else "ptap1", x, base, body)
             else:
                 found, extent, body = self.draw_item(item.lstrip("~"), kind, x, base,
                                                      supply if item.startswith("~") else None)
+                well = kind == "p" or (kind == "np" and self.schematic[item.lstrip("~")][1] == "sg13_lv_pmos")
             terminals += found
             top = max(top, extent.top)
-            if kind == "p":
+            if well:
                 if islands and islands[-1][0] == body:
                     islands[-1][2] = extent.right
                 elif islands and islands[-1][2] > extent.left - 2.4:
@@ -348,7 +352,7 @@ class Block:
         # Metal3 clears all that a MOS row draws, so its tracks start at the row's base and
         # a stub runs up or down to its track. A passive row keeps its channel above it,
         # where no plate's Metal5 meets a stub's via pad.
-        first = base + 0.2 if kind in ("n", "p") else top + 0.75
+        first = base + 0.2 if kind in ("n", "p", "np") else top + 0.75
 
         # Drop every terminal onto its track
         ys = {net: first + index * TRACK_PITCH for index, net in enumerate(tracks) if net != SHIELD}
@@ -377,7 +381,7 @@ class Block:
         if dummy_net is None:
             self.fingers[instance] = self.fingers.get(instance, 0) + 1
         if model in ("nmos", "pmos"):
-            if (model == "pmos") != (kind == "p"):
+            if kind != "np" and (model == "pmos") != (kind == "p"):
                 raise SystemExit(f"pole.py: {instance} sits in a row of the wrong kind")
             width, length, fingers = size
             terminals = nets[:3] if dummy_net is None else [dummy_net] * 3
@@ -512,7 +516,10 @@ class Block:
 
         # Run each spine along its tracks and shields
         spine_x = {}
+        # A listed net that stays in one channel keeps its place but gets no spine.
         for index, net in enumerate(reversed(spines)):
+            if net not in needed:
+                continue
             x = -(offset + 1.5 + index * SPINE_PITCH)
             spine_x[net] = x
             ys = [channel["ys"][net] for channel in where.get(net, [])]
@@ -591,10 +598,9 @@ LOADS = {"A": "xmload_ap", "B": "xmload_an", "C": "xmload_bp", "D": "xmload_bn",
 # cmsense2) lie beside a supply, a shield, a quiet bias or a net of their own loop,
 # never beside an output or a net of the other loop: 16 fF from cmsense2 and 9 fF from
 # stepmid_p onto cmsense1 took the stage-1 CM loop of the drawn OTA from 48 to 15 deg.
-SWITCH_TRACKS_N = ["firstp", "compstep_p", "stepmid_p", "vss", "mode", "modeb", "biasgate_b", "ibias",
-                   "tailgate_b", "cmo1", "cm1gate_b", "loadgate_b", "cm1dummygate_b", "cm1dummy", "nbias",
-                   "cmo2", "sinkgate_b", SHIELD, "stepmid_n", "compstep_n", "firstn"]
-SWITCH_TRACKS_P = ["vdd" if net == "vss" else net for net in SWITCH_TRACKS_N]
+SWITCH_TRACKS = ["firstp", "compstep_p", "stepmid_p", "vss", "vdd", "mode", "modeb", "biasgate_b", "ibias",
+                 "tailgate_b", "cmo1", "cm1gate_b", "loadgate_b", "cm1dummygate_b", "cm1dummy", "nbias",
+                 "cmo2", "sinkgate_b", SHIELD, "stepmid_n", "compstep_n", "firstn"]
 
 # Floor-plan the OTA, bottom row first
 # The sink rows alternate which output lies beside the sink gates' switch net, which
@@ -607,12 +613,10 @@ OTA_ROWS = [
     ("sinks2", "n", pattern("DCBA ABCD DCBA ABCD", SINKS, "D", ties=4), SINK_TRACKS_FLIPPED),
     ("tails1", "n", pattern("ABBA ABBA ABBA ABBA A", TAILS, "A"), TAIL_TRACKS),
     ("tails2", "n", pattern("BAAB BAAB BAAB BAAB B", TAILS, "B"), TAIL_TRACKS),
-    ("pairs", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4),
-     ["casp_a", "casp_b", "inp", "tail_a", "vss", "tail_b", "inn", "casn_b", "casn_a"]),
-    ("cascodes", "n", pattern("ABDC CDBA", CASCODES, "A", ties=4)
+    ("cascodes", "n", pattern("ABDC CDBA", PAIRS, "A", ties=4) + pattern("ABDC CDBA", CASCODES, "A", ties=4)[1:]
      + pattern("EFHG HGFE GHEF FEHG", CASCODES, "E", ties=4)[1:],
-     ["firstp", "casp_a", "casp_b", "tail_a", "casgate", "vss", "nbias", "tailgate_b", "tail_b", "casn_b",
-      "casn_a", "firstn"]),
+     ["firstp", "casp_a", "casp_b", "inp", "tail_a", "casgate", "vss", "nbias", "tailgate_b", "tail_b", "inn",
+      "casn_b", "casn_a", "firstn"]),
     ("nbias", "n", ["t"] + ["xmnbias_diode"] * 5 + ["t", "xmcm2_mirror", "xmcm2_diode", "t",
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a",
                     "xmcm1_tail_bot_a", "xmcm1_tail_top_a", "xmcm1_tail_top_a", "xmcm1_tail_bot_a", "t",
@@ -621,10 +625,13 @@ OTA_ROWS = [
                     "xmcm1_sense_a", "xmcm1_ref_a", "xmcm1_ref_b", "xmcm1_sense_b", "t"],
      ["cmo2", "cm2mirror", "vss", "nbias", "tailgate_b", "ibias", "cmo1", "cm1tail_stack_a", "cm1tail_b",
       "cm1tail_stack_b", "cm1dummy", "cm1tail_a", "cmsense1"]),
-    ("nswitches", "n", ["t", "xsbias_n", "xsstack_n", "xsdummy_n", "xstail_n", "xstail_off", "t",
-                        "xsload_n", "xssink_n", "xssink_off", "t",
-                        "xscomp_np", "xscomp_nn", "xsshort_np", "xsshort_nn", "t"],
-     SWITCH_TRACKS_N[::-1]),
+    ("switches", "np", ["t:vss", "xsbias_n", "xsstack_n", "xsdummy_n", "xstail_n", "xstail_off", "t:vss",
+                        "xsload_n", "xssink_n", "xssink_off", "t:vss",
+                        "xscomp_np", "xscomp_nn", "xsshort_np", "xsshort_nn", "t:vss", "|",
+                        "t:vdd", "xsbias_p", "xsbias_off", "xsstack_p", "xsstack_off", "xsdummy_p", "t:vdd",
+                        "xsdummy_off", "xsload_p", "xsload_off", "xstail_p", "xssink_p", "t:vdd",
+                        "xsshort_pp", "xsshort_pn", "xscomp_pp", "xscomp_pn", "t:vdd"],
+     SWITCH_TRACKS),
     ("drivers", "p", pattern("ABCDDCBA" * 3, DRIVERS, "A", ties=6) + ["xsdrive_p", "xsdrive_n", "t"],
      ["outp", "drain_bp", "firstp", "vdd", "modeb", "firstn", "drain_bn", "outn"]),
     ("loads", "p", pattern("ABCDDCBA ABCDDCBA ABCD", LOADS, "A") + pattern("EFFE", LOADS, "E")[1:],
@@ -637,10 +644,6 @@ OTA_ROWS = [
       SHIELD, "cmo1", "cm1gate_b", "cm1stack_a1", "cm1stack_a2", "cm1stack_a3", "cm1stack_b1", "cm1stack_b2",
       "cm1stack_b3", "cm1dummy", "cm1dummygate_b", "cm1dummy_a1", "cm1dummy_a2", "cm1dummy_a3",
       "cm1dummy_b1", "cm1dummy_b2", "cm1dummy_b3"]),
-    ("pswitches", "p", ["t", "xsbias_p", "xsbias_off", "xsstack_p", "xsstack_off", "xsdummy_p", "t",
-                        "xsdummy_off", "xsload_p", "xsload_off", "xstail_p", "xssink_p", "t",
-                        "xsshort_pp", "xsshort_pn", "xscomp_pp", "xscomp_pn", "t"],
-     SWITCH_TRACKS_P),
     ("resistors", "c", ["xrsense1_p", "xrsense1_n", "xrsense2_p", "xrsense2_n",
                         "xrnull_p", "xrnull_n", "xrstep_p", "xrstep_n"],
      [SHIELD, "cmsense2", SHIELD, "firstp", "millerp", "outp", "stepmid_p", SHIELD, "cmsense1", SHIELD,
@@ -661,7 +664,7 @@ OTA_PORTS = ["inp", "inn", "outp", "outn", "ibias", "vcm", "mode", "modeb", "vdd
 # Half A's units surround main plate A on the left and half B's main plate B on the
 # right, the bits of each half placed about its main, and the dummies close the bottom row.
 BANK_ROWS = [
-    ("switches", "n", ["t", "xswmode", "t", "xswa0", "xswa1", "xswa2", "t", "xswb0", "xswb1", "xswb2", "t",
+    ("switches", "n", ["t", "xswmode", "xswmode", "t", "xswa0", "xswa1", "xswa2", "t", "xswb0", "xswb1", "xswb2", "t",
                        "xrlead"],
      ["vss", "modeb", "trim0", "trim1", "trim2", "vg", "halfb", "platea0", "platea1", "platea2",
       "plateb0", "plateb1", "plateb2", "lead", "out"]),

@@ -19,7 +19,8 @@
 * set the 2 MHz mode's loss, half B and the mode switch most of the 1 MHz mode's, so half A
 * is held at half its single-switch width and half B at about 0.95 of it. A single-switch
 * width is the switched capacitance times 2 pi f Ron W / 0.02, with Ron W from 8.6 to
-* 14.7 kohm um (L = 0.5 um, gate 1.08 V, source 0.54 V). Every switch is a single finger.
+* 14.7 kohm um (L = 0.5 um, gate 1.08 V, source 0.54 V). Every trim switch is a single
+* finger, and the mode switch, up to 17 um wide in section 2, takes two.
 .param width_trima0 = {6.9e6 * cstep / 2}
 .param width_trima1 = {6.1e6 * cstep}
 .param width_trima2 = {5.5e6 * 2 * cstep}
@@ -55,7 +56,7 @@ xca2d platea2 lead cap_cmim w={side_unit} l={side_unit}
 * Connect half B in the 1 MHz mode
 * Plates behind an off switch float at DC, so a bench's operating point falls back to the
 * transient method. The plates then settle a few mV below vg.
-xswmode vg modeb halfb vss sg13_lv_nmos w={width_mode} l={length_switch}
+xswmode vg modeb halfb vss sg13_lv_nmos w={width_mode} l={length_switch} ng=2
 
 * Place half B main plate
 xcmainb halfb lead cap_cmim w={side_mainb} l={side_mainb}
