@@ -1,4 +1,4 @@
-"""Section 1 bench"""
+"""Section bench"""
 
 import math
 import sys
@@ -12,7 +12,10 @@ from licpoly.section import report  # noqa: E402
 
 def main():
     corner = sweep.corner_from_environment()
-    report(f"section bench at {corner.temp:g} C and {corner.vdd:g} V")
+
+    # Name the section that signoff handed over
+    cell = section.check_netlist(corner.netlist.read_text())
+    report(f"section bench on {cell} at {corner.temp:g} C and {corner.vdd:g} V")
 
     # Choose the code at 27 C and 1.2 V
     choice = section.search(corner)

@@ -1,4 +1,4 @@
-section 1 response at one code
+section response at one code
 
 .include bench_header.spice
 .include bench_cells.spice

@@ -1,4 +1,4 @@
-section 1 trim search
+section trim search
 
 .include bench_header.spice
 .include bench_cells.spice

@@ -1,4 +1,4 @@
-"""Section 1 centre search and measurement"""
+"""Section centre search and measurement"""
 
 import math
 import re
@@ -13,6 +13,7 @@ from licpoly import measure, ngspice, sweep, trim
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 BLOCKS = ("spice/bias.sp", "spice/modebias.sp")
+CELLS = ("pole1", "pole2", "pole3")
 PORTS = ("vgip", "vgin", "vgqp", "vgqn", "xip", "xin", "xqp", "xqn", "bi", "bq", "vcm",
          "mode", "modeb", "trim0", "trim1", "trim2", "vdd", "vss")
 MODES = (0, 1)
@@ -51,28 +52,45 @@ class Centre:
 
 # Run folders
 
-def check_netlist(text):
-    """Fail unless the netlist defines pole1 once, with the schematic's port order."""
-    found = re.findall(r"^\.subckt\s+pole1\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+def find_cell(text):
+    """Return the one section that the netlist defines, pole1, pole2 or pole3."""
+    pattern = r"^\.subckt\s+(" + "|".join(CELLS) + r")\s"
+    found = sorted({name.lower() for name in re.findall(pattern, text, re.MULTILINE | re.IGNORECASE)})
     if len(found) != 1:
-        raise SectionError(f"the netlist defines pole1 {len(found)} times, expected once")
+        named = ", ".join(found) if found else "none"
+        raise SectionError(f"the netlist must define one section of {', '.join(CELLS)}, it defines {named}")
+    return found[0]
+
+
+def check_netlist(text):
+    """Return the netlist's section, failing unless it is defined once with the schematic's port order."""
+    cell = find_cell(text)
+    found = re.findall(rf"^\.subckt\s+{cell}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SectionError(f"the netlist defines {cell} {len(found)} times, expected once")
     ports = tuple(word.lower() for word in found[0].split() if "=" not in word)
     if ports != PORTS:
-        raise SectionError(f"pole1 has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+        raise SectionError(f"{cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    return cell
+
+
+def fixture_path(cell):
+    """Return the fixture that places the section in its surroundings."""
+    return BENCHES / f"section_fixture_{cell}.spice"
 
 
 def prepare(folder, header_text, netlist, code=None):
-    """Lay out a run folder: header, extracted section, fixture with the bias chain, code."""
+    """Lay out a run folder: header, extracted section, its fixture with the bias chain, code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells_text = Path(netlist).read_text()
-    check_netlist(cells_text)
+    cell = check_netlist(cells_text)
     (folder / "bench_header.spice").write_text(header_text)
     (folder / "bench_cells.spice").write_text(cells_text)
 
-    # Add the bias blocks
-    # They are no cells of pole1.toml, so signoff hands over only the section.
-    parts = [(BENCHES / "section_fixture.spice").read_text()]
+    # Add the section's fixture and the bias blocks
+    # They are no cells of the section's configuration, so signoff hands over only the section.
+    parts = [fixture_path(cell).read_text()]
     parts += [(ROOT / name).read_text() for name in BLOCKS]
     (folder / "bench_section.spice").write_text("\n".join(parts))
 

@@ -1,4 +1,4 @@
-"""Section 1 measurement tests"""
+"""Section bench tests"""
 
 import numpy as np
 import pytest
@@ -133,33 +133,101 @@ def test_common_mode_limit(tmp_path, offset, passes):
 PORT_LINE = " ".join(section.PORTS)
 
 
-def test_netlist_with_the_schematic_ports_passes():
-    section.check_netlist(f"* pole1\n.subckt pole1 {PORT_LINE}\nr1 xip xin 1k\n.ends pole1\n")
+def cell_text(cell, ports=PORT_LINE):
+    """Return a netlist that defines one section with the given ports."""
+    return f"* {cell}\n.subckt {cell} {ports}\nr1 xip xin 1k\n.ends {cell}\n"
+
+
+@pytest.mark.parametrize("cell", section.CELLS)
+def test_netlist_names_its_section(cell):
+    found = section.check_netlist(cell_text(cell))
+    print(f"netlist of {cell} gives {found}")
+    assert found == cell
+
+
+def test_schematic_netlist_names_its_section():
+    text = ".subckt ota a b\n.ends ota\n.subckt capbank a b\n.ends capbank\n" + cell_text("POLE2").upper()
+    assert section.check_netlist(text) == "pole2"
 
 
 @pytest.mark.parametrize("text, message", [
-    ("* empty\n", "0 times"),
-    (f".subckt pole1 {PORT_LINE.replace('xip xin', 'xin xip')}\n.ends\n", "expected vgip"),
-    (f".subckt pole1 {PORT_LINE}\n.ends\n.subckt pole1 {PORT_LINE}\n.ends\n", "2 times"),
+    ("* empty\n", "defines none"),
+    (".subckt pole4 a b\n.ends\n.subckt pole12 a b\n.ends\n", "defines none"),
+    (cell_text("pole1") + cell_text("pole3"), "defines pole1, pole3"),
+    (cell_text("pole2").replace("xip xin", "xin xip"), "expected vgip"),
+    (cell_text("pole2") + cell_text("pole2"), "2 times"),
 ])
 def test_other_netlists_fail(text, message):
     with pytest.raises(section.SectionError, match=message):
         section.check_netlist(text)
 
 
-def test_run_folder_carries_the_bias_chain(tmp_path):
+# Fixtures
+
+def mirror_outputs(fixture):
+    """Return the six mirror outputs that the fixture's modebias line names."""
+    line = next(line for line in fixture.splitlines() if line.startswith("xmirror "))
+    return line.split()[3:9]
+
+
+@pytest.mark.parametrize("cell", section.CELLS)
+def test_fixture_biases_its_own_section(cell):
+    fixture = section.fixture_path(cell).read_text()
+    number = cell[-1]
+    own = [f"b{number}i", f"b{number}q"]
+    outputs = mirror_outputs(fixture)
+    spares = [name for name in outputs if name not in own]
+    print(f"{cell}: mirror outputs {' '.join(outputs)}")
+    assert outputs[2 * int(number) - 2:2 * int(number)] == own
+    assert f"xdut vgip vgin vgqp vgqn xip xin xqp xqn {own[0]} {own[1]} vcm" in fixture
+    assert f" {cell}\n" in fixture
+    assert len(spares) == 4
+    for spare in spares:
+        assert f"v{spare} {spare} vdd 0" in fixture
+
+
+@pytest.mark.parametrize("cell, terminations", [
+    ("pole1", "xrt1ip xip vgin"),
+    ("pole2", "xrt2ip xip vgin"),
+    ("pole3", "xrt3ip xip vgin"),
+])
+def test_fixture_terminates_its_section(cell, terminations):
+    assert terminations in section.fixture_path(cell).read_text()
+
+
+@pytest.mark.parametrize("cell, drive", [
+    ("pole1", "xrinip inip vgin"),
+    ("pole2", "xr12ip sip vgip"),
+    ("pole3", "xr23ip sip vgip"),
+])
+def test_fixture_drives_through_its_input_resistor(cell, drive):
+    assert drive in section.fixture_path(cell).read_text()
+
+
+# Run folders
+
+@pytest.mark.parametrize("cell", section.CELLS)
+def test_run_folder_carries_the_sections_fixture(tmp_path, cell):
     cells = tmp_path / "cells.spice"
-    cells.write_text(f"* pole1\n.subckt pole1 {PORT_LINE}\nr1 xip xin 1k\n.ends pole1\n")
+    cells.write_text(cell_text(cell))
     folder = section.prepare(tmp_path / "run", ".temp 27\n.param vdd=1.2\n", cells, code=6)
     fixture = (folder / "bench_section.spice").read_text()
-    print("run folder holds " + ", ".join(sorted(path.name for path in folder.iterdir())))
+    print(f"{cell} run folder holds " + ", ".join(sorted(path.name for path in folder.iterdir())))
+    assert fixture.startswith(section.fixture_path(cell).read_text())
     assert ".subckt bias " in fixture and ".subckt modebias " in fixture
-    assert "xdut vgip vgin vgqp vgqn xip xin xqp xqn b1i b1q vcm" in fixture
     assert ".param code=6" in (folder / "bench_setup.spice").read_text()
 
 
 def test_run_folder_refuses_another_port_order(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(f".subckt pole1 {PORT_LINE.replace('vdd vss', 'vss vdd')}\n.ends pole1\n")
+    cells.write_text(cell_text("pole3", PORT_LINE.replace("vdd vss", "vss vdd")))
     with pytest.raises(section.SectionError, match="expected vgip"):
         section.prepare(tmp_path / "run", ".temp 27\n", cells)
+
+
+def test_run_folder_refuses_two_sections(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cell_text("pole1") + cell_text("pole2"))
+    with pytest.raises(section.SectionError, match="pole1, pole2"):
+        section.prepare(tmp_path / "run", ".temp 27\n", cells)
+    assert not (tmp_path / "run" / "bench_section.spice").exists()

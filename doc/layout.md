@@ -44,30 +44,32 @@ The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side 
 
 ## Section bench
 
-The row `section_shift` of `signoff/pole1.limits.toml` holds the drawn section's complex pole within 5 % of its target after trim. The command bench `section` (`benches/section.py`) simulates the extracted `pole1` netlist that signoff hands over, alone but in the surroundings that it has in the filter.
+The row `section_shift` holds a drawn section's complex pole within 5 % of its target after trim, for section 1 in `signoff/pole1.limits.toml` and for sections 2 and 3 in `signoff/pole2.toml` and `signoff/pole3.toml`. The command bench `section` (`benches/section.py`) simulates the extracted netlist that signoff hands over, alone but in the surroundings that the section has in the filter. The bench takes the section from that netlist, which must define exactly one of `pole1`, `pole2` and `pole3`, and it fails on a netlist that defines none or more than one.
 
-| Part | In the bench |
-|---|---|
-| drive | the mixer-TIA stand-in, a source at vdd/2 behind 1 kΩ on each side, then Rin; Q lags I by 90° |
-| termination | Rt1, 100 kΩ from each integrator output back to its virtual ground |
-| load | R12, 100 kΩ from each integrator output to vdd/2, and R21, 100 kΩ from vdd/2 into each virtual ground |
-| bias | `spice/bias.sp` and `spice/modebias.sp` with the 10 µA reference, the spare mirror outputs sinking into vdd |
-| mode and trim | static levels through 1 kΩ |
+| Part | Section 1 | Section 2 | Section 3 |
+|---|---|---|---|
+| drive | the mixer-TIA stand-in, a source at vdd/2 behind 1 kΩ on each side, then Rin | a source at vdd/2 standing in for each section 1 output, then R12, crossed | a source at vdd/2 standing in for each section 2 output, then R23, crossed |
+| termination | Rt1, 100 kΩ from each integrator output back to its virtual ground | 100 kΩ in the same place, in place of R32 | Rt3, as Rt1 |
+| into the virtual grounds | R21, 100 kΩ from vdd/2 | nothing more | nothing more |
+| load | R12, 100 kΩ to vdd/2 | R21 and R23, 100 kΩ each to vdd/2 | R32, 100 kΩ to vdd/2, and Riso, 1 kΩ into 2 pF of cmim and 50 fF of wire |
+| bias pair | b1i and b1q | b2i and b2q | b3i and b3q |
 
-No wire-load estimates are added, because the extracted netlist carries the section's own wiring. The fixture is `benches/section_fixture.spice`, and the bench copies it with the two bias blocks into each run folder.
+In the filter section 2 has no termination of its own: the R32 that section 3 feeds back closes the loop that damps it. Alone it would be an undamped complex pole, so its bench puts a 100 kΩ termination where R32 was, from each integrator output back to its virtual ground. Each virtual ground then carries the same three resistors as in the filter, and all three sections measure as terminated first-order complex sections. In every bench Q lags I by 90°, and the ladder resistors are 100 kΩ rppd, as in `spice/licpoly.sp`.
 
-With the quadrature drive the AC response is the +IF response, whose peak is the section's centre, 1/(RIF1·C1) = 1.000 MHz or 2.000 MHz. Each sweep takes 26 points from 0.5 to 1.75 times the IF. The centre is the vertex of a parabola through 1/gain² at the three highest points, which is exact for a first-order complex pole, and of the I and Q outputs the one farther from the target counts.
+All three benches take their bias from `spice/bias.sp` and `spice/modebias.sp` with the 10 µA reference. The section's own mirror pair feeds its OTAs, and the other four mirror outputs sink into vdd. Mode and trim come as static levels through 1 kΩ. No wire-load estimates are added, because the extracted netlist carries the section's own wiring. The fixtures are `benches/section_fixture_pole1.spice`, `section_fixture_pole2.spice` and `section_fixture_pole3.spice`, and the bench copies the section's fixture with the two bias blocks into each run folder.
+
+With the quadrature drive the AC response is the +IF response, whose peak is the section's centre, 1/(RIF·C) = 1.000 MHz or 2.000 MHz. Each sweep takes 26 points from 0.5 to 1.75 times the IF. The centre is the vertex of a parabola through 1/gain² at the three highest points, which is exact for a first-order complex pole, and of the I and Q outputs the one farther from the target counts.
 
 The bench runs in two steps:
 
 1. `benches/section_search.sp` sweeps the codes that the trim walk asks for (see [Trim search](trim.md#trim-search)) in both modes at 27 °C and 1.2 V for the corner's process, with a copy of the corner's header in which only those two lines change. The one code that minimises the larger error of the two modes is chosen.
 2. `benches/section.sp` runs both modes at the corner's own temperature and supply, at that code and at the nominal code 3. It fails when an integrator's output common mode sits more than 30 mV from vdd/2 after the operating point.
 
-Each deck prints the temperature and supply that it ran at, and the bench fails when they differ from those intended. It prints `shift_err_pct`, the signed error of larger magnitude of the two modes, and beside it each mode's centre and error, the untrimmed error and the code. `make section` runs it at `CORNER`.
+Each deck prints the temperature and supply that it ran at, and the bench fails when they differ from those intended. It prints `shift_err_pct`, the signed error of larger magnitude of the two modes, and beside it each mode's centre and error, the untrimmed error and the code. `make section` runs it on the section `SECTION` (pole1 unless you name another) at `CORNER`.
 
 Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and only waste time before ngspice falls back. On the revision that first drew the section, the schematic ran about five times faster than the extracted section (`signoff sim signoff/pole1.toml section` with and without `--schematic`).
 
-The extracted section at each corner gives these figures in the clean-clone `.ci/run` of this revision:
+The extracted section 1 at each corner gives these figures in the clean-clone `.ci/run` of this revision:
 
 | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
 |---|---|---|---|
