@@ -22,10 +22,12 @@ SEARCH_IDLE_DELAY_S = 0.05e-6
 
 # Trim grid of section 1 and the filter's need at tt
 # The threshold ratio of the divider is set so that the loop rounds at the
-# need that the trim search measured at tt, 2.94 codes in the 1 MHz mode.
+# need that the trim search measured at tt, 2.94 codes of the first 0.157 pF
+# step in the 1 MHz mode. With the step widened to 0.165 pF the same
+# capacitance, 2.605 pF, is 2.80 codes, and the loop's calibration holds it.
 BASE_CAPACITANCE = 2.143e-12
-STEP_CAPACITANCE = 0.157e-12
-TYPICAL_NEED = 2.94
+STEP_CAPACITANCE = 0.165e-12
+TYPICAL_NEED = 2.80
 FIGURES = ("code", "time_us", "active_ua", "idle_analog_na")
 FIGURE_LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 

@@ -20,7 +20,7 @@ module tune_tb;
 
   // Trim grid of section 1 (spice/pole1.sp), in pF
   localparam real BaseCapacitance = 2.143;
-  localparam real StepCapacitance = 0.157;
+  localparam real StepCapacitance = 0.165;
   localparam int NominalCode = 3;
   localparam real NominalCapacitance = BaseCapacitance + NominalCode * StepCapacitance;
 

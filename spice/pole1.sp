@@ -7,8 +7,10 @@
 * RC extremes land near codes 0 and 7. The section bench, which trims section 1
 * alone, set cbase and split: the split of 7% lifts the 2 MHz mode, which sat
 * 3.1% below the 1 MHz mode, and cbase centres the ss and ff ends of the range.
+* The dense bank's short plate wiring trims less than the first layout's did, so
+* cstep grew from 0.157 to 0.165 pF to keep the ff_cold end inside the range.
 .subckt pole1 vgip vgin vgqp vgqn xip xin xqp xqn bi bq vcm mode modeb trim0 trim1 trim2 vdd vss
-+ cbase=2.143p cstep=0.157p rlead=2.8k split=0.07
++ cbase=2.143p cstep=0.165p rlead=2.8k split=0.07
 
 * Integrate I
 * Both OTAs take 10 um stage-1 sense plates, which the drawn wiring on cmsense1 needs,

@@ -4,9 +4,10 @@
 * The banks already carry the OTAs' sigma G/wu, because the grid was fitted to
 * the codes that the search found with the OTAs in place: code 3 centres the
 * typical corner and each step is 6% of the bank at code 3, so the ss and ff
-* RC extremes land near codes 0 and 7.
+* RC extremes land near codes 0 and 7. The drawn section's wiring put it 3.5% low
+* at code 3 at tt, on the section bench, so cbase fell from 5.035 to 4.82 pF.
 .subckt pole2 vgip vgin vgqp vgqn xip xin xqp xqn bi bq vcm mode modeb trim0 trim1 trim2 vdd vss
-+ cbase=5.035p cstep=0.372p rlead=1.1k
++ cbase=4.82p cstep=0.372p rlead=1.1k
 
 * Integrate I
 xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota shunt_side=14u null_leg=18u

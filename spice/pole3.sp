@@ -4,9 +4,10 @@
 * The banks already carry the OTAs' sigma G/wu, because the grid was fitted to
 * the codes that the search found with the OTAs in place: code 3 centres the
 * typical corner and each step is 6% of the bank at code 3, so the ss and ff
-* RC extremes land near codes 0 and 7.
+* RC extremes land near codes 0 and 7. The drawn section's wiring put it 3.1% low
+* at code 3 at tt, on the section bench, so cbase fell from 2.457 to 2.365 pF.
 .subckt pole3 vgip vgin vgqp vgqn xip xin xqp xqn bi bq vcm mode modeb trim0 trim1 trim2 vdd vss
-+ cbase=2.457p cstep=0.181p rlead=2.3k
++ cbase=2.365p cstep=0.181p rlead=2.3k
 
 * Integrate I
 xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota null_leg=32.365u

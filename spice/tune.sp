@@ -1,7 +1,7 @@
 * RC tuning loop, analog part
 
 .subckt tune code0 code1 code2 discharge integrate strobe enable decision itune vdd vss
-+ cbase=2.143p cstep=0.157p rlead=2.8k ratio=1.0060 rrep=370k
++ cbase=2.143p cstep=0.165p rlead=2.8k ratio=1.0060 rrep=370k
 
 * Invert enable
 xinvn enableb enable vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -61,13 +61,13 @@ def test_done_before_release_fails():
 
 
 def test_ideal_transitions_round_the_typical_need():
-    # The typical die needs 2.94 codes, so the edge between codes 2 and 3 lies
-    # 0.44 steps of 0.157 pF below the need: the clock there is that much faster.
-    need = 2.143 + 2.94 * 0.157
+    # The typical die needs 2.80 codes, so the edge between codes 2 and 3 lies
+    # 0.30 steps of 0.165 pF below the need: the clock there is that much faster.
+    need = 2.143 + 2.80 * 0.165
     edge = tuning.ideal_transition_hz(3)
     print(f"edge 2/3 at {edge / 1e6:.5f} MHz")
-    assert edge == pytest.approx(32e6 * need / (2.143 + 2.5 * 0.157))
-    assert edge / 32e6 - 1 == pytest.approx(0.44 * 0.157 / (2.143 + 2.5 * 0.157))
+    assert edge == pytest.approx(32e6 * need / (2.143 + 2.5 * 0.165))
+    assert edge / 32e6 - 1 == pytest.approx(0.30 * 0.165 / (2.143 + 2.5 * 0.165))
 
 
 def test_ideal_transitions_fall_with_the_code():

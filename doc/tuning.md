@@ -10,7 +10,7 @@ A current Iref = Vref/Rrep, set by forcing Vref across the replica resistor Rrep
 
 depends on neither Vref nor the supply, only on the replica's RC against the crystal. Rrep is rppd of the filter's 1 µm width and Crep is a capbank with section 1's unit plates and switches, so Rrep·Crep tracks the filter's RIF·C over process and temperature.
 
-The SAR keeps a bit while Vc > a·Vref, so on its own it would end on the floor of the code that the die needs. The replica bank therefore carries half a trim step less capacitance than a filter bank at the same code (cbase less cstep/2), which turns the floor into rounding. The threshold ratio a is set so that the loop's 2/3 and 3/4 edges lie half a step on either side of the filter's need at tt, 2.94 codes in the 1 MHz mode.
+The SAR keeps a bit while Vc > a·Vref, so on its own it would end on the floor of the code that the die needs. The replica bank therefore carries half a trim step less capacitance than a filter bank at the same code (cbase less cstep/2), which turns the floor into rounding. The threshold ratio a is set so that the loop's 2/3 and 3/4 edges lie half a step on either side of the filter's need at tt in the 1 MHz mode, 2.605 pF of bank, which the trim search measured as 2.94 codes of the first 0.157 pF step and which is 2.80 codes of the present 0.165 pF step.
 
 The loop runs at every receiver enable, so the code it holds is chosen at the temperature that the filter then works at.
 
@@ -73,7 +73,7 @@ After bit 0, done rises, enable falls, the core clock gate closes and the code i
 
 In the tune bench the clock comes from a 32 MHz square wave with 0.5 ns edges through 50 Ω, and rst_n through 1 kΩ. The logic's inputs reach d_cosim through bridges with one threshold at vdd/2, because two thresholds pass an unknown state between them and Verilog counts 0 to x and x to 1 as two rising edges. Every logic output that drives the analog part passes a kit sg13g2_buf_1, simulated from its transistor netlist on the loop's supply. The logic in d_cosim draws no supply current, so the idle figure adds the leakage of rtl/tune.sv synthesised by Yosys to the kit's cells, summed from the slow, hot Liberty (1.08 V, 125 °C), which is no simulation.
 
-The ideal transition between codes k - 1 and k lies where the filter's need, which scales with the integration time, equals k - 0.5: at the clock 32 MHz · C(2.94)/C(k - 0.5), with C(n) = 2.143 pF + n · 0.157 pF, section 1's bank.
+The ideal transition between codes k - 1 and k lies where the filter's need, which scales with the integration time, equals k - 0.5: at the clock 32 MHz · C(2.80)/C(k - 0.5), with C(n) = 2.143 pF + n · 0.165 pF, section 1's bank. The need of 2.80 codes is the capacitance, 2.605 pF, that the trim search measured at tt as 2.94 codes of the first, 0.157 pF step, for which the loop was calibrated.
 
 `make rtl-test` runs the logic bench on its own. `signoff sim signoff/licpoly.toml tune --corner tt` runs the tune bench at one corner.
 
