@@ -51,17 +51,16 @@ def run_blocks(corner, code, wiring):
     """Simulate the OTAs in their loads, the banks and the unit rppd at the corner."""
     netlist_text = corner.netlist.read_text()
     try:
-        replica, summary = drawn.cut(netlist_text)
+        replicas, summaries = drawn.cut_all(netlist_text)
     except drawn.DrawnError as error:
         raise ModelBenchError(str(error)) from error
-    sweep.report(summary)
+    for summary in summaries:
+        sweep.report(summary)
 
-    # Load section 1's replica with its own wiring
-    # The replica takes one value for its two virtual grounds and one for its two outputs,
-    # so it gets the mean over the four nets of each kind.
-    parameters = {"wire_vg1": max(np.mean([wiring[net] for net in blocks.VIRTUAL_GROUNDS]), 1e-18),
-                  "wire_out1": max(np.mean([wiring[net] for net in blocks.OUTPUTS]), 1e-18)}
-    folder = prepare_blocks(corner, "blocks", corner.header, code, parameters, {"bench_drawn.spice": replica})
+    # Load each section's replica with its own wiring
+    # Each load gets the mean over the four nets of each kind.
+    parameters = blocks.replica_wiring(wiring, np.mean)
+    folder = prepare_blocks(corner, "blocks", corner.header, code, parameters, {"bench_drawn.spice": replicas})
     sweep.report(f"block run at code {code}: OTAs in their loads, banks and the unit rppd")
     sweep.run_deck(folder, "model_blocks.sp", BLOCK_OUTPUTS, corner.temp, corner.vdd)
     log_text = (folder / "model_blocks.sp.log").read_text()
@@ -94,9 +93,8 @@ def build_designs(folder, unit_ohms, wiring, temperature):
     sweep_plot = sweep.single_plot(folder / "model_ac.raw")
     freq = np.real(sweep_plot.scale)
     noise = {section: sweep.single_plot(folder / f"model_noise_s{section}.raw") for section in model.SECTIONS}
-    wire = {f"vg1{net[2:]}": farads for net, farads in wiring.items() if net in blocks.VIRTUAL_GROUNDS}
-    for section in (2, 3):
-        wire.update({f"vg{section}{path}{side}": model.ESTIMATED_WIRE_FARADS for path in model.PATHS for side in "pn"})
+    wire = {f"vg{section}{net[2:]}": wiring[section][net] for section in model.SECTIONS
+            for net in blocks.VIRTUAL_GROUNDS}
 
     designs = {}
     for mode in model.MODES:
@@ -152,8 +150,10 @@ def main():
 
     # Run the transistors and the blocks side by side
     # Each run has its own folder and one ngspice thread, and every one needs only the code.
-    wiring = blocks.section1_wiring(corner.netlist.read_text())
-    sweep.report("section 1 wiring: " + ", ".join(f"{net} {1e15 * farads:.0f} fF" for net, farads in wiring.items()))
+    wiring = blocks.filter_wiring(corner.netlist.read_text())
+    for section in model.SECTIONS:
+        sweep.report(f"section {section} wiring with the estimate between sections: " +
+                     ", ".join(f"{net} {1e15 * farads:.0f} fF" for net, farads in wiring[section].items()))
     with ThreadPoolExecutor(max_workers=4) as pool:
         response_run = pool.submit(transistor_responses, corner, search, reuse)
         noise_run = pool.submit(sweep.measure_noise, corner, code)

@@ -42,7 +42,9 @@ vtune_2m itune_2m vdd 0
 * Section 1 integrator load
 * The banks of section 1 into its virtual-ground network (12.5k, 50k and 100k, the
 * 100k termination from the other output), 100k and 50k loads at each output, and
-* the extracted wiring between blocks, which the bench reads from pole1.
+* the wiring, which the bench reads from the extracted pole1 and adds to the
+* estimate between the sections in spice/licpoly.sp. Sections 2 and 3 take theirs
+* the same way.
 .subckt load1 outp outn modeb trim0 trim1 trim2 half
 xbank_p vgn outp modeb trim0 trim1 trim2 0 capbank cbase=2.143p cstep=0.157p rlead=2.8k split=0.07
 xbank_n vgp outn modeb trim0 trim1 trim2 0 capbank cbase=2.143p cstep=0.157p rlead=2.8k split=0.07
@@ -71,19 +73,19 @@ xbank_n vgp outn modeb trim0 trim1 trim2 0 capbank cbase=5.035p cstep=0.372p rle
 xrladder1_p vgp half 0 rppd w=1u l=384u
 xrladder2_p vgp half 0 rppd w=1u l=384u
 xrcross_p vgp half 0 rppd w=1u l=95.9u
-cwire_p vgp 0 20f
+cwire_p vgp 0 {wire_vg2}
 xrladder1_n vgn half 0 rppd w=1u l=384u
 xrladder2_n vgn half 0 rppd w=1u l=384u
 xrcross_n vgn half 0 rppd w=1u l=95.9u
-cwire_n vgn 0 20f
+cwire_n vgn 0 {wire_vg2}
 xrnext1_p outp half 0 rppd w=1u l=384u
 xrnext2_p outp half 0 rppd w=1u l=384u
 xrcrossout_p outp half 0 rppd w=1u l=95.9u
-coutwire_p outp 0 40f
+coutwire_p outp 0 {wire_out2}
 xrnext1_n outn half 0 rppd w=1u l=384u
 xrnext2_n outn half 0 rppd w=1u l=384u
 xrcrossout_n outn half 0 rppd w=1u l=95.9u
-coutwire_n outn 0 40f
+coutwire_n outn 0 {wire_out2}
 .ends load2
 
 * Section 3 integrator load
@@ -94,20 +96,20 @@ xbank_n vgp outn modeb trim0 trim1 trim2 0 capbank cbase=2.457p cstep=0.181p rle
 xrladder_p vgp half 0 rppd w=1u l=384u
 xrcross_p vgp half 0 rppd w=1u l=192u
 xrterm_p outn vgp 0 rppd w=1u l=384u
-cwire_p vgp 0 20f
+cwire_p vgp 0 {wire_vg3}
 xrladder_n vgn half 0 rppd w=1u l=384u
 xrcross_n vgn half 0 rppd w=1u l=192u
 xrterm_n outp vgn 0 rppd w=1u l=384u
-cwire_n vgn 0 20f
+cwire_n vgn 0 {wire_vg3}
 xrnext_p outp half 0 rppd w=1u l=384u
 xrcrossout_p outp half 0 rppd w=1u l=192u
-coutwire_p outp 0 40f
+coutwire_p outp 0 {wire_out3}
 xriso_p outp iso_p 0 rppd w=1u l=3.58u
 xcsample_p iso_p 0 cap_cmim w=36.5u l=36.5u
 csamplewire_p iso_p 0 50f
 xrnext_n outn half 0 rppd w=1u l=384u
 xrcrossout_n outn half 0 rppd w=1u l=192u
-coutwire_n outn 0 40f
+coutwire_n outn 0 {wire_out3}
 xriso_n outn iso_n 0 rppd w=1u l=3.58u
 xcsample_n iso_n 0 cap_cmim w=36.5u l=36.5u
 csamplewire_n iso_n 0 50f
@@ -117,27 +119,27 @@ csamplewire_n iso_n 0 50f
 * Each OTA's inputs sit at vdd/2 from their own sources, with no feedback at DC.
 * The OTAs are symmetric and draw no mismatch here, so their outputs stay balanced
 * at the level that the CMFB sets. Each source carries half the differential input.
-xota_s1_1m inp_s1_1m inn_s1_1m outp_s1_1m outn_s1_1m c1_s1_1m c1_s1_1m c2_s1_1m c2_s1_1m b1_1m vcm_1m mode_1m modeb_1m vdd 0 ota_drawn
+xota_s1_1m inp_s1_1m inn_s1_1m outp_s1_1m outn_s1_1m c1_s1_1m c1_s1_1m c2_s1_1m c2_s1_1m b1_1m vcm_1m mode_1m modeb_1m vdd 0 ota_drawn1
 xload_s1_1m outp_s1_1m outn_s1_1m modeb_1m trim0 trim1 trim2 half load1
 vinp_s1_1m inp_s1_1m 0 dc {vdd/2} ac 0.5
 vinn_s1_1m inn_s1_1m 0 dc {vdd/2} ac 0.5 180
-xota_s2_1m inp_s2_1m inn_s2_1m outp_s2_1m outn_s2_1m c1_s2_1m c1_s2_1m c2_s2_1m c2_s2_1m b2_1m vcm_1m mode_1m modeb_1m vdd 0 ota shunt_side=14u null_leg=18u
+xota_s2_1m inp_s2_1m inn_s2_1m outp_s2_1m outn_s2_1m c1_s2_1m c1_s2_1m c2_s2_1m c2_s2_1m b2_1m vcm_1m mode_1m modeb_1m vdd 0 ota_drawn2
 xload_s2_1m outp_s2_1m outn_s2_1m modeb_1m trim0 trim1 trim2 half load2
 vinp_s2_1m inp_s2_1m 0 dc {vdd/2} ac 0.5
 vinn_s2_1m inn_s2_1m 0 dc {vdd/2} ac 0.5 180
-xota_s3_1m inp_s3_1m inn_s3_1m outp_s3_1m outn_s3_1m c1_s3_1m c1_s3_1m c2_s3_1m c2_s3_1m b3_1m vcm_1m mode_1m modeb_1m vdd 0 ota null_leg=32.365u
+xota_s3_1m inp_s3_1m inn_s3_1m outp_s3_1m outn_s3_1m c1_s3_1m c1_s3_1m c2_s3_1m c2_s3_1m b3_1m vcm_1m mode_1m modeb_1m vdd 0 ota_drawn3
 xload_s3_1m outp_s3_1m outn_s3_1m modeb_1m trim0 trim1 trim2 half load3
 vinp_s3_1m inp_s3_1m 0 dc {vdd/2} ac 0.5
 vinn_s3_1m inn_s3_1m 0 dc {vdd/2} ac 0.5 180
-xota_s1_2m inp_s1_2m inn_s1_2m outp_s1_2m outn_s1_2m c1_s1_2m c1_s1_2m c2_s1_2m c2_s1_2m b1_2m vcm_2m mode_2m modeb_2m vdd 0 ota_drawn
+xota_s1_2m inp_s1_2m inn_s1_2m outp_s1_2m outn_s1_2m c1_s1_2m c1_s1_2m c2_s1_2m c2_s1_2m b1_2m vcm_2m mode_2m modeb_2m vdd 0 ota_drawn1
 xload_s1_2m outp_s1_2m outn_s1_2m modeb_2m trim0 trim1 trim2 half load1
 vinp_s1_2m inp_s1_2m 0 dc {vdd/2} ac 0.5
 vinn_s1_2m inn_s1_2m 0 dc {vdd/2} ac 0.5 180
-xota_s2_2m inp_s2_2m inn_s2_2m outp_s2_2m outn_s2_2m c1_s2_2m c1_s2_2m c2_s2_2m c2_s2_2m b2_2m vcm_2m mode_2m modeb_2m vdd 0 ota shunt_side=14u null_leg=18u
+xota_s2_2m inp_s2_2m inn_s2_2m outp_s2_2m outn_s2_2m c1_s2_2m c1_s2_2m c2_s2_2m c2_s2_2m b2_2m vcm_2m mode_2m modeb_2m vdd 0 ota_drawn2
 xload_s2_2m outp_s2_2m outn_s2_2m modeb_2m trim0 trim1 trim2 half load2
 vinp_s2_2m inp_s2_2m 0 dc {vdd/2} ac 0.5
 vinn_s2_2m inn_s2_2m 0 dc {vdd/2} ac 0.5 180
-xota_s3_2m inp_s3_2m inn_s3_2m outp_s3_2m outn_s3_2m c1_s3_2m c1_s3_2m c2_s3_2m c2_s3_2m b3_2m vcm_2m mode_2m modeb_2m vdd 0 ota null_leg=32.365u
+xota_s3_2m inp_s3_2m inn_s3_2m outp_s3_2m outn_s3_2m c1_s3_2m c1_s3_2m c2_s3_2m c2_s3_2m b3_2m vcm_2m mode_2m modeb_2m vdd 0 ota_drawn3
 xload_s3_2m outp_s3_2m outn_s3_2m modeb_2m trim0 trim1 trim2 half load3
 vinp_s3_2m inp_s3_2m 0 dc {vdd/2} ac 0.5
 vinn_s3_2m inn_s3_2m 0 dc {vdd/2} ac 0.5 180

@@ -5,9 +5,11 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from licpoly import drawn, ngspice, sweep  # noqa: E402
+from licpoly import blocks, drawn, ngspice, sweep  # noqa: E402
 
 DECK = "stability.sp"
 FIGURES = ("pm_diff_1m_deg", "pm_diff_2m_deg", "pm_cm_1m_deg", "pm_cm_2m_deg")
@@ -22,20 +24,28 @@ def main():
     corner = sweep.corner_from_environment()
     sweep.report(f"stability bench at {corner.temp:g} C and {corner.vdd:g} V")
 
-    # Cut section 1's OTA out of the netlist
+    # Cut each section's OTA out of the netlist
     folder = corner.folder / "stability"
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = corner.netlist.read_text()
     try:
-        replica, summary = drawn.cut(netlist_text)
+        replicas, summaries = drawn.cut_all(netlist_text)
     except drawn.DrawnError as error:
         raise StabilityError(str(error)) from error
-    sweep.report(summary)
+    for summary in summaries:
+        sweep.report(summary)
+
+    # Load each replica with the worst wiring of its section
+    wires = blocks.replica_wiring(blocks.filter_wiring(netlist_text), np.max)
+    sweep.report("replica wire loads: " + ", ".join(f"{name} {1e15 * farads:.0f} fF" for name, farads in wires.items()))
 
     # Lay out the run folder
     (folder / "bench_header.spice").write_text(corner.header)
     (folder / "bench_cells.spice").write_text(netlist_text)
-    (folder / "bench_drawn.spice").write_text(replica)
+    (folder / "bench_drawn.spice").write_text(replicas)
+    setup = ["* wire loads of the replicas, written by benches/stability.py"]
+    setup += [f".param {name}={farads:.6g}" for name, farads in wires.items()]
+    (folder / "bench_setup.spice").write_text("\n".join(setup) + "\n")
     shutil.copy(sweep.BENCHES / DECK, folder / DECK)
 
     # Sweep every loop in both modes at codes 0 and 7

@@ -3,6 +3,7 @@ OTA stability bench
 .include bench_header.spice
 .include bench_cells.spice
 .include bench_drawn.spice
+.include bench_setup.spice
 
 * Supplies, reference and pins
 * Both modes and the trim codes 0 and 7 are swept with alterparam. Every bank
@@ -32,86 +33,88 @@ vtune_b itune_b vdd 0
 vspare_2 spare_2 vdd 0
 vspare_3 spare_3 vdd 0
 
+* Integrator replicas
+* Every section is drawn, so section N's OTA is ota_drawnN, which stability.py
+* cuts with its wiring out of the extracted section. The wire loads wire_vgN and
+* wire_outN in bench_setup.spice are the largest extracted wiring of the
+* section's four virtual grounds and four outputs, plus the estimate between
+* the sections in spice/licpoly.sp.
+
 * Section 1 integrator replica
 * Banks of section 1, 12.5k, 50k and 100k at the virtual ground with its own
-* 100k termination, 100k and 50k loads at the output. Section 1 is drawn, so
-* its OTA is ota_drawn, which stability.py cuts with its wiring out of the
-* extracted pole1, and the wiring between blocks is the extracted 150 fF at
-* each virtual ground and 350 fF at each output (signoff extract of pole1,
-* rounded up), not the 20 and 40 fF estimates.
+* 100k termination, 100k and 50k loads at the output.
 .subckt section1 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
-xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota_drawn
+xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota_drawn1
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.143p cstep=0.157p rlead=2.8k split=0.07
 xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.143p cstep=0.157p rlead=2.8k split=0.07
 xrin_p vgp half 0 rppd w=1u l=47.8u
 xrcross_p vgp half 0 rppd w=1u l=192u
 xrladder_p vgp half 0 rppd w=1u l=384u
 xrterm_p outn vgp 0 rppd w=1u l=384u
-cwire_p vgp 0 150f
+cwire_p vgp 0 {wire_vg1}
 xrin_n vgn half 0 rppd w=1u l=47.8u
 xrcross_n vgn half 0 rppd w=1u l=192u
 xrladder_n vgn half 0 rppd w=1u l=384u
 xrterm_n outp vgn 0 rppd w=1u l=384u
-cwire_n vgn 0 150f
+cwire_n vgn 0 {wire_vg1}
 xrnext_p outp half 0 rppd w=1u l=384u
 xrcrossout_p outp half 0 rppd w=1u l=192u
-coutwire_p outp 0 350f
+coutwire_p outp 0 {wire_out1}
 xrnext_n outn half 0 rppd w=1u l=384u
 xrcrossout_n outn half 0 rppd w=1u l=192u
-coutwire_n outn 0 350f
+coutwire_n outn 0 {wire_out1}
 .ends section1
 
 * Section 2 integrator replica
 * Banks of section 2, 100k, 100k and 25k at the virtual ground and at the
-* output, no termination, and the estimated 20 fF and 40 fF of wire.
+* output, no termination.
 .subckt section2 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
-xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota shunt_side=14u null_leg=18u
+xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota_drawn2
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=5.035p cstep=0.372p rlead=1.1k
 xbank_n vgp outn modeb trim trim trim 0 capbank cbase=5.035p cstep=0.372p rlead=1.1k
 xrladder1_p vgp half 0 rppd w=1u l=384u
 xrladder2_p vgp half 0 rppd w=1u l=384u
 xrcross_p vgp half 0 rppd w=1u l=95.9u
-cwire_p vgp 0 20f
+cwire_p vgp 0 {wire_vg2}
 xrladder1_n vgn half 0 rppd w=1u l=384u
 xrladder2_n vgn half 0 rppd w=1u l=384u
 xrcross_n vgn half 0 rppd w=1u l=95.9u
-cwire_n vgn 0 20f
+cwire_n vgn 0 {wire_vg2}
 xrnext1_p outp half 0 rppd w=1u l=384u
 xrnext2_p outp half 0 rppd w=1u l=384u
 xrcrossout_p outp half 0 rppd w=1u l=95.9u
-coutwire_p outp 0 40f
+coutwire_p outp 0 {wire_out2}
 xrnext1_n outn half 0 rppd w=1u l=384u
 xrnext2_n outn half 0 rppd w=1u l=384u
 xrcrossout_n outn half 0 rppd w=1u l=95.9u
-coutwire_n outn 0 40f
+coutwire_n outn 0 {wire_out2}
 .ends section2
 
 * Section 3 integrator replica
 * Banks of section 3, 100k and 50k at the virtual ground with its own 100k
-* termination, 100k and 50k loads at the output, the estimated 20 fF and 40 fF
-* of wire, and the 1k isolation resistor into the 2 pF sampling capacitor with
-* 50 fF of wire.
+* termination, 100k and 50k loads at the output, and the 1k isolation resistor
+* into the 2 pF sampling capacitor with 50 fF of wire.
 .subckt section3 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
-xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota null_leg=32.365u
+xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota_drawn3
 xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.457p cstep=0.181p rlead=2.3k
 xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.457p cstep=0.181p rlead=2.3k
 xrladder_p vgp half 0 rppd w=1u l=384u
 xrcross_p vgp half 0 rppd w=1u l=192u
 xrterm_p outn vgp 0 rppd w=1u l=384u
-cwire_p vgp 0 20f
+cwire_p vgp 0 {wire_vg3}
 xrladder_n vgn half 0 rppd w=1u l=384u
 xrcross_n vgn half 0 rppd w=1u l=192u
 xrterm_n outp vgn 0 rppd w=1u l=384u
-cwire_n vgn 0 20f
+cwire_n vgn 0 {wire_vg3}
 xrnext_p outp half 0 rppd w=1u l=384u
 xrcrossout_p outp half 0 rppd w=1u l=192u
-coutwire_p outp 0 40f
+coutwire_p outp 0 {wire_out3}
 xriso_p outp iso_p 0 rppd w=1u l=3.58u
 xcsample_p iso_p 0 cap_cmim w=36.5u l=36.5u
 csamplewire_p iso_p 0 50f
 xrnext_n outn half 0 rppd w=1u l=384u
 xrcrossout_n outn half 0 rppd w=1u l=192u
-coutwire_n outn 0 40f
+coutwire_n outn 0 {wire_out3}
 xriso_n outn iso_n 0 rppd w=1u l=3.58u
 xcsample_n iso_n 0 cap_cmim w=36.5u l=36.5u
 csamplewire_n iso_n 0 50f

@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -13,12 +14,15 @@ MODES = model.MODES
 SUFFIX = model.SUFFIX
 VIRTUAL_GROUNDS = ("vgip", "vgin", "vgqp", "vgqn")
 OUTPUTS = ("xip", "xin", "xqp", "xqn")
+TOP = Path(__file__).resolve().parent.parent / "spice" / "licpoly.sp"
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Unit devices of the mismatch run
-# Each resistor kind keeps the geometry that the schematics draw it with. Section 1's
-# coupling resistors are two straight segments in series, as drawn.
+# Each resistor kind keeps the geometry that the schematics draw it with. Every
+# section's coupling resistors are two straight segments in series, as drawn.
 RESISTOR_UNITS = {"input": ("44.49e-6",), "ladder": ("388.95e-6",), "cross1": ("97.035e-6", "97.035e-6"),
-                  "cross2": ("97.03e-6",), "cross3": ("194.34e-6",), "isolation": ("3.62e-6",)}
+                  "cross2": ("48.38e-6", "48.38e-6"), "cross3": ("97.035e-6", "97.035e-6"),
+                  "isolation": ("3.62e-6",)}
 BANK_SETTINGS = {1: "cbase=2.143p cstep=0.157p rlead=2.8k split=0.07", 2: "cbase=5.035p cstep=0.372p rlead=1.1k",
                  3: "cbase=2.457p cstep=0.181p rlead=2.3k"}
 RESISTOR_COUNT = 48
@@ -136,38 +140,94 @@ def read_bank(freq, vg_current, out_current, frequency):
                       shunt_farads=max((driven - series).imag / omega, 0.0))
 
 
-# Section 1 wiring
+# Wiring
 
-def section1_wiring(netlist_text):
-    """Sum the wiring capacitance at each of section 1's virtual grounds and outputs.
-
-    Every capacitor of the extracted pole1 that touches the net counts, coupling
-    included, with its far end taken as ground. A schematic pole1 has none, and
-    the sum is then zero.
-    """
-    match = re.search(r"^\.subckt\s+pole1\s.*?^\.ends", netlist_text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+def spice_value(text):
+    """Read a SPICE number with its scale suffix, as 40f or 1.5e-14."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
     if match is None:
-        raise ModelError("the netlist holds no subcircuit pole1")
-    totals = {net: 0.0 for net in VIRTUAL_GROUNDS + OUTPUTS}
-    for line in match.group(0).splitlines():
+        raise ModelError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SCALES[match.group(2) or ""]
+
+
+def _add_capacitors(lines, totals, where):
+    """Add each capacitor's value to the nets of totals that it touches, its far end taken as ground."""
+    for line in lines:
         words = line.split()
         if not words or not words[0].lower().startswith("c"):
             continue
         if len(words) < 4:
-            raise ModelError(f"unreadable capacitor line in pole1: {line}")
-        try:
-            farads = float(words[3])
-        except ValueError:
-            farads = None
-        ends = {word.lower() for word in words[1:3]}
-        touched = ends & set(totals)
+            raise ModelError(f"unreadable capacitor line in {where}: {line}")
+        touched = {word.lower() for word in words[1:3]} & set(totals)
         if not touched:
             continue
+        try:
+            farads = spice_value(words[3])
+        except ModelError:
+            farads = None
         if farads is None or not math.isfinite(farads) or farads < 0:
-            raise ModelError(f"unreadable capacitor value in pole1: {line}")
+            raise ModelError(f"unreadable capacitor value in {where}: {line}")
         for net in touched:
             totals[net] += farads
+
+
+def _subckt_lines(text, name, where):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if match is None:
+        raise ModelError(f"{where} holds no subcircuit {name}")
+    return match.group(0).splitlines()
+
+
+def section_wiring(netlist_text, section):
+    """Sum the wiring capacitance at each of a section's virtual grounds and outputs.
+
+    Every capacitor of the extracted section that touches the net counts, coupling
+    included, with its far end taken as ground. A schematic section has none, and
+    the sum is then zero.
+    """
+    cell = f"pole{section}"
+    totals = {net: 0.0 for net in VIRTUAL_GROUNDS + OUTPUTS}
+    _add_capacitors(_subckt_lines(netlist_text, cell, "the netlist"), totals, cell)
     return totals
+
+
+def between_wiring(top_text=None):
+    """Return each section's share of the estimated wiring between the sections, from spice/licpoly.sp.
+
+    The top level names section k's ports vk* and xk*, where the section calls them vg* and x*.
+    """
+    text = top_text if top_text is not None else TOP.read_text()
+    ports = {f"{net[0]}{section}{net[-2:]}": (section, net) for section in SECTIONS
+             for net in VIRTUAL_GROUNDS + OUTPUTS}
+    totals = dict.fromkeys(ports, 0.0)
+    _add_capacitors(_subckt_lines(text, "licpoly", "spice/licpoly.sp"), totals, "spice/licpoly.sp")
+    wiring = {section: {} for section in SECTIONS}
+    for node, (section, net) in ports.items():
+        wiring[section][net] = totals[node]
+    return wiring
+
+
+def filter_wiring(netlist_text, top_text=None):
+    """Return the wiring at every section's virtual grounds and outputs: extracted plus the estimate between."""
+    between = between_wiring(top_text)
+    wiring = {}
+    for section in SECTIONS:
+        own = section_wiring(netlist_text, section)
+        wiring[section] = {net: own[net] + between[section][net] for net in own}
+    return wiring
+
+
+def replica_wiring(wiring, combine):
+    """Return the wire parameters of the integrator replicas: wire_vgN and wire_outN for each section.
+
+    A replica takes one value for its two virtual grounds and one for its two outputs,
+    so combine (numpy's mean or max) joins the four nets of each kind.
+    """
+    parameters = {}
+    for section in SECTIONS:
+        parameters[f"wire_vg{section}"] = max(float(combine([wiring[section][net] for net in VIRTUAL_GROUNDS])), 1e-18)
+        parameters[f"wire_out{section}"] = max(float(combine([wiring[section][net] for net in OUTPUTS])), 1e-18)
+    return parameters
 
 
 # Mismatch run

@@ -1,16 +1,21 @@
-"""Drawn OTA replica"""
+"""Drawn OTA replicas"""
 
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-REPLICA = "ota_drawn"
+SECTIONS = (1, 2, 3)
 INSTANCE = "xotai"
 GATES = {"cmo1": "cmg1", "cmo2": "cmg2"}
 
 
 class DrawnError(Exception):
-    """A netlist from which the drawn OTA cannot be cut."""
+    """A netlist from which a drawn OTA cannot be cut."""
+
+
+def replica_name(section):
+    """Name the replica subcircuit of one section's OTA."""
+    return f"ota_drawn{section}"
 
 
 def join_lines(text):
@@ -37,22 +42,23 @@ def instance_nodes(line):
         [word for word in words[1:] if "=" in word]
 
 
-def schematic_map():
-    """Read how section 1 wires OTA I, and which OTA devices sit on the gate side of each CMFB output.
+def schematic_map(section):
+    """Read how a section wires OTA I, and which OTA devices sit on the gate side of each CMFB output.
 
     Returns the OTA's ports, OTA I's parameters, a map from section net to OTA port, the section
     nets that only OTA I uses, and for each split net (cmo1, cmo2) the other-node sets of its
     gate-side devices.
     """
     ota_ports, ota_lines = subckt_body((ROOT / "spice/ota.sp").read_text(), "ota")
-    _, pole_lines = subckt_body((ROOT / "spice/pole1.sp").read_text(), "pole1")
+    schematic = f"spice/pole{section}.sp"
+    _, pole_lines = subckt_body((ROOT / schematic).read_text(), f"pole{section}")
 
     # Map the section's nets onto OTA I's ports
     instances = [instance_nodes(line) for line in pole_lines if line.lower().startswith("x")]
     found = [nodes for name, nodes, model, _ in instances if name == INSTANCE]
     parameters = [words for name, _, _, words in instances if name == INSTANCE]
     if len(found) != 1 or len(found[0]) != len(ota_ports):
-        raise DrawnError(f"spice/pole1.sp has no {INSTANCE} with the OTA's {len(ota_ports)} ports")
+        raise DrawnError(f"{schematic} has no {INSTANCE} with the OTA's {len(ota_ports)} ports")
     port_of = {}
     for port, net in zip(ota_ports, found[0]):
         port_of.setdefault(net, port)
@@ -75,24 +81,28 @@ def schematic_map():
     return ota_ports, parameters[0], port_of, own, gate_side
 
 
-def cut(netlist_text):
-    """Return the text of subcircuit ota_drawn and a line that says what it holds.
+def cut(netlist_text, section):
+    """Return the text of subcircuit ota_drawnN for section N and a line that says what it holds.
 
-    From an extracted pole1 (nets named xotai_*), it holds OTA I's devices and every
+    From an extracted poleN (nets named xotai_*), it holds OTA I's devices and every
     capacitor that touches one of its own nets; a capacitor's far end on another block's
-    net goes to vss. From a schematic pole1, it wraps the schematic OTA with OTA I's parameters.
+    net goes to vss. From a schematic poleN, it wraps the schematic OTA with OTA I's parameters.
     """
-    ota_ports, parameters, port_of, own_ports, gate_side = schematic_map()
-    header = f".subckt {REPLICA} {' '.join(ota_ports)}"
-    _, lines = subckt_body(netlist_text, "pole1")
+    if section not in SECTIONS:
+        raise DrawnError(f"there is no section {section}")
+    ota_ports, parameters, port_of, own_ports, gate_side = schematic_map(section)
+    replica = replica_name(section)
+    cell = f"pole{section}"
+    header = f".subckt {replica} {' '.join(ota_ports)}"
+    _, lines = subckt_body(netlist_text, cell)
     prefix = INSTANCE + "_"
     extracted = any(prefix in line.lower() for line in lines)
     if not extracted:
         if not any(instance_nodes(line)[0] == INSTANCE for line in lines if line.lower().startswith("x")):
-            raise DrawnError(f"pole1 holds neither extracted {prefix}* nets nor an instance {INSTANCE}")
-        instance = " ".join([f"x{REPLICA}"] + ota_ports + ["ota"] + parameters)
-        text = "\n".join([header, instance, f".ends {REPLICA}", ""])
-        return text, "section 1 replica: the schematic OTA of pole1"
+            raise DrawnError(f"{cell} holds neither extracted {prefix}* nets nor an instance {INSTANCE}")
+        instance = " ".join([f"x{replica}"] + ota_ports + ["ota"] + parameters)
+        text = "\n".join([header, instance, f".ends {replica}", ""])
+        return text, f"section {section} replica: the schematic OTA of {cell}"
 
     # Name the OTA's nets as its schematic does
     def is_own(net):
@@ -112,7 +122,7 @@ def cut(netlist_text):
             continue
         names = [port_name(node) for node in nodes]
         if None in names:
-            raise DrawnError(f"{name} of OTA I reaches a net of another block: {' '.join(nodes)}")
+            raise DrawnError(f"{name} of OTA I in {cell} reaches a net of another block: {' '.join(nodes)}")
 
         # Move gate-side devices onto cmg1 or cmg2
         for output in joined:
@@ -136,11 +146,22 @@ def cut(netlist_text):
         names = [port_name(node) or "vss" for node in ends]
         capacitors.append(f"{words[0]} {names[0]} {names[1]} {words[3]}")
     if not devices or not capacitors:
-        raise DrawnError(f"OTA I gave {len(devices)} devices and {len(capacitors)} capacitors")
+        raise DrawnError(f"OTA I of {cell} gave {len(devices)} devices and {len(capacitors)} capacitors")
     for output in joined:
         gates = sum(1 for line in devices if f" {GATES[output]} " in f" {line} ")
         if gates == 0:
-            raise DrawnError(f"no device of OTA I lies on the gate side of {output}")
-    text = "\n".join([header] + devices + capacitors + [f".ends {REPLICA}", ""])
-    summary = f"section 1 replica: OTA I of the extracted pole1, {len(devices)} devices, {len(capacitors)} capacitors"
+            raise DrawnError(f"no device of OTA I in {cell} lies on the gate side of {output}")
+    text = "\n".join([header] + devices + capacitors + [f".ends {replica}", ""])
+    summary = (f"section {section} replica: OTA I of the extracted {cell}, {len(devices)} devices, "
+               f"{len(capacitors)} capacitors")
     return text, summary
+
+
+def cut_all(netlist_text):
+    """Return the replicas of the three sections' OTAs in one text, and a line for each."""
+    texts, summaries = [], []
+    for section in SECTIONS:
+        text, summary = cut(netlist_text, section)
+        texts.append(text)
+        summaries.append(summary)
+    return "\n".join(texts), summaries

@@ -26,10 +26,10 @@ SOURCE_OHMS = 1e3
 UNIT_OHMS = DESIGN_OHMS["ladder"]
 
 # Capacitors outside the banks
-# The sampling load is 2 pF of cmim with 50 fF of wire. Sections 2 and 3 carry the
-# schematic's estimate of 20 fF at each virtual ground, section 1 its extracted wiring.
+# The sampling load is 2 pF of cmim with 50 fF of wire. Each virtual ground carries
+# its section's extracted wiring and the estimate between the sections that
+# spice/licpoly.sp gives, both read by licpoly/blocks.py into Filter.wire_farads.
 LOAD_FARADS = 2.05e-12
-ESTIMATED_WIRE_FARADS = 20e-15
 
 
 def fit_band(mode):

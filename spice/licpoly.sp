@@ -62,24 +62,38 @@ xrisoin x3in outin vss rppd w=1e-6 l=3.62e-6
 xrisoqp x3qp outqp vss rppd w=1e-6 l=3.62e-6
 xrisoqn x3qn outqn vss rppd w=1e-6 l=3.62e-6
 
-* Estimate wire loads on section ports
-* These are schematic estimates of routing for sections 2 and 3: 20 fF on each
-* virtual ground and 40 fF on each integrator output, which also runs to the
-* other sections. Section 1 is drawn and brings its own extracted wiring.
-cw2ip v2ip vss 20f
-cw2in v2in vss 20f
-cw2qp v2qp vss 20f
-cw2qn v2qn vss 20f
-cw3ip v3ip vss 20f
-cw3in v3in vss 20f
-cw3qp v3qp vss 20f
-cw3qn v3qn vss 20f
-cwx2ip x2ip vss 40f
-cwx2in x2in vss 40f
-cwx2qp x2qp vss 40f
-cwx2qn x2qn vss 40f
-cwx3ip x3ip vss 40f
-cwx3in x3in vss 40f
-cwx3qp x3qp vss 40f
-cwx3qn x3qn vss 40f
+* Estimate the wiring between the sections
+* The three sections are drawn and bring their own extracted wiring, but the
+* routes between them are not drawn yet: the leads of the ladder, input and
+* isolation resistors and the runs from each section's ports to its
+* neighbours. Each resistor is to sit beside the virtual ground that it feeds,
+* so a virtual ground takes a short lead of about 50 um, and each integrator
+* output runs about 400 um, past a section a few hundred um across, to the
+* resistors at its neighbours. Both are Metal3 at about 0.1 fF/um to
+* substrate and neighbouring tracks: 5 fF on each virtual ground and 40 fF
+* on each output. licpoly/blocks.py reads these lines for the model.
+cbv1ip v1ip vss 5f
+cbv1in v1in vss 5f
+cbv1qp v1qp vss 5f
+cbv1qn v1qn vss 5f
+cbv2ip v2ip vss 5f
+cbv2in v2in vss 5f
+cbv2qp v2qp vss 5f
+cbv2qn v2qn vss 5f
+cbv3ip v3ip vss 5f
+cbv3in v3in vss 5f
+cbv3qp v3qp vss 5f
+cbv3qn v3qn vss 5f
+cbx1ip x1ip vss 40f
+cbx1in x1in vss 40f
+cbx1qp x1qp vss 40f
+cbx1qn x1qn vss 40f
+cbx2ip x2ip vss 40f
+cbx2in x2in vss 40f
+cbx2qp x2qp vss 40f
+cbx2qn x2qn vss 40f
+cbx3ip x3ip vss 40f
+cbx3in x3in vss 40f
+cbx3qp x3qp vss 40f
+cbx3qn x3qn vss 40f
 .ends licpoly

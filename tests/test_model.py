@@ -299,14 +299,24 @@ def test_bank_reader_splits_series_and_shunt():
     assert bank.shunt_farads == pytest.approx(0.15e-12, rel=1e-3)
 
 
-def test_section1_wiring_sums_every_capacitor_on_a_net():
-    text = "\n".join([".subckt pole1 vgip vgin vgqp vgqn xip xin xqp xqn vss", "Cw0 vgip vss 10f",
-                      "Cw1 vgip xip 2e-15", "Cw2 other vdd 5e-15", "x1 a b c model", ".ends pole1"])
-    text = text.replace("10f", "1e-14")
-    wiring = blocks.section1_wiring(text)
+def section_text(section, lines):
+    """Wrap capacitor lines in a section with the nets that the wiring sums."""
+    return "\n".join([f".subckt pole{section} vgip vgin vgqp vgqn xip xin xqp xqn vss", *lines, f".ends pole{section}", ""])
+
+
+def test_section_wiring_sums_every_capacitor_on_a_net():
+    print("summing the wiring of one extracted section")
+    text = section_text(2, ["Cw0 vgip vss 1e-14", "Cw1 vgip xip 2e-15", "Cw2 other vdd 5e-15", "x1 a b c model"])
+    wiring = blocks.section_wiring(text, 2)
     assert wiring["vgip"] == pytest.approx(12e-15)
     assert wiring["xip"] == pytest.approx(2e-15)
     assert wiring["vgqn"] == 0.0
+
+
+def test_section_wiring_reads_its_own_section():
+    text = section_text(1, ["Cw0 vgip vss 1e-14"]) + section_text(3, ["Cw0 vgip vss 3e-14"])
+    assert blocks.section_wiring(text, 1)["vgip"] == pytest.approx(10e-15)
+    assert blocks.section_wiring(text, 3)["vgip"] == pytest.approx(30e-15)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -314,9 +324,64 @@ def test_section1_wiring_sums_every_capacitor_on_a_net():
     (".subckt pole1 vgip vss\nCw0 vgip vss lots\n.ends pole1\n", "unreadable capacitor value"),
     (".subckt pole1 vgip vss\nCw0 vgip\n.ends pole1\n", "unreadable capacitor line"),
 ])
-def test_section1_wiring_of_a_garbled_netlist_fails(text, message):
+def test_section_wiring_of_a_garbled_netlist_fails(text, message):
     with pytest.raises(ModelError, match=message):
-        blocks.section1_wiring(text)
+        blocks.section_wiring(text, 1)
+
+
+@pytest.mark.parametrize("text, farads", [("40f", 40e-15), ("1.5e-14", 15e-15), ("2p", 2e-12), ("3.3meg", 3.3e6),
+                                          ("10fF", 10e-15), (".5u", 0.5e-6)])
+def test_spice_values_read_with_their_scale(text, farads):
+    assert blocks.spice_value(text) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("text", ["lots", "{wire}", "", "f5", "e-14"])
+def test_unreadable_spice_value_fails(text):
+    with pytest.raises(ModelError, match="unreadable value"):
+        blocks.spice_value(text)
+
+
+def test_between_wiring_maps_the_top_level_nets():
+    print("reading the estimate between sections from a top level")
+    top = "\n".join([".subckt licpoly v1ip x1ip v2qn x3in vss", "cbv1ip v1ip vss 5f", "cbx1ip x1ip vss 40f",
+                      "cbv2qn v2qn vss 6f", "cbx3in x3in vss 41f", "cother v1 vss 1p", ".ends licpoly"])
+    wiring = blocks.between_wiring(top)
+    assert wiring[1]["vgip"] == pytest.approx(5e-15) and wiring[1]["xip"] == pytest.approx(40e-15)
+    assert wiring[2]["vgqn"] == pytest.approx(6e-15) and wiring[3]["xin"] == pytest.approx(41e-15)
+    assert wiring[1]["vgin"] == 0.0 and wiring[2]["vgip"] == 0.0
+
+
+def test_between_wiring_of_the_design_covers_every_port():
+    print("reading the estimate between sections from spice/licpoly.sp")
+    wiring = blocks.between_wiring()
+    for section in model.SECTIONS:
+        assert all(wiring[section][net] > 0 for net in blocks.VIRTUAL_GROUNDS + blocks.OUTPUTS)
+
+
+def test_between_wiring_of_a_garbled_top_fails():
+    with pytest.raises(ModelError, match="unreadable capacitor value"):
+        blocks.between_wiring(".subckt licpoly v1ip vss\ncbv1ip v1ip vss {wire}\n.ends licpoly\n")
+    with pytest.raises(ModelError, match="no subcircuit licpoly"):
+        blocks.between_wiring("* empty\n")
+
+
+def test_filter_wiring_adds_the_estimate_to_each_section():
+    print("adding the estimate between sections to the extracted wiring")
+    netlist = "".join(section_text(section, [f"Cw0 vgip vss {section}e-14", "Cw1 xqn vss 2e-13"])
+                      for section in model.SECTIONS)
+    top = ".subckt licpoly v1ip v2ip v3ip vss\ncbv1ip v1ip vss 5f\ncbv2ip v2ip vss 5f\ncbv3ip v3ip vss 5f\n.ends\n"
+    wiring = blocks.filter_wiring(netlist, top)
+    for section in model.SECTIONS:
+        assert wiring[section]["vgip"] == pytest.approx(section * 1e-14 + 5e-15)
+        assert wiring[section]["xqn"] == pytest.approx(2e-13)
+    parameters = blocks.replica_wiring(wiring, np.max)
+    assert parameters["wire_vg2"] == pytest.approx(25e-15) and parameters["wire_out3"] == pytest.approx(2e-13)
+    assert blocks.replica_wiring(wiring, np.mean)["wire_vg1"] == pytest.approx(15e-15 / 4)
+
+
+def test_filter_wiring_without_a_section_fails():
+    with pytest.raises(ModelError, match="no subcircuit pole3"):
+        blocks.filter_wiring(section_text(1, []) + section_text(2, []))
 
 
 def test_a_run_without_mismatch_fails():
