@@ -29,6 +29,7 @@ PLOTS = {"gain": "datasheet_gain.png", "rejection": "datasheet_rejection.png",
          "noise": "datasheet_noise.png"}
 
 MODES = {"1m": 0, "2m": 1}
+SECTIONS = (1, 2, 3)
 MODE_NAMES = {"1m": "1 MHz mode", "2m": "2 MHz mode"}
 IF_HZ = {"1m": 1.0e6, "2m": 2.0e6}
 TYPICAL = "tt"
@@ -313,26 +314,41 @@ class Extraction:
     wiring: int
 
 
-def read_extraction(folder):
-    """Find how section 1 was simulated from the run's netlists/ folder.
+def read_extraction(folder, cell="pole1"):
+    """Find how a section was simulated from the run's netlists/ folder.
 
     Returns the extraction, or None when the run simulated its schematic.
     """
     folder = Path(folder)
-    extracted = folder / "pole1.spice"
-    schematic = folder / "pole1.schematic.spice"
+    extracted = folder / f"{cell}.spice"
+    schematic = folder / f"{cell}.schematic.spice"
     if schematic.is_file() and not extracted.is_file():
         return None
     if not extracted.is_file():
-        raise DatasheetError(f"{shown(folder)} holds no netlist of pole1")
+        raise DatasheetError(f"{shown(folder)} holds no netlist of {cell}")
     if schematic.is_file():
-        raise DatasheetError(f"{shown(folder)} holds both an extracted and a schematic pole1")
+        raise DatasheetError(f"{shown(folder)} holds both an extracted and a schematic {cell}")
     lines = extracted.read_text().splitlines()
     if not lines or "extracted" not in lines[0].lower():
         raise DatasheetError(f"{shown(extracted)} does not say that it is extracted")
     devices = sum(1 for line in lines if line[:1].upper() == "X")
     wiring = sum(1 for line in lines if line[:1].upper() == "C")
     return Extraction(extracted, devices, wiring)
+
+
+def read_extractions(folder):
+    """Find how each section was simulated, by section number."""
+    return {section: read_extraction(folder, f"pole{section}") for section in SECTIONS}
+
+
+def extracted_view(sections):
+    """Name a view by the sections that it took from their layouts."""
+    names = [str(section) for section in sections]
+    if not names:
+        return "schematic"
+    if len(names) == 1:
+        return f"section {names[0]} extracted"
+    return f"sections {', '.join(names[:-1])} and {names[-1]} extracted"
 
 
 def read_report(folder):
@@ -398,7 +414,12 @@ class Run:
     folder: Path
     corners: tuple
     rows: tuple
-    extraction: Extraction | None
+    extractions: dict
+
+    @property
+    def extraction(self):
+        """Return section 1's extraction, which the section's own run shares."""
+        return self.extractions[1]
 
     def run_folder(self, bench, where):
         return self.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
@@ -413,11 +434,11 @@ class Run:
         raise DatasheetError(f"{shown(self.folder)}/spec/values.csv has no row {name}")
 
     def view(self, bench):
-        """Say how the runs of a bench simulated section 1, from the cells that signoff handed them.
+        """Say how the runs of a bench simulated the sections, from the cells that signoff handed them.
 
         signoff's own table says "on the schematic" whenever a cell of the
         bench has no layout, so its status cannot tell. A run whose cells hold
-        no pole1 takes it from spice/pole1.sp, as the benches add each level
+        no poleN takes it from spice/poleN.sp, as the benches add each level
         that the cells lack.
         """
         folders = sorted(path for path in (self.folder / "spec" / bench).glob("*") if path.is_dir())
@@ -429,9 +450,10 @@ class Run:
             if not path.is_file():
                 raise DatasheetError(f"{shown(path)} is missing")
             text = path.read_text()
-            defined = re.search(r"^\.subckt\s+pole1\s", text, re.MULTILINE | re.IGNORECASE)
-            extracted = re.search(r"^\*.*\bpole1\b.*\bextracted\b", text, re.MULTILINE | re.IGNORECASE)
-            views.add("section 1 extracted" if defined and extracted else "schematic")
+            found = [section for section in SECTIONS
+                     if re.search(rf"^\.subckt\s+pole{section}\s", text, re.MULTILINE | re.IGNORECASE)
+                     and re.search(rf"^\*.*\bpole{section}\b.*\bextracted\b", text, re.MULTILINE | re.IGNORECASE)]
+            views.add(extracted_view(found))
         return " and ".join(sorted(views))
 
 
@@ -439,7 +461,7 @@ def open_run(folder, corners):
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{shown(folder)} is missing")
-    return Run(folder, tuple(corners), tuple(read_rows(folder)), read_extraction(folder / "netlists"))
+    return Run(folder, tuple(corners), tuple(read_rows(folder)), read_extractions(folder / "netlists"))
 
 
 def corner_cells(row, corners):
@@ -490,9 +512,9 @@ def results_tables(rows, corners, sheet):
 
 
 def view_table(run, sheet):
-    """Tabulate how each bench of the run simulated section 1."""
+    """Tabulate how each bench of the run simulated the sections."""
     benches = sorted(path.name for path in (run.folder / "spec").glob("*") if path.is_dir())
-    return table(["Bench", "Section 1"], [[bench, sheet.attempt(lambda bench=bench: run.view(bench), ABSENT)]
+    return table(["Bench", "Sections"], [[bench, sheet.attempt(lambda bench=bench: run.view(bench), ABSENT)]
                                           for bench in benches])
 
 
@@ -992,20 +1014,26 @@ The trim word trim2 to trim0, LSB first, selects one of eight capacitor codes. E
 """)
 
     # Give the results
-    extraction = run.extraction
-    if extraction is None:
-        netlist = "The run simulated section 1 from its schematic."
+    extracted = {section: found for section, found in run.extractions.items() if found is not None}
+    schematic = [section for section in SECTIONS if section not in extracted]
+    if not extracted:
+        netlist = "The run simulated every section from its schematic."
     else:
-        netlist = (f"Where section 1 is extracted, the whole filter runs on transistors with section 1 taken from "
-                   f"its layout: the run extracted `{shown(extraction.path)}`, with {extraction.devices} devices "
-                   f"and {extraction.wiring} wiring capacitors. Sections 2 and 3, with their estimated wire loads, "
-                   "and the bias blocks are schematics.")
+        listed = "; ".join(f"`{shown(found.path)}`, with {found.devices} devices and {found.wiring} wiring capacitors"
+                           for found in extracted.values())
+        netlist = (f"Where a section is extracted, the whole filter runs on transistors with that section taken from "
+                   f"its layout. The run extracted {listed}.")
+        if schematic:
+            names = extracted_view(schematic).replace(" extracted", "").capitalize()
+            netlist += f" {names} ran as {'a schematic' if len(schematic) == 1 else 'schematics'}."
+        netlist += (" The wiring between the sections is the estimate in `spice/licpoly.sp`, and the bias blocks "
+                    "are schematics.")
     parts.append(f"""
 ## Results
 
 The table gives each line of signoff's own table `spec/table.md` with the row's values from `spec/values.csv`, one column for each sign-off corner. signoff ranks the values, and the one that it gives as the row's worst is in bold. The status is signoff's, word for word. A dash stands under a corner that the row does not name, because the row holds at tt alone, and "{ABSENT}" under every corner of a row that has no value in the run. A stretch row gates nothing.
 
-signoff's status says "on the schematic" for every row of this configuration, because ota, capbank, bias and modebias have no layout of their own. The cells that signoff handed each bench show how it took section 1. {netlist}
+signoff's status says "on the schematic" for every row of this configuration, because ota, capbank, bias and modebias have no layout of their own. The cells that signoff handed each bench show how it took the sections. {netlist}
 
 {content.bench_views}
 

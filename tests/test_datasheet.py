@@ -111,20 +111,24 @@ def write_log(folder, bench, corner, text, name="command.log"):
     return path
 
 
-def write_cells(folder, bench, where, extracted=True):
-    """Write the cells that signoff hands a run, with section 1 extracted or schematic."""
+def write_cells(folder, bench, where, extracted=(1, 2, 3)):
+    """Write the cells that signoff hands a run, with the sections in extracted and the others schematic."""
     path = folder / "spec" / bench / where.replace(" ", "_") / "cells.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    origin = "* pole1, extracted by Magic" if extracted else "* pole1"
-    path.write_text(f"* The cells of bench {bench}\n{origin}\n.subckt pole1 a b\n.ends\n")
+    parts = [f"* The cells of bench {bench}"]
+    for section in (1, 2, 3):
+        origin = f"* pole{section}, extracted by Magic" if section in extracted else f"* pole{section}"
+        parts += [origin, f".subckt pole{section} a b", ".ends"]
+    path.write_text("\n".join(parts) + "\n")
 
 
-def write_extraction(folder):
+def write_extraction(folder, sections=(1, 2, 3)):
     netlists = folder / "netlists"
     netlists.mkdir(parents=True, exist_ok=True)
-    (netlists / "pole1.spice").write_text("* pole1, extracted by Magic\n.subckt pole1 a b\n"
-                                          "X0 a b vss vss sg13_lv_nmos w=1u l=1u\nCw0 a b 1f\nCw1 a vss 2f\n"
-                                          ".ends\n")
+    for section in sections:
+        (netlists / f"pole{section}.spice").write_text(
+            f"* pole{section}, extracted by Magic\n.subckt pole{section} a b\n"
+            "X0 a b vss vss sg13_lv_nmos w=1u l=1u\nCw0 a b 1f\nCw1 a vss 2f\n.ends\n")
     (netlists / "ota.schematic.spice").write_text("* ota\n")
 
 
@@ -265,9 +269,11 @@ def test_missing_values_file_fails(run_folder):
 
 def test_view_follows_the_cells_of_each_run(run_folder):
     run = open_run(run_folder)
-    assert run.view("response") == "section 1 extracted"
-    write_cells(run_folder, "response", "ss_cold", extracted=False)
-    assert run.view("response") == "schematic and section 1 extracted"
+    assert run.view("response") == "sections 1, 2 and 3 extracted"
+    write_cells(run_folder, "response", "ss_cold", extracted=())
+    assert run.view("response") == "schematic and sections 1, 2 and 3 extracted"
+    write_cells(run_folder, "response", "ss_cold", extracted=(1,))
+    assert run.view("response") == "section 1 extracted and sections 1, 2 and 3 extracted"
     (run_folder / "spec" / "response" / "tt" / "cells.spice").unlink()
     with pytest.raises(DatasheetError, match="cells.spice is missing"):
         run.view("response")
@@ -484,7 +490,7 @@ SECTION_FIGURES = {"pole1.area_um2": 183035.4651, "pole1.wiring_fF": 8857.15, "s
 def write_section(folder, figures=SECTION_FIGURES):
     """Write a run of the section's configuration as signoff leaves it."""
     write_spec(folder, SECTION_ROWS)
-    write_extraction(folder)
+    write_extraction(folder, sections=(1,))
     checks = {name: {"status": "pass", "items": [{"name": "pole1", "status": "pass", "text": text}]}
               for name, text in (("drc", "no violation"), ("lvs", "320 devices and 18 ports match"),
                                  ("pex", "8857 fF and 0 resistors of wiring"))}
@@ -526,6 +532,21 @@ def test_garbled_report_fails(tmp_path):
 def test_extraction_is_counted(run_folder):
     extraction = datasheet.read_extraction(run_folder / "netlists")
     assert (extraction.devices, extraction.wiring) == (1, 2)
+
+
+@pytest.mark.parametrize("sections, view", [((), "schematic"), ((2,), "section 2 extracted"),
+                                              ((1, 3), "sections 1 and 3 extracted"),
+                                              ((1, 2, 3), "sections 1, 2 and 3 extracted")])
+def test_view_names_the_extracted_sections(sections, view):
+    assert datasheet.extracted_view(sections) == view
+
+
+def test_every_section_is_read(run_folder):
+    extractions = datasheet.read_extractions(run_folder / "netlists")
+    assert sorted(extractions) == [1, 2, 3] and all(found.devices == 1 for found in extractions.values())
+    (run_folder / "netlists" / "pole2.spice").unlink()
+    with pytest.raises(DatasheetError, match="no netlist of pole2"):
+        open_run(run_folder)
 
 
 def test_schematic_section_is_seen(tmp_path):
@@ -599,7 +620,7 @@ def test_make_datasheet_reads_the_last_signoff_runs(tmp_path, monkeypatch, capsy
 def content(run_folder, missing):
     write_model_log(run_folder)
     run = open_run(run_folder)
-    views = dict.fromkeys(("trim", "supply", "noise"), "section 1 extracted")
+    views = dict.fromkeys(("trim", "supply", "noise"), "sections 1, 2 and 3 extracted")
     return datasheet.Content(run=run, verdict="PASS", views=views, ports=["inip"], results="RESULTS",
                              samples="SAMPLES", bench_views="BENCHES", trims="TRIMS", supplies="SUPPLIES",
                              model=datasheet.model_part(run), plots={name: b"" for name in datasheet.PLOTS.values()},
@@ -622,6 +643,22 @@ def test_document_names_its_runs_and_the_model(run_folder):
     assert "mismatch run of unit devices with the kit's mismatch models" in text
     for name in datasheet.PLOTS.values():
         assert f"]({name})" in text
+
+
+def test_document_names_each_extracted_section(run_folder):
+    print("naming the extracted sections in the results")
+    text = datasheet.document(content(run_folder, []))
+    for section in (1, 2, 3):
+        assert f"pole{section}.spice`, with 1 devices and 2 wiring capacitors" in text
+    assert " ran as " not in text and "estimate in `spice/licpoly.sp`" in text
+
+
+def test_document_names_a_schematic_section(run_folder):
+    netlists = run_folder / "netlists"
+    (netlists / "pole3.spice").unlink()
+    (netlists / "pole3.schematic.spice").write_text("* pole3\n")
+    text = datasheet.document(content(run_folder, []))
+    assert "Section 3 ran as a schematic." in text and "pole3.spice`" not in text
 
 
 def test_document_lists_what_a_draft_lacks(run_folder):
