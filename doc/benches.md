@@ -25,9 +25,11 @@ The noise figure includes the rppd resistors' thermal noise, which `tests/test_k
 
 ## Stability
 
-The stability bench places each OTA in a replica of its integrator: the section's own two capacitor banks at codes 0 and 7 in both modes, the resistors at its virtual grounds and outputs, and the wire loads (for section 1 the extracted wiring between its blocks, 150 fF at each virtual ground and 350 fF at each output, for sections 2 and 3 the 20 fF and 40 fF estimates).
+The stability bench places each OTA in a replica of its integrator: the section's own two capacitor banks at codes 0 and 7 in both modes, the resistors at its virtual grounds and outputs, and the wire loads. A replica's wire load at its virtual grounds is the largest of its section's four extracted sums there, and likewise at its outputs, each plus the estimate between the sections that `spice/licpoly.sp` gives (5 fF at a virtual ground and 40 fF at an output). The bench writes them into `bench_setup.spice` and prints them.
 
-Section 1's OTA in its replica is `ota_drawn`, which `licpoly/drawn.py` cuts out of the extracted pole1 that signoff hands over. The cut holds OTA I's devices and every wiring capacitor that touches one of its own nets, with a capacitor's far end on another block's net taken to vss. The drawn OTA joins each CMFB output to the gates it drives, so the cut moves the gate-side devices, which it knows from the schematic by their other nets, back onto cmg1 and cmg2. With `--schematic` the replica wraps the schematic OTA with section 1's parameters.
+Each section's OTA in its replica is `ota_drawnN`, which `licpoly/drawn.py` cuts out of that section's extracted netlist (pole1, pole2 or pole3) that signoff hands over, so each replica has its own section's OTA parameters and wiring. The cut holds OTA I's devices and every wiring capacitor that touches one of its own nets, with a capacitor's far end on another block's net taken to vss. The drawn OTA joins each CMFB output to the gates it drives, so the cut moves the gate-side devices, which it knows from the schematic by their other nets, back onto cmg1 and cmg2. With `--schematic` each replica wraps the schematic OTA with its section's parameters, and the wire loads are the estimate between the sections alone.
+
+With the three sections extracted, `signoff sim signoff/licpoly.toml stability --corner tt` on this revision took 6.5 minutes. Every loop of sections 1 and 2 keeps at least 46.1°, but section 3's differential loop keeps only 43.6° in the 1 MHz mode and 42.1° in the 2 MHz mode at code 7, below the 45° of stability_diff_1m and stability_diff_2m. In ad hoc runs of the same deck on section 3's loop in the 1 MHz mode at code 7, it kept 46.4° with the drawn OTA and the 20 and 40 fF of wire that the schematic replica carried before, 48.1° with the schematic OTA and the extracted wire loads, and 51.7° with the schematic OTA and 20 and 40 fF, so the drawn OTA's own wiring and the section's wiring each cost section 3 a few degrees.
 
 Two real bias and mirror chains with their 10 µA references bias the nine OTAs and give vcm. Each differential loop is cut at the OTA's inputs and each CMFB loop between the CMFB output and the gates it drives, by a series voltage source and a shunt current source at the same point, and the loop gain follows from one sweep with each (Middlebrook's double injection), so the loading on both sides of the cut counts.
 
