@@ -17,6 +17,11 @@ vsqn sqn 0 dc {vdd/2} ac 0.5 90
 .control
 set num_threads=1
 optran 0 0 0 100n 10u 0
+
+* Loosen the step control of the operating point's transient
+* Only its end state is used, and trtol=50 leaves it as it was (see sweep.sp).
+option trtol=50
+
 save v(outip) v(outin) v(outqp) v(outqn) v(vdd) v(temperature)
 save v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in)
 save v(xdut.x2qp) v(xdut.x2qn) v(xdut.x3ip) v(xdut.x3in) v(xdut.x3qp) v(xdut.x3qn)

@@ -15,6 +15,11 @@ vsqn sqn 0 dc {vdd/2} ac 0 180
 .control
 set num_threads=1
 optran 0 0 0 100n 10u 0
+
+* Loosen the step control of the operating point's transient
+* Only its end state is used, and trtol=50 leaves it as it was (see sweep.sp).
+option trtol=50
+
 * Save every vector, because a save list leaves the noise analysis with no data
 
 * Keep each sweep's operating point as a plot of its own

@@ -29,6 +29,14 @@ set num_threads=1
 * filter and cost about 15 s for each analysis before ngspice falls back to
 * its transient operating point, so go to that fallback at once.
 optran 0 0 0 100n 10u 0
+
+* Loosen the step control of that transient
+* Only its end state is used. trtol=50 cut its Newton iterations by 38 to
+* 54 % and moved no common mode by more than 0.03 mV and no centre or
+* bandwidth by more than 0.001 % at tt, ss_cold and ff_hot, both modes, codes
+* 0 and 7. trtol=1000 stopped with timestep too small.
+option trtol=50
+
 set level = "$&supply_level"
 save v(outip) v(outin) v(vdd) v(temperature)
 save v(outqp) v(outqn) v(xdut.x1ip) v(xdut.x1in) v(xdut.x1qp) v(xdut.x1qn) v(xdut.x2ip) v(xdut.x2in)
