@@ -180,6 +180,12 @@ foreach m 0 1
     reset
     optran 0 0 0 100n 10u 0
 
+    * Loosen the step control of the operating point's transient
+    * Only its end state is used (see sweep.sp). At tt it cut the run's CPU
+    * time by a third and left every printed margin and crossover as it was.
+    * Set it after each reset, which forgets it.
+    option trtol=50
+
     * Echo the run's conditions once
     if $m = 0
       if $k = 0
