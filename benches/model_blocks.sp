@@ -180,6 +180,10 @@ set num_threads=1
 * Take every operating point from a transient
 * Plates behind an off switch float at DC, so Newton iteration fails on the banks.
 optran 0 0 0 100n 10u 0
+
+* Loosen the step control of the operating point's transient
+* Only its end state is used, and trtol=50 leaves it as it was (see sweep.sp).
+option trtol=50
 echo "model_blocks: operating point"
 op
 let temperature_now = v(temperature)

@@ -75,6 +75,10 @@ set num_threads=1
 * Plates behind an off switch float at DC, so Newton iteration fails on the banks.
 optran 0 0 0 100n 10u 0
 
+* Loosen the step control of the operating point's transient
+* Only its end state is used, and trtol=50 leaves it as it was (see sweep.sp).
+option trtol=50
+
 * Solve the operating point and read the resistors
 echo "model_mismatch: operating point"
 op

@@ -8,6 +8,10 @@ section response at one code
 .control
 set num_threads=1
 optran 0 0 0 100n 10u 0
+
+* Loosen the step control of the operating point's transient
+* Only its end state is used, and trtol=50 leaves it as it was (see sweep.sp).
+option trtol=50
 save v(xip) v(xin) v(xqp) v(xqn) v(vdd) v(temperature)
 let level_now = @vsupply[dc]
 set level = "$&level_now"

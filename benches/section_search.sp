@@ -14,6 +14,10 @@ set num_threads=1
 * extracted section and cost about 45 s before ngspice falls back to its
 * transient operating point, which takes about 11 s, so go there at once.
 optran 0 0 0 100n 10u 0
+
+* Loosen the step control of the operating point's transient
+* Only its end state is used, and trtol=50 leaves it as it was (see sweep.sp).
+option trtol=50
 save v(xip) v(xin) v(xqp) v(xqn) v(vdd) v(temperature)
 
 * Report the conditions
