@@ -1,6 +1,6 @@
 * Two-stage Miller OTA
 .subckt ota inp inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd vss
-+ null_leg=22.365u shunt_side=7u sense_side=7u miller_side=14u step_side=7u
++ null_leg=22.365u shunt_side=7u sense_side=7u miller_side=14u step_side=7u cm2_side=10u
 
 * bias diode, two matched halves
 * Every mirror half is switched at its gate, so no switch drop sits in its
@@ -159,8 +159,8 @@ xssink_off sinkgate_b modeb vss vss sg13_lv_nmos w=0.3u l=0.13u $ parks half B o
 * A plate from each output to the sink gates splits the stage-2 CM loop's poles,
 * so that loop crosses below the stage-1 loop with its margin, whatever the bank.
 * In the differential mode the sink gates stay still and each plate is a load.
-xccm2_p cmg2 outp cap_cmim w=10u l=10u $ about 0.16 pF, the 7 um plate left the mirror-loaded loop 33 deg at ff_cold
-xccm2_n cmg2 outn cap_cmim w=10u l=10u $ matched to the p side
+xccm2_p cmg2 outp cap_cmim w={cm2_side} l={cm2_side} $ about 0.16 pF, the 7 um plate left the mirror-loaded loop 33 deg at ff_cold
+xccm2_n cmg2 outn cap_cmim w={cm2_side} l={cm2_side} $ matched to the p side
 
 * Miller compensation with nulling resistor
 * Section 3 drives the 2 pF sampling load through 1 kohm and takes longer legs
