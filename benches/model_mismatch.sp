@@ -48,7 +48,7 @@ coutwire_n outn 0 40f
 * Each copy runs as an inverting stage of gain -1 through 1 Mohm, which holds its
 * operating point against its offset, and the gain is read at its own pins.
 .subckt opencopy drive_p drive_n inp inn outp outn ibias vcm mode modeb trim0 trim1 trim2 vdd half
-xota inp inn outp outn cm1 cm1 cm2 cm2 ibias vcm mode modeb vdd 0 ota shunt_side=14u null_leg=18u
+xota inp inn outp outn cm1 cm1 cm2 cm2 ibias vcm mode modeb vdd 0 ota shunt_side=14u null_leg=18u sense_side=10u miller_side=15u
 xload outp outn modeb trim0 trim1 trim2 half load2
 rfeed_p outp inn 1meg
 rfeed_n outn inp 1meg

@@ -83,9 +83,9 @@ xsdummy_off cm1dummygate_b mode vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ parks half
 * stage-1 CM loop clear of the stage-2 loop. Section 2, whose large banks couple the
 * output common mode back into the inputs, takes a larger plate (shunt_side). The
 * sense plates and resistors form a lag-lead whose lag grows with the capacitance on
-* cmsense1, so drawn section 1, with about 70 fF of wiring there, takes larger sense
-* plates (sense_side). They load the stage-1 outputs, which costs section 3 3 deg of
-* differential margin, so the other sections keep the smallest plate.
+* cmsense1, so the drawn sections, with about 70 fF of wiring there, take larger sense
+* plates (sense_side). They load the stage-1 outputs and cost a few degrees of
+* differential margin, which larger Miller plates give back.
 xrsense1_p firstp cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ about 2.7 Mohm in forty legs, well above the stage-1 output resistance
 xrsense1_n firstn cmsense1 vss rhigh w=0.5u l=24.34u b=39 $ matched to the p side
 xcsense1_p firstp cmsense1 cap_cmim w={sense_side} l={sense_side} $ bypasses the sense pole of the CM loop

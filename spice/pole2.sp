@@ -10,12 +10,15 @@
 + cbase=4.82p cstep=0.372p rlead=1.1k
 
 * Integrate I
-xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota shunt_side=14u null_leg=18u
+* Both OTAs take the 10 um stage-1 sense plates that the drawn wiring on cmsense1
+* needs, as in section 1, and 15 um Miller plates, which give back the differential
+* margin in the 2 MHz mode that the larger sense plates take.
+xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota shunt_side=14u null_leg=18u sense_side=10u miller_side=15u
 xbankip vgin xip modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 xbankin vgip xin modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 
 * Integrate Q
-xotaq vgqp vgqn xqp xqn cmq1 cmq1 cmq2 cmq2 bq vcm mode modeb vdd vss ota shunt_side=14u null_leg=18u
+xotaq vgqp vgqn xqp xqn cmq1 cmq1 cmq2 cmq2 bq vcm mode modeb vdd vss ota shunt_side=14u null_leg=18u sense_side=10u miller_side=15u
 xbankqp vgqn xqp modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 xbankqn vgqp xqn modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 

@@ -10,12 +10,16 @@
 + cbase=2.365p cstep=0.181p rlead=2.3k
 
 * Integrate I
-xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota null_leg=32.365u
+* The drawn wiring at the outputs, beside the 2 pF sampling load, took the
+* differential loop to 38 deg at ff_cold, so both OTAs take 20 um Miller plates and
+* a 10 um step. The larger plates slow the CM loops, which the 10 um sense plates and
+* 12 um stage-2 CM plates make up.
+xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota null_leg=32.365u miller_side=20u step_side=10u sense_side=10u cm2_side=12u
 xbankip vgin xip modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 xbankin vgip xin modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 
 * Integrate Q
-xotaq vgqp vgqn xqp xqn cmq1 cmq1 cmq2 cmq2 bq vcm mode modeb vdd vss ota null_leg=32.365u
+xotaq vgqp vgqn xqp xqn cmq1 cmq1 cmq2 cmq2 bq vcm mode modeb vdd vss ota null_leg=32.365u miller_side=20u step_side=10u sense_side=10u cm2_side=12u
 xbankqp vgqn xqp modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 xbankqn vgqp xqn modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 
