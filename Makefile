@@ -137,7 +137,8 @@ section: $(PYTHON) build/gds/$(SECTION).gds
 	signoff sim signoff/$(SECTION).toml section --corner $(CORNER)
 
 # Write doc/datasheet.md and its plots from the last sign-off runs
-# It reads build/signoff/licpoly and each section's build/signoff/poleN, and fails when a part is missing.
+# It reads build/signoff/licpoly, each section's build/signoff/poleN and build/gds/poleN.areas, and the
+# pictures of make layout-plot, and fails when a part is missing.
 datasheet: $(PYTHON)
 	$(PYTHON) -m licpoly.datasheet
 

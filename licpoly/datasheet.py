@@ -18,18 +18,19 @@ from licpoly import measure, model, rawfile, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "licpoly.toml"
-SECTION_CONFIG = ROOT / "signoff" / "pole1.toml"
 TOP_NETLIST = ROOT / "spice" / "licpoly.sp"
 DEFAULT_RUN = ROOT / "build" / "signoff" / "licpoly"
-DEFAULT_SECTION = ROOT / "build" / "signoff" / "pole1"
+DEFAULT_GDS = ROOT / "build" / "gds"
 DEFAULT_DOC = ROOT / "doc"
 DATASHEET = "datasheet.md"
-LAYOUT_PICTURE = "pole1_layout.png"
 PLOTS = {"gain": "datasheet_gain.png", "rejection": "datasheet_rejection.png",
          "noise": "datasheet_noise.png"}
 
 MODES = {"1m": 0, "2m": 1}
 SECTIONS = (1, 2, 3)
+SECTION_CONFIGS = {section: ROOT / "signoff" / f"pole{section}.toml" for section in SECTIONS}
+DEFAULT_SECTIONS = {section: ROOT / "build" / "signoff" / f"pole{section}" for section in SECTIONS}
+LAYOUT_PICTURES = {section: f"pole{section}_layout.png" for section in SECTIONS}
 MODE_NAMES = {"1m": "1 MHz mode", "2m": "2 MHz mode"}
 IF_HZ = {"1m": 1.0e6, "2m": 2.0e6}
 TYPICAL = "tt"
@@ -40,9 +41,14 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SAMPLE = re.compile(r"(\S+) sample (\d+)")
 
-# Figures of the drawn section in its report.json
-AREA_FIGURE = "pole1.area_um2"
-SIZE_ROWS = {"width": "pole1_width", "height": "pole1_height"}
+# Figures and rows of a drawn section, by its cell's name
+AREA_FIGURE = "{cell}.area_um2"
+SIZE_ROWS = ("{cell}_width", "{cell}_height")
+AREA_ROW = "{cell}_area"
+SECTION_CHECKS = {"drc": "DRC", "lvs": "LVS", "pex": "Extraction"}
+
+# Device areas that layout/pole.py writes beside each GDS
+AREA_NAMES = ("mim_um2", "active_um2", "poly_resistor_um2", "box_um2", "device_fraction")
 
 # Bench logs, as signoff names them
 COMMAND_LOG = "command.log"
@@ -50,7 +56,8 @@ DECK_LOG = "run.log"
 LOOP_BENCH = "tune"
 
 # Decimals of each unit in the tables
-DECIMALS = {"dB": 2, "dBc": 1, "%": 2, "uVrms": 1, "uA": 1, "nA": 1, "us": 2, "mV": 1, "deg": 1, "MHz": 4, "": 3}
+DECIMALS = {"dB": 2, "dBc": 1, "%": 2, "uVrms": 1, "uA": 1, "nA": 1, "us": 2, "mV": 1, "deg": 1, "MHz": 4,
+            "um": 1, "um2": 0, "": 3}
 
 RESPONSE_NAMES = ("trim_code", "untrimmed_fc_err_1m_pct", "untrimmed_fc_err_2m_pct")
 STARTUP_NAMES = ("idle_current_1m_ua", "idle_current_2m_ua")
@@ -188,6 +195,16 @@ class Row:
         if match is None:
             raise DatasheetError(f"row {self.name} has no lower limit in spec/table.md")
         return float(match.group(1))
+
+    def upper_limit(self):
+        match = re.fullmatch(rf"(?:.*, )?at most ({NUMBER.pattern})", self.limit)
+        if match is None:
+            raise DatasheetError(f"row {self.name} has no upper limit in spec/table.md")
+        return float(match.group(1))
+
+    @property
+    def stretch(self):
+        return self.status.endswith("(stretch)")
 
 
 def read_values(path):
@@ -415,11 +432,6 @@ class Run:
     corners: tuple
     rows: tuple
     extractions: dict
-
-    @property
-    def extraction(self):
-        """Return section 1's extraction, which the section's own run shares."""
-        return self.extractions[1]
 
     def run_folder(self, bench, where):
         return self.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
@@ -773,18 +785,41 @@ def noise_plot(freq, referred, source):
     return _png(pyplot, figure)
 
 
-# Drawn section
+# Drawn sections
 
 @dataclass(frozen=True)
 class Section:
+    """What a section's signoff run gives: its size, checks and rows."""
+
+    number: int
     folder: Path
     verdict: str
     width: float
     height: float
     area: float
+    share: float
+    area_row: Row
+    area_item: str
     checks: dict
     shared: bool
     rows: str
+    pending: tuple
+
+    @property
+    def cell(self):
+        return f"pole{self.number}"
+
+
+@dataclass(frozen=True)
+class DeviceArea:
+    """The device areas that layout/pole.py measured on a section's GDS."""
+
+    path: Path
+    mim: float
+    active: float
+    poly_resistor: float
+    box: float
+    fraction: float
 
 
 def figure(data, name, folder):
@@ -794,38 +829,148 @@ def figure(data, name, folder):
     return float(value)
 
 
-def read_section(folder, corners, run_extraction, sheet):
-    """Read the drawn section's size, checks and rows from its signoff run."""
+def read_checks(data, folder, names):
+    """Return each named check of a report as a dict with its status and its items, or fail."""
+    checks = data.get("checks")
+    found = {}
+    for name in names:
+        check = checks.get(name) if isinstance(checks, dict) else None
+        items = check.get("items") if isinstance(check, dict) else None
+        if not isinstance(check, dict) or not isinstance(check.get("status"), str) or not items \
+                or not isinstance(items, list):
+            raise DatasheetError(f"{shown(folder)}/report.json holds no {name} check")
+        for item in items:
+            if not isinstance(item, dict) or not all(isinstance(item.get(key), str)
+                                                     for key in ("name", "status", "text")):
+                raise DatasheetError(f"{shown(folder)}/report.json gives its {name} check an item "
+                                     f"without a name, a status or a text")
+        found[name] = check
+    return found
+
+
+def spec_item(items, row, folder):
+    """Give a binding row's item in the spec check, with 'pending' where the run's signoff/pending holds it open."""
+    if row.stretch:
+        return "none, a stretch row"
+    if not row.name:
+        return ABSENT
+    item = items.get(row.name)
+    if item is None:
+        raise DatasheetError(f"{shown(folder)}/report.json has no spec item for the row {row.name}")
+    return item["status"] + ", pending" * ("pending" in item)
+
+
+def read_section(folder, number, corners, run_extraction, sheet):
+    """Read a drawn section's size, checks and rows from its signoff run."""
     folder = Path(folder)
+    cell = f"pole{number}"
     if not folder.is_dir():
         raise DatasheetError(f"{shown(folder)} is missing")
     data = read_report(folder)
 
     # Take the size from signoff's figures
-    area = figure(data, AREA_FIGURE, folder)
-    width, height = (figure(data, f"spec.{name}", folder) for name in SIZE_ROWS.values())
+    area = figure(data, AREA_FIGURE.format(cell=cell), folder)
+    width, height = (figure(data, f"spec.{name.format(cell=cell)}", folder) for name in SIZE_ROWS)
 
     # Read each check's verdict
-    checks = {}
-    for name in ("drc", "lvs", "pex"):
-        check = data.get("checks", {}).get(name)
-        if not check or not check.get("items"):
-            raise DatasheetError(f"{shown(folder)}/report.json holds no {name} check")
-        checks[name] = (check["status"], "; ".join(item["text"] for item in check["items"]))
+    checks = read_checks(data, folder, [*SECTION_CHECKS, "spec"])
+    results = {name: (check["status"], "; ".join(item["text"] for item in check["items"]))
+               for name, check in checks.items() if name in SECTION_CHECKS}
+    items = {item["name"]: item for item in checks["spec"]["items"]}
 
     # Check that both runs simulated the same extraction
-    extraction = read_extraction(folder / "netlists")
+    extraction = read_extraction(folder / "netlists", cell)
     if extraction is None:
-        raise DatasheetError(f"{shown(folder)}/netlists holds no extracted pole1")
+        raise DatasheetError(f"{shown(folder)}/netlists holds no extracted {cell}")
     if run_extraction is not None and extraction.path.read_bytes() != run_extraction.path.read_bytes():
         raise DatasheetError(f"{shown(extraction.path)} differs from {shown(run_extraction.path)}")
 
-    # Give the section's rows without the size rows
-    rows = [row for row in read_rows(folder) if row.name not in SIZE_ROWS.values()]
-    by_corner, samples = results_tables(rows, corners, sheet)
-    if samples is not None:
-        raise DatasheetError(f"{shown(folder)} has mismatch rows, which the section's part does not give")
-    return Section(folder, data["verdict"], width, height, area, checks, run_extraction is not None, by_corner)
+    # Set the area row apart from the rows at the corners
+    rows = read_rows(folder)
+    sizes = {name.format(cell=cell) for name in SIZE_ROWS}
+    area_rows = [row for row in rows if row.name == AREA_ROW.format(cell=cell)]
+    if len(area_rows) != 1:
+        raise DatasheetError(f"{shown(folder)}/spec/table.md has no row {AREA_ROW.format(cell=cell)}")
+    area_row = area_rows[0]
+    share = area_row.upper_limit()
+    missing = sizes - {row.name for row in rows}
+    if missing:
+        raise DatasheetError(f"{shown(folder)}/spec/table.md has no row {', '.join(sorted(missing))}")
+
+    # Tabulate the rows at the corners with their spec items
+    lines = []
+    for row in rows:
+        if row.name in sizes or row is area_row:
+            continue
+        if row.samples:
+            raise DatasheetError(f"{shown(folder)} has mismatch rows, which the section's part does not give")
+        if row.worst is None:
+            sheet.note(f"{shown(folder)} row '{row.about}' has no value, signoff says {row.status}")
+        cells = sheet.attempt(lambda row=row: corner_cells(row, corners), [ABSENT] * len(corners))
+        lines.append([row.name or UNNAMED, row.about, row.limit_text()] + cells
+                     + [row.status, spec_item(items, row, folder)])
+    if not lines:
+        raise DatasheetError(f"{shown(folder)}/spec/table.md has no row at the corners")
+    header = ["Row", "Figure", "Limit"] + [corner.name for corner in corners] + ["Status", "Spec item"]
+
+    # Keep the reasons of the pending items
+    pending = tuple((row.name, items[row.name]["pending"]) for row in rows
+                    if "pending" in items.get(row.name, {}))
+    return Section(number, folder, data["verdict"], width, height, area, share, area_row,
+                   spec_item(items, area_row, folder), results, run_extraction is not None, table(header, lines),
+                   pending)
+
+
+def read_areas(path, cell):
+    """Read the device areas that layout/pole.py wrote beside a section's GDS.
+
+    The file holds a title line that names the cell, then one 'name = number'
+    line for each of AREA_NAMES. Any other line, a repeated name or a missing
+    one fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)} is missing: make layout writes it beside {cell}.gds")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("#") or not re.search(rf"\b{cell}\b", lines[0]):
+        raise DatasheetError(f"{shown(path)} does not start with a title line that names {cell}")
+    found = {}
+    for number, line in enumerate(lines[1:], 2):
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER.pattern})\s*", line)
+        if match is None:
+            raise DatasheetError(f"{shown(path)} line {number}: '{line.strip()}' is no 'name = number' line")
+        name = match.group(1)
+        if name not in AREA_NAMES:
+            raise DatasheetError(f"{shown(path)} line {number}: {name} is none of {', '.join(AREA_NAMES)}")
+        if name in found:
+            raise DatasheetError(f"{shown(path)} line {number}: {name} is given a second time")
+        found[name] = float(match.group(2))
+    missing = [name for name in AREA_NAMES if name not in found]
+    if missing:
+        raise DatasheetError(f"{shown(path)} gives no {', '.join(missing)}")
+    return DeviceArea(path, *(found[name] for name in AREA_NAMES))
+
+
+def read_device_area(gds_folder, number, section_folder):
+    """Read a section's device areas, and fail unless the GDS beside them is the layout that its run judged."""
+    cell = f"pole{number}"
+    gds = Path(gds_folder) / f"{cell}.gds"
+    areas = read_areas(gds.with_suffix(".areas"), cell)
+
+    # Compare the GDS with the run's input
+    # KLayout stamps the time into every GDS it writes, so a redraw from the same
+    # sources fails here too until the section is signed off again.
+    inputs = read_report(section_folder).get("inputs")
+    judged = [digest for name, digest in inputs.items() if Path(name).name == gds.name] \
+        if isinstance(inputs, dict) else []
+    if len(judged) != 1:
+        raise DatasheetError(f"{shown(section_folder)}/report.json lists no layout {gds.name} among its inputs")
+    if not gds.is_file():
+        raise DatasheetError(f"{shown(gds)} is missing, so {shown(areas.path)} cannot be matched to a layout")
+    if hashlib.sha256(gds.read_bytes()).hexdigest() != judged[0]:
+        raise DatasheetError(f"{shown(gds)} is not the layout that {shown(section_folder)} judged: draw and sign "
+                             f"off the section again, or name the run's own GDS folder with --gds")
+    return areas
 
 
 # Document
@@ -881,14 +1026,20 @@ class Content:
     supplies: str
     model: ModelPart | None
     plots: dict
-    section: Section | None
-    section_folder: Path
+    sections: dict
+    section_folders: dict
+    devices: dict
+    gds_folder: Path
     missing: list
+    pictures: tuple = ()
     source: str = ""
 
 
-def build(run_folder, section_folder, doc_folder):
-    """Return the datasheet's text, its plots and the list of what was missing."""
+def build(run_folder, section_folders, doc_folder, gds_folder=DEFAULT_GDS):
+    """Return the datasheet's text, its plots and the list of what was missing.
+
+    section_folders gives the signoff run of each section by its number.
+    """
     sheet = Sheet()
     corners = read_corners(CONFIG)
     ports = check_ports()
@@ -898,7 +1049,8 @@ def build(run_folder, section_folder, doc_folder):
     run = open_run(run_folder, corners)
     verdict = sheet.attempt(lambda: read_report(run.folder)["verdict"], "unknown")
     sheet.attempt(lambda: check_inputs(run.folder), None)
-    sheet.attempt(lambda: check_inputs(section_folder), None)
+    for folder in section_folders.values():
+        sheet.attempt(lambda folder=folder: check_inputs(folder), None)
     views = {name: sheet.attempt(lambda bench=bench: run.view(bench), "view unknown")
              for name, bench in (("trim", "response"), ("supply", "startup"), ("noise", "noise"))}
 
@@ -922,17 +1074,28 @@ def build(run_folder, section_folder, doc_folder):
     if noise is not None:
         plots[PLOTS["noise"]] = noise_plot(*noise, plot_source(run, views["noise"]))
 
-    # Read the drawn section
-    report(f"reading {shown(section_folder)}")
-    section = sheet.attempt(lambda: read_section(section_folder, corners, run.extraction, sheet), None)
-    picture = Path(doc_folder) / LAYOUT_PICTURE
-    if not picture.is_file():
-        sheet.note(f"{shown(picture)} is missing: run make layout-plot")
+    # Read the drawn sections
+    sections, devices, pictures = {}, {}, []
+    for number, folder in section_folders.items():
+        report(f"reading {shown(folder)} and {shown(Path(gds_folder) / f'pole{number}.areas')}")
+        def section(number=number, folder=folder):
+            return read_section(folder, number, read_corners(SECTION_CONFIGS[number]), run.extractions[number],
+                                sheet)
+        sections[number] = sheet.attempt(section, None)
+        devices[number] = sheet.attempt(lambda number=number, folder=folder:
+                                        read_device_area(gds_folder, number, folder), None)
+        picture = Path(doc_folder) / LAYOUT_PICTURES[number]
+        if picture.is_file():
+            pictures.append(number)
+        else:
+            sheet.note(f"{shown(picture)} is missing: run make layout-plot")
 
     content = Content(run=run, verdict=verdict, views=views, ports=ports, results=results, samples=samples,
                       bench_views=bench_views, trims=trims, supplies=supplies, model=model_figures, plots=plots,
-                      section=section, section_folder=Path(section_folder), missing=sheet.missing,
-                      source=source_revision())
+                      sections=sections, section_folders={number: Path(folder)
+                                                          for number, folder in section_folders.items()},
+                      devices=devices, gds_folder=Path(gds_folder), missing=sheet.missing,
+                      pictures=tuple(pictures), source=source_revision())
     return document(content), plots, sheet.missing
 
 
@@ -953,12 +1116,11 @@ def source_revision():
 def document(content):
     """Fill the datasheet's template."""
     run, views = content.run, content.views
-    section_verdict = content.section.verdict if content.section else "unknown"
     source_text = (f". It was generated in the tree of {content.source}, whose source files match the inputs "
-                   f"that both runs record") if content.source else ""
+                   f"that every run records") if content.source else ""
     parts = [f"""# licpoly datasheet
 
-This datasheet is generated by `make datasheet` (`licpoly/datasheet.py`) from the `signoff run` of `signoff/licpoly.toml` in `{shown(run.folder)}`, whose verdict was {content.verdict}, and the one of `signoff/pole1.toml` in `{shown(content.section_folder)}`, whose verdict was {section_verdict}{source_text}. To change it, edit the generator and run it again.
+This datasheet is generated by `make datasheet` (`licpoly/datasheet.py`) from the `signoff run` of `signoff/licpoly.toml` in `{shown(run.folder)}`, whose verdict was {content.verdict}, and {section_runs(content)}{source_text}. To change it, edit the generator and run it again.
 """]
 
     # Mark a draft
@@ -1105,51 +1267,150 @@ The noise bench gives the noise density at outI at tt in the 1 MHz mode, referre
 """)
     else:
         parts.append("\nThe noise bench's sweeps at tt are not in this run.\n")
-    parts.append(section_text(content.section, content.section_folder))
+    parts.append(sections_text(content))
     return "".join(parts)
 
 
-def section_text(section, section_folder):
-    heading = "\n## Drawn section\n\n"
+def listing(names):
+    """Join names as 'a', 'a and b' or 'a, b and c'."""
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def section_runs(content):
+    """Name the sections' runs and their verdicts for the datasheet's opening."""
+    numbers = list(content.section_folders)
+    configs = listing(f"`{shown(SECTION_CONFIGS[number])}`" for number in numbers)
+    folders = listing(f"`{shown(folder)}`" for folder in content.section_folders.values())
+    verdicts = listing(content.sections[number].verdict if content.sections.get(number) else "unknown"
+                       for number in numbers)
+    return f"the runs of {configs} in {folders}, whose verdicts were {verdicts}"
+
+
+def sections_text(content):
+    """Write the part on the drawn sections: their sizes, device areas, checks and rows."""
+    sections, devices = content.sections, content.devices
+    numbers = list(content.section_folders)
+    cells = [f"pole{number}" for number in numbers]
+    parts = [f"""
+## Drawn sections
+
+Each complex-pole section is a cell of its own (`poleN` in `spice/poleN.sp`), drawn by `layout/pole.py` with the I half left of a vertical axis and the Q half its mirror image. [The layout guide](layout.md) describes the drawing. Each section is signed off on its own by `signoff/poleN.toml`, which runs DRC, LVS and extraction on its layout and the section bench on the extracted netlist.
+
+The table gives each run's verdict and the cell's size from the run's `report.json`. LVS records the area as the figure poleN.area_um2, and the stretch rows poleN_width and poleN_height record the width and height of the layout's bounding box and gate nothing. The row poleN_area holds the area to the section's share of the core. In this table and the section tables below, the status is the one in the run's `spec/table.md`, word for word, and the spec item is the row's item in the spec check of the run's `report.json`, marked pending where the run's `signoff/pending` holds it open. A run whose verdict is OPEN failed only in items that `signoff/pending` holds open.
+
+"""]
+
+    # Tabulate the sizes
+    lines = []
+    for number in numbers:
+        section = sections.get(number)
+        if section is None:
+            lines.append([str(number), f"`{shown(content.section_folders[number])}`"] + [ABSENT] * 6)
+            continue
+        row = section.area_row
+        lines.append([str(number), f"`{shown(section.folder)}`", section.verdict,
+                      f"{quantity(section.width, 'um')} × {quantity(section.height, 'um')}",
+                      quantity(section.area, "um2"), row.limit_text(), row.status, section.area_item])
+    parts.append(table(["Section", "Run", "Verdict", "Width × height", "Area", "Limit of poleN_area", "Status",
+                        "Spec item"], lines) + "\n")
+
+    # Sum the areas against the core
+    read = [sections[number] for number in numbers if sections.get(number) is not None]
+    if len(read) == len(SECTIONS):
+        total = sum(section.area for section in read)
+        core = sum(section.share for section in read)
+        parts.append(f"\nTogether the three cells take {total / 1e6:.4f} mm² by LVS's figures, against the "
+                     f"{core / 1e6:.4f} mm² core that the limits of the rows "
+                     f"{listing(AREA_ROW.format(cell=cell) for cell in cells)} share out.\n")
+    else:
+        parts.append("\nThe total area needs the runs of all three sections.\n")
+
+    # Tabulate the device areas
+    lines = []
+    for number in numbers:
+        found = devices.get(number)
+        if found is None:
+            lines.append([str(number), f"`{shown(Path(content.gds_folder) / f'pole{number}.areas')}`"]
+                         + [ABSENT] * 4)
+            continue
+        lines.append([str(number), f"`{shown(found.path)}`", quantity(found.mim, "um2"),
+                      quantity(found.active, "um2"), quantity(found.poly_resistor, "um2"),
+                      f"{100 * found.fraction:.1f} %"])
+    parts.append(f"""
+The device areas come from the file `poleN.areas` that `layout/pole.py` writes beside each GDS. They are the drawing script's own measure and no signoff figure: the MIM, Activ and PolyRes shapes, each merged over the whole cell so that a plate or a diffusion counts once. The fraction is their sum over the bounding box that the script measures. The generator reads a file only when the GDS beside it has the hash that the section's run records for its layout in `report.json`.
+
+{table(["Section", "File", "MIM", "Active", "Poly resistor", "Fraction of the box"], lines)}
+""")
+
+    # Give each section's checks and rows
+    for number in numbers:
+        parts.append(section_text(number, sections.get(number), content.section_folders[number],
+                                  number in content.pictures))
+    return "".join(parts)
+
+
+def section_text(number, section, folder, picture):
+    heading = f"\n### Section {number}\n\n"
+    image = f"![Section {number} layout]({LAYOUT_PICTURES[number]})\n\n" if picture else ""
     if section is None:
-        return heading + f"The section's run in `{shown(section_folder)}` could not be read.\n"
-    names = {"drc": "DRC", "lvs": "LVS", "pex": "Extraction"}
-    checks = table(["Check", "Result"], [[names[name], f"{status}, {text}"]
+        return heading + image + f"The run in `{shown(folder)}` could not be read, and the draft says why.\n"
+    checks = table(["Check", "Result"], [[SECTION_CHECKS[name], f"{status}, {text}"]
                                          for name, (status, text) in section.checks.items()])
-    return heading + f"""Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py`, with the I half left of a vertical axis and the Q half its mirror image. The cell spans {section.width:.1f} um x {section.height:.1f} um ({section.area / 1e6:.4f} mm²). signoff gives the area with LVS, and the width and height in the rows {SIZE_ROWS["width"]} and {SIZE_ROWS["height"]} of `signoff/pole1.toml`, which record the bounding box of the layout and gate nothing.{" The filter's run simulates the same extracted netlist." * section.shared}
+    if section.shared:
+        shared = " The filter's run simulates the same extracted netlist."
+    else:
+        shared = f" The filter's run simulated {section.cell} from its schematic."
+    pending = "".join(f"\nThe run's `signoff/pending` holds the row {name} open, with the reason \"{reason}\".\n"
+                      for name, reason in section.pending)
+    return heading + f"""`{shown(SECTION_CONFIGS[number])}` ran in `{shown(section.folder)}`.{shared}
 
-![Section 1 layout]({LAYOUT_PICTURE})
-
-{checks}
+{image}{checks}
 
 The section bench simulates the extracted section alone, trimmed, in the surroundings that it has in the filter:
 
 {section.rows}
-"""
+{pending}"""
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from the last sign-off runs")
-    parser.add_argument("--run", type=Path, default=DEFAULT_RUN, help="signoff run of signoff/licpoly.toml")
-    parser.add_argument("--section", type=Path, default=DEFAULT_SECTION, help="signoff run of signoff/pole1.toml")
+    parser.add_argument("--tree", type=Path,
+                        help="project tree whose build/signoff runs and build/gds files to read, such as a clean "
+                             "clone's (default: this tree)")
+    parser.add_argument("--run", type=Path, help="signoff run of signoff/licpoly.toml")
+    for number in SECTIONS:
+        parser.add_argument(f"--pole{number}", type=Path,
+                            help=f"signoff run of {shown(SECTION_CONFIGS[number])}")
+    parser.add_argument("--gds", type=Path, help="folder of the sections' GDS and .areas files")
     parser.add_argument("--doc", type=Path, default=DEFAULT_DOC, help="folder for the datasheet and its plots")
     parser.add_argument("--draft", action="store_true",
                         help="write what the runs hold, mark the rest, and still exit with status 1")
     arguments = parser.parse_args(argv)
 
-    # Check that both runs are there
-    absent = [(folder, config) for folder, config in ((arguments.run, CONFIG), (arguments.section, SECTION_CONFIG))
-              if not folder.is_dir()]
+    # Take each folder from its option, the tree or the default
+    def chosen(given, under, default):
+        if given is not None:
+            return given
+        return arguments.tree / under if arguments.tree is not None else default
+    run = chosen(arguments.run, "build/signoff/licpoly", DEFAULT_RUN)
+    section_folders = {number: chosen(getattr(arguments, f"pole{number}"), f"build/signoff/pole{number}",
+                                      DEFAULT_SECTIONS[number]) for number in SECTIONS}
+    gds = chosen(arguments.gds, "build/gds", DEFAULT_GDS)
+
+    # Check that every run is there
+    wanted = [(run, CONFIG)] + [(folder, SECTION_CONFIGS[number]) for number, folder in section_folders.items()]
+    absent = [(folder, config) for folder, config in wanted if not folder.is_dir()]
     if absent:
         print("datasheet failed, it needs these sign-off runs:", file=sys.stderr)
         for folder, config in absent:
             print(f"  {shown(folder)} is missing, the signoff run of {shown(config)}", file=sys.stderr)
-        print("make signoff writes them, or --run and --section name other runs", file=sys.stderr)
+        print("make signoff writes them, or --tree, --run and --pole1 to --pole3 name other runs", file=sys.stderr)
         return 1
 
     # Build everything before writing anything
     try:
-        text, plots, missing = build(arguments.run, arguments.section, arguments.doc)
+        text, plots, missing = build(run, section_folders, arguments.doc, gds)
     except DatasheetError as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1

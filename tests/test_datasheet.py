@@ -473,51 +473,159 @@ def test_model_log_without_yield_fails(run_folder, line):
         datasheet.model_part(open_run(run_folder))
 
 
-# Drawn section
+# Drawn sections
 
-SECTION_ROWS = (
-    ("section_shift", "Section 1 alone, complex-pole shift after trim", "at least -5, at most 5", "%",
-     [("tt", -0.6484), ("ss_cold", 3.4235)], "ss_cold", "met"),
-    ("pole1_width", "Section 1's width", "no limit", "um", [("the bounding box of pole1", 612.63)],
-     "the bounding box of pole1", "measured (stretch)"),
-    ("pole1_height", "Section 1's height", "no limit", "um", [("the bounding box of pole1", 298.77)],
-     "the bounding box of pole1", "measured (stretch)"),
-)
-SECTION_FIGURES = {"pole1.area_um2": 183035.4651, "pole1.wiring_fF": 8857.15, "spec.section_shift": 3.4235,
-                   "spec.pole1_width": 612.63, "spec.pole1_height": 298.77}
+# Width, height and LVS area of each section, and its share of the core
+SIZES = {1: (318.87, 317.31, 101180.6), 2: (386.54, 308.23, 119142.7), 3: (335.47, 317.31, 106447.8)}
+SHARES = {1: 75000, 2: 100000, 3: 75000}
+AREA_REASON = "the OTAs' rows and channels take the share before a bank is placed"
+AREAS_FILE = """# device areas of pole{number}, written by layout/pole.py
+mim_um2 = 11141.5761
+active_um2 = 2355.7788
+poly_resistor_um2 = 3424.6600
+box_um2 = 101181.3579
+device_fraction = 0.1672
+"""
 
 
-def write_section(folder, figures=SECTION_FIGURES):
-    """Write a run of the section's configuration as signoff leaves it."""
-    write_spec(folder, SECTION_ROWS)
-    write_extraction(folder, sections=(1,))
-    checks = {name: {"status": "pass", "items": [{"name": "pole1", "status": "pass", "text": text}]}
+def section_rows(number, shift=(("tt", -0.6484), ("ss_cold", 3.4235)), shift_status="met"):
+    """Return the rows of a section's run: the shift at the corners, its size and its area against the share."""
+    cell = f"pole{number}"
+    width, height, area = SIZES[number]
+    box = f"the bounding box of {cell}"
+    worst = max(shift, key=lambda pair: abs(pair[1]))[0]
+    return (
+        ("section_shift", f"Section {number} alone, complex-pole shift after trim", "at least -5, at most 5", "%",
+         list(shift), worst, shift_status),
+        (f"{cell}_width", f"Section {number}'s width", "no limit", "um", [(box, width)], box, "measured (stretch)"),
+        (f"{cell}_height", f"Section {number}'s height", "no limit", "um", [(box, height)], box,
+         "measured (stretch)"),
+        (f"{cell}_area", f"Section {number}'s area", f"at most {SHARES[number]}", "um2", [(box, area)], box,
+         "met" if area <= SHARES[number] else "missed"),
+    )
+
+
+def section_figures(number):
+    cell = f"pole{number}"
+    width, height, area = SIZES[number]
+    return {f"{cell}.area_um2": area, f"{cell}.wiring_fF": 8857.15, f"spec.{cell}_width": width,
+            f"spec.{cell}_height": height, f"spec.{cell}_area": area}
+
+
+def write_section(folder, number=1, figures=None, rows=None, items=None, gds=None):
+    """Write a run of a section's configuration as signoff leaves it, and its GDS and areas file when gds is given.
+
+    items gives each binding row's spec item, by default failed and pending where the row is missed.
+    """
+    cell = f"pole{number}"
+    rows = section_rows(number) if rows is None else rows
+    write_spec(folder, rows)
+    write_extraction(folder, sections=(number,))
+    if items is None:
+        items = [{"name": name, "status": "pass" if status == "met" else "fail", "text": f"{name} at {where}"}
+                 | ({} if status == "met" else {"pending": AREA_REASON})
+                 for name, _, limit, _, _, where, status in rows if limit != "no limit"]
+    checks = {name: {"status": "pass", "items": [{"name": cell, "status": "pass", "text": text}]}
               for name, text in (("drc", "no violation"), ("lvs", "320 devices and 18 ports match"),
                                  ("pex", "8857 fF and 0 resistors of wiring"))}
-    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures, "checks": checks}))
+    checks["spec"] = {"status": "open" if any("pending" in item for item in items) else "pass", "items": items}
+
+    # Record the layout that the run judged
+    layout = f"* layout of {cell}\n".encode()
+    if gds is not None:
+        gds.mkdir(parents=True, exist_ok=True)
+        (gds / f"{cell}.gds").write_bytes(layout)
+        (gds / f"{cell}.areas").write_text(AREAS_FILE.format(number=number))
+    inputs = {f"build/gds/{cell}.gds": hashlib.sha256(layout).hexdigest()}
+    verdict = "OPEN" if checks["spec"]["status"] == "open" else "PASS"
+    (folder / "report.json").write_text(json.dumps({"verdict": verdict, "figures": figures or section_figures(number),
+                                                    "checks": checks, "inputs": inputs}))
+    return folder
+
+
+def read_section(run_folder, number=1):
+    folder = run_folder.parent / f"pole{number}"
+    sheet = datasheet.Sheet()
+    section = datasheet.read_section(folder, number, CORNERS, open_run(run_folder).extractions[number], sheet)
+    print(section.rows)
+    return section, sheet
 
 
 def test_section_size_and_rows_from_signoff(run_folder):
-    folder = run_folder.parent / "pole1"
-    write_section(folder)
-    sheet = datasheet.Sheet()
-    section = datasheet.read_section(folder, CORNERS, open_run(run_folder).extraction, sheet)
-    print(section.rows)
+    write_section(run_folder.parent / "pole1")
+    section, sheet = read_section(run_folder)
     assert sheet.missing == []
-    assert (section.width, section.height, section.area) == (612.63, 298.77, 183035.4651)
+    assert (section.width, section.height, section.area, section.share) == (318.87, 317.31, 101180.6, 75000)
     assert section.shared and section.checks["lvs"] == ("pass", "320 devices and 18 ports match")
-    assert [cells[0] for cells in table_cells(section.rows)] == ["section_shift"]
-    text = datasheet.section_text(section, folder)
-    assert "612.6 um x 298.8 um (0.1830 mm²)" in text and "pole1_width and pole1_height" in text
+    lines = table_cells(section.rows)
+    assert [cells[0] for cells in lines] == ["section_shift"]
+    assert lines[0][3:] == ["-0.65 %", "**+3.42 %**", "met", "pass"]
 
 
-@pytest.mark.parametrize("name", ["pole1.area_um2", "spec.pole1_width", "spec.pole1_height"])
+def test_section_row_open_reads_as_signoffs_status(run_folder):
+    shift = (("tt", -0.6484), ("ss_cold", 5.41))
+    write_section(run_folder.parent / "pole3", 3, rows=section_rows(3, shift, "missed"))
+    section, sheet = read_section(run_folder, 3)
+    assert sheet.missing == []
+    assert table_cells(section.rows)[0][3:] == ["-0.65 %", "**+5.41 %**", "missed", "fail, pending"]
+    assert section.area_row.status == "missed" and section.area_item == "fail, pending"
+    assert section.pending == (("section_shift", AREA_REASON), ("pole3_area", AREA_REASON))
+    text = datasheet.section_text(3, section, section.folder, False)
+    print(text)
+    assert f'holds the row pole3_area open, with the reason "{AREA_REASON}".' in text
+    assert "| DRC | pass, no violation |" in text
+
+
+def test_section_met_without_pending_reads_pass(run_folder):
+    rows = tuple(row[:6] + ("met",) if row[0] == "pole1_area" else row for row in section_rows(1))
+    write_section(run_folder.parent / "pole1", rows=rows)
+    section, _ = read_section(run_folder)
+    assert (section.area_row.status, section.area_item, section.pending) == ("met", "pass", ())
+
+
+@pytest.mark.parametrize("name", ["pole2.area_um2", "spec.pole2_width", "spec.pole2_height"])
 def test_section_without_a_size_figure_fails(run_folder, name):
-    folder = run_folder.parent / "pole1"
-    write_section(folder, {key: value for key, value in SECTION_FIGURES.items() if key != name})
+    folder = run_folder.parent / "pole2"
+    write_section(folder, 2, {key: value for key, value in section_figures(2).items() if key != name})
     print(f"without {name}")
     with pytest.raises(DatasheetError, match=f"no number for the figure {name}"):
-        datasheet.read_section(folder, CORNERS, None, datasheet.Sheet())
+        datasheet.read_section(folder, 2, CORNERS, None, datasheet.Sheet())
+
+
+@pytest.mark.parametrize("name, message", [("pole1_area", "no row pole1_area"),
+                                           ("pole1_height", "no row pole1_height")])
+def test_section_without_a_size_row_fails(run_folder, name, message):
+    folder = write_section(run_folder.parent / "pole1",
+                           rows=tuple(row for row in section_rows(1) if row[0] != name))
+    print(f"without the row {name}")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_section(folder, 1, CORNERS, None, datasheet.Sheet())
+
+
+def test_section_without_a_spec_item_fails(run_folder):
+    folder = write_section(run_folder.parent / "pole1",
+                           items=[{"name": "section_shift", "status": "pass", "text": "-0.65 % at tt"}])
+    with pytest.raises(DatasheetError, match="no spec item for the row pole1_area"):
+        datasheet.read_section(folder, 1, CORNERS, None, datasheet.Sheet())
+
+
+@pytest.mark.parametrize("checks, message", [({}, "no drc check"), ({"spec": {"status": "pass"}}, "no spec check"),
+                                             ({"lvs": {"status": "pass", "items": [{"name": "pole1"}]}},
+                                              "lvs check an item without")])
+def test_section_with_garbled_checks_fails(run_folder, checks, message):
+    folder = write_section(run_folder.parent / "pole1")
+    data = json.loads((folder / "report.json").read_text())
+    data["checks"] = {} if not checks else data["checks"] | checks
+    (folder / "report.json").write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_section(folder, 1, CORNERS, None, datasheet.Sheet())
+
+
+def test_section_netlist_that_differs_from_the_filters_fails(run_folder):
+    folder = write_section(run_folder.parent / "pole2", 2)
+    (folder / "netlists" / "pole2.spice").write_text("* pole2, extracted by Magic\n.subckt pole2 a b\n.ends\n")
+    with pytest.raises(DatasheetError, match="differs from"):
+        read_section(run_folder, 2)
 
 
 def test_garbled_report_fails(tmp_path):
@@ -557,62 +665,198 @@ def test_schematic_section_is_seen(tmp_path):
         datasheet.read_extraction(tmp_path)
 
 
+# Device areas
+
+def test_device_areas_are_read(tmp_path):
+    folder = write_section(tmp_path / "pole2", 2, gds=tmp_path / "gds")
+    areas = datasheet.read_device_area(tmp_path / "gds", 2, folder)
+    print(areas)
+    assert (areas.mim, areas.active, areas.poly_resistor) == (11141.5761, 2355.7788, 3424.66)
+    assert (areas.box, areas.fraction) == (101181.3579, 0.1672)
+
+
+DAMAGED_AREAS = [
+    (replace("device areas of pole1", "device areas of pole3"), "title line that names pole1"),
+    (lambda text: text.split("\n", 1)[1], "title line"),
+    (replace("active_um2 = 2355.7788\n", ""), "gives no active_um2"),
+    (replace("mim_um2 = 11141.5761", "mim_um2 = 11141,5761"), "line 2: 'mim_um2 = 11141,5761'"),
+    (replace("box_um2 = 101181.3579", "box_um2 ="), "line 5"),
+    (append("\n"), "line 7"),
+    (append("device_fraction = 0.1672\n"), "line 7: device_fraction is given a second time"),
+    (append("nwell_um2 = 1.0\n"), "nwell_um2 is none of"),
+]
+
+
+@pytest.mark.parametrize("change, message", DAMAGED_AREAS)
+def test_damaged_areas_file_fails(tmp_path, change, message):
+    path = tmp_path / "pole1.areas"
+    path.write_text(change(AREAS_FILE.format(number=1)))
+    print(f"expecting '{message}'")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_areas(path, "pole1")
+
+
+def test_missing_areas_file_fails(tmp_path):
+    folder = write_section(tmp_path / "pole1", gds=tmp_path / "gds")
+    (tmp_path / "gds" / "pole1.areas").unlink()
+    with pytest.raises(DatasheetError, match="pole1.areas is missing: make layout writes it"):
+        datasheet.read_device_area(tmp_path / "gds", 1, folder)
+
+
+def test_areas_of_another_layout_fail(tmp_path):
+    folder = write_section(tmp_path / "pole1", gds=tmp_path / "gds")
+    (tmp_path / "gds" / "pole1.gds").write_bytes(b"* a layout drawn after the run\n")
+    with pytest.raises(DatasheetError, match="is not the layout that .* judged"):
+        datasheet.read_device_area(tmp_path / "gds", 1, folder)
+    (tmp_path / "gds" / "pole1.gds").unlink()
+    with pytest.raises(DatasheetError, match="pole1.gds is missing"):
+        datasheet.read_device_area(tmp_path / "gds", 1, folder)
+
+
+def test_run_without_a_layout_input_fails(tmp_path):
+    folder = write_section(tmp_path / "pole1", gds=tmp_path / "gds")
+    data = json.loads((folder / "report.json").read_text())
+    data["inputs"] = {"spice/pole1.sp": "0" * 64}
+    (folder / "report.json").write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match="lists no layout pole1.gds"):
+        datasheet.read_device_area(tmp_path / "gds", 1, folder)
+
+
 # Command line
 
+def write_sections(parent, numbers=(1, 2, 3)):
+    """Write the runs of the sections beside the filter's, their GDS folder and their pictures."""
+    for number in numbers:
+        write_section(parent / f"pole{number}", number, gds=parent / "gds")
+        picture = parent / "doc" / f"pole{number}_layout.png"
+        picture.parent.mkdir(parents=True, exist_ok=True)
+        picture.write_bytes(b"png")
+
+
+def arguments(parent, *more):
+    """Name the filter's run, the sections' runs, their GDS folder and the doc folder under parent."""
+    named = ["--run", str(parent / "licpoly")]
+    for number in (1, 2, 3):
+        named += [f"--pole{number}", str(parent / f"pole{number}")]
+    return named + ["--gds", str(parent / "gds"), "--doc", str(parent / "doc"), *more]
+
+
 def test_missing_runs_are_listed_and_nothing_is_written(tmp_path, capsys):
-    doc = tmp_path / "doc"
-    status = datasheet.main(["--run", str(tmp_path / "licpoly"), "--section", str(tmp_path / "pole1"),
-                             "--doc", str(doc)])
+    status = datasheet.main(arguments(tmp_path))
     error = capsys.readouterr().err
     print(error)
     assert status == 1
     assert f"{tmp_path / 'licpoly'} is missing, the signoff run of signoff/licpoly.toml" in error
-    assert f"{tmp_path / 'pole1'} is missing, the signoff run of signoff/pole1.toml" in error
-    assert not doc.exists()
+    for number in (1, 2, 3):
+        assert f"{tmp_path / f'pole{number}'} is missing, the signoff run of signoff/pole{number}.toml" in error
+    assert not (tmp_path / "doc").exists()
+
+
+def test_missing_pole2_run_is_named_and_nothing_is_written(run_folder, capsys):
+    parent = run_folder.parent
+    write_sections(parent, (1, 3))
+    status = datasheet.main(arguments(parent, "--draft"))
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert f"{parent / 'pole2'} is missing, the signoff run of signoff/pole2.toml" in error
+    assert "pole1 is missing" not in error and "pole3 is missing" not in error
+    assert not (parent / "doc" / "datasheet.md").exists()
+
+
+def test_missing_pole2_run_is_marked_in_a_draft(run_folder):
+    parent = run_folder.parent
+    write_sections(parent, (1, 3))
+    folders = {number: parent / f"pole{number}" for number in (1, 2, 3)}
+    text, _, missing = datasheet.build(run_folder, folders, parent / "doc", parent / "gds")
+    print("\n".join(missing))
+    assert any(line.endswith("pole2 is missing") for line in missing)
+    assert any("pole2.areas is missing" in line for line in missing)
+    part = text.split("## Drawn sections", 1)[1]
+    assert f"The run in `{parent / 'pole2'}` could not be read" in part
+    assert "The total area needs the runs of all three sections." in part
+    assert "### Section 1" in part and "### Section 3" in part
+
+
+def test_tree_names_a_clean_clones_runs(tmp_path, capsys):
+    status = datasheet.main(["--tree", str(tmp_path), "--pole3", str(tmp_path / "elsewhere"),
+                             "--doc", str(tmp_path / "doc")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert f"{tmp_path / 'build/signoff/licpoly'} is missing" in error
+    assert f"{tmp_path / 'build/signoff/pole2'} is missing" in error
+    assert f"{tmp_path / 'elsewhere'} is missing, the signoff run of signoff/pole3.toml" in error
 
 
 def test_garbled_run_writes_nothing(run_folder, capsys):
-    write_section(run_folder.parent / "pole1")
+    write_sections(run_folder.parent)
     path = run_folder / "spec" / "values.csv"
     path.write_text(path.read_text().replace("36.05", "36,05", 1))
-    doc = run_folder.parent / "doc"
-    status = datasheet.main(["--run", str(run_folder), "--section", str(run_folder.parent / "pole1"),
-                             "--doc", str(doc), "--draft"])
+    status = datasheet.main(arguments(run_folder.parent, "--draft"))
     error = capsys.readouterr().err
     print(error)
     assert status == 1 and "datasheet failed" in error and "values.csv line 2 has 6 fields" in error
-    assert not doc.exists()
+    assert not (run_folder.parent / "doc" / "datasheet.md").exists()
 
 
 def test_draft_marks_what_a_partial_run_lacks(run_folder, capsys):
-    write_section(run_folder.parent / "pole1")
+    write_sections(run_folder.parent)
     write_response_logs(run_folder)
-    doc = run_folder.parent / "doc"
-    status = datasheet.main(["--run", str(run_folder), "--section", str(run_folder.parent / "pole1"),
-                             "--doc", str(doc), "--draft"])
+    status = datasheet.main(arguments(run_folder.parent, "--draft"))
     error = capsys.readouterr().err
     print(error)
-    text = (doc / "datasheet.md").read_text()
+    text = (run_folder.parent / "doc" / "datasheet.md").read_text()
     assert status == 1 and "draft written" in error
     assert "**Draft.**" in text and "report.json is missing" in text
     assert "| tt | 3 | not in this run | -0.39 / -0.41 % |" in text
-    assert "The cell spans 612.6 um x 298.8 um" in text
+
+
+def test_draft_gives_all_three_sections(run_folder, capsys):
+    parent = run_folder.parent
+    write_sections(parent)
+    datasheet.main(arguments(parent, "--draft"))
+    print(capsys.readouterr().err)
+    text = (parent / "doc" / "datasheet.md").read_text()
+    part = text.split("## Drawn sections", 1)[1]
+    print(part)
+    draft = text.split("## Design", 1)[0]
+    assert "pole" not in draft.split("**Draft.**", 1)[1], "a section's part is missing"
+    assert (f"the runs of `signoff/pole1.toml`, `signoff/pole2.toml` and `signoff/pole3.toml` in "
+            f"`{parent / 'pole1'}`, `{parent / 'pole2'}` and `{parent / 'pole3'}`, whose verdicts were OPEN, OPEN "
+            f"and OPEN") in text
+
+    # Check the size and the area row of each section
+    sizes = {cells[0]: cells for cells in table_cells(part.split("\n\n", 3)[3].split("\n\n", 1)[0])}
+    assert sizes["1"][2:] == ["OPEN", "318.9 um × 317.3 um", "101181 um2", "at most 75000 um2", "missed",
+                              "fail, pending"]
+    assert sizes["2"][4:6] == ["119143 um2", "at most 100000 um2"]
+    assert "take 0.3268 mm² by LVS's figures, against the 0.2500 mm² core" in part
+
+    # Check the device areas and each section's own part
+    assert f"| 3 | `{parent / 'gds' / 'pole3.areas'}` | 11142 um2 | 2356 um2 | 3425 um2 | 16.7 % |" in part
+    for number in (1, 2, 3):
+        assert f"### Section {number}" in part and f"](pole{number}_layout.png)" in part
+        assert f'holds the row pole{number}_area open, with the reason "{AREA_REASON}".' in part
+    assert part.count("| section_shift |") == 3 and "| met | pass |" in part
 
 
 def test_make_datasheet_reads_the_last_signoff_runs(tmp_path, monkeypatch, capsys):
     assert datasheet.DEFAULT_RUN == datasheet.ROOT / "build" / "signoff" / "licpoly"
-    assert datasheet.DEFAULT_SECTION == datasheet.ROOT / "build" / "signoff" / "pole1"
+    assert datasheet.DEFAULT_SECTIONS == {number: datasheet.ROOT / "build" / "signoff" / f"pole{number}"
+                                          for number in (1, 2, 3)}
+    assert datasheet.DEFAULT_GDS == datasheet.ROOT / "build" / "gds"
     recipe = (datasheet.ROOT / "Makefile").read_text().split("\ndatasheet:", 1)[1].splitlines()[1]
     assert recipe.strip() == "$(PYTHON) -m licpoly.datasheet"
 
     # Point the defaults at absent runs
     monkeypatch.setattr(datasheet, "DEFAULT_RUN", tmp_path / "licpoly")
-    monkeypatch.setattr(datasheet, "DEFAULT_SECTION", tmp_path / "pole1")
+    monkeypatch.setattr(datasheet, "DEFAULT_SECTIONS", {number: tmp_path / f"pole{number}" for number in (1, 2, 3)})
     status = datasheet.main(["--doc", str(tmp_path / "doc")])
     error = capsys.readouterr().err
     print(error)
     assert status == 1
-    assert "licpoly is missing" in error and "pole1 is missing" in error
+    assert "licpoly is missing" in error and all(f"pole{number} is missing" in error for number in (1, 2, 3))
 
 
 # Document
@@ -621,10 +865,12 @@ def content(run_folder, missing):
     write_model_log(run_folder)
     run = open_run(run_folder)
     views = dict.fromkeys(("trim", "supply", "noise"), "sections 1, 2 and 3 extracted")
+    folders = {number: run_folder.parent / f"pole{number}" for number in (1, 2, 3)}
     return datasheet.Content(run=run, verdict="PASS", views=views, ports=["inip"], results="RESULTS",
                              samples="SAMPLES", bench_views="BENCHES", trims="TRIMS", supplies="SUPPLIES",
                              model=datasheet.model_part(run), plots={name: b"" for name in datasheet.PLOTS.values()},
-                             section=None, section_folder=run_folder.parent / "pole1", missing=missing)
+                             sections=dict.fromkeys(folders), section_folders=folders, devices=dict.fromkeys(folders),
+                             gds_folder=run_folder.parent / "gds", missing=missing)
 
 
 def test_source_names_a_commit():
