@@ -264,8 +264,12 @@ project that covers it.
      - Devices fill about 10 % of section 1's area, because each row of
        single-finger devices has its own Metal3 channel. Drawn the same way,
        the whole filter would be near 0.6 mm² against the plan's 0.25 mm².
-     - None now. It binds when more of the filter is drawn.
-     - the cell size in the pole1 sign-off (``doc/layout.md``)
+     - One script, ``layout/pole.py``, draws all three sections with the
+       channels over the MOS rows, the OTA's switch rows and input pair in
+       shared rows, the sinks in eight fingers each and every bank as one
+       field of plates. The three cover 0.344 mm² with 16 to 23 % device
+       area, so the 0.25 mm² stays open in ``signoff/pending``.
+     - the rows pole1_area, pole2_area and pole3_area (``doc/layout.md``)
    * - R16
      - medium
      - The datasheet generator, at 1314 lines the largest file, loaded

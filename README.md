@@ -102,27 +102,27 @@ Open items are listed in `signoff/pending`, which CI prints: the tuning loop's i
 
 ## Tools
 
-You need ngspice 45 with its d_cosim code model for Icarus (`ivlng.so`), Icarus Verilog 13 (`iverilog`, `vvp`) and Yosys for the tuning loop's logic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, a Python with the klayout module named by `$PYTHON_EXE` (to draw section 1), and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with its d_cosim code model for Icarus (`ivlng.so`), Icarus Verilog 13 (`iverilog`, `vvp`) and Yosys for the tuning loop's logic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, a Python with the klayout module named by `$PYTHON_EXE` (to draw the three sections), and the `signoff` command, which is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Running it
 
 | Command | What it does |
 |---|---|
 | `make setup` | Creates `.venv` with numpy, scipy, matplotlib and pytest |
-| `make typical` | Draws section 1 if needed, then runs every row bench at the typical corner side by side in one `signoff sim -j` and prints its table (`CORNER=ss_hot` picks another corner, `JOBS` the number of cores) |
+| `make typical` | Draws the sections if needed, then runs every row bench at the typical corner side by side in one `signoff sim -j` and prints its table (`CORNER=ss_hot` picks another corner, `JOBS` the number of cores) |
 | `make test` | Runs the pytest tests of the measurement code, the trim search, the run folders and the make targets |
-| `make check` | Runs the tests, draws section 1, then runs `signoff run` on every configuration in `signoff/`, as CI does |
+| `make check` | Runs the tests, draws the three sections, then runs `signoff run` on every configuration in `signoff/`, as CI does |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the last sign-off run, which `make check` leaves in `build/signoff/` |
 | `make ota`, `make capbank`, `make bias` | Run a block bench at `CORNER` |
-| `make tune` | Draws section 1 if needed and runs the tuning loop's bench at `CORNER`: the whole loop on transistors with its logic, then the filter at the loop's code |
+| `make tune` | Draws the sections if needed and runs the tuning loop's bench at `CORNER`: the whole loop on transistors with its logic, then the filter at the loop's code |
 | `make rtl-test` | Runs the tuning loop's logic bench in Icarus on its own, outside signoff, and fails on any failed check |
 | `make crossed` | Runs every block bench and the stability bench at eight crossed corners (`benches/crossed.toml`), outside CI |
-| `make layout` | Draws section 1 into `build/gds/pole1.gds` |
-| `make layout-check` | Draws section 1 if needed, then runs its DRC, LVS and extraction |
-| `make section` | Draws section 1 if needed and runs the section bench on its extracted netlist at `CORNER` |
-| `make layout-plot` | Draws section 1 if needed and writes `doc/pole1_layout.png` |
+| `make layout` | Draws the three sections into `build/gds/pole1.gds` to `pole3.gds`, each with its device areas beside it in `poleN.areas` |
+| `make layout-check` | Draws the sections if needed, then runs the DRC, LVS and extraction of each |
+| `make section` | Draws the section `SECTION` (pole1 unless you name pole2 or pole3) if needed and runs the section bench on its extracted netlist at `CORNER` |
+| `make layout-plot` | Draws the sections if needed and writes `doc/pole1_layout.png` to `pole3_layout.png` |
 
-Section 1 is drawn again when `build/gds/pole1.gds` is missing or older than `layout/pole1.py` or a schematic that it reads. `make typical` takes about as long as its slowest bench, and at the typical corner it also runs the midcode and model benches. The whole sign-off runs every bench at the five sign-off corners, and the response bench also over 20 fixed-seed mismatch samples. The model bench `model` runs at the typical corner alone and gives the row model_agreement and the image-rejection yield over 1000 mismatch draws ([Model](doc/model.md)).
+A section is drawn again when its GDS is missing or older than `layout/pole.py` or a schematic that the script reads. `make typical` takes about as long as its slowest bench, and at the typical corner it also runs the midcode and model benches. The whole sign-off runs every bench at the five sign-off corners, and the response bench also over 20 fixed-seed mismatch samples. The model bench `model` runs at the typical corner alone and gives the row model_agreement and the image-rejection yield over 1000 mismatch draws ([Model](doc/model.md)).
 
 ## Documents
 
@@ -132,7 +132,7 @@ Section 1 is drawn again when `build/gds/pole1.gds` is missing or older than `la
 | [Trim](doc/trim.md) | trim codes per corner, the trim search and the die between two codes |
 | [Benches](doc/benches.md) | the benches, their measurements, the stability replicas and the run time |
 | [RC tuning loop](doc/tuning.md) | the tuning loop's principle, blocks, timing, ports, benches and figures |
-| [Layout of section 1](doc/layout.md) | the drawn section, its matching, its checks and the section bench |
+| [Layout of the three sections](doc/layout.md) | the drawn sections, their matching, their checks and the section bench |
 | [Crossed corners](doc/crossed-corners.md) | block and stability figures at the eight crossed corners |
 | [Model](doc/model.md) | the model bench and the image-rejection yield |
 | [Datasheet](doc/datasheet.md) | figures and plots from the last sign-off run |

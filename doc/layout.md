@@ -1,46 +1,58 @@
-# Layout of section 1
+# Layout of the three sections
 
 ![Section 1 layout](pole1_layout.png)
 
-Section 1 (`pole1` in `spice/pole1.sp`) is drawn by `layout/pole1.py` with klayout.db and the kit's PCells. The I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge. You draw it with `make layout`, and `make layout-plot` writes the picture above.
+![Section 2 layout](pole2_layout.png)
+
+![Section 3 layout](pole3_layout.png)
+
+All three complex pole sections (`pole1`, `pole2` and `pole3` in `spice/pole1.sp` to `pole3.sp`) are drawn by one script, `layout/pole.py`, with klayout.db and the kit's PCells. In each section the I half lies left of a vertical axis and the Q half is its mirror image. Each OTA sits next to the axis, the four cross-coupling resistors lie on it, and the two capacitor banks of each side stand one above the other at the outer edge. `make layout` draws the three sections into `build/gds/pole1.gds` to `pole3.gds`, and `make layout-plot` writes the pictures above.
+
+The script reads every size from the section's own netlist, with the section's parameters evaluated: w, l and ng of each MOS, w, l and the bends of each resistor, and the side of each MIM plate. The three sections share one floor plan and differ in their banks, their OTAs' plates and resistors and their coupling resistors. A MOS is drawn as ng single-finger devices, and the script fails when the rows hold another count.
 
 ## Rows and channels
 
-Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks runs above it, one track for each net that the row uses. Each terminal rises on Metal2 (TopMetal1 and Metal5 for a MIM plate) straight onto its net's track, and Metal4 spines at the block's side join the tracks of a net across channels. The spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them.
+Every block is built from rows. A row holds single-finger devices and ties, and a channel of Metal3 tracks serves it, one track for each net that the row uses. In a row of MOS devices the channel runs over the devices themselves, and each terminal rises or drops on Metal2 straight onto its track. A row of passives keeps its channel above it, where no plate's Metal5 meets a stub's via pad. Metal4 spines at the block's side join the tracks of a net across channels, and the spines of the block ports run down into the global channel along the bottom edge, where the section's ports are labelled. The I and Q halves of a port pair share one track, split at the axis, so their wires have equal length. In each channel the p nets start from one edge and the n nets from the other, with a supply or bias net between them.
 
-The nets of each common-mode loop (cmo1 and cmsense1, cmo2 and cmsense2) lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop, never beside an output or a net of the other loop, and the sink rows alternate which output lies beside the sink gates' switch net. The first layout of section 1 rang in common mode at ff_hot in the 2 MHz mode. The layout and the OTA were changed, and [the note on the drawn section's CM loop](failures/drawn-section-cm-loop.md) tells how.
+The OTA's gate switches, NMOS and PMOS, share one row with a gap for the well, and its input pair shares the cascode row. The nets of each common-mode loop (cmo1 and cmsense1, cmo2 and cmsense2) lie beside a supply, a grounded shield track, a quiet bias or a net of their own loop, never beside an output or a net of the other loop, and the two sink rows alternate which output lies beside the sink gates' switch net. [The note on the drawn section's CM loop](failures/drawn-section-cm-loop.md) tells why.
 
-In the netlist extracted by the clean-clone `.ci/run` of this revision, the two outputs of an OTA carry 363 and 415 fF of wiring and couple to each other by 11 fF, and each virtual ground of an outer bank carries about 30 fF more than its partner, because its spines pass the inner bank.
+Each bank is one field of plates on a shared Metal5 bottom plate above its row of switches. The two main plates stand side by side between a top and a bottom row of unit plates. A top unit and each main plate rise to the channel above the field, a main plate through a gap in the top row, and a bottom unit drops to the tracks that run over the switches.
 
 ## Matching
 
 | Devices | Arrangement |
 |---|---|
 | OTA sinks, tails, input pair, cascodes, loads and drivers | the A and B halves and the p and n sides interleave in mirrored patterns, with a dummy finger at each row end |
-| bank plates | half A's units around its main plate in one row, half B's in the next, with a dummy plate at each row end whose top plate is tied to the shared bottom plate |
+| bank plates | half A's seven units about its main plate on the left, half B's about its main plate on the right, each bit's units spread above and below its main plate, and a dummy unit at each end of the bottom row whose top plate is tied to the bottom plate |
 | cross-coupling resistors | each is two straight segments in series, placed in the order ip, qp, in, qn, qn, in, qp, ip about the axis |
 
 ## Changing the layout
 
-Every device size sits in the table at the top of `layout/pole1.py`, under its schematic instance name. Nets come from the schematic, and each row's tracks and each block's spines are spelled out in the script. A size change is one line in that table and the same change in the schematic. A resistor that is bent is written in the schematic as the PCell draws it, with the length of one leg and the bends.
+A size change is a change in the schematic alone: the next `make layout` draws it. A new finger count is a new ng in the schematic and the same number of items in the row that holds the device. Each row's items and tracks and each block's spines are spelled out in the script. A resistor that is bent is written in the schematic as the PCell draws it, with the length of one leg and the bends.
 
-Any target that simulates section 1 draws it first when `build/gds/pole1.gds` is missing or older than `layout/pole1.py` or a schematic that the script reads. `make layout` always draws.
+Any target that simulates a section draws it first when its GDS is missing or older than `layout/pole.py` or a schematic that the script reads. `make layout` always draws. [The note on the kit's rules](failures/layout-dense-rules.md) lists the rules that the dense drawing met on the way.
 
 ## Checks
 
-The checks run from `signoff/pole1.toml`, which includes the locked `signoff/pole1.limits.toml`. `make layout-check` runs its DRC, LVS and extraction.
+Each section has its configuration of kind analog: `signoff/pole1.toml`, which includes the locked `signoff/pole1.limits.toml`, and `signoff/pole2.toml` and `signoff/pole3.toml`, which take the filter's five corners. `make layout-check` runs DRC, LVS and extraction of all three.
 
-| Figure | Value |
-|---|---|
-| devices in `build/signoff/pole1/netlists/pole1.spice` | 610 NMOS and 220 PMOS fingers, 80 of them shorted dummies, 102 MIM plates and 28 resistors |
-| wiring at the section's nets | 123 to 154 fF at each virtual ground, 363 to 416 fF at each integrator output |
-| DRC | no errors, 42 s |
-| LVS | match, 7 s |
-| extraction, capacitance only | 6 s |
+| Figure | Section 1 | Section 2 | Section 3 |
+|---|---|---|---|
+| cell, width × height | 567.5 × 178.3 µm | 645.0 × 189.4 µm | 617.1 × 195.0 µm |
+| area | 0.1012 mm² | 0.1222 mm² | 0.1203 mm² |
+| one OTA, with its spines | 158.5 × 166.7 µm | 167.5 × 170.7 µm | 180.5 × 183.4 µm |
+| one bank, with its spines | 107.6 × 68.3 µm | 137.3 × 88.2 µm | 110.4 × 69.4 µm |
+| MIM, active and poly resistor | 11,142, 2,356 and 3,425 µm² | 23,160, 2,441 and 2,974 µm² | 13,363, 2,363 and 3,497 µm² |
+| device area over the cell's box | 16.7 % | 23.4 % | 16.0 % |
+| wiring at each virtual ground | 99 to 125 fF | 111 to 141 fF | 106 to 132 fF |
+| wiring at each integrator output | 199 to 208 fF | 211 to 217 fF | 207 to 219 fF |
+| DRC, LVS, extraction | no errors, match, capacitance only | the same | the same |
 
-The datasheet gives the cell's size and its count of wiring capacitors. It takes the size from signoff's figures: LVS records the area as pole1.area_um2, and the rows pole1_width and pole1_height of `signoff/pole1.toml` record the width and height of the layout's bounding box. Those two rows are stretch rows without a limit, so they gate nothing and cannot be missed. The times come from the clean-clone `.ci/run` of this revision, in which the filter's configuration ran beside the section's. The device counts and the wiring figures come from the netlist that the same run extracts from this revision's layout, and the wiring figures sum every wiring capacitor that touches the net, coupling included.
+Each extracted section hands the simulator 334 NMOS and 220 PMOS fingers, 40 of them shorted dummies, 94 MIM plates and 28 resistors, and about 2,170 wiring capacitors, against about 320 devices in its schematic. The three sections together cover 0.344 mm², against the plan's 0.25 mm², which the area rows pole1_area, pole2_area and pole3_area split as 0.075, 0.10 and 0.075 mm². The rows stand open in `signoff/pending`. Each OTA, drawn in rows with one channel per row and 38 spines, takes 0.026 to 0.033 mm², so the six OTAs alone take about 0.17 mm².
 
-The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank, and LVS catches it.
+The figures come from `make layout-check` and `make layout` on this revision: the sizes and areas from signoff's figures (LVS records poleN.area_um2, and the stretch rows poleN_width and poleN_height record the bounding box), the device areas from `build/gds/poleN.areas`, which `layout/pole.py` writes beside each GDS with MIM, Activ and PolyRes merged over the cell, and the device counts and wiring from `build/signoff/poleN/netlists/poleN.spice`. The wiring figures sum every wiring capacitor that touches the net, coupling included.
+
+The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank in the script, and LVS of section 1 catches it.
 
 ## Section bench
 
