@@ -11,11 +11,11 @@ Every bench drives the filter from a mixer-TIA stand-in, a source at vdd/2 behin
 | supply | deck, `benches/supply.sp` | supply current in each mode from a transient, typical corner |
 | startup | deck, `benches/startup.sp` | worst common-mode error of all six integrators and the outputs after start from rest, from 0 V and from vdd, and beside it the settled supply current of the start from rest, which the datasheet gives for every corner |
 | function | deck, `benches/function.sp` | +IF tone over -IF tone in a transient, typical corner |
-| stability | command, `benches/stability.py` | lowest phase margin of the differential and common-mode loops in integrator replicas, section 1's built from its extracted OTA |
+| stability | command, `benches/stability.py` | lowest phase margin of the differential and common-mode loops in integrator replicas, each built from its own section's extracted OTA |
 | model | command, `benches/model.py` | trim search, the filter's response and noise on transistors, then the block runs that build the model, the model's figures beside the transistors' and its image-rejection yield over 1000 mismatch draws, typical corner |
 | tune, tune_boundary, tune_logic | command | the tuning loop, described in [RC tuning loop](tuning.md#benches) |
 
-The trim search and the midcode die are described in [Trim](trim.md), the section bench of the drawn section 1 in [Layout of section 1](layout.md#section-bench), and the model bench in [Model](model.md).
+The trim search and the midcode die are described in [Trim](trim.md), the section bench of the drawn sections in [Layout of the three sections](layout.md#section-bench), and the model bench in [Model](model.md).
 
 ## Measurements
 
@@ -29,7 +29,7 @@ The stability bench places each OTA in a replica of its integrator: the section'
 
 Each section's OTA in its replica is `ota_drawnN`, which `licpoly/drawn.py` cuts out of that section's extracted netlist (pole1, pole2 or pole3) that signoff hands over, so each replica has its own section's OTA parameters and wiring. The cut holds OTA I's devices and every wiring capacitor that touches one of its own nets, with a capacitor's far end on another block's net taken to vss. The drawn OTA joins each CMFB output to the gates it drives, so the cut moves the gate-side devices, which it knows from the schematic by their other nets, back onto cmg1 and cmg2. With `--schematic` each replica wraps the schematic OTA with its section's parameters, and the wire loads are the estimate between the sections alone.
 
-With the three sections extracted, `signoff sim signoff/licpoly.toml stability --corner tt` on this revision took 6.5 minutes. Every loop of sections 1 and 2 keeps at least 46.1°, but section 3's differential loop keeps only 43.6° in the 1 MHz mode and 42.1° in the 2 MHz mode at code 7, below the 45° of stability_diff_1m and stability_diff_2m. In ad hoc runs of the same deck on section 3's loop in the 1 MHz mode at code 7, it kept 46.4° with the drawn OTA and the 20 and 40 fF of wire that the schematic replica carried before, 48.1° with the schematic OTA and the extracted wire loads, and 51.7° with the schematic OTA and 20 and 40 fF, so the drawn OTA's own wiring and the section's wiring each cost section 3 a few degrees.
+With the three sections extracted, section 3's differential loop and section 2's stage-1 CM loop first fell below 45°, and the OTAs of both sections took larger plates. [The note on their margins](failures/drawn-sections-2-3-margins.md) gives the runs and the fix. On this revision `signoff sim signoff/licpoly.toml stability` keeps at least 48.5° at every corner, at ff_cold in section 2's differential loop in the 2 MHz mode.
 
 Two real bias and mirror chains with their 10 µA references bias the nine OTAs and give vcm. Each differential loop is cut at the OTA's inputs and each CMFB loop between the CMFB output and the gates it drives, by a series voltage source and a shunt current source at the same point, and the loop gain follows from one sweep with each (Middlebrook's double injection), so the loading on both sides of the cut counts.
 
