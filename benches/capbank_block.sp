@@ -22,10 +22,10 @@ vout1 out1 0 dc {vdd / 2}
 xbank1 vg1 out1 modeb trim0 trim1 trim2 0 capbank cbase=2.143p cstep=0.165p rlead=2.8k split=0.07
 vvg2 vg2 0 dc {vdd / 2} ac 1
 vout2 out2 0 dc {vdd / 2}
-xbank2 vg2 out2 modeb trim0 trim1 trim2 0 capbank cbase=4.82p cstep=0.372p rlead=1.1k
+xbank2 vg2 out2 modeb trim0 trim1 trim2 0 capbank cbase=4.82p cstep=0.372p rlead=2.2k
 vvg3 vg3 0 dc {vdd / 2} ac 1
 vout3 out3 0 dc {vdd / 2}
-xbank3 vg3 out3 modeb trim0 trim1 trim2 0 capbank cbase=2.365p cstep=0.181p rlead=2.3k
+xbank3 vg3 out3 modeb trim0 trim1 trim2 0 capbank cbase=2.25p cstep=0.181p rlead=4.8k
 
 .control
 set num_threads=1

@@ -24,8 +24,8 @@ rtrim2 trim2_level trim2 1k
 
 * Section 2 integrator load
 .subckt load2 outp outn modeb trim0 trim1 trim2 half
-xbank_p vgn outp modeb trim0 trim1 trim2 0 capbank cbase=4.82p cstep=0.372p rlead=1.1k
-xbank_n vgp outn modeb trim0 trim1 trim2 0 capbank cbase=4.82p cstep=0.372p rlead=1.1k
+xbank_p vgn outp modeb trim0 trim1 trim2 0 capbank cbase=4.82p cstep=0.372p rlead=2.2k
+xbank_n vgp outn modeb trim0 trim1 trim2 0 capbank cbase=4.82p cstep=0.372p rlead=2.2k
 xrladder1_p vgp half 0 rppd w=1u l=384u
 xrladder2_p vgp half 0 rppd w=1u l=384u
 xrcross_p vgp half 0 rppd w=1u l=95.9u

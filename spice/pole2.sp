@@ -5,9 +5,11 @@
 * the codes that the search found with the OTAs in place: code 3 centres the
 * typical corner and each step is 6% of the bank at code 3, so the ss and ff
 * RC extremes land near codes 0 and 7. The drawn section's wiring put it 3.5% low
-* at code 3 at tt, on the section bench, so cbase fell from 5.035 to 4.82 pF.
+* at code 3 at tt, on the section bench, so cbase fell from 5.035 to 4.82 pF. The
+* lead resistor grew from 1.1 to 2.2 kohm for the phase lead that widens the band
+* at ss_hot, where the drawn wiring slows every integrator.
 .subckt pole2 vgip vgin vgqp vgqn xip xin xqp xqn bi bq vcm mode modeb trim0 trim1 trim2 vdd vss
-+ cbase=4.82p cstep=0.372p rlead=1.1k
++ cbase=4.82p cstep=0.372p rlead=2.2k
 
 * Integrate I
 * Both OTAs take the 10 um stage-1 sense plates that the drawn wiring on cmsense1

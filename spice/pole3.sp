@@ -4,22 +4,24 @@
 * The banks already carry the OTAs' sigma G/wu, because the grid was fitted to
 * the codes that the search found with the OTAs in place: code 3 centres the
 * typical corner and each step is 6% of the bank at code 3, so the ss and ff
-* RC extremes land near codes 0 and 7. The drawn section's wiring put it 3.1% low
-* at code 3 at tt, on the section bench, so cbase fell from 2.457 to 2.365 pF.
+* RC extremes land near codes 0 and 7. Drawn, with the larger Miller plates and
+* lead resistor below, the section alone drifts by about 9 points from 27 to 85 C at
+* ss, so cbase fell from 2.457 to 2.25 pF to keep ss_hot inside the range.
 .subckt pole3 vgip vgin vgqp vgqn xip xin xqp xqn bi bq vcm mode modeb trim0 trim1 trim2 vdd vss
-+ cbase=2.365p cstep=0.181p rlead=2.3k
++ cbase=2.25p cstep=0.181p rlead=4.8k
 
 * Integrate I
 * The drawn wiring at the outputs, beside the 2 pF sampling load, took the
-* differential loop to 38 deg at ff_cold, so both OTAs take 20 um Miller plates and
+* differential loop to 38 deg at ff_cold, so both OTAs take 22 um Miller plates and
 * a 10 um step. The larger plates slow the CM loops, which the 10 um sense plates and
-* 12 um stage-2 CM plates make up.
-xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota null_leg=32.365u miller_side=20u step_side=10u sense_side=10u cm2_side=12u
+* 12 um stage-2 CM plates make up, and they narrowed the band at ss_hot, which the
+* banks' 4.8 kohm lead resistors widen again with their phase lead.
+xotai vgip vgin xip xin cmi1 cmi1 cmi2 cmi2 bi vcm mode modeb vdd vss ota null_leg=32.365u miller_side=22u step_side=10u sense_side=10u cm2_side=12u
 xbankip vgin xip modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 xbankin vgip xin modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 
 * Integrate Q
-xotaq vgqp vgqn xqp xqn cmq1 cmq1 cmq2 cmq2 bq vcm mode modeb vdd vss ota null_leg=32.365u miller_side=20u step_side=10u sense_side=10u cm2_side=12u
+xotaq vgqp vgqn xqp xqn cmq1 cmq1 cmq2 cmq2 bq vcm mode modeb vdd vss ota null_leg=32.365u miller_side=22u step_side=10u sense_side=10u cm2_side=12u
 xbankqp vgqn xqp modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 xbankqn vgqp xqn modeb trim0 trim1 trim2 vss capbank cbase={cbase} cstep={cstep} rlead={rlead}
 
