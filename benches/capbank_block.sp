@@ -25,7 +25,7 @@ vout2 out2 0 dc {vdd / 2}
 xbank2 vg2 out2 modeb trim0 trim1 trim2 0 capbank cbase=4.82p cstep=0.372p rlead=2.2k
 vvg3 vg3 0 dc {vdd / 2} ac 1
 vout3 out3 0 dc {vdd / 2}
-xbank3 vg3 out3 modeb trim0 trim1 trim2 0 capbank cbase=2.25p cstep=0.181p rlead=4.8k
+xbank3 vg3 out3 modeb trim0 trim1 trim2 0 capbank cbase=2.20p cstep=0.181p rlead=4.8k
 
 .control
 set num_threads=1

@@ -91,8 +91,8 @@ coutwire_n outn 0 {wire_out2}
 * Section 3 integrator load
 * The outputs also drive the 1k isolation resistor into the 2 pF sampling capacitor.
 .subckt load3 outp outn modeb trim0 trim1 trim2 half
-xbank_p vgn outp modeb trim0 trim1 trim2 0 capbank cbase=2.25p cstep=0.181p rlead=4.8k
-xbank_n vgp outn modeb trim0 trim1 trim2 0 capbank cbase=2.25p cstep=0.181p rlead=4.8k
+xbank_p vgn outp modeb trim0 trim1 trim2 0 capbank cbase=2.20p cstep=0.181p rlead=4.8k
+xbank_n vgp outn modeb trim0 trim1 trim2 0 capbank cbase=2.20p cstep=0.181p rlead=4.8k
 xrladder_p vgp half 0 rppd w=1u l=384u
 xrcross_p vgp half 0 rppd w=1u l=192u
 xrterm_p outn vgp 0 rppd w=1u l=384u
@@ -158,7 +158,7 @@ vbankout_s2_1m bout_s2_1m 0 dc {vdd/2}
 xbank_s2_1m modeb_1m trim0 trim1 trim2 bvg_s2_1m bout_s2_1m bankalone cbase=4.82p cstep=0.372p rlead=2.2k
 vbankvg_s3_1m bvg_s3_1m 0 dc {vdd/2} ac 1
 vbankout_s3_1m bout_s3_1m 0 dc {vdd/2}
-xbank_s3_1m modeb_1m trim0 trim1 trim2 bvg_s3_1m bout_s3_1m bankalone cbase=2.25p cstep=0.181p rlead=4.8k
+xbank_s3_1m modeb_1m trim0 trim1 trim2 bvg_s3_1m bout_s3_1m bankalone cbase=2.20p cstep=0.181p rlead=4.8k
 vbankvg_s1_2m bvg_s1_2m 0 dc {vdd/2} ac 1
 vbankout_s1_2m bout_s1_2m 0 dc {vdd/2}
 xbank_s1_2m modeb_2m trim0 trim1 trim2 bvg_s1_2m bout_s1_2m bankalone cbase=2.143p cstep=0.165p rlead=2.8k split=0.07
@@ -167,7 +167,7 @@ vbankout_s2_2m bout_s2_2m 0 dc {vdd/2}
 xbank_s2_2m modeb_2m trim0 trim1 trim2 bvg_s2_2m bout_s2_2m bankalone cbase=4.82p cstep=0.372p rlead=2.2k
 vbankvg_s3_2m bvg_s3_2m 0 dc {vdd/2} ac 1
 vbankout_s3_2m bout_s3_2m 0 dc {vdd/2}
-xbank_s3_2m modeb_2m trim0 trim1 trim2 bvg_s3_2m bout_s3_2m bankalone cbase=2.25p cstep=0.181p rlead=4.8k
+xbank_s3_2m modeb_2m trim0 trim1 trim2 bvg_s3_2m bout_s3_2m bankalone cbase=2.20p cstep=0.181p rlead=4.8k
 
 * Unit rppd
 * A 100 kohm ladder resistor as drawn everywhere in the filter, across 1 V.

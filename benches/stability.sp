@@ -96,8 +96,8 @@ coutwire_n outn 0 {wire_out2}
 * into the 2 pF sampling capacitor with 50 fF of wire.
 .subckt section3 ota_inp ota_inn vgp vgn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb trim vdd half
 xota ota_inp ota_inn outp outn cmo1 cmg1 cmo2 cmg2 ibias vcm mode modeb vdd 0 ota_drawn3
-xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.25p cstep=0.181p rlead=4.8k
-xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.25p cstep=0.181p rlead=4.8k
+xbank_p vgn outp modeb trim trim trim 0 capbank cbase=2.20p cstep=0.181p rlead=4.8k
+xbank_n vgp outn modeb trim trim trim 0 capbank cbase=2.20p cstep=0.181p rlead=4.8k
 xrladder_p vgp half 0 rppd w=1u l=384u
 xrcross_p vgp half 0 rppd w=1u l=192u
 xrterm_p outn vgp 0 rppd w=1u l=384u

@@ -24,7 +24,7 @@ RESISTOR_UNITS = {"input": ("44.49e-6",), "ladder": ("388.95e-6",), "cross1": ("
                   "cross2": ("48.38e-6", "48.38e-6"), "cross3": ("97.035e-6", "97.035e-6"),
                   "isolation": ("3.62e-6",)}
 BANK_SETTINGS = {1: "cbase=2.143p cstep=0.165p rlead=2.8k split=0.07", 2: "cbase=4.82p cstep=0.372p rlead=2.2k",
-                 3: "cbase=2.25p cstep=0.181p rlead=4.8k"}
+                 3: "cbase=2.20p cstep=0.181p rlead=4.8k"}
 RESISTOR_COUNT = 48
 BANK_COUNT = 16
 OTA_CHAINS = 2

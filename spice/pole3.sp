@@ -6,9 +6,9 @@
 * typical corner and each step is 6% of the bank at code 3, so the ss and ff
 * RC extremes land near codes 0 and 7. Drawn, with the larger Miller plates and
 * lead resistor below, the section alone drifts by about 9 points from 27 to 85 C at
-* ss, so cbase fell from 2.457 to 2.25 pF to keep ss_hot inside the range.
+* ss, so cbase fell from 2.457 to 2.20 pF to keep ss_hot inside the range.
 .subckt pole3 vgip vgin vgqp vgqn xip xin xqp xqn bi bq vcm mode modeb trim0 trim1 trim2 vdd vss
-+ cbase=2.25p cstep=0.181p rlead=4.8k
++ cbase=2.20p cstep=0.181p rlead=4.8k
 
 * Integrate I
 * The drawn wiring at the outputs, beside the 2 pF sampling load, took the

@@ -24,6 +24,20 @@ Every run is `signoff sim signoff/licpoly.toml stability --corner ff_cold` with 
 
 Longer null legs helped one mode and hurt the other. Larger Miller plates lowered section 3's crossover and bought differential margin, but they also slowed its CM loops, which the larger sense plates (as in section 1) and larger stage-2 CM plates, now the OTA parameter cm2_side, gave back.
 
+## The band at ss_hot
+
+Larger Miller plates lower an integrator's unity-gain frequency, and its excess phase then narrows the filter's band. With the plates of the last row above, the response bench (`signoff sim signoff/licpoly.toml response --corner ss_hot --samples 0`) gave bandwidths of -17.3 % and -24.6 % and a mode ratio of 1.82, against ±10 % and 1.9 to 2.1, and even the OTAs' first plates with only the larger sense plates gave -9.8 % and -12.9 %. The banks' lead resistors, whose zero gives each integrator phase lead, widen the band again but cost some of the differential margin. Each line of the next table comes from the stability bench at ff_cold and the response bench at ss_hot on the same tree. Section 2 takes 10 µm sense plates and 15 µm Miller plates throughout, and section 3 10 µm sense plates and 12 µm stage-2 CM plates.
+
+| Section 3's Miller and step | Lead resistors, sections 2 and 3 | Differential, 2 MHz, ff_cold | Bandwidth, 1 and 2 MHz, ss_hot |
+|---|---|---|---|
+| 17 and 9 µm | 1.6 and 3.3 kΩ | 41.8° | -4.0 and -8.2 % |
+| 16 and 10 µm | 1.8 and 3.8 kΩ | 39.8° | -1.6 and -5.1 % |
+| 19 and 9 µm | 1.8 and 3.8 kΩ | 44.4° | -3.5 and -7.0 % |
+| 20 and 10 µm | 2.0 and 4.3 kΩ | 45.9° | -2.3 and -5.6 % |
+| 22 and 10 µm | 2.2 and 4.8 kΩ | 46.9° | -2.0 and -4.5 % |
+
+With the last line the band at ff_cold stays within 0.8 %, and the filter's centre at ss_hot within 0.7 %. Section 3 alone, on its section bench, then drifted to -9.9 % at ss_hot at code 0, the end of its range, because its slower integrators drift further from 27 to 85 °C.
+
 ## Fix
 
-Section 2's OTAs take 10 µm sense plates and 15 µm Miller plates, and section 3's take 20 µm Miller plates, a 10 µm step, 10 µm sense plates and 12 µm stage-2 CM plates (`spice/pole2.sp`, `spice/pole3.sp`). At ff_cold the lowest margin is then 48.5°, section 2's differential loop in the 2 MHz mode.
+Section 2's OTAs take 10 µm sense plates and 15 µm Miller plates and its banks 2.2 kΩ lead resistors, and section 3's OTAs take 22 µm Miller plates, a 10 µm step, 10 µm sense plates and 12 µm stage-2 CM plates, with 4.8 kΩ lead resistors and cbase lowered from 2.365 to 2.20 pF for its range at ss_hot (`spice/pole2.sp`, `spice/pole3.sp`).
