@@ -267,7 +267,7 @@ project that covers it.
      - One script, ``layout/pole.py``, draws all three sections with the
        channels over the MOS rows, the OTA's switch rows and input pair in
        shared rows, the sinks in eight fingers each and every bank as one
-       field of plates. The three cover 0.344 mm² with 16 to 23 % device
+       field of plates. The three cover 0.347 mm² with 16 to 23 % device
        area, so the 0.25 mm² stays open in ``signoff/pending``.
      - the rows pole1_area, pole2_area and pole3_area (``doc/layout.md``)
    * - R16

@@ -15,7 +15,6 @@ import klayout.db as db
 SECTIONS = ("pole1", "pole2", "pole3")
 SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
-UNIT_KEY = "unit"
 
 # Mark a grounded shield track
 # A shield track carries the row's supply across the whole row, beside a net
@@ -256,10 +255,9 @@ class Block:
     """Rows of devices, each with a channel of Metal3 tracks above it, and Metal4 spines on the left.
 
     A row is (name, kind, items, tracks). Kind n and p rows hold MOS fingers and ties, kind np rows
-    both with a gap between them, kind c rows passives, kind s rows MIM plates on one Metal5 strip
-    and kind f a bank's plate field (see draw_field). Items name schematic instances, one finger
-    each; ~NAME is a dummy of NAME's size, t a tie to the row's supply, t:NET a tie to NET and | a
-    gap before a new well. The tracks list the channel's nets from the bottom up, with - for a
+    both with a gap between them, kind c rows passives and kind f a bank's plate field (see
+    draw_field). Items name schematic instances, one finger each; ~NAME is a dummy of NAME's
+    size, t a tie to the row's supply, t:NET a tie to NET and | a gap before a new well. The tracks list the channel's nets from the bottom up, with - for a
     shield on the row's supply (vss in c and np rows); each terminal drops straight onto its net's
     track, which runs over the devices in MOS rows and above the row otherwise. Spines list the
     nets that leave their channel, left to right.
@@ -270,7 +268,6 @@ class Block:
         self.schematic = schematic
         self.joined = joined or {}
         self.fingers = {}
-        self.sheet_tapped = False
         channels = []
         base = 0.0
         for row in rows:
@@ -308,8 +305,6 @@ class Block:
         islands = []
         x = 0.0
         top = base + 1.0
-        lowest = math.inf
-        self.sheet_tapped = False
 
         # Place the items left to right
         for item in items:
@@ -333,20 +328,11 @@ class Block:
                     raise SystemExit(f"pole.py: row {name} changes well at {item} without a gap")
                 else:
                     islands.append([body, extent.left, extent.right])
-            lowest = min(lowest, extent.top)
             x = extent.right + (1.0 if kind == "c" else 0.45)
 
         # Draw the wells
         for island in islands:
             drawing.box("NWell", island[1] - 0.5, base - 0.5, island[2] + 0.5, top - 0.25)
-
-        # Join the plates' bottom plates
-        # A strip as tall as the lowest plate joins the Metal5 of a kind s row. A sheet over
-        # the whole row would leave Metal5 wider than 30 um outside the MIM, which the kit's
-        # slit rule forbids beside section 2's large main plates, and the plates stand 0.45 um
-        # apart so that their top plates keep TopMetal1's 1.64 um spacing.
-        if kind == "s":
-            drawing.box("Metal5", 0, base, x - 0.45, lowest)
 
         # Run the channel over a MOS row
         # Metal3 clears all that a MOS row draws, so its tracks start at the row's base and
@@ -372,10 +358,6 @@ class Block:
 
     def draw_item(self, instance, kind, x, y, dummy_net):
         drawing = self.drawing
-        if instance == UNIT_KEY:
-            _, extent = draw_cmim(drawing, self.size_of("xca0")[0], x, y, None, None)
-            self.short_dummy_plate(extent)
-            return [], extent, None
         nets, model = self.nets_of(instance)
         size = self.size_of(instance)
         if dummy_net is None:
@@ -392,9 +374,7 @@ class Block:
             width, length, bends = size
             found, extent = draw_resistor(drawing, model, width, length, bends, x, y, nets[:2])
             return found, extent, None
-        bottom = nets[1] if kind == "c" or not self.sheet_tapped else None
-        found, extent = draw_cmim(drawing, size[0], x, y, nets[0], bottom)
-        self.sheet_tapped = True
+        found, extent = draw_cmim(drawing, size[0], x, y, nets[0], nets[1])
         return found, extent, None
 
     def draw_field(self, row, base, below):
@@ -492,14 +472,6 @@ class Block:
         via_x = edge + outward * 1.6
         drawing.box("TopMetal1", edge - outward * 1.2, centre.y - 0.82, via_x + outward * 0.82, centre.y + 0.82)
         drawing.square("TopVia1", via_x, centre.y, 0.42)
-
-    def short_dummy_plate(self, extent):
-        """Tie a dummy plate's top to the shared bottom plate above it, so LVS drops it as shorted."""
-        drawing = self.drawing
-        centre = extent.center()
-        drawing.box("TopMetal1", centre.x - 0.82, extent.top - 1.5, centre.x + 0.82, extent.top + 2.4)
-        drawing.box("Metal5", centre.x - 1.0, extent.top - 0.6, centre.x + 1.0, extent.top + 2.4)
-        drawing.square("TopVia1", centre.x, extent.top + 1.4, 0.42)
 
     def draw_spines(self, channels, spines, ports, offset):
         drawing = self.drawing

@@ -57,48 +57,48 @@ In `signoff sim` of the tune bench at the five sign-off corners on this revision
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. The column "Section 1 extracted" comes from the clean-clone `.ci/run` (`make signoff`) of commit 79e873c, in which section 1 is the netlist extracted from its layout (capacitance only, `build/signoff/licpoly/netlists/pole1.spice`) and sections 2 and 3 are schematics with estimated wire loads. signoff's own table labels these rows "on the schematic". In that run pole1 ended SIGNOFF PASS and the filter's configuration failed only because the tune bench found no operating point at ss_cold. The tuning loop's rows come from `signoff sim signoff/licpoly.toml tune tune_boundary` at the five corners on this revision, whose loop deck ties every node to ground through 1 TΩ for that operating point. In them the loop's own blocks are schematics and section 1 is extracted in the filter that the tune bench measures at the loop's code. tune_logic is the RTL in Icarus, from the run of commit 79e873c. The column "Schematic" comes from `signoff sim --schematic` of each bench at each corner on commit e1f034b, whose filter circuits are those of this revision except for the tuning loop's bias leg, with every section a schematic. The mismatch rows, the model and the tuning loop were not run that way. The tuning loop's bias leg adds a device to the bias block, which moves every later mismatch draw, so the mismatch rows changed from the earlier run. The model's row compares the model, built from block simulations, with the transistors at tt. In the stability rows section 1's replica holds OTA I cut from the extracted section in the first column and the schematic OTA in the second.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the clean-clone `.ci/run` (`make signoff`) of commit 0bae292, in which all three sections are the netlists extracted from their layouts (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` to `pole3.spice`) and the wiring between the sections is the estimate in `spice/licpoly.sp`. signoff's own table labels these rows "on the schematic". The stability replicas hold each section's OTA I cut from its extracted section, the tuning loop's own blocks are schematics, and tune_logic is the RTL in Icarus. Every row is met except the tuning loop's idle current at ff_hot, which stands in `signoff/pending`. At ff_cold and ff_hot the loop ends on code 7 and the trim search on code 6, and the filter's centre at the loop's code stays within 4.1 % ([RC tuning loop](doc/tuning.md#results)). Earlier revisions gave a column from the schematics beside this one. It is not repeated, because the OTAs and banks of sections 2 and 3 changed for their drawn wiring.
 
-| Row | Limit | Section 1 extracted | Where | Schematic | Where |
-|---|---|---|---|---|---|
-| image_rejection_1m | at least 30 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
-| image_rejection_2m | at least 30 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
-| image_rejection_mismatch_1m | at least 28 dB | 34.98 dB | tt sample 9, 20 samples | not run | |
-| image_rejection_mismatch_2m | at least 28 dB | 35.33 dB | tt sample 16, 20 samples | not run | |
-| centre_frequency_1m | -5 to 5 % | -1.93 % | ff_hot | -1.98 % | ff_hot |
-| centre_frequency_2m | -5 to 5 % | -2.20 % | ff_hot | -1.96 % | ff_hot |
-| noise_1m | at most 150 uVrms | 79.8 uVrms | ss_hot | 80.6 uVrms | ss_hot |
-| im3_1m | at most -40 dBc | -65.2 dBc | ss_cold | -68.4 dBc | ss_hot |
-| supply_1m | at most 350 uA | 309.3 uA | tt | 309.4 uA | tt |
-| supply_2m | at most 600 uA | 585.3 uA | tt | 585.4 uA | tt |
-| image_rejection_stretch_1m (stretch) | at least 33 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
-| image_rejection_stretch_2m (stretch) | at least 33 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
-| function_1m | at least 30 dB | 36.07 dB | tt | 35.69 dB | tt |
-| function_2m | at least 30 dB | 36.44 dB | tt | 36.01 dB | tt |
-| passband_swap_1m | at least 30 dB | 35.16 dB | ff_cold | 34.87 dB | ff_cold |
-| passband_swap_2m | at least 30 dB | 35.35 dB | ff_cold | 35.00 dB | ff_cold |
-| output_cm_1m | at most 30 mV | 2.8 mV | ff_hot | 2.8 mV | ff_hot |
-| output_cm_2m | at most 30 mV | 2.8 mV | ff_hot | 2.8 mV | ff_hot |
-| mode_scale_fc | 1.9 to 2.1 | 2.009 | ss_cold | 2.013 | ss_cold |
-| mode_scale_bw | 1.9 to 2.1 | 1.944 | ss_hot | 1.966 | ss_hot |
-| bandwidth_1m | -10 to 10 % | -3.39 % | ss_hot | -2.02 % | ff_cold |
-| bandwidth_2m | -10 to 10 % | -6.11 % | ss_hot | -3.45 % | ss_hot |
-| stability_diff_1m | at least 45 deg | 47.9 deg | ff_cold | 47.9 deg | ff_cold |
-| stability_diff_2m | at least 45 deg | 47.6 deg | ff_cold | 47.6 deg | ff_cold |
-| stability_cm_1m | at least 45 deg | 55.0 deg | ff_cold | 55.0 deg | ff_cold |
-| stability_cm_2m | at least 45 deg | 59.5 deg | ff_hot | 59.5 deg | ff_hot |
-| model_agreement | at most 3 dB | 0.20 dB | tt | not run | |
-| midcode_centre_1m (own row) | -5 to 5 % | +3.71 % | tt, worst-case resistors | +3.68 % | tt |
-| midcode_centre_2m (own row) | -5 to 5 % | +4.22 % | tt, worst-case resistors | +4.34 % | tt |
-| tune_logic | at most 0 | 0 | no corner (Icarus) | not run | |
-| tune_centre_1m (own row) | -5 to 5 % | -1.93 % | ff_hot | not run | |
-| tune_centre_2m (own row) | -5 to 5 % | -2.20 % | ff_hot | not run | |
-| tune_time (own row) | at most 20 us | 7.68 us | every corner | not run | |
-| tune_active_current (own row) | at most 30 uA | 11.8 uA | ff_hot | not run | |
-| tune_idle_current (own row) | at most 100 nA | 158.6 nA, missed | ff_hot | not run | |
-| tune_boundary_shift (own row) | at most 0.5 % | 0.25 % | tt | not run | |
+| Row | Limit | Sections 1 to 3 extracted | Where |
+|---|---|---|---|
+| image_rejection_1m | at least 30 dB | 34.26 dB | ff_cold |
+| image_rejection_2m | at least 30 dB | 34.49 dB | ff_cold |
+| image_rejection_mismatch_1m | at least 28 dB | 35.03 dB | tt sample 18, 20 samples |
+| image_rejection_mismatch_2m | at least 28 dB | 35.10 dB | tt sample 18, 20 samples |
+| centre_frequency_1m | -5 to 5 % | +2.20 % | ff_hot |
+| centre_frequency_2m | -5 to 5 % | -1.76 % | tt |
+| noise_1m | at most 150 uVrms | 80.4 uVrms | ss_hot |
+| im3_1m | at most -40 dBc | -58.2 dBc | ss_cold |
+| supply_1m | at most 350 uA | 309.2 uA | tt |
+| supply_2m | at most 600 uA | 584.9 uA | tt |
+| image_rejection_stretch_1m (stretch) | at least 33 dB | 34.26 dB | ff_cold |
+| image_rejection_stretch_2m (stretch) | at least 33 dB | 34.49 dB | ff_cold |
+| function_1m | at least 30 dB | 35.82 dB | tt |
+| function_2m | at least 30 dB | 36.20 dB | tt |
+| passband_swap_1m | at least 30 dB | 34.26 dB | ff_cold |
+| passband_swap_2m | at least 30 dB | 34.49 dB | ff_cold |
+| output_cm_1m | at most 30 mV | 2.4 mV | ff_hot |
+| output_cm_2m | at most 30 mV | 2.4 mV | ff_hot |
+| mode_scale_fc | 1.9 to 2.1 | 1.974 | ff_hot |
+| mode_scale_bw | 1.9 to 2.1 | 1.942 | ss_hot |
+| bandwidth_1m | -10 to 10 % | +4.02 % | ff_hot |
+| bandwidth_2m | -10 to 10 % | -3.32 % | ss_hot |
+| stability_diff_1m | at least 45 deg | 56.1 deg | ff_cold |
+| stability_diff_2m | at least 45 deg | 46.9 deg | ff_cold |
+| stability_cm_1m | at least 45 deg | 52.2 deg | ff_cold |
+| stability_cm_2m | at least 45 deg | 54.0 deg | ff_cold |
+| model_agreement | at most 3 dB | 0.30 dB | tt |
+| tune_logic | at most 0 | 0 | no corner (Icarus) |
+| midcode_centre_1m (own row) | -5 to 5 % | +3.30 % | tt, worst-case resistors |
+| midcode_centre_2m (own row) | -5 to 5 % | +2.78 % | tt, worst-case resistors |
+| tune_centre_1m (own row) | -5 to 5 % | -2.15 % | ff_cold |
+| tune_centre_2m (own row) | -5 to 5 % | -4.08 % | ff_hot |
+| tune_time (own row) | at most 20 us | 7.68 us | every corner |
+| tune_active_current (own row) | at most 30 uA | 11.8 uA | ff_hot |
+| tune_idle_current (own row) | at most 100 nA | 159.0 nA, missed | ff_hot |
+| tune_boundary_shift (own row) | at most 0.5 % | 0.25 % | tt |
 
-Open items are listed in `signoff/pending`, which CI prints: the tuning loop's idle current at ff_hot, its boundary bench's mismatch samples, its rows on the mid-code die, its logic's OpenROAD flow, and CI's run time. The [datasheet](doc/datasheet.md) gives every row at every corner, the trim codes of the search and of the loop, the supply current at every corner, the model's figures and yield, and the drawn section's size. It was generated by `make datasheet` from the clean-clone run of commit 79e873c as a draft, because that run gave no figure of the tune bench at ss_cold. The drawn section's own checks are in [Layout of section 1](doc/layout.md).
+Open items are listed in `signoff/pending`, which CI prints: the tuning loop's idle current at ff_hot, its boundary bench's mismatch samples, its rows on the mid-code die, its logic's OpenROAD flow, CI's run time and the three sections' areas, which together cover 0.347 mm² against the plan's 0.25 mm². The [datasheet](doc/datasheet.md) gives every row at every corner, the trim codes of the search and of the loop, the supply current at every corner, the model's figures and yield, and each drawn section's size, device area and checks. It was generated by `.venv/bin/python -m licpoly.datasheet --tree CLONE`, the generator behind `make datasheet`, from the clean-clone run of commit 0bae292. The drawn sections' own checks and section bench are in [Layout of the three sections](doc/layout.md).
 
 ## Tools
 

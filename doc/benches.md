@@ -45,4 +45,6 @@ An operating point of the whole filter takes about 900 Newton iterations at 15 m
 
 `.ci/run` on a clean clone of commit 4d2a9fa, on 8 cores, took 23.2 minutes (1389 s), within the aim of 30 minutes. The filter's spec check took 18.5 minutes (1110 s) and its two faults 4.1 minutes (248 s) after it, of which the Q-path coupling fault's model bench took 4.1 minutes. The section's configuration ran beside the filter's. The slowest runs were the function bench at 6.2 minutes of its 30, the response corners at up to 4.7 minutes and the IM3 corners at up to 4.5 minutes of their 20, the midcode bench at 4.2 minutes and the start-up corners at up to 3.9 minutes, and the model bench took 2.4 minutes of its 20. In the clean-clone run of commit e1f034b, on the same circuits, the function bench took 9.6 minutes and the slowest IM3 corner 7.0 minutes.
 
-The tuning loop's benches add about 2900 CPU-seconds: five tune runs of about 4 minutes each, whose whole-loop transient takes about 2 minutes on one thread, and the boundary bench's 14 or more loop runs side by side. signoff starts them last, after the benches of the locked rows. The clean-clone `.ci/run` of commit c2c99f8, on 8 idle cores, took 35 minutes (2073 s), over the aim of 30 minutes: the filter's spec check took 1623 s and its three faults 366 s. It ended SIGNOFF OPEN, with only the pending idle-current row failing, and pole1 ended SIGNOFF PASS. That run time stands in `signoff/pending`.
+The tuning loop's benches add about 2900 CPU-seconds: five tune runs of about 4 minutes each, whose whole-loop transient takes about 2 minutes on one thread, and the boundary bench's 14 or more loop runs side by side. signoff starts them last, after the benches of the locked rows.
+
+Since all three sections are simulated from their layouts, each extracted section hands the simulator about 676 devices against about 320 in its schematic. Every deck that takes only the end state of its operating-point transient sets `option trtol=50`, which cut the Newton iterations of that transient by 38 to 54 % and moved no common mode by more than 0.03 mV and no centre or bandwidth by more than 0.001 % (the trim search's deck at tt, ss_cold and ff_hot, both modes, codes 0 and 7; the response bench at ss_cold, ff_hot and tt; the noise, gain and stability decks and section 1's section bench at tt, each run before and after). The model bench's two decks take the same option and were not compared before and after. The clean-clone `.ci/run` of commit 0bae292, on 8 idle cores, took 35 minutes (2108 s) and 244 CPU-minutes: the filter's spec check took 1848 s and its three faults 205 s after it, and the three section configurations ran beside it. That is over the aim of 30 minutes, and the run time stands in `signoff/pending`.

@@ -38,19 +38,19 @@ Each section has its configuration of kind analog: `signoff/pole1.toml`, which i
 
 | Figure | Section 1 | Section 2 | Section 3 |
 |---|---|---|---|
-| cell, width × height | 567.5 × 178.3 µm | 645.0 × 189.4 µm | 617.1 × 195.0 µm |
-| area | 0.1012 mm² | 0.1222 mm² | 0.1203 mm² |
-| one OTA, with its spines | 158.5 × 166.7 µm | 167.5 × 170.7 µm | 180.5 × 183.4 µm |
-| one bank, with its spines | 107.6 × 68.3 µm | 137.3 × 88.2 µm | 110.4 × 69.4 µm |
-| MIM, active and poly resistor | 11,142, 2,356 and 3,425 µm² | 23,160, 2,441 and 2,974 µm² | 13,363, 2,363 and 3,497 µm² |
-| device area over the cell's box | 16.7 % | 23.4 % | 16.0 % |
+| cell, width × height | 567.5 × 178.3 µm | 645.0 × 189.4 µm | 625.1 × 197.0 µm |
+| area | 0.1012 mm² | 0.1222 mm² | 0.1231 mm² |
+| one OTA, with its spines | 158.5 × 166.7 µm | 167.5 × 170.7 µm | 184.5 × 185.4 µm |
+| one bank, with its spines | 107.6 × 68.3 µm | 137.3 × 88.2 µm | 110.4 × 68.4 µm |
+| MIM, active and poly resistor | 11,142, 2,356 and 3,425 µm² | 23,160, 2,441 and 2,991 µm² | 13,258, 2,361 and 3,536 µm² |
+| device area over the cell's box | 16.7 % | 23.4 % | 15.6 % |
 | wiring at each virtual ground | 99 to 125 fF | 111 to 141 fF | 106 to 132 fF |
-| wiring at each integrator output | 199 to 208 fF | 211 to 217 fF | 207 to 219 fF |
+| wiring at each integrator output | 199 to 208 fF | 211 to 218 fF | 209 to 221 fF |
 | DRC, LVS, extraction | no errors, match, capacitance only | the same | the same |
 
-Each extracted section hands the simulator 334 NMOS and 220 PMOS fingers, 40 of them shorted dummies, 94 MIM plates and 28 resistors, and about 2,170 wiring capacitors, against about 320 devices in its schematic. The three sections together cover 0.344 mm², against the plan's 0.25 mm², which the area rows pole1_area, pole2_area and pole3_area split as 0.075, 0.10 and 0.075 mm². The rows stand open in `signoff/pending`. Each OTA, drawn in rows with one channel per row and 38 spines, takes 0.026 to 0.033 mm², so the six OTAs alone take about 0.17 mm².
+Each extracted section hands the simulator 334 NMOS and 220 PMOS fingers, 40 of them shorted dummies, 94 MIM plates and 28 resistors, and about 2,180 wiring capacitors, against about 320 devices in its schematic. The three sections together cover 0.347 mm², against the plan's 0.25 mm², which the area rows pole1_area, pole2_area and pole3_area split as 0.075, 0.10 and 0.075 mm². The rows stand open in `signoff/pending`. Each OTA, drawn in rows with one channel per row and 38 spines, takes 0.026 to 0.034 mm², so the six OTAs alone take about 0.18 mm².
 
-The figures come from `make layout-check` and `make layout` on this revision: the sizes and areas from signoff's figures (LVS records poleN.area_um2, and the stretch rows poleN_width and poleN_height record the bounding box), the device areas from `build/gds/poleN.areas`, which `layout/pole.py` writes beside each GDS with MIM, Activ and PolyRes merged over the cell, and the device counts and wiring from `build/signoff/poleN/netlists/poleN.spice`. The wiring figures sum every wiring capacitor that touches the net, coupling included.
+The figures come from the clean-clone `.ci/run` of this revision, which draws the sections and runs `signoff run signoff/poleN.toml`: the sizes and areas from signoff's figures (LVS records poleN.area_um2, and the stretch rows poleN_width and poleN_height record the bounding box), the device areas from `build/gds/poleN.areas`, which `layout/pole.py` writes beside each GDS with MIM, Activ and PolyRes merged over the cell, and the device counts and wiring from `build/signoff/poleN/netlists/poleN.spice`. The wiring figures sum every wiring capacitor that touches the net, coupling included.
 
 The fault `tests/faults/pole1_bank_bit.patch` swaps two trim bits of one Q-side bank in the script, and LVS of section 1 catches it.
 
@@ -81,14 +81,24 @@ Each deck prints the temperature and supply that it ran at, and the bench fails 
 
 Every operating point is a transient one, because Newton iteration and its stepping fail on the extracted section and only waste time before ngspice falls back. On the revision that first drew the section, the schematic ran about five times faster than the extracted section (`signoff sim signoff/pole1.toml section` with and without `--schematic`).
 
-The extracted section 1 at each corner gives these figures in the clean-clone `.ci/run` of this revision:
+Each extracted section at each corner gives these figures in the clean-clone `.ci/run` of this revision (`signoff run signoff/poleN.toml`).
 
-| Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
-|---|---|---|---|
-| tt | 3 | +0.00 / -0.65 % | +0.00 / -0.65 % |
-| ss_cold | 0 | -15.09 / -15.29 % | +3.40 / +3.42 % |
-| ss_hot | 0 | -19.85 / -20.77 % | -3.31 / -4.43 % |
-| ff_cold | 7 | +26.85 / +27.13 % | +4.44 / +4.30 % |
-| ff_hot | 7 | +19.14 / +17.23 % | -1.24 / -2.77 % |
+| Section | Corner | Code | Untrimmed error, 1 MHz / 2 MHz | Trimmed error, 1 MHz / 2 MHz |
+|---|---|---|---|---|
+| 1 | tt | 3 | +0.09 / -0.71 % | +0.09 / -0.71 % |
+| 1 | ss_cold | 0 | -15.17 / -15.41 % | +3.36 / +3.48 % |
+| 1 | ss_hot | 0 | -19.73 / -20.84 % | -3.05 / -4.31 % |
+| 1 | ff_cold | 7 | +27.01 / +27.09 % | +4.47 / +3.42 % |
+| 1 | ff_hot | 7 | +19.40 / +17.34 % | -1.14 / -3.45 % |
+| 2 | tt | 3 | -1.91 / -2.54 % | -1.91 / -2.54 % |
+| 2 | ss_cold | 0 | -17.79 / -18.29 % | +1.23 / +0.79 % |
+| 2 | ss_hot | 0 | -20.19 / -20.63 % | -2.05 / -2.44 % |
+| 2 | ff_cold | 6 | +22.66 / +21.82 % | +3.48 / +2.80 % |
+| 2 | ff_hot | 6 | +18.75 / +18.02 % | +0.36 / -0.21 % |
+| 3 | tt | 3 | -1.37 / -3.49 % | -1.37 / -3.49 % |
+| 3 | ss_cold | 0 | -17.56 / -19.19 % | +2.47 / +0.42 % |
+| 3 | ss_hot | 0 | -20.31 / -22.13 % | -1.64 / -3.98 % |
+| 3 | ff_cold | 6 | +24.03 / +21.57 % | +4.03 / +2.13 % |
+| 3 | ff_hot | 6 | +19.61 / +16.70 % | +0.68 / -1.53 % |
 
-Section 1 has the largest sum of conductances at its virtual grounds, mostly the 12.5 kΩ input resistor, so its integrators carry the largest error ΣG/(C·ωu), and the weak-inversion input pair's gm falls as the temperature rises. Section 1's OTAs therefore take smaller Miller plates than the other sections' for a higher ωu, with a larger 2 MHz Miller step, and its banks split their main plates so that the two modes share one code. [The note on the section's shift over temperature](failures/section-shift-drift.md) gives the attempts and the figures that led there. The cold corners keep less than 1 % of margin.
+Section 1 has the largest sum of conductances at its virtual grounds, mostly the 12.5 kΩ input resistor, so its integrators carry the largest error ΣG/(C·ωu), and the weak-inversion input pair's gm falls as the temperature rises. Section 1's OTAs therefore take smaller Miller plates than the other sections' for a higher ωu, with a larger 2 MHz Miller step, and its banks split their main plates so that the two modes share one code. [The note on the section's shift over temperature](failures/section-shift-drift.md) gives the attempts and the figures that led there. The cold corners keep less than 1 % of margin. Section 3's OTAs, with the larger Miller plates that its drawn loop needs, drift almost as far, and section 3 keeps about 1 % at ss_hot and ff_cold. [The note on the dense bank's trim range](failures/section1-dense-range.md) tells why section 1's step grew, and [the note on the margins of sections 2 and 3](failures/drawn-sections-2-3-margins.md) why the other sections' banks and OTAs changed.

@@ -79,30 +79,32 @@ The ideal transition between codes k - 1 and k lies where the filter's need, whi
 
 ## Results
 
-The tune figures come from `signoff sim signoff/licpoly.toml tune tune_boundary` at the five sign-off corners on this revision, with section 1 extracted in the filter at the loop's code. The search code comes from the response bench of the clean-clone `.ci/run` of commit 79e873c, whose filter circuits this revision keeps.
+The figures come from the clean-clone `.ci/run` of commit 0bae292, in which the tune bench measures the filter at the loop's code with all three sections extracted, and the search code is the response bench's from the same run.
 
 | Corner | Search code | Loop code | Centre, 1 MHz mode | Centre, 2 MHz mode | Active current | Idle, analog | Idle, total |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 3 | -0.39 % | -0.41 % | 9.7 µA | 2.7 nA | 78.2 nA |
-| ss_cold | 0 | 0 | +1.35 % | +1.80 % | 8.2 µA | 0.4 nA | 76.0 nA |
-| ss_hot | 0 | 0 | +0.09 % | +0.39 % | 8.8 µA | 2.8 nA | 78.3 nA |
-| ff_cold | 7 | 7 | -0.67 % | -0.63 % | 11.3 µA | 6.5 nA | 82.1 nA |
-| ff_hot | 7 | 7 | -1.93 % | -2.20 % | 11.8 µA | 83.1 nA | 158.6 nA |
+| tt | 3 | 3 | -0.78 % | -1.76 % | 9.7 µA | 2.7 nA | 78.3 nA |
+| ss_cold | 0 | 0 | +1.86 % | +1.61 % | 8.2 µA | 0.4 nA | 76.0 nA |
+| ss_hot | 0 | 0 | +1.66 % | +0.83 % | 8.8 µA | 2.8 nA | 78.3 nA |
+| ff_cold | 6 | 7 | -2.15 % | -3.67 % | 11.3 µA | 6.7 nA | 82.2 nA |
+| ff_hot | 6 | 7 | -2.15 % | -4.08 % | 11.8 µA | 83.4 nA | 159.0 nA |
 
 Done comes 7.68 µs after the release of rst_n at every corner. The idle total adds the logic's 75.6 nA of leakage, summed from the slow, hot Liberty over the 94 cells that Yosys maps rtl/tune.sv to, at every corner. At ff_hot the idle current misses its 100 nA, and the row stands in `signoff/pending`.
+
+At ff_cold and ff_hot the loop ends one code above the trim search. The loop's calibration holds the need of 2.605 pF of bank at tt that the filter had with section 1 drawn alone, and the filter with all three sections drawn centres with a little less bank at the fast corners, where the search's code 6 lies nearer. The centre at the loop's code still stays within 4.1 %.
 
 The boundary bench at tt found these edges:
 
 | Transition | Ideal clock | Found | Shift |
 |---|---|---|---|
-| 0/1 | 37.5181 MHz | 37.4244 MHz | +0.25 % |
-| 1/2 | 35.0416 MHz | 35.0241 MHz | +0.05 % |
-| 2/3 | 32.8718 MHz | 32.8554 MHz | +0.05 % |
-| 3/4 | 30.9551 MHz | 30.9396 MHz | +0.05 % |
-| 4/5 | 29.2495 MHz | 29.2934 MHz | -0.15 % |
-| 5/6 | 27.7221 MHz | 27.7914 MHz | -0.25 % |
-| 6/7 | 26.3463 MHz | 26.3858 MHz | -0.15 % |
+| 0/1 | 37.4568 MHz | 37.4006 MHz | +0.15 % |
+| 1/2 | 34.8714 MHz | 34.8539 MHz | +0.05 % |
+| 2/3 | 32.6198 MHz | 32.6035 MHz | +0.05 % |
+| 3/4 | 30.6414 MHz | 30.6261 MHz | +0.05 % |
+| 4/5 | 28.8893 MHz | 28.9326 MHz | -0.15 % |
+| 5/6 | 27.3267 MHz | 27.3950 MHz | -0.25 % |
+| 6/7 | 25.9244 MHz | 25.9892 MHz | -0.25 % |
 
 A found edge lies halfway between the two 0.1 % steps that straddle it, so each shift is known to 0.05 %. The comparator's preamplifiers lag the ramp by about 13 ns, which moves its threshold by about 3.4 mV (1.1 % of RC) at the strobe, and the divider's ratio of 1.0060 absorbs that at tt. The comparator's block bench moves that lag by +0.14 and -0.38 mV at ss_cold and ff_hot. The boundary bench has not yet run over mismatch samples or on the mid-code die, and the logic has not yet been through the OpenROAD flow; both stand in `signoff/pending`.
 
-The logic bench reports no failures on the clean design and 183 with the planted fault `tests/faults/tune_bit_decision.patch`, which keeps a bit when the decision is 0. The clean-clone run of commit 79e873c caught that fault through the row tune_logic.
+The logic bench reports no failures on the clean design and 183 with the planted fault `tests/faults/tune_bit_decision.patch`, which keeps a bit when the decision is 0. The clean-clone run of commit 0bae292 caught that fault through the row tune_logic.
