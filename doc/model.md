@@ -46,7 +46,7 @@ The datasheet (`doc/datasheet.md`) gives the model's figures beside the transist
 
 ## Planted fault
 
-`tests/faults/q_input_length.patch` gives the Q-path input resistor xrinqn in `spice/licpoly.sp` 97.035 µm, the length of one segment of a 50 kΩ coupling resistor (about 25 kΩ), in place of 44.49 µm (11.5 kΩ), as if the line had been copied from a coupling resistor. The top level is still simulated from its schematic, while a slip in a drawn section's schematic would change nothing simulated and fail its LVS instead. The transistors see the slip and the model, which reads the design's own resistor table, does not, so model_agreement must fail. signoff/licpoly.toml lists it as a fault of that row. In `signoff sim signoff/licpoly.toml model --corner tt` on a copy of this revision with the patch applied, the typical die kept code 3, the transistors' image rejection in the 2 MHz mode fell to 14.56 dB against the model's 36.46 dB, and the agreement was 21.90 dB against 0.27 dB without the patch. A ladder resistor given half its length in the same way (xr23qn at 194.34 µm, 50 kΩ in place of 100 kΩ) moved the transistors' figure by only 1.5 dB, to an agreement of 1.27 dB, which the row does not catch.
+`tests/faults/q_input_length.patch` gives the Q-path input resistor xrinqn in `spice/licpoly.sp` 97.035 µm, the length of one segment of a 50 kΩ coupling resistor (about 25 kΩ), in place of 44.49 µm (11.5 kΩ), as if the line had been copied from a coupling resistor. The top level is still simulated from its schematic, while a slip in a drawn section's schematic would change nothing simulated and fail its LVS instead. The transistors see the slip and the model, which reads the design's own resistor table, does not, so model_agreement must fail. signoff/licpoly.toml lists it as a fault of that row. In `signoff sim signoff/licpoly.toml model --corner tt` on a copy of the revision that first simulated all three sections from their layouts, before the OTAs and banks of sections 2 and 3 changed, with the patch applied, the typical die kept code 3, the transistors' image rejection in the 2 MHz mode fell to 14.56 dB against the model's 36.46 dB, and the agreement was 21.90 dB against 0.27 dB without the patch. A ladder resistor given half its length in the same way (xr23qn at 194.34 µm, 50 kΩ in place of 100 kΩ) moved the transistors' figure by only 1.5 dB, to an agreement of 1.27 dB, which the row does not catch. The clean-clone `.ci/run` of commit 0bae292 caught the input-resistor fault through model_agreement at 21.31 dB, against a clean figure of 0.30 dB.
 
 ## What the model leaves out
 
