@@ -53,7 +53,7 @@ The tuning loop (`tune` in `spice/tune.sp` with its logic `rtl/tune.sv`) measure
 
 The analog part (`tune`) takes the logic's nets code0 to code2, discharge, integrate, strobe, enable and decision as ports, and the benches join the two through d_cosim.
 
-In `signoff sim` of the tune bench at the five sign-off corners on this revision, with the loop's blocks as schematics, the loop ends at every corner on the code that the response bench's trim search picked in the clean-clone run of commit 79e873c: 3 at tt, 0 at ss_cold and ss_hot, 7 at ff_cold and ff_hot. Its rows are in the results below. [RC tuning loop](doc/tuning.md#results) gives them at every corner.
+In the clean-clone `.ci/run` of commit 0bae292, with the loop's blocks as schematics and the three sections extracted, the loop ends on the trim search's code at tt (3), ss_cold and ss_hot (0), and one code above it at ff_cold and ff_hot (7 against 6), where the filter's centre at the loop's code stays within 4.1 %. Its rows are in the results below. [RC tuning loop](doc/tuning.md#results) gives them at every corner.
 
 ## Results
 

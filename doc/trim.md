@@ -16,22 +16,22 @@ Each search sweep drives I and Q in quadrature at +IF, so one sweep gives the +I
 
 ## Die between two codes
 
-A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. Its rows, midcode_centre_1m and midcode_centre_2m, are the project's own and hold at the typical corner alone. In the clean-clone `.ci/run` of this revision, with section 1 extracted, the bench's printout shows that the die needs code 1.44 in the 1 MHz mode and 1.47 in the 2 MHz mode:
+A die can also need a code midway between two codes. The midcode bench builds one from the typical corner with the kit's worst-case resistors (`res_wcs`, rppd 10 % above typical), trims it at 27 °C and 1.2 V, and holds the code at both temperature ends and both supply ends. Its rows, midcode_centre_1m and midcode_centre_2m, are the project's own and hold at the typical corner alone. In the clean-clone `.ci/run` of commit 0bae292, with all three sections extracted, the bench's printout shows that the die needs code 1.39 in the 1 MHz mode and 1.31 in the 2 MHz mode:
 
 | Code | Centre, 1 MHz mode | Centre, 2 MHz mode |
 |---|---|---|
-| 0 | 1.1125 MHz | 2.2323 MHz |
-| 1 | 1.0325 MHz | 2.0689 MHz |
-| 2 | 0.9611 MHz | 1.9263 MHz |
-| 3 | 0.9030 MHz | 1.8084 MHz |
+| 0 | 1.1242 MHz | 2.2364 MHz |
+| 1 | 1.0342 MHz | 2.0491 MHz |
+| 2 | 0.9508 MHz | 1.8974 MHz |
+| 3 | 0.8958 MHz | 1.7778 MHz |
 
-The search picks code 1, whose larger error at 27 °C is +3.45 %. With code 1 held, the centre errors are:
+The search picks code 1, whose larger error at 27 °C is +3.42 %. With code 1 held, the centre errors are:
 
 | Conditions | 1 MHz mode | 2 MHz mode |
 |---|---|---|
-| -40 °C, 1.08 V | +3.71 % | +4.22 % |
-| -40 °C, 1.32 V | +3.70 % | +4.18 % |
-| 85 °C, 1.08 V | +2.39 % | +2.43 % |
-| 85 °C, 1.32 V | +2.42 % | +2.41 % |
+| -40 °C, 1.08 V | +3.30 % | +2.78 % |
+| -40 °C, 1.32 V | +3.02 % | +2.49 % |
+| 85 °C, 1.08 V | +3.11 % | +1.76 % |
+| 85 °C, 1.32 V | +2.99 % | +1.66 % |
 
-Both rows are met, with 0.78 % left in the 2 MHz mode at -40 °C and 1.08 V.
+Both rows are met, with 1.70 % left in the 1 MHz mode at -40 °C and 1.08 V.
