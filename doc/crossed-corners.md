@@ -1,6 +1,6 @@
 # Crossed corners
 
-The five sign-off corners pair slow transistors with the low supply and the slow passives, and fast transistors with the high supply and the fast passives. The specification's ranges also allow the crossings, so `make crossed` runs the block benches (bias_block, capbank_block, ota_block) and the stability bench once at eight crossed corners, which `benches/crossed.toml` defines. The figures below come from `signoff sim` of each of these benches at each crossed corner on this revision, on the schematic; `make crossed` runs the same benches one after another. In the stability bench each section's replica wraps the schematic OTA with its section's parameters, because the crossed configuration holds no layout. The stability figures below come from a revision whose replicas carried 150 and 350 fF of wire in section 1 and 20 and 40 fF in sections 2 and 3, where they now carry only the estimate between the sections, 5 and 40 fF, and whose sections 2 and 3 still had the OTA plates and bank values of before they were drawn ([the note on their margins](failures/drawn-sections-2-3-margins.md)). `make crossed` has not been run on this revision.
+The five sign-off corners pair slow transistors with the low supply and the slow passives, and fast transistors with the high supply and the fast passives. The specification's ranges also allow the crossings, so `make crossed` runs the block benches (bias_block, capbank_block, ota_block) and the stability bench once at eight crossed corners, which `benches/crossed.toml` defines. The figures below come from `signoff sim` of each of these benches at each crossed corner on an earlier revision, on the schematic, before the OTA's sinks took eight wider fingers and sections 2 and 3 took their drawn form; `make crossed` runs the same benches one after another. In the stability bench each section's replica wraps the schematic OTA with its section's parameters, because the crossed configuration holds no layout. The stability figures below come from a revision whose replicas carried 150 and 350 fF of wire in section 1 and 20 and 40 fF in sections 2 and 3, where they now carry only the estimate between the sections, 5 and 40 fF, and whose sections 2 and 3 still had the OTA plates and bank values of before they were drawn ([the note on their margins](failures/drawn-sections-2-3-margins.md)). `make crossed` has not been run on this revision.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
