@@ -7,13 +7,17 @@ import sys
 
 import klayout.db as db
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from licpoly.spicevalue import spice_value  # noqa: E402
+
 # Take every size from the schematic
 # MOS devices take w, l and ng, resistors w, l and b, and MIM plates w and l from
 # the section's own netlist, with its parameters evaluated, so one script draws
 # pole1, pole2 and pole3. A MOS is drawn with as many single-finger devices as its
 # ng, and LVS compares w and l within 1%.
 SECTIONS = ("pole1", "pole2", "pole3")
-SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
 
 # Mark a grounded shield track
@@ -46,22 +50,12 @@ SPINE_PITCH = 0.8
 SPINE_WIDTH = 0.3
 GRID = 0.005
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
 # Read schematic values
-def spice_number(word):
-    """Return the value of a SPICE number such as 4.8u or 2.143p."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
-    if match is None:
-        raise SystemExit(f"pole.py: {word} is no number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 def evaluate(word, scope):
     """Return a parameter's value, a number or a braced expression over the scope."""
     if word.startswith("{") and word.endswith("}"):
@@ -69,7 +63,10 @@ def evaluate(word, scope):
             return float(eval(word[1:-1], {"__builtins__": {}, "sqrt": math.sqrt}, dict(scope)))
         except (NameError, SyntaxError, ZeroDivisionError) as error:
             raise SystemExit(f"pole.py: cannot evaluate {word}: {error}")
-    return spice_number(word)
+    try:
+        return spice_value(word)
+    except ValueError as error:
+        raise SystemExit(f"pole.py: {error}")
 
 
 def split_parameters(words):
@@ -232,23 +229,23 @@ def draw_stub(drawing, kind, x, y, track_y):
         drawing.square("Via2", x, track_y, 0.19)
     elif kind == "tm1":
         drawing.box("TopMetal1", x - 0.82, y, x + 0.82, track_y + 0.82)
-        drawing.square("TopVia1", x, track_y, 0.42)
-        drawing.square("Metal5", x, track_y, 0.62)
-        drawing.square("Via4", x, track_y, 0.19)
-        drawing.square("Metal4", x, track_y, 0.4)
-        drawing.square("Via3", x, track_y, 0.19)
+        drop_to_metal3(drawing, x, track_y, "TopMetal1")
     elif kind == "tm1down":
         drawing.box("TopMetal1", x - 0.82, track_y - 0.82, x + 0.82, y)
-        drawing.square("TopVia1", x, track_y, 0.42)
-        drawing.square("Metal5", x, track_y, 0.62)
-        drawing.square("Via4", x, track_y, 0.19)
-        drawing.square("Metal4", x, track_y, 0.4)
-        drawing.square("Via3", x, track_y, 0.19)
+        drop_to_metal3(drawing, x, track_y, "TopMetal1")
     elif kind == "m5":
         drawing.box("Metal5", x - 0.31, y, x + 0.31, track_y + 0.31)
-        drawing.square("Via4", x, track_y, 0.19)
-        drawing.square("Metal4", x, track_y, 0.4)
-        drawing.square("Via3", x, track_y, 0.19)
+        drop_to_metal3(drawing, x, track_y, "Metal5")
+
+
+def drop_to_metal3(drawing, x, y, start):
+    """Stack the vias from TopMetal1 or Metal5 down to a Metal3 track at one point."""
+    if start == "TopMetal1":
+        drawing.square("TopVia1", x, y, 0.42)
+        drawing.square("Metal5", x, y, 0.62)
+    drawing.square("Via4", x, y, 0.19)
+    drawing.square("Metal4", x, y, 0.4)
+    drawing.square("Via3", x, y, 0.19)
 
 
 class Block:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from licpoly import model
+from licpoly import model, spicevalue
 from licpoly.model import ModelError
 
 SECTIONS = model.SECTIONS
@@ -14,8 +14,8 @@ MODES = model.MODES
 SUFFIX = model.SUFFIX
 VIRTUAL_GROUNDS = ("vgip", "vgin", "vgqp", "vgqn")
 OUTPUTS = ("xip", "xin", "xqp", "xqn")
-TOP = Path(__file__).resolve().parent.parent / "spice" / "licpoly.sp"
-SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+TOP = SPICE / "licpoly.sp"
 
 # Unit devices of the mismatch run
 # Each resistor kind keeps the geometry that the schematics draw it with. Every
@@ -23,8 +23,6 @@ SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k":
 RESISTOR_UNITS = {"input": ("44.49e-6",), "ladder": ("388.95e-6",), "cross1": ("97.035e-6", "97.035e-6"),
                   "cross2": ("48.38e-6", "48.38e-6"), "cross3": ("97.035e-6", "97.035e-6"),
                   "isolation": ("3.62e-6",)}
-BANK_SETTINGS = {1: "cbase=2.143p cstep=0.165p rlead=2.8k split=0.07", 2: "cbase=4.82p cstep=0.372p rlead=2.2k",
-                 3: "cbase=2.20p cstep=0.181p rlead=4.8k"}
 RESISTOR_COUNT = 48
 BANK_COUNT = 16
 OTA_CHAINS = 2
@@ -144,10 +142,20 @@ def read_bank(freq, vg_current, out_current, frequency):
 
 def spice_value(text):
     """Read a SPICE number with its scale suffix, as 40f or 1.5e-14."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if match is None:
-        raise ModelError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALES[match.group(2) or ""]
+    try:
+        return spicevalue.spice_value(text)
+    except ValueError as error:
+        raise ModelError(str(error)) from error
+
+
+def bank_settings(section):
+    """Return the bank parameters that section N's subcircuit gives its banks, as spice/poleN.sp writes them."""
+    cell = f"pole{section}"
+    lines = _subckt_lines((SPICE / f"{cell}.sp").read_text().replace("\n+", " "), cell, f"spice/{cell}.sp")
+    settings = [word for word in lines[0].split() if word.split("=")[0] in ("cbase", "cstep", "rlead", "split")]
+    if len(settings) < 3:
+        raise ModelError(f"spice/{cell}.sp gives its banks no cbase, cstep and rlead")
+    return " ".join(settings)
 
 
 def _add_capacitors(lines, totals, where):
@@ -257,7 +265,7 @@ def mismatch_units():
                 lines.append(f"vbankvg_{name} bankvg_{name} 0 dc {{vdd/2}} ac 1")
                 lines.append(f"vbankout_{name} bankout_{name} 0 dc {{vdd/2}}")
                 lines.append(f"xbank_{name} {modeb} trim0 trim1 trim2 bankvg_{name} bankout_{name} bankalone "
-                             f"{BANK_SETTINGS[section]}")
+                             f"{bank_settings(section)}")
                 saved.append(f"i(vbankout_{name})")
 
     # Place the OTA copies on their bias chains

@@ -186,22 +186,15 @@ def test_fixture_biases_its_own_section(cell):
         assert f"v{spare} {spare} vdd 0" in fixture
 
 
-@pytest.mark.parametrize("cell, terminations", [
-    ("pole1", "xrt1ip xip vgin"),
-    ("pole2", "xrt2ip xip vgin"),
-    ("pole3", "xrt3ip xip vgin"),
+@pytest.mark.parametrize("cell, termination, drive", [
+    ("pole1", "xrt1ip xip vgin", "xrinip inip vgin"),
+    ("pole2", "xrt2ip xip vgin", "xr12ip sip vgip"),
+    ("pole3", "xrt3ip xip vgin", "xr23ip sip vgip"),
 ])
-def test_fixture_terminates_its_section(cell, terminations):
-    assert terminations in section.fixture_path(cell).read_text()
-
-
-@pytest.mark.parametrize("cell, drive", [
-    ("pole1", "xrinip inip vgin"),
-    ("pole2", "xr12ip sip vgip"),
-    ("pole3", "xr23ip sip vgip"),
-])
-def test_fixture_drives_through_its_input_resistor(cell, drive):
-    assert drive in section.fixture_path(cell).read_text()
+def test_fixture_terminates_and_drives_its_section(cell, termination, drive):
+    fixture = section.fixture_path(cell).read_text()
+    assert termination in fixture
+    assert drive in fixture
 
 
 # Run folders
