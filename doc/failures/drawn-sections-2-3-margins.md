@@ -1,6 +1,6 @@
 # Sections 2 and 3 lost loop margin once drawn
 
-With all three sections simulated from their layouts, the stability bench (`signoff sim signoff/licpoly.toml stability`, every replica built from its own section's extracted OTA) missed both differential rows at tt, 44.2° and 43.2°, and at ff_cold it gave 39.7° and 37.9° for section 3's differential loop and 43.7° for section 2's stage-1 CM loop in the 1 MHz mode, all against 45°. The same circuits with schematic OTAs and estimated wire loads of 20 and 40 fF had given at least 47.6°. On the first layout of the three sections, section 2's section bench also stopped in the 2 MHz mode at tt and ss_hot on an output common mode 43 and 59 mV from vdd/2: the common mode swung from 0.563 to 0.639 V at about 1.17 MHz in a 30 µs transient, while the schematic held it within 1.2 mV. That ringing was gone on the next layout revision, with the switch rows merged and the banks drawn as plate fields, before any circuit change.
+With all three sections simulated from their layouts, the stability bench (`signoff sim signoff/licpoly.toml stability`, every replica built from its own section's extracted OTA) missed both differential rows at tt, 44.2° and 43.2°, and at ff_cold it gave 39.7° and 37.9° for section 3's differential loop and 43.7° for section 2's stage-1 CM loop in the 1 MHz mode, all against 45°. The same circuits with schematic OTAs and estimated wire loads of 20 and 40 fF had given at least 47.6°. On the first layout of the three sections, section 2's section bench also stopped in the 2 MHz mode at tt and ss_hot on an output common mode 43 and 59 mV from vdd/2: the common mode swung from 0.563 to 0.639 V at about 1.17 MHz in a 30 µs transient, while the schematic held it within 1.2 mV. That ringing was gone on the next layout revision, with the switch rows merged and the banks drawn as plate fields, before any circuit change. Without section 2's larger sense plates, the response bench at ss_hot on the later layout still stopped on integrator 2I's common mode, 30.9 mV from vdd/2 in the 2 MHz mode (`signoff sim signoff/licpoly.toml response --corner ss_hot --samples 0`).
 
 ## Cause
 
