@@ -57,7 +57,7 @@ In the clean-clone `.ci/run` of commit 0bae292, with the loop's blocks as schema
 
 ## Results
 
-The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the clean-clone `.ci/run` (`make signoff`) of commit 0bae292, in which all three sections are the netlists extracted from their layouts (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` to `pole3.spice`) and the wiring between the sections is the estimate in `spice/licpoly.sp`. signoff's own table labels these rows "on the schematic". The stability replicas hold each section's OTA I cut from its extracted section, the tuning loop's own blocks are schematics, and tune_logic is the RTL in Icarus. The row model_agreement compares the model, built from block simulations with the drawn OTAs, with the transistors of the extracted filter at tt. Every row is met except the tuning loop's idle current at ff_hot, which stands in `signoff/pending`. At ff_cold and ff_hot the loop ends on code 7 and the trim search on code 6, and the filter's centre at the loop's code stays within 4.1 % ([RC tuning loop](doc/tuning.md#results)). Earlier revisions gave a column from the schematics beside this one. It is not repeated, because the OTAs and banks of sections 2 and 3 changed for their drawn wiring.
+The table gives the worst figure of each row of `signoff/licpoly.limits.toml` and of the project's own rows in `signoff/licpoly.toml` over the five sign-off corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, which span the supply range and -40 to 85 °C) and, for the two mismatch rows, over 20 fixed-seed mismatch samples at tt. Every figure comes from the clean-clone `.ci/run` (`make signoff`) of commit 0bae292, which the run of commit 872695f repeated figure for figure, in which all three sections are the netlists extracted from their layouts (capacitance only, `build/signoff/licpoly/netlists/pole1.spice` to `pole3.spice`) and the wiring between the sections is the estimate in `spice/licpoly.sp`. signoff's own table labels these rows "on the schematic". The stability replicas hold each section's OTA I cut from its extracted section, the tuning loop's own blocks are schematics, and tune_logic is the RTL in Icarus. The row model_agreement compares the model, built from block simulations with the drawn OTAs, with the transistors of the extracted filter at tt. Every row is met except the tuning loop's idle current at ff_hot, which stands in `signoff/pending`. At ff_cold and ff_hot the loop ends on code 7 and the trim search on code 6, and the filter's centre at the loop's code stays within 4.1 % ([RC tuning loop](doc/tuning.md#results)). Earlier revisions gave a column from the schematics beside this one. It is not repeated, because the OTAs and banks of sections 2 and 3 changed for their drawn wiring.
 
 | Row | Limit | Sections 1 to 3 extracted | Where |
 |---|---|---|---|

@@ -47,4 +47,4 @@ An operating point of the whole filter takes about 900 Newton iterations at 15 m
 
 The tuning loop's benches add about 2900 CPU-seconds: five tune runs of about 4 minutes each, whose whole-loop transient takes about 2 minutes on one thread, and the boundary bench's 14 or more loop runs side by side. signoff starts them last, after the benches of the locked rows.
 
-Since all three sections are simulated from their layouts, each extracted section hands the simulator about 676 devices against about 320 in its schematic. Every deck that takes only the end state of its operating-point transient sets `option trtol=50`, which cut the Newton iterations of that transient by 38 to 54 % and moved no common mode by more than 0.03 mV and no centre or bandwidth by more than 0.001 % (the trim search's deck at tt, ss_cold and ff_hot, both modes, codes 0 and 7; the response bench at ss_cold, ff_hot and tt; the noise, gain and stability decks and section 1's section bench at tt, each run before and after). The model bench's two decks take the same option and were not compared before and after. The clean-clone `.ci/run` of commit 0bae292, on 8 idle cores, took 35 minutes (2108 s) and 244 CPU-minutes: the filter's spec check took 1848 s and its three faults 205 s after it, and the three section configurations ran beside it. That is over the aim of 30 minutes, and the run time stands in `signoff/pending`.
+Since all three sections are simulated from their layouts, each extracted section hands the simulator about 676 devices against about 320 in its schematic. Every deck that takes only the end state of its operating-point transient sets `option trtol=50`, which cut the Newton iterations of that transient by 38 to 54 % and moved no common mode by more than 0.03 mV and no centre or bandwidth by more than 0.001 % (the trim search's deck at tt, ss_cold and ff_hot, both modes, codes 0 and 7; the response bench at ss_cold, ff_hot and tt; the noise, gain and stability decks and section 1's section bench at tt, each run before and after). The model bench's two decks take the same option and were not compared before and after. The clean-clone `.ci/run` of commit 0bae292, on 8 idle cores, took 35 minutes (2108 s) and 244 CPU-minutes: the filter's spec check took 1848 s and its three faults 205 s after it, and the three section configurations ran beside it. The clean-clone run of commit 872695f, which changes no circuit, took 36 minutes (2152 s) with the same figures. That is over the aim of 30 minutes, and the run time stands in `signoff/pending`.
