@@ -105,6 +105,6 @@ The boundary bench at tt found these edges:
 | 5/6 | 27.3267 MHz | 27.3950 MHz | -0.25 % |
 | 6/7 | 25.9244 MHz | 25.9892 MHz | -0.25 % |
 
-A found edge lies halfway between the two 0.1 % steps that straddle it, so each shift is known to 0.05 %. The comparator's preamplifiers lag the ramp by about 13 ns, which moves its threshold by about 3.4 mV (1.1 % of RC) at the strobe, and the divider's ratio of 1.0060 absorbs that at tt. The comparator's block bench moves that lag by +0.14 and -0.38 mV at ss_cold and ff_hot. On the mid-code die (typical corner, worst-case resistors) at -40 °C and 1.32 V the loop fails its rows tune_centre_1m and tune_centre_2m. There it ends one code above the nearest, because its edge between those two codes lies further from the filter's need than the measurement budget allows, and the filter's centre falls more than 5 % low in both modes. No bench of this project runs the loop on that die yet ([the note on the mid-code die](failures/tune-midcode-cold.md)). The boundary bench has not yet run over mismatch samples or on the mid-code die, and the logic has not yet been through the OpenROAD flow. All three stand in `signoff/pending`.
+A found edge lies halfway between the two 0.1 % steps that straddle it, so each shift is known to 0.05 %. The comparator's preamplifiers lag the ramp by about 13 ns, which moves its threshold by about 3.4 mV (1.1 % of RC) at the strobe, and the divider's ratio of 1.0060 absorbs that at tt. The comparator's block bench moves that lag by +0.14 and -0.38 mV at ss_cold and ff_hot. On the mid-code die (typical corner, worst-case resistors) at -40 °C and 1.32 V the loop ends one code above the nearest and the filter's centre falls more than 5 % low in both modes, so the rows tune_centre_1m and tune_centre_2m fail there. No bench runs the loop on that die yet, and [the note on the mid-code die](failures/tune-midcode-cold.md) gives the run that showed the case and what is known of its cause. The boundary bench has not yet run over mismatch samples or on that die, and the logic has not yet been through the OpenROAD flow. These items stand in `signoff/pending`.
 
 The logic bench reports no failures on the clean design and 183 with the planted fault `tests/faults/tune_bit_decision.patch`, which keeps a bit when the decision is 0. The clean-clone run of commit 0bae292 caught that fault through the row tune_logic.
